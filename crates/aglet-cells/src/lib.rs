@@ -1,0 +1,4 @@
+//! AGLET cell generators
+
+pub mod draw;
+pub mod ruletest;
