@@ -1,4 +1,8 @@
 //! AGLET cell generators
 
+pub mod cells;
 pub mod draw;
+pub mod kit;
 pub mod ruletest;
+pub mod slice;
+pub mod template;

@@ -77,7 +77,7 @@ pub fn abstract_of(cell: &Cell, class: MacroClass, site: Option<&str>) -> LefMac
     for layer in ROUTING_LAYERS {
         let rects: Vec<Rect> = cell
             .rects(layer)
-            .filter(|rect| !pinned.iter().any(|(l, r)| l == layer && r == *rect))
+            .filter(|rect| !pinned.iter().any(|(l, r)| l == layer && r.contains(rect)))
             .copied()
             .collect();
         if !rects.is_empty() {

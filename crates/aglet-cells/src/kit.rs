@@ -1,0 +1,164 @@
+//! Rule values and primitives that the generators draw with
+
+use aglet_geom::{Cell, Nm, Rect, Result, RuleTable};
+
+/// Every rule that a generator reads, by the kit's name, in nanometres.
+#[derive(Debug, Clone)]
+pub struct Rules {
+    pub act_a: Nm,
+    pub act_b: Nm,
+    pub gat_a: Nm,
+    pub gat_b: Nm,
+    pub gat_c: Nm,
+    pub gat_d: Nm,
+    pub cnt_a: Nm,
+    pub cnt_b: Nm,
+    pub cnt_c: Nm,
+    pub cnt_d: Nm,
+    pub cnt_e: Nm,
+    pub cnt_f: Nm,
+    pub m1_a: Nm,
+    pub m1_b: Nm,
+    pub m1_c1: Nm,
+    pub m1_e: Nm,
+    pub v1_a: Nm,
+    pub v1_b: Nm,
+    pub v1_c: Nm,
+    pub v1_c1: Nm,
+    pub m2_a: Nm,
+    pub m2_b: Nm,
+    pub m2_c: Nm,
+    pub m2_c1: Nm,
+    pub psd_c: Nm,
+    pub psd_c1: Nm,
+    pub psd_d: Nm,
+    pub psd_d1: Nm,
+    pub psd_i: Nm,
+    pub psd_j: Nm,
+    pub nw_c: Nm,
+    pub nw_d: Nm,
+    pub nw_e: Nm,
+    pub gat_e: Nm,
+    pub m1_d: Nm,
+    pub m2_d: Nm,
+}
+
+impl Rules {
+    pub fn from_table(table: &RuleTable) -> Result<Self> {
+        Ok(Rules {
+            act_a: table.nm("Act.a")?,
+            act_b: table.nm("Act.b")?,
+            gat_a: table.nm("Gat.a")?,
+            gat_b: table.nm("Gat.b")?,
+            gat_c: table.nm("Gat.c")?,
+            gat_d: table.nm("Gat.d")?,
+            cnt_a: table.nm("Cnt.a")?,
+            cnt_b: table.nm("Cnt.b")?,
+            cnt_c: table.nm("Cnt.c")?,
+            cnt_d: table.nm("Cnt.d")?,
+            cnt_e: table.nm("Cnt.e")?,
+            cnt_f: table.nm("Cnt.f")?,
+            m1_a: table.nm("M1.a")?,
+            m1_b: table.nm("M1.b")?,
+            m1_c1: table.nm("M1.c1")?,
+            m1_e: table.nm("M1.e")?,
+            v1_a: table.nm("V1.a")?,
+            v1_b: table.nm("V1.b")?,
+            v1_c: table.nm("V1.c")?,
+            v1_c1: table.nm("V1.c1")?,
+            m2_a: table.nm("M2.a")?,
+            m2_b: table.nm("M2.b")?,
+            m2_c: table.nm("M2.c")?,
+            m2_c1: table.nm("M2.c1")?,
+            psd_c: table.nm("pSD.c")?,
+            psd_c1: table.nm("pSD.c1")?,
+            psd_d: table.nm("pSD.d")?,
+            psd_d1: table.nm("pSD.d1")?,
+            psd_i: table.nm("pSD.i")?,
+            psd_j: table.nm("pSD.j")?,
+            nw_c: table.nm("NW.c")?,
+            nw_d: table.nm("NW.d")?,
+            nw_e: table.nm("NW.e")?,
+            gat_e: table.nm2("Gat.e")?,
+            m1_d: table.nm2("M1.d")?,
+            m2_d: table.nm2("M2.d")?,
+        })
+    }
+
+    /// Contact centre to gate centre where a contact sits between two gates.
+    pub fn contact_to_gate(&self) -> Nm {
+        self.cnt_a / 2 + self.cnt_f + self.gat_a / 2
+    }
+
+    /// Gate centre to gate centre with uncontacted diffusion between.
+    pub fn gate_pitch(&self) -> Nm {
+        self.gat_a + self.gat_b
+    }
+
+    /// Contact centre to the Activ edge beyond it.
+    pub fn contact_to_activ_edge(&self) -> Nm {
+        self.cnt_a / 2 + self.cnt_c
+    }
+
+    /// Contact centre to contact centre across a diffusion break.
+    pub fn break_pitch(&self) -> Nm {
+        2 * self.contact_to_activ_edge() + self.act_b
+    }
+
+    /// Half the side of the Metal1 pad that a Via1 needs, with its end caps along one axis.
+    pub fn via1_m1_half(&self) -> (Nm, Nm) {
+        (self.v1_a / 2 + self.v1_c1, self.v1_a / 2 + self.v1_c)
+    }
+}
+
+/// A Cont on Activ at (x, y) with its Metal1, end caps above and below.
+pub fn diffusion_contact(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
+    let h = r.cnt_a / 2;
+    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
+    cell.draw("Metal1", Rect::new(x - h, y - h - r.m1_c1, x + h, y + h + r.m1_c1));
+}
+
+/// A column of contacts on Activ from y0 to y1 (contact centres), at the contact pitch, joined by one Metal1 strip.
+pub fn diffusion_contacts(cell: &mut Cell, r: &Rules, x: Nm, y0: Nm, y1: Nm) {
+    let pitch = r.cnt_a + r.cnt_b;
+    let count = ((y1 - y0) / pitch).max(0) + 1;
+    let h = r.cnt_a / 2;
+    for i in 0..count {
+        let y = y0 + i * pitch;
+        cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
+    }
+    let top = y0 + (count - 1) * pitch;
+    cell.draw("Metal1", Rect::new(x - h, y0 - h - r.m1_c1, x + h, top + h + r.m1_c1));
+}
+
+/// A Cont on a GatPoly pad at (x, y), with the Metal1 over it running along x (end caps left and right).
+pub fn poly_contact(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
+    let h = r.cnt_a / 2;
+    let pad = h + r.cnt_d;
+    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
+    cell.draw("GatPoly", Rect::new(x - pad, y - pad, x + pad, y + pad));
+    cell.draw("Metal1", Rect::new(x - h - r.m1_c1, y - h, x + h + r.m1_c1, y + h));
+}
+
+/// A Via1 at (x, y) with Metal1 end caps along x and Metal2 end caps along y.
+pub fn via1(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
+    let h = r.v1_a / 2;
+    cell.draw("Via1", Rect::new(x - h, y - h, x + h, y + h));
+    cell.draw("Metal1", Rect::new(x - h - r.v1_c1, y - h - r.v1_c, x + h + r.v1_c1, y + h + r.v1_c));
+    cell.draw("Metal2", Rect::new(x - h - r.m2_c, y - h - r.m2_c1, x + h + r.m2_c, y + h + r.m2_c1));
+}
+
+/// A vertical gate from y0 to y1 at centre x.
+pub fn gate(cell: &mut Cell, r: &Rules, x: Nm, y0: Nm, y1: Nm) {
+    cell.draw("GatPoly", Rect::new(x - r.gat_a / 2, y0, x - r.gat_a / 2 + r.gat_a, y1));
+}
+
+/// A horizontal wire of a layer from x0 to x1, centred on y, of the given width.
+pub fn hwire(cell: &mut Cell, layer: &str, x0: Nm, x1: Nm, y: Nm, width: Nm) {
+    cell.draw(layer, Rect::new(x0, y - width / 2, x1, y - width / 2 + width));
+}
+
+/// A vertical wire of a layer from y0 to y1, centred on x, of the given width.
+pub fn vwire(cell: &mut Cell, layer: &str, x: Nm, y0: Nm, y1: Nm, width: Nm) {
+    cell.draw(layer, Rect::new(x - width / 2, y0, x - width / 2 + width, y1));
+}
