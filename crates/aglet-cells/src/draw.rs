@@ -45,3 +45,61 @@ pub fn draw(names: &[String], rules_path: &Path, template_path: &Path, out: &Pat
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+    }
+
+    /// Run `aglet draw` on a bad rule table and return its message, checking that nothing was written.
+    fn refused(rules: &Path, label: &str) -> String {
+        let out = std::env::temp_dir().join(format!("aglet-draw-{label}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&out);
+        let message = draw(&[], rules, &root().join("template/slice.toml"), &out).unwrap_err().0;
+        assert!(!out.exists(), "{label}: output was left in {}", out.display());
+        message
+    }
+
+    #[test]
+    fn missing_rule_table_stops_draw() {
+        let path = root().join("tests/cases/rules/no_such_table.toml");
+        let message = refused(&path, "missing");
+        assert!(message.contains("no_such_table.toml") && message.contains("can't read"), "{message}");
+    }
+
+    #[test]
+    fn garbled_rule_table_stops_draw() {
+        let message = refused(&root().join("tests/cases/rules/garbled.toml"), "garbled");
+        assert!(message.contains("garbled.toml"), "{message}");
+    }
+
+    #[test]
+    fn rule_table_for_another_kit_stops_draw() {
+        let message = refused(&root().join("tests/cases/rules/nokit.toml"), "nokit");
+        assert!(message.contains("nokit.toml") && message.contains("nokit"), "{message}");
+    }
+
+    #[test]
+    fn unknown_cell_stops_draw() {
+        let out = std::env::temp_dir().join(format!("aglet-draw-unknown-{}", std::process::id()));
+        let names = vec![tap_end::NAME.to_string(), "aglet_nokit_cell".to_string()];
+        let message = draw(&names, &root().join("rules/sg13g2.toml"), &root().join("template/slice.toml"), &out).unwrap_err().0;
+        assert!(message.contains("aglet_nokit_cell"), "{message}");
+        assert!(!out.exists(), "the tap was written before the unknown cell was refused");
+    }
+
+    #[test]
+    fn every_cell_draws() {
+        let out = std::env::temp_dir().join(format!("aglet-draw-all-{}", std::process::id()));
+        draw(&[], &root().join("rules/sg13g2.toml"), &root().join("template/slice.toml"), &out).unwrap();
+        for name in CELLS {
+            assert!(out.join("gds").join(format!("{name}.gds")).is_file(), "{name}");
+            assert!(out.join("lef").join(format!("{name}.lef")).is_file(), "{name}");
+        }
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+}

@@ -2,6 +2,7 @@
 
 pub mod cells;
 pub mod draw;
+pub mod drc;
 pub mod kit;
 pub mod ruletest;
 pub mod slice;

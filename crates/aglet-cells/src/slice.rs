@@ -4,7 +4,7 @@ use crate::kit::Rules;
 use crate::template::Template;
 use aglet_geom::{Cell, Direction, Nm, PinUse, Rect};
 
-/// A row cell of the given width in sites, with everything the template fixes.
+/// A row cell of the given width in sites, with everything the template fixes but the rail ports.
 pub fn frame(name: &str, sites: Nm, t: &Template, r: &Rules) -> Cell {
     let width = sites * t.site_width;
     let height = t.height;
@@ -29,11 +29,15 @@ pub fn frame(name: &str, sites: Nm, t: &Template, r: &Rules) -> Cell {
         }
     }
 
-    // rails
-    let half = t.rail_width / 2;
-    cell.pin("VSS", Direction::Inout, PinUse::Ground, &t.rail_layer, Rect::new(0, -half, width, half));
-    cell.pin("VDD", Direction::Inout, PinUse::Power, &t.rail_layer, Rect::new(0, height - half, width, height + half));
     cell
+}
+
+/// The rails as the last two ports, VDD then VSS, as the schematics list them.
+pub fn rails(cell: &mut Cell, t: &Template) {
+    let half = t.rail_width / 2;
+    let (width, height) = (cell.width, cell.height);
+    cell.pin("VDD", Direction::Inout, PinUse::Power, &t.rail_layer, Rect::new(0, height - half, width, height + half));
+    cell.pin("VSS", Direction::Inout, PinUse::Ground, &t.rail_layer, Rect::new(0, -half, width, half));
 }
 
 /// A spine segment of the named track, stopping short of both edges, as a pin.

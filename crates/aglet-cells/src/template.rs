@@ -46,8 +46,8 @@ struct TapToml {
     contact_pitch: f64,
 }
 
+// Unknown keys land in `tracks`, where only the spine names are accepted.
 #[derive(Debug, Clone, Deserialize)]
-#[serde(deny_unknown_fields)]
 struct SpinesToml {
     layer: String,
     width: f64,

@@ -111,7 +111,20 @@ pub fn to_text(cell: &Cell, class: MacroClass, site: Option<&str>) -> Result<Str
         divider_char: Some('/'),
         ..Default::default()
     };
-    lib.to_string().map_err(|e| Error(format!("{}: can't write LEF: {e:?}", cell.name)))
+    let text = lib.to_string().map_err(|e| Error(format!("{}: can't write LEF: {e:?}", cell.name)))?;
+    Ok(fix_macro_line(&text))
+}
+
+/// Drop the semicolon that lef21 0.2 writes after `MACRO name`, which OpenROAD's LEF reader refuses.
+fn fix_macro_line(text: &str) -> String {
+    text.lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) => format!("MACRO {name}"),
+            None => line.trim_end().to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n"
 }
 
 /// Write one macro's LEF, with a first line naming its generator.
@@ -134,7 +147,7 @@ mod tests {
         cell.pin("A", Direction::Input, PinUse::Signal, "Metal2", Rect::new(140, 105, 340, 3675));
         cell.draw("Metal1", Rect::new(160, 1000, 320, 1400));
         let text = to_text(&cell, MacroClass::Core, Some("CoreSite")).unwrap();
-        assert!(text.contains("MACRO aglet_test"), "{text}");
+        assert!(text.lines().any(|line| line == "MACRO aglet_test"), "{text}");
         assert!(text.contains("SITE CoreSite"), "{text}");
         assert!(text.contains("SIZE 0.96 BY 3.78"), "{text}");
         assert!(text.contains("OBS"), "{text}");

@@ -1,7 +1,7 @@
 //! aglet_pulse_latch_1: static latch with a clocked keeper, transparent while P is high
 
 use crate::kit::{diffusion_contacts, gate, hwire, poly_contact, via1, vwire, Rules};
-use crate::slice::{frame, spine};
+use crate::slice::{frame, rails, spine};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
 
@@ -40,7 +40,7 @@ const BRIDGE_TOP: f64 = 0.52;
 
 // Activ left edge of the first island and the extra pitch before the keeper's y gate (um)
 const FIRST_ACTIV: f64 = 0.24;
-const KEEPER_EXTRA: f64 = 0.05;
+const KEEPER_EXTRA: f64 = 0.09;
 
 /// Device widths of the schematic, in the order of the stick diagram.
 pub const WIDTHS: [(&str, f64); 4] = [("island 1 nmos", N1_TOP - N1_BOTTOM), ("island 1 pmos", P1_TOP - P1_BOTTOM), ("island 2 nmos", N2_TOP - N2_BOTTOM), ("island 2 pmos", P2_TOP - P2_BOTTOM)];
@@ -173,6 +173,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     spine(&mut cell, t, "P", Direction::Input, PinUse::Clock);
     spine(&mut cell, t, "PB", Direction::Input, PinUse::Clock);
     spine(&mut cell, t, "Q", Direction::Output, PinUse::Signal);
+    rails(&mut cell, t);
 
     for (name, x) in [("PB", c1), ("P", c2)] {
         if t.spine(name) != x {

@@ -1,0 +1,37 @@
+# AGLET top-level build
+
+AGLET := target/release/aglet
+CARGO_FLAGS := --release --locked
+
+.PHONY: all tools gds lef rust-test signoff pending test clean
+
+all: gds
+
+# command line and generators
+tools:
+	cargo build $(CARGO_FLAGS)
+
+# GDS in build/gds and LEF in build/lef
+gds: tools
+	$(AGLET) draw
+
+# copy freshly drawn LEF over the committed views
+lef: gds
+	cp build/lef/*.lef lef/
+
+rust-test:
+	cargo test $(CARGO_FLAGS)
+
+signoff: gds
+	signoff run signoff/aglet.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+# The pending list is printed even when sign-off fails, and the failure is kept.
+test: rust-test gds
+	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+// aglet_tap_end: ties only
+
+module aglet_tap_end ();
+endmodule
