@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rust-test signoff pending test clean
+.PHONY: all tools gds lef rules rust-test signoff pending test clean
 
 all: gds
 
@@ -19,6 +19,10 @@ gds: tools
 lef: gds
 	cp build/lef/*.lef lef/
 
+# every rule table entry at its value and one grid step under it, through the kit's DRC
+rules: tools
+	$(AGLET) rules check
+
 rust-test:
 	cargo test $(CARGO_FLAGS)
 
@@ -30,7 +34,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: rust-test gds
+test: rust-test rules gds
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -30,11 +30,13 @@ pub struct DrcOptions {
     /// A rule value file to hand to the deck in place of the kit's own.
     pub drc_json: Option<PathBuf>,
     pub timeout: Duration,
+    /// KLayout threads for every table of the deck; the runner takes them from its density option.
+    pub threads: usize,
 }
 
 impl Default for DrcOptions {
     fn default() -> Self {
-        DrcOptions { drc_json: None, timeout: Duration::from_secs(600) }
+        DrcOptions { drc_json: None, timeout: Duration::from_secs(600), threads: 1 }
     }
 }
 
@@ -65,7 +67,8 @@ pub fn run_kit_drc_with(gds: &Path, top: &str, run_dir: &Path, options: &DrcOpti
         .arg(format!("--path={}", gds.display()))
         .arg(format!("--topcell={top}"))
         .arg(format!("--run_dir={}", run_dir.display()))
-        .arg("--no_density");
+        .arg("--no_density")
+        .arg(format!("--density_thr={}", options.threads));
     let mut expected_json = None;
     if let Some(json) = &options.drc_json {
         // The runner falls back to the kit's file without an error when the given one is missing.

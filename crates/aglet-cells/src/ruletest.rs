@@ -412,8 +412,13 @@ impl Outcome {
         self.fail_rules.iter().any(|r| *r == self.rule)
     }
 
+    /// Rules other than its own in the entry's failing cell.
+    pub fn others(&self) -> Vec<String> {
+        self.fail_rules.iter().filter(|r| **r != self.rule).cloned().collect()
+    }
+
     pub fn behaves(&self) -> bool {
-        self.clean() && self.caught()
+        self.clean() && self.caught() && self.others().is_empty()
     }
 }
 
@@ -559,7 +564,7 @@ pub fn report(table: &RuleTable, comparisons: &[KitComparison], judgement: &Judg
     for (((rule, comparison), outcome), status) in table.rules.iter().zip(comparisons).zip(&judgement.outcomes).zip(statuses) {
         let passing = if outcome.clean() { "clean".to_string() } else { format!("flagged by {}", describe(&outcome.pass_rules)) };
         let failing = if outcome.caught() { format!("caught by {}", rule.name) } else { "not caught".to_string() };
-        let others: Vec<String> = outcome.fail_rules.iter().filter(|r| **r != rule.name).cloned().collect();
+        let others = outcome.others();
         let result = match status {
             Status::ListedMiss(reason) => format!("listed miss: {reason}"),
             Status::StaleRow(reason) => format!("stale pending row: {reason}"),
@@ -658,7 +663,11 @@ pub fn check(rules: &Path, out: &Path, pending: &Path) -> Result<()> {
     let statuses: Vec<Status> = judgement.outcomes.iter().map(|o| status(o, &rows)).collect();
     for (((rule, comparison), outcome), status) in table.rules.iter().zip(&comparisons).zip(&judgement.outcomes).zip(&statuses) {
         let passing = if outcome.clean() { "clean".to_string() } else { format!("flagged by {}", describe(&outcome.pass_rules)) };
-        let failing = if outcome.caught() { "caught".to_string() } else { format!("not caught (markers: {})", describe(&outcome.fail_rules)) };
+        let failing = match (outcome.caught(), outcome.others().is_empty()) {
+            (true, true) => "caught".to_string(),
+            (true, false) => format!("caught, also by {}", describe(&outcome.others())),
+            (false, _) => format!("not caught (markers: {})", describe(&outcome.fail_rules)),
+        };
         println!("{} {}: passing {passing}, failing {failing}, kit {}: {}", rule.name, value_text(rule), kit_text(comparison, rule), status.label());
     }
     for marker in &judgement.stray_pass {
@@ -719,6 +728,15 @@ mod tests {
         assert!(j.outcomes[0].behaves());
         assert!(!j.outcomes[1].caught());
         assert!(j.stray_fail.is_empty());
+    }
+
+    #[test]
+    fn own_rule_with_another_is_a_miss() {
+        let j = judge(&names(), &markers("empty.lyrdb"), &markers("caught_with_other.lyrdb"));
+        assert!(j.outcomes[0].caught());
+        assert_eq!(j.outcomes[0].others(), vec!["M1.d".to_string()]);
+        assert!(!j.outcomes[0].behaves());
+        assert_eq!(status(&j.outcomes[0], &BTreeMap::new()), Status::Miss);
     }
 
     #[test]

@@ -47,3 +47,57 @@ pub fn spine(cell: &mut Cell, t: &Template, name: &str, direction: Direction, us
     let rect = Rect::new(x - half, t.spine_end_gap, x + half, t.height - t.spine_end_gap);
     cell.pin(name, direction, use_, &t.spine_layer, rect);
 }
+
+/// Metal2 shapes that come nearer than `gap` to the top or bottom edge.
+pub fn metal2_near_edges(cell: &Cell, gap: Nm) -> Vec<Rect> {
+    cell.rects("Metal2").filter(|r| r.y0 < gap || r.y1 > cell.height - gap).copied().collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::draw::{build, CELLS};
+    use aglet_geom::{LayerMap, RuleTable};
+    use std::path::Path;
+
+    fn inputs() -> (Template, Rules) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let table = RuleTable::load(&root.join("rules/sg13g2.toml"), &LayerMap::kit().unwrap()).unwrap();
+        (Template::load(&root.join("template/slice.toml")).unwrap(), Rules::from_table(&table).unwrap())
+    }
+
+    #[test]
+    fn spine_gap_is_half_a_metal2_space() {
+        let (t, r) = inputs();
+        assert_eq!(2 * t.spine_end_gap, r.m2_b);
+    }
+
+    #[test]
+    fn every_metal2_shape_stops_short_of_the_edges() {
+        let (t, r) = inputs();
+        for name in CELLS {
+            let (cell, _) = build(name, &t, &r).unwrap();
+            assert!(metal2_near_edges(&cell, r.m2_b / 2).is_empty(), "{name}");
+        }
+    }
+
+    #[test]
+    fn spine_one_step_too_long_is_found() {
+        let (mut t, r) = inputs();
+        t.spine_end_gap -= aglet_geom::GRID;
+        let (cell, _) = build(crate::cells::pulse_latch::NAME, &t, &r).unwrap();
+        assert_eq!(metal2_near_edges(&cell, r.m2_b / 2).len(), 4, "the D, P, PB and Q spines");
+    }
+
+    #[test]
+    fn slices_are_whole_sites_with_both_rails() {
+        let (t, r) = inputs();
+        for name in CELLS {
+            let (cell, _) = build(name, &t, &r).unwrap();
+            assert_eq!(cell.height, t.height, "{name}");
+            assert!(cell.width > 0 && cell.width % t.site_width == 0, "{name}");
+            let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(&names[names.len() - 2..], ["VDD", "VSS"], "{name}");
+        }
+    }
+}

@@ -1,0 +1,148 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, and a second reading added three cases on the pulsed column's timing. This table keeps every finding with the fix that the project carries and the test or run that covers it. Where the part that answers a finding is not built yet, the part is named and its row stands in ``signoff/pending``. The toy circuits of the review are not the project's cells, so every covering test or run is made on AGLET's own extracted cells.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - high
+     - A clocked keeper holds until ``PB`` falls, so a ``PB`` that lags ``P`` by tens of picoseconds closes the capture window, while benches driven by exact complements pass.
+     - ``P`` and ``PB`` come from matched paths of one pulse generator, and the skew at the first and last latch is a specification row at every corner.
+     - ``pulse_skew`` in the locked limits, on the ``pulse`` bench of the extracted column (not built yet, ``aglet:spec:pulse_skew`` pending).
+   * - O2
+     - high
+     - A cut in the delay chain turns ``P`` into a copy of the clock, which an ideal-pulse capture check can't see.
+     - The ``capture`` bench shifts a fixed pattern at 500 MHz through the extracted column with its own generator and counts wrong bits.
+     - ``capture_errors`` and the ``delay_node_cut`` fault (bench and fault not built yet, both pending).
+   * - O3
+     - medium
+     - The pulse generator's outputs are constant in every steady state, so no Liberty function fits both the logic check and a ``CLK`` to ``P`` arc.
+     - The generator is signed off by its own bench with binding rows, and its Liberty and Verilog carry only the static function.
+     - The generator's ``bench`` and ``reason`` entries in ``signoff/aglet.toml``, with the cell (``cell:aglet_pulse_gen`` pending).
+   * - O4
+     - medium
+     - Bridging every spine through every slice joins a driver's input to its output, and pins of two stacked row cells on one track short across the row boundary.
+     - Spine segments stop 0.105 um short of both edges, and the column assembler bridges a track only where both slices carry the same net.
+     - The spine gap: the Rust tests ``spine_gap_is_half_a_metal2_space``, ``every_metal2_shape_stops_short_of_the_edges`` and ``spine_one_step_too_long_is_found``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: the column assembler (``column:sipo_pulsed`` pending).
+   * - O5
+     - medium
+     - The kit's power grid reaches only Metal1 and the top metals, so the columns' Metal4 pins meet none of it.
+     - ``demo`` has its own PDN script with a macro grid from Metal4 through Metal5 to a TopMetal1 strap over each column.
+     - The ``demo`` block (``block:demo`` pending).
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - A cut that leaves no pulse at all makes the 50% width measure fail, which voids the run instead of giving a failing figure.
+     - Benches print the wrong-bit count, which exists in every failure mode, the width measures are in the bench's ``may_fail``, and the fault cuts a node where ``P`` stays low.
+     - The ``capture`` bench and the ``delay_node_cut`` fault (both pending).
+   * - L2
+     - high
+     - An NMOS pass node keeps rising for tens of nanoseconds, so its level depends on when it is read, and a DC sweep disagrees with a transient by almost a factor of 2.
+     - The degraded level is read at the next edge of the 500 MHz clock and at the logic check's step time, and its second method is a transient of one pass device into the same load.
+     - The ``npass_level`` bench (``bench:npass_level`` and ``cell:aglet_npass_det_ff_1`` pending).
+   * - L3
+     - medium
+     - A lone test transistor trips LU.b, a contact pad at M1.a width trips M1.d, density runs by default, and a 0.005 um grid check rejects legal areas such as Act.d.
+     - Every rule test cell carries its own substrate tie and a tie in every NWell, every dimension not under test clears the other rules, DRC runs with ``--no_density``, areas are checked on the 0.000025 um2 grid and stepped by one side.
+     - ``aglet rules check`` in ``make test`` (42 entries, 39 behave and 3 are listed misses), and the Rust tests ``every_cell_carries_a_substrate_tie_and_its_wells_a_tie``, ``failing_structure_is_one_step_under_the_passing_one`` and ``area_on_area_grid_passes``.
+   * - L4
+     - medium
+     - The kit's rule value file names Metal2 rules by generic keys (``Mn_b``) and lacks M2.c1, so a lookup by rule name finds nothing.
+     - Every entry carries an explicit key or the reason it has none, and an entry without a key is compared with the kit's DRC rule tables.
+     - ``aglet rules check`` (every entry agrees with the kit) and the Rust tests ``missing_key_fails`` and ``kit_comparison_by_key_and_by_table``, which make a missing and a garbled key fail.
+   * - L5
+     - medium
+     - A hold time between -20 and -10 ps is never bracketed by a bisection that starts at 0, which then reports 0 ps.
+     - The search simulates both ends of its bracket, widens on a fixed schedule into negative values, and fails a point that never brackets.
+     - The bracketed search of ``aglet char`` and its tests (``char:liberty`` pending).
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - Kit grids, full-cycle windows and long bisections put characterisation alone at about five times the whole CI budget.
+     - One-edge windows from a set state, 3x3 constraint points, small tables for columns, five narrowing steps, a 10 ps step, and a cap per CI stage.
+     - ``doc/ci_budget.md``, measured with ``taskset -c 0,1``, and ``aglet char`` (``char:liberty`` pending).
+   * - B2
+     - high
+     - A plain ``make`` in every fault's copy would redraw, characterise and route everything once per fault.
+     - Each fault's build remakes only what its check reads.
+     - The ``rule_lowered`` fault, whose build is ``make gds`` and which ``drc`` catches in ``signoff run``. The other four faults are pending.
+   * - B3
+     - medium
+     - ``rowblock`` routed with the central cells only fails the ``routed`` check once further cells exist.
+     - ``rowblock`` holds every row cell that exists and is routed on every run.
+     - The ``rowblock`` block (``block:rowblock`` and ``aglet:routed`` pending).
+   * - B4
+     - medium
+     - One- and two-pitch quantisation makes a master-slave bit 1.43 times the kit flip-flop's area, and a pulse generator at the kit's density does not fit one pitch.
+     - Slices are any whole number of sites wide, spines sit at fixed positions, narrow rows are padded with tap slices, and per-bit area counts padding and end caps.
+     - The Rust test ``slices_are_whole_sites_with_both_rails`` and the ``abutment`` check. Per-bit area comes with the columns (pending).
+   * - B5
+     - medium
+     - Requiring all ten circuits to fit before any further one is drawn blocks the library.
+     - The spine positions are fixed by the central circuits, the others are estimated at the kit's density, and a misfit takes more sites.
+     - The fit table of ``doc/template.md``.
+
+Second review
+-------------
+
+These three cases came from reading the plan and the specification, with nothing simulated. Each is now a row of the locked limits, and each will be shown or refuted on the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - A shift hold margin of a few picoseconds at the fast corner turns negative when mismatch slows the delay chain and speeds the previous latch, and only capture was sampled.
+     - ``shift_hold_margin_mismatch`` holds the margin over 30 samples at the typical and fast corners, with mismatch in the clock driver, the pulse generator and every latch.
+     - The ``shift`` bench (``aglet:spec:shift_hold_margin_mismatch`` pending).
+   * - S2
+     - high
+     - A capture margin found against an ideal pulse passes while the keeper, held until a late ``PB`` falls, leaves less clean window than the latch needs.
+     - The minimum window is found by replaying each latch's own ``P`` and ``PB`` waveforms with their closing edges moved earlier, and ``capture_errors_mismatch`` counts wrong bits over the same 30 samples.
+     - The ``capture`` bench (``aglet:spec:capture_margin``, ``capture_margin_mismatch`` and ``capture_errors_mismatch`` pending).
+   * - S3
+     - high
+     - A skew row on the opening edge only passes a ``PB`` that rises well after ``P`` falls, while the PMOS half of the input gate still passes new data.
+     - ``pulse_skew`` bounds the skew at both edges, and the hold bench takes the window as closed at the later of ``P`` falling and ``PB`` rising.
+     - The ``pulse`` and ``shift`` benches (``aglet:spec:pulse_skew`` and ``aglet:spec:shift_hold_margin`` pending).
