@@ -22,15 +22,16 @@ make
 make test
 ```
 
-`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` runs the Rust tests, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when `signoff run` fails.
+`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` runs the Rust tests and the rule table test, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails.
 
 | Target | What it does |
 |---|---|
 | `make` or `make gds` | builds `aglet` and draws every cell |
 | `make lef` | copies the drawn LEF over the committed views in `lef/` |
+| `make rules` | the rule table test, `aglet rules check`, with its report in `build/rules/report.md` |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
-| `make test` | the Rust tests, sign-off and the open items, as CI runs them |
+| `make test` | the Rust tests, the rule table test, sign-off and the open items, as CI runs them |
 
 GDS is never committed. The LEF views in `lef/` are committed, and sign-off compares them with the ones just drawn, so run `make lef` after you change a generator, the rule table or the template.
 
@@ -47,6 +48,8 @@ The project needs the `signoff` command, which judges what the project has built
 ## The rule table
 
 Each entry of `rules/sg13g2.toml` holds the rule name as the kit spells it, its kind, its layers by the kit's names, its minimum value in micrometres, a citation of the form `SG13G2 Layout Rules, section 5.16, M1.b`, and either its key in the kit's rule value file or the reason it has none. `aglet` refuses a table with an entry that has no citation, a value off the 0.005 um grid, an unknown layer or a duplicate name, and a table for any kit but `ihp-sg13g2`. It then names the file and the entry and writes nothing.
+
+`aglet rules check` proves each entry against the kit. It draws every entry at its value into one GDS and one grid step under it into another, each structure in its own cell with its own substrate and NWell ties, and runs the kit's `run_drc.py --no_density` once on each. An entry behaves when its passing cell is clean and its failing cell shows its own rule and no other. Each value is also compared with the kit's rule value file through the entry's key, or with the kit's DRC rule tables where it has none. An entry that does not behave must stand in `signoff/pending` as `rules:NAME` with its reason, and a row for an entry that behaves fails the test too.
 
 ## Layout
 
