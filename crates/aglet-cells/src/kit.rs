@@ -148,6 +148,35 @@ pub fn via1(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
     cell.draw("Metal2", Rect::new(x - h - r.m2_c, y - h - r.m2_c1, x + h + r.m2_c, y + h + r.m2_c1));
 }
 
+/// A poly contact whose Metal1 end caps run along y.
+pub fn poly_contact_vertical(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
+    let h = r.cnt_a / 2;
+    let pad = h + r.cnt_d;
+    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
+    cell.draw("GatPoly", Rect::new(x - pad, y - pad, x + pad, y + pad));
+    cell.draw("Metal1", Rect::new(x - h, y - h - r.m1_c1, x + h, y + h + r.m1_c1));
+}
+
+/// A Via1 whose Metal1 and Metal2 end caps both run along y.
+pub fn via1_vertical(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
+    via1_oriented(cell, r, x, y, false, false);
+}
+
+/// A Via1 with its Metal1 and Metal2 end caps each along x or along y.
+pub fn via1_oriented(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, metal1_along_x: bool, metal2_along_x: bool) {
+    let h = r.v1_a / 2;
+    cell.draw("Via1", Rect::new(x - h, y - h, x + h, y + h));
+    let (m1x, m1y) = if metal1_along_x { (r.v1_c1, r.v1_c) } else { (r.v1_c, r.v1_c1) };
+    let (m2x, m2y) = if metal2_along_x { (r.m2_c1, r.m2_c) } else { (r.m2_c, r.m2_c1) };
+    cell.draw("Metal1", Rect::new(x - h - m1x, y - h - m1y, x + h + m1x, y + h + m1y));
+    cell.draw("Metal2", Rect::new(x - h - m2x, y - h - m2y, x + h + m2x, y + h + m2y));
+}
+
+/// Length of a Metal1 pad of the given width that meets the Metal1 area rule, on the grid.
+pub fn pad_length(r: &Rules, width: Nm) -> Nm {
+    aglet_geom::grid::snap_up((r.m1_d + width - 1) / width)
+}
+
 /// A vertical gate from y0 to y1 at centre x.
 pub fn gate(cell: &mut Cell, r: &Rules, x: Nm, y0: Nm, y1: Nm) {
     cell.draw("GatPoly", Rect::new(x - r.gat_a / 2, y0, x - r.gat_a / 2 + r.gat_a, y1));

@@ -1,6 +1,6 @@
 //! aglet_pulse_latch_1: static latch with a clocked keeper, transparent while P is high
 
-use crate::kit::{diffusion_contacts, gate, hwire, poly_contact, via1, vwire, Rules};
+use crate::kit::{diffusion_contacts, gate, hwire, poly_contact, pad_length, poly_contact_vertical, via1, via1_vertical, vwire, Rules};
 use crate::slice::{frame, rails, spine};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
@@ -181,26 +181,4 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
         }
     }
     Ok(cell)
-}
-
-/// Length of a Metal1 pad of the given width that meets the Metal1 area rule, on the grid.
-fn pad_length(r: &Rules, width: Nm) -> Nm {
-    aglet_geom::grid::snap_up((r.m1_d + width - 1) / width)
-}
-
-/// A poly contact whose Metal1 end caps run along y.
-fn poly_contact_vertical(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
-    let h = r.cnt_a / 2;
-    let pad = h + r.cnt_d;
-    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
-    cell.draw("GatPoly", Rect::new(x - pad, y - pad, x + pad, y + pad));
-    cell.draw("Metal1", Rect::new(x - h, y - h - r.m1_c1, x + h, y + h + r.m1_c1));
-}
-
-/// A Via1 whose Metal1 and Metal2 end caps both run along y.
-fn via1_vertical(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
-    let h = r.v1_a / 2;
-    cell.draw("Via1", Rect::new(x - h, y - h, x + h, y + h));
-    cell.draw("Metal1", Rect::new(x - h - r.v1_c, y - h - r.v1_c1, x + h + r.v1_c, y + h + r.v1_c1));
-    cell.draw("Metal2", Rect::new(x - h - r.m2_c, y - h - r.m2_c1, x + h + r.m2_c, y + h + r.m2_c1));
 }

@@ -1,0 +1,47 @@
+* aglet_ms_dff_1: transmission-gate master-slave flip-flop, positive edge, local clock inverters
+
+.subckt aglet_ms_dff_1 D CLK Q VDD VSS
+
+* input inverter
+XN0 dn D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP0 dn D VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* local clock inverters, cn low and cp high while CLK is high
+XN1 cn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP1 cn CLK VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN2 cp cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP2 cp cn VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* master transmission gate, open while CLK is low
+XN3 dn cn m VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP3 dn cp m VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* master keeper, on while CLK is high
+XN4 m cp mkn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN5 mkn mb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP4 m cn mkp VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP5 mkp mb VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* master inverter
+XN6 mb m VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP6 mb m VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* slave transmission gate, open while CLK is high
+XN7 mb cp s VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP7 mb cn s VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* slave keeper, on while CLK is low
+XN8 s cn skn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN9 skn sb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP8 s cp skp VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP9 skp sb VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* slave inverter
+XN10 sb s VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP10 sb s VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+* output inverter
+XN11 Q sb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP11 Q sb VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+
+.ends aglet_ms_dff_1
