@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules rust-test signoff pending test clean
+.PHONY: all tools gds lef rules rust-test signoff pending compare test clean
 
 all: gds
 
@@ -29,12 +29,17 @@ rust-test:
 signoff: gds
 	signoff run signoff/aglet.toml
 
+# storage cells beside the kit's flip-flop, extracted and measured alike, into doc/compare.md
+compare: gds
+	signoff extract signoff/aglet.toml aglet_ms_dff_1 aglet_pulse_latch_1 sg13g2_dfrbpq_1 --out build/char/compare/extract
+	$(AGLET) compare
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: rust-test rules gds
+test: rust-test rules gds compare
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

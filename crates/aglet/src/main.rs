@@ -29,6 +29,26 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Measure the master-slave flip-flop and the pulsed latch beside the kit's flip-flop and write the comparison page
+    Compare {
+        /// Project cells to measure on their schematics in cells/, all of them when none is named
+        #[arg(long, num_args = 0.., value_delimiter = ',', value_name = "CELL")]
+        schematic: Option<Vec<String>>,
+        #[arg(long, default_value = "signoff/aglet.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
+        #[arg(long, default_value = "cells")]
+        cells: PathBuf,
+        #[arg(long, default_value = "lef")]
+        lef: PathBuf,
+        #[arg(long, default_value = "build/char/compare")]
+        out: PathBuf,
+        #[arg(long, default_value = "doc/compare.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
 }
 
 #[derive(Subcommand)]
@@ -49,6 +69,16 @@ fn main() -> ExitCode {
     let result = match args.command {
         Command::Rules { command: RulesCommand::Check { rules, out, pending } } => aglet_cells::ruletest::check(&rules, &out, &pending),
         Command::Draw { cells, rules, template, out } => aglet_cells::draw::draw(&cells, &rules, &template, &out),
+        Command::Compare { schematic, limits, extracted, cells, lef, out, report, pending } => {
+            let schematic_cells = match schematic {
+                Some(named) if named.is_empty() => aglet_char::compare::PROJECT_CELLS.map(String::from).to_vec(),
+                Some(named) => named,
+                None => Vec::new(),
+            };
+            let command = std::iter::once("aglet".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+            let options = aglet_char::compare::Options { limits, extracted, schematics: cells, schematic_cells, lef, out, report, pending, command };
+            aglet_char::compare::run(&options).map_err(|e| aglet_geom::Error::new(e.to_string()))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

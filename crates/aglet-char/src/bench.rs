@@ -1,0 +1,406 @@
+//! Storage cell benches
+
+use crate::error::{Error, Result};
+use crate::fail;
+use crate::netlist::number;
+use crate::spice::{seconds, trim, Analysis, Corner, Deck, Values};
+use std::path::{Path, PathBuf};
+
+/// Input slew from 20% to 80%, the first index point of the kit's tables.
+pub const SLEW: f64 = 18.6e-12;
+pub const LOAD: f64 = 15e-15;
+pub const PULSE_WIDTH: f64 = 150e-12;
+pub const PERIOD: f64 = 2e-9;
+
+/// Data patterns of the energy bench, one bit a cycle, read as a loop.
+pub const PATTERNS: [(&str, &str); 5] = [
+    ("zeros", "0000000000000000"),
+    ("ones", "1111111111111111"),
+    ("25", "0000111100001111"),
+    ("50", "0011001100110011"),
+    ("100", "0101010101010101"),
+];
+
+// step limits
+pub const DELAY_STEPS: usize = 3_000;
+pub const SEARCH_STEPS: usize = 6_000;
+pub const ENERGY_STEPS: usize = 15_000;
+pub const STATE_STEPS: usize = 3_000;
+pub const OPERATING_ITERATIONS: usize = 200;
+
+const FIRST_EDGE: f64 = 0.2e-9;
+const CLOCK_HIGH: f64 = 0.4e-9;
+/// The search watches Q this long after the later of D and the clock.
+const SEARCH_WINDOW: f64 = 1.5e-9;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Drive {
+    /// A rising `CLK` edge captures.
+    Clock,
+    /// A `P` pulse with its complement `PB` captures.
+    Pulse,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub drive: Drive,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+}
+
+impl Cell {
+    /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there.
+    pub fn new(name: &str, netlist: &Path) -> Result<Cell> {
+        let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+        let Some(ports) = text.lines().find_map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            (words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name).then(|| words[2..].iter().map(|w| w.to_string()).collect::<Vec<_>>())
+        }) else {
+            fail!("{}: no subcircuit {name}", netlist.display());
+        };
+        let drive = if ports.iter().any(|p| p == "P") { Drive::Pulse } else { Drive::Clock };
+        let needed: &[&str] = match drive {
+            Drive::Clock => &["D", "CLK", "Q", "VDD", "VSS"],
+            Drive::Pulse => &["D", "P", "PB", "Q", "VDD", "VSS"],
+        };
+        for port in needed {
+            if !ports.iter().any(|p| p == port) {
+                fail!("{}: {name} has no port {port}", netlist.display());
+            }
+        }
+        let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+        Ok(Cell { name: name.to_string(), drive, netlist, ports })
+    }
+
+    /// An instance of copy `tag`, with `RESET_B` tied to its supply.
+    pub fn instance(&self, tag: &str) -> Result<String> {
+        let mut words = vec![format!("x_{tag}")];
+        for port in &self.ports {
+            words.push(match port.as_str() {
+                "D" => format!("d_{tag}"),
+                "Q" => format!("q_{tag}"),
+                "CLK" => "clk".to_string(),
+                "P" => "p".to_string(),
+                "PB" => "pb".to_string(),
+                "VDD" | "RESET_B" => format!("vdd_{tag}"),
+                "VSS" => "vss".to_string(),
+                other => fail!("{}: no bench connection for port {other}", self.name),
+            });
+        }
+        words.push(self.name.clone());
+        Ok(words.join(" "))
+    }
+
+    /// The clock input's name in the results, `CLK` or `P`.
+    pub fn clock_name(&self) -> &'static str {
+        match self.drive {
+            Drive::Clock => "CLK",
+            Drive::Pulse => "P",
+        }
+    }
+}
+
+/// A piecewise-linear source from a start level and edges given by their 50% time, each a linear ramp of `ramp` from rail to rail.
+pub fn pwl(start: f64, edges: &[(f64, f64)], ramp: f64) -> Result<String> {
+    let mut points = vec![format!("0 {}", trim(start, 4))];
+    let mut level = start;
+    let mut last = 0.0;
+    for &(time, next) in edges {
+        let begin = time - ramp / 2.0;
+        if begin <= last {
+            fail!("an edge at {:.1} ps overlaps the one before or time zero", time * 1e12);
+        }
+        points.push(format!("{} {}", seconds(begin), trim(level, 4)));
+        points.push(format!("{} {}", seconds(time + ramp / 2.0), trim(next, 4)));
+        level = next;
+        last = time + ramp / 2.0;
+    }
+    Ok(format!("pwl({})", points.join(" ")))
+}
+
+fn ramp() -> f64 {
+    SLEW / 0.6
+}
+
+/// The clock sources that capture at each event time.
+fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) -> Result<Vec<String>> {
+    let width = match cell.drive {
+        Drive::Clock => high,
+        Drive::Pulse => PULSE_WIDTH,
+    };
+    let rising: Vec<(f64, f64)> = events.iter().flat_map(|&t| [(t, vdd), (t + width, 0.0)]).collect();
+    let falling: Vec<(f64, f64)> = events.iter().flat_map(|&t| [(t, 0.0), (t + width, vdd)]).collect();
+    Ok(match cell.drive {
+        Drive::Clock => vec![format!("vclk clk 0 {}", pwl(0.0, &rising, ramp)?)],
+        Drive::Pulse => vec![format!("vp p 0 {}", pwl(0.0, &rising, ramp)?), format!("vpb pb 0 {}", pwl(vdd, &falling, ramp)?)],
+    })
+}
+
+fn supplies(vdd: f64, tags: &[&str]) -> Vec<String> {
+    let mut lines = vec!["vvss vss 0 0".to_string()];
+    lines.extend(tags.iter().map(|tag| format!("vvdd_{tag} vdd_{tag} 0 {}", trim(vdd, 4))));
+    lines
+}
+
+fn number_text(value: f64) -> String {
+    format!("{value:e}")
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Delay {
+    pub rise: f64,
+    pub fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+/// Q rises on the second capture and falls on the third, each from a settled state.
+pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result<Deck> {
+    let (slew, load) = slew_load;
+    let vdd = corner.vdd;
+    let events = [FIRST_EDGE, FIRST_EDGE + 1e-9, FIRST_EDGE + 2e-9];
+    let ramp = slew / 0.6;
+    let mut circuit = supplies(vdd, &["a"]);
+    circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp)?);
+    circuit.push(format!("vd_a d_a 0 {}", pwl(0.0, &[(events[1] - 0.4e-9, vdd), (events[2] - 0.4e-9, 0.0)], ramp)?));
+    circuit.push(cell.instance("a")?);
+    circuit.push(format!("cload_a q_a 0 {}f", trim(load * 1e15, 4)));
+
+    let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
+    let after_rise = seconds(events[1] - 0.1e-9);
+    let after_fall = seconds(events[2] - 0.1e-9);
+    let control = vec![
+        format!("meas tran when_rise when v(q_a)={half} rise=1 td={after_rise}"),
+        format!("meas tran when_fall when v(q_a)={half} fall=1 td={after_fall}"),
+        format!("meas tran when_rise_low when v(q_a)={low} rise=1 td={after_rise}"),
+        format!("meas tran when_rise_high when v(q_a)={high} rise=1 td={after_rise}"),
+        format!("meas tran when_fall_high when v(q_a)={high} fall=1 td={after_fall}"),
+        format!("meas tran when_fall_low when v(q_a)={low} fall=1 td={after_fall}"),
+        format!("let clock_to_q_rise = when_rise - {}", number_text(events[1])),
+        format!("let clock_to_q_fall = when_fall - {}", number_text(events[2])),
+        "let transition_rise = when_rise_high - when_rise_low".to_string(),
+        "let transition_fall = when_fall_low - when_fall_high".to_string(),
+    ];
+    Ok(Deck {
+        title: format!("aglet compare delay of {}", cell.name),
+        corner: corner.clone(),
+        netlists: vec![cell.netlist.clone()],
+        circuit,
+        analysis: Analysis::Transient { stop: events[2] + 0.8e-9, step_limit: DELAY_STEPS },
+        control,
+        required: ["clock_to_q_rise", "clock_to_q_fall", "transition_rise", "transition_fall"].map(String::from).to_vec(),
+        optional: vec![],
+    })
+}
+
+pub fn read_delay(values: &Values) -> Result<Delay> {
+    let delay = Delay {
+        rise: values["clock_to_q_rise"],
+        fall: values["clock_to_q_fall"],
+        rise_transition: values["transition_rise"],
+        fall_transition: values["transition_fall"],
+    };
+    for (name, value) in [("rise", delay.rise), ("fall", delay.fall), ("rise transition", delay.rise_transition), ("fall transition", delay.fall_transition)] {
+        if !(value > 0.0 && value < 0.8e-9) {
+            fail!("Q {name} of {:.1} ps lies outside the capture window", value * 1e12);
+        }
+    }
+    Ok(delay)
+}
+
+/// Two copies, D at `offset` and at `offset + probe` before the clock, each from the opposite settled state.
+pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, probe: f64) -> Result<Deck> {
+    let vdd = corner.vdd;
+    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let offsets = [offset, offset + probe];
+    let earliest = offsets.iter().cloned().fold(0.0, f64::max);
+    let latest = offsets.iter().cloned().fold(0.0, f64::min);
+    let capture = FIRST_EDGE + 0.6e-9 + earliest;
+    let stop = capture - latest + SEARCH_WINDOW;
+
+    let mut circuit = supplies(vdd, &["a", "b"]);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, ramp())?);
+    let half = trim(0.5 * vdd, 4);
+    let direction = if rising { "rise" } else { "fall" };
+    let mut control = Vec::new();
+    for (tag, offset) in ["a", "b"].iter().zip(offsets) {
+        let d_time = capture - offset;
+        circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], ramp())?));
+        circuit.push(cell.instance(tag)?);
+        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(FIRST_EDGE + 0.5e-9)));
+        control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
+        control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
+    }
+    Ok(Deck {
+        title: format!("aglet compare D to Q of {}, D {direction} {:.1} ps before {}", cell.name, offset * 1e12, cell.clock_name()),
+        corner: corner.clone(),
+        netlists: vec![cell.netlist.clone()],
+        circuit,
+        analysis: Analysis::Transient { stop, step_limit: SEARCH_STEPS },
+        control,
+        required: vec!["q_end_a".to_string(), "q_end_b".to_string()],
+        optional: vec!["d_to_q_a".to_string(), "d_to_q_b".to_string()],
+    })
+}
+
+/// D to Q of one copy, or `None` where Q stayed. Q left between the two 10% bands is undecided and fails.
+pub fn flip(q_end: f64, d_to_q: Option<f64>, vdd: f64, rising: bool) -> Result<Option<f64>> {
+    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let flipped = (q_end - to).abs() <= 0.1 * vdd;
+    let stayed = (q_end - from).abs() <= 0.1 * vdd;
+    match (flipped, stayed, d_to_q) {
+        (true, _, Some(time)) if time > 0.0 => Ok(Some(time)),
+        (true, _, Some(time)) => fail!("Q flipped {:.1} ps before D moved", -time * 1e12),
+        (true, _, None) => fail!("Q ended at {q_end:.3} V without crossing 50%"),
+        (false, true, None) => Ok(None),
+        (false, true, Some(_)) => fail!("Q crossed 50% and came back to {q_end:.3} V"),
+        (false, false, _) => fail!("Q ended at {q_end:.3} V, undecided"),
+    }
+}
+
+/// One settling capture and 16 measured cycles of a pattern. The charge is taken over 16 whole periods that start and end where every node is quiet.
+pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> {
+    let vdd = corner.vdd;
+    let bits = pattern_bits(pattern)?;
+    let cycles = bits.len();
+    let level = |bit: bool| if bit { vdd } else { 0.0 };
+    let events: Vec<f64> = (0..=cycles).map(|k| 0.5e-9 + k as f64 * PERIOD).collect();
+
+    // each bit is set up 0.75 ns before its capture, the last one first for the settling capture
+    let mut sequence = vec![bits[cycles - 1]];
+    sequence.extend(&bits);
+    let mut edges = Vec::new();
+    for k in 1..sequence.len() {
+        if sequence[k] != sequence[k - 1] {
+            edges.push((events[k] - 0.75e-9, level(sequence[k])));
+        }
+    }
+
+    let mut circuit = supplies(vdd, &["a"]);
+    circuit.extend(clock_sources(cell, vdd, &events, PERIOD / 2.0, ramp())?);
+    circuit.push(format!("vd_a d_a 0 {}", pwl(level(sequence[0]), &edges, ramp())?));
+    circuit.push(cell.instance("a")?);
+    circuit.push(format!("cload_a q_a 0 {}f", trim(LOAD * 1e15, 4)));
+
+    let start = events[1] - 0.25e-9;
+    let stop = start + cycles as f64 * PERIOD;
+    let control = vec![
+        format!("meas tran charge_a integ i(vvdd_a) from={} to={}", seconds(start), seconds(stop)),
+        format!("let energy = -charge_a * {} / {cycles}", trim(vdd, 4)),
+        "let q_end_a = v(q_a)[length(time) - 1]".to_string(),
+    ];
+    Ok(Deck {
+        title: format!("aglet compare energy of {}, pattern {pattern}", cell.name),
+        corner: corner.clone(),
+        netlists: vec![cell.netlist.clone()],
+        circuit,
+        analysis: Analysis::Transient { stop, step_limit: ENERGY_STEPS },
+        control,
+        required: vec!["energy".to_string(), "q_end_a".to_string()],
+        optional: vec![],
+    })
+}
+
+/// The energy per cycle, once Q is found holding the pattern's last bit.
+pub fn read_energy(values: &Values, pattern: &str, vdd: f64) -> Result<f64> {
+    let bits = pattern_bits(pattern)?;
+    let last = if bits[bits.len() - 1] { vdd } else { 0.0 };
+    if (values["q_end_a"] - last).abs() > 0.1 * vdd {
+        fail!("Q ends at {:.3} V, not at the pattern's last bit", values["q_end_a"]);
+    }
+    let energy = values["energy"];
+    if energy <= 0.0 {
+        fail!("energy per cycle of {:.3} fJ is not positive", energy * 1e15);
+    }
+    Ok(energy)
+}
+
+pub fn pattern_bits(pattern: &str) -> Result<Vec<bool>> {
+    if pattern.len() < 2 || pattern.chars().any(|c| c != '0' && c != '1') {
+        fail!("pattern '{pattern}' is not a string of at least two 0s and 1s");
+    }
+    Ok(pattern.chars().map(|c| c == '1').collect())
+}
+
+/// The share of cycles in which D changes, the pattern read as a loop.
+pub fn activity(pattern: &str) -> Result<f64> {
+    let bits = pattern_bits(pattern)?;
+    let changes = (0..bits.len()).filter(|&k| bits[k] != bits[(k + bits.len() - 1) % bits.len()]).count();
+    Ok(changes as f64 / bits.len() as f64)
+}
+
+/// Copy a stores a 0 and copy b a 1, each on its own supply. The deck writes every node voltage at its end for the operating point.
+pub fn state_deck(cell: &Cell, corner: &Corner) -> Result<Deck> {
+    let vdd = corner.vdd;
+    let mut circuit = supplies(vdd, &["a", "b"]);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE], CLOCK_HIGH, ramp())?);
+    circuit.push("vd_a d_a 0 0".to_string());
+    circuit.push(format!("vd_b d_b 0 {}", trim(vdd, 4)));
+    for tag in ["a", "b"] {
+        circuit.push(cell.instance(tag)?);
+        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+    }
+    Ok(Deck {
+        title: format!("aglet compare stored states of {}", cell.name),
+        corner: corner.clone(),
+        netlists: vec![cell.netlist.clone()],
+        circuit,
+        analysis: Analysis::Transient { stop: FIRST_EDGE + 1.8e-9, step_limit: STATE_STEPS },
+        control: vec!["wrnodev nodes.txt".to_string()],
+        required: vec![],
+        optional: vec![],
+    })
+}
+
+/// `.nodeset` lines from the node voltages that ngspice wrote at the end of a transient.
+pub fn nodesets(text: &str) -> Result<Vec<String>> {
+    let mut lines = Vec::new();
+    for line in text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('*')) {
+        let Some(rest) = line.strip_prefix(".ic ") else {
+            fail!("node voltage line '{line}' is garbled");
+        };
+        let Some((node, value)) = rest.split_once('=') else {
+            fail!("node voltage line '{line}' is garbled");
+        };
+        let node = node.trim();
+        if !(node.starts_with("v(") && node.ends_with(')')) || number(value.trim()).is_none() {
+            fail!("node voltage line '{line}' is garbled");
+        }
+        lines.push(format!(".nodeset {node}={}", value.trim()));
+    }
+    if lines.is_empty() {
+        fail!("no node voltages");
+    }
+    Ok(lines)
+}
+
+/// The operating point of the stored states, started from the node voltages of the state deck.
+pub fn leakage_deck(cell: &Cell, corner: &Corner, nodesets: Vec<String>) -> Result<Deck> {
+    let mut deck = state_deck(cell, corner)?;
+    deck.title = format!("aglet compare leakage of {}", cell.name);
+    deck.circuit.extend(nodesets);
+    deck.analysis = Analysis::Operating { iteration_limit: OPERATING_ITERATIONS };
+    let vdd = trim(corner.vdd, 4);
+    deck.control = vec![
+        format!("let leakage_low = -i(vvdd_a) * {vdd}"),
+        format!("let leakage_high = -i(vvdd_b) * {vdd}"),
+        "let q_low = v(q_a)".to_string(),
+        "let q_high = v(q_b)".to_string(),
+    ];
+    deck.required = ["leakage_low", "leakage_high", "q_low", "q_high"].map(String::from).to_vec();
+    Ok(deck)
+}
+
+/// Leakage with Q low and with Q high, once both copies are found in their states.
+pub fn read_leakage(values: &Values, vdd: f64) -> Result<(f64, f64)> {
+    if values["q_low"].abs() > 0.1 * vdd || (values["q_high"] - vdd).abs() > 0.1 * vdd {
+        fail!("the operating point lost the stored states (Q at {:.3} V and {:.3} V)", values["q_low"], values["q_high"]);
+    }
+    let (low, high) = (values["leakage_low"], values["leakage_high"]);
+    if !(low > 0.0 && high > 0.0) {
+        fail!("leakage of {:.1} pW and {:.1} pW is not positive", low * 1e12, high * 1e12);
+    }
+    Ok((low, high))
+}

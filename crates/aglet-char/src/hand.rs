@@ -1,0 +1,127 @@
+//! Clock energy by hand
+
+use crate::error::Result;
+use crate::fail;
+use crate::netlist::{Subckt, Transistor};
+use std::collections::BTreeSet;
+
+const EPSILON_OXIDE: f64 = 3.9 * 8.854e-12;
+
+/// Oxide and junction values of the kit's lv PSP model cards at tt, in F/m2, F/m and m.
+struct Device {
+    oxide: f64,
+    junction_bottom: f64,
+    junction_sti: f64,
+    junction_gate: f64,
+}
+
+const NMOS: Device = Device { oxide: 2.2404e-9, junction_bottom: 0.97636e-3, junction_sti: 2.5279e-11, junction_gate: 3e-11 };
+const PMOS: Device = Device { oxide: 1.9704e-9, junction_bottom: 0.86306e-3, junction_sti: 3.1915e-11, junction_gate: 2.7474e-11 };
+
+/// The kit's drain length for a schematic device without drawn areas.
+const DRAIN_LENGTH: f64 = 0.34e-6;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ClockNet {
+    pub net: String,
+    pub gates: f64,
+    pub diffusion: f64,
+    pub wiring: f64,
+}
+
+impl ClockNet {
+    pub fn capacitance(&self) -> f64 {
+        self.gates + self.diffusion + self.wiring
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct HandEnergy {
+    pub nets: Vec<ClockNet>,
+    /// Energy per clock cycle drawn from VDD, each net charged once.
+    pub energy: f64,
+}
+
+/// The outputs of the static inverters that the clock input drives, and of the inverters that those drive.
+pub fn clock_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<BTreeSet<String>> {
+    let mut nets = BTreeSet::new();
+    let mut inputs = vec![clock.to_string()];
+    while let Some(input) = inputs.pop() {
+        let pull_up = outputs(cell, &input, vdd, true);
+        for output in outputs(cell, &input, vss, false) {
+            if pull_up.contains(&output) && output != clock && output != vdd && output != vss && nets.insert(output.clone()) {
+                inputs.push(output);
+            }
+        }
+    }
+    if nets.is_empty() {
+        fail!("{}: the clock input {clock} drives no inverter", cell.name);
+    }
+    Ok(nets)
+}
+
+/// Nets that a gate pulls to a rail through one transistor of the given kind.
+fn outputs(cell: &Subckt, gate: &str, rail: &str, pmos: bool) -> Vec<String> {
+    cell.transistors
+        .iter()
+        .filter(|t| t.gate == gate && t.is_pmos() == pmos)
+        .filter_map(|t| match (t.source == rail, t.drain == rail) {
+            (true, false) => Some(t.drain.clone()),
+            (false, true) => Some(t.source.clone()),
+            _ => None,
+        })
+        .collect()
+}
+
+fn device(t: &Transistor) -> &'static Device {
+    if t.is_pmos() {
+        &PMOS
+    } else {
+        &NMOS
+    }
+}
+
+fn gate_capacitance(t: &Transistor) -> f64 {
+    let w = t.parameter("w").unwrap_or(0.0);
+    let l = t.parameter("l").unwrap_or(0.0);
+    EPSILON_OXIDE / device(t).oxide * w * l
+}
+
+/// Zero-bias junction capacitance of the drain or source on a net.
+fn diffusion_capacitance(t: &Transistor, drain: bool) -> Result<f64> {
+    let w = t.parameter("w").unwrap_or(0.0);
+    let (area, perimeter) = if drain { ("ad", "pd") } else { ("as", "ps") };
+    let (area, perimeter) = match (t.parameter(area).filter(|a| *a > 0.0), t.parameter(perimeter)) {
+        (Some(area), Some(perimeter)) => (area, perimeter),
+        (None, _) => {
+            if t.parameter("ng").is_some_and(|ng| ng != 1.0) {
+                fail!("{}: a schematic device with several fingers has no drawn diffusion", t.name);
+            }
+            (w * DRAIN_LENGTH, 2.0 * (w + DRAIN_LENGTH))
+        }
+        (Some(_), None) => fail!("{}: diffusion area without perimeter", t.name),
+    };
+    let d = device(t);
+    Ok(area * d.junction_bottom + perimeter * d.junction_sti + w * d.junction_gate)
+}
+
+/// V^2 times the capacitance of every clock net that the cell drives itself. A capacitance counts once on every clock net that it touches.
+pub fn clock_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: f64) -> Result<HandEnergy> {
+    let mut nets = Vec::new();
+    for net in clock_nets(cell, clock, vdd, vss)? {
+        let gates = cell.transistors.iter().filter(|t| t.gate == net).map(gate_capacitance).sum();
+        let mut diffusion = 0.0;
+        for t in &cell.transistors {
+            if t.drain == net {
+                diffusion += diffusion_capacitance(t, true)?;
+            }
+            if t.source == net {
+                diffusion += diffusion_capacitance(t, false)?;
+            }
+        }
+        let wiring = cell.capacitors.iter().filter(|c| c.a == net || c.b == net).map(|c| c.value).sum();
+        nets.push(ClockNet { net, gates, diffusion, wiring });
+    }
+    let energy = supply * supply * nets.iter().map(ClockNet::capacitance).sum::<f64>();
+    Ok(HandEnergy { nets, energy })
+}

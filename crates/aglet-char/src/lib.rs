@@ -1,0 +1,10 @@
+//! AGLET characterisation
+
+pub mod bench;
+pub mod compare;
+pub mod error;
+pub mod hand;
+pub mod liberty;
+pub mod netlist;
+pub mod search;
+pub mod spice;

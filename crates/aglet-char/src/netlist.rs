@@ -1,0 +1,203 @@
+//! Flat SPICE netlists
+
+use crate::error::{Error, Result};
+use crate::fail;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// One transistor, a subcircuit instance of the kit's `sg13_lv_nmos` or `sg13_lv_pmos`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub bulk: String,
+    pub model: String,
+    pub parameters: BTreeMap<String, f64>,
+}
+
+impl Transistor {
+    pub fn is_pmos(&self) -> bool {
+        self.model.ends_with("pmos")
+    }
+
+    pub fn parameter(&self, name: &str) -> Option<f64> {
+        self.parameters.get(name).copied()
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Capacitor {
+    pub name: String,
+    pub a: String,
+    pub b: String,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub transistors: Vec<Transistor>,
+    pub capacitors: Vec<Capacitor>,
+}
+
+pub fn read_subckt(path: &Path, name: &str) -> Result<Subckt> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    parse_subckt(&text, name).map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
+/// Read one flat subcircuit. Any element but a transistor or a capacitor fails, because the hand calculation would miss it.
+pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
+    // join continuation lines
+    let mut lines: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match line.strip_prefix('+') {
+            Some(rest) => match lines.last_mut() {
+                Some(last) => {
+                    last.push(' ');
+                    last.push_str(rest.trim());
+                }
+                None => fail!("a continuation line opens the netlist"),
+            },
+            None => lines.push(line.to_string()),
+        }
+    }
+
+    let mut subckt: Option<Subckt> = None;
+    for line in &lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words[0].to_lowercase();
+        match (&mut subckt, first.as_str()) {
+            (None, ".subckt") if words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(name)) => {
+                subckt = Some(Subckt { name: words[1].to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), ..Subckt::default() });
+            }
+            (None, _) => {}
+            (Some(found), ".ends") => return Ok(found.clone()),
+            (Some(found), _) if first.starts_with('x') => found.transistors.push(transistor(&words)?),
+            (Some(found), _) if first.starts_with('c') => found.capacitors.push(capacitor(&words)?),
+            (Some(_), _) => fail!("unexpected line '{line}' in subcircuit {name}"),
+        }
+    }
+    match subckt {
+        Some(_) => fail!("subcircuit {name} has no .ends"),
+        None => fail!("no subcircuit {name}"),
+    }
+}
+
+fn transistor(words: &[&str]) -> Result<Transistor> {
+    let line = words.join(" ");
+    if words.len() < 6 {
+        fail!("transistor line '{line}' is too short");
+    }
+    let model = words[5].to_string();
+    if model != "sg13_lv_nmos" && model != "sg13_lv_pmos" {
+        fail!("instance line '{line}' is not a kit sg13_lv transistor");
+    }
+    let mut parameters = BTreeMap::new();
+    for word in &words[6..] {
+        let Some((key, value)) = word.split_once('=') else {
+            fail!("transistor line '{line}' has a parameter '{word}' without a value");
+        };
+        parameters.insert(key.to_lowercase(), number(value).ok_or_else(|| Error(format!("transistor line '{line}' has a garbled value '{word}'")))?);
+    }
+    for key in ["w", "l"] {
+        if !parameters.contains_key(key) {
+            fail!("transistor line '{line}' has no {key}");
+        }
+    }
+    Ok(Transistor {
+        name: words[0].to_string(),
+        drain: words[1].to_string(),
+        gate: words[2].to_string(),
+        source: words[3].to_string(),
+        bulk: words[4].to_string(),
+        model,
+        parameters,
+    })
+}
+
+fn capacitor(words: &[&str]) -> Result<Capacitor> {
+    let line = words.join(" ");
+    if words.len() != 4 {
+        fail!("capacitor line '{line}' does not have two nets and a value");
+    }
+    let Some(value) = number(words[3]).filter(|v| *v >= 0.0) else {
+        fail!("capacitor line '{line}' has a garbled value");
+    };
+    Ok(Capacitor { name: words[0].to_string(), a: words[1].to_string(), b: words[2].to_string(), value })
+}
+
+/// A SPICE number with an optional scale suffix and unit letters.
+pub fn number(text: &str) -> Option<f64> {
+    let lower = text.to_lowercase();
+
+    // an exponent belongs to the number, the suffix starts at the first other letter
+    let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
+    let (digits, suffix) = lower.split_at(split);
+    let value: f64 = digits.parse().ok()?;
+    let (scale, rest) = match suffix.strip_prefix("meg") {
+        Some(rest) => (1e6, rest),
+        None => match suffix.chars().next() {
+            None => (1.0, ""),
+            Some(letter) => {
+                let scale = match letter {
+                    'f' => 1e-15,
+                    'p' => 1e-12,
+                    'n' => 1e-9,
+                    'u' => 1e-6,
+                    'm' => 1e-3,
+                    'k' => 1e3,
+                    'g' => 1e9,
+                    't' => 1e12,
+                    _ => return None,
+                };
+                (scale, &suffix[1..])
+            }
+        },
+    };
+    if !rest.chars().all(|c| c.is_ascii_alphabetic()) {
+        return None;
+    }
+    Some(value * scale).filter(|v| v.is_finite())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(text: &str, value: f64) -> bool {
+        number(text).is_some_and(|v| (v - value).abs() <= 1e-12 * value.abs())
+    }
+
+    #[test]
+    fn numbers_with_suffixes() {
+        assert!(close("0.42u", 0.42e-6));
+        assert!(close("79.8f", 79.8e-15));
+        assert!(close("2.424e-17", 2.424e-17));
+        assert!(close("1.2e-6", 1.2e-6));
+        assert!(close("3meg", 3e6));
+        assert!(close("1.5pF", 1.5e-12));
+        assert_eq!(number("0"), Some(0.0));
+        assert_eq!(number("abc"), None);
+        assert_eq!(number("1.2.3"), None);
+        assert_eq!(number("4x"), None);
+    }
+
+    #[test]
+    fn reads_one_subckt() {
+        let text = "* top\n.subckt other A\nR1 A B 1\n.ends\n.subckt cell D Q VDD VSS\nX0 Q D VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n+ ad=79.8f\nCw0 D Q 1.5e-16\n.ends cell\n";
+        let cell = parse_subckt(text, "cell").unwrap();
+        assert_eq!(cell.ports, ["D", "Q", "VDD", "VSS"]);
+        assert_eq!(cell.transistors.len(), 1);
+        assert!((cell.transistors[0].parameter("ad").unwrap() - 79.8e-15).abs() < 1e-27);
+        assert_eq!(cell.capacitors[0].value, 1.5e-16);
+        assert!(parse_subckt(text, "other").is_err());
+        assert!(parse_subckt(text, "missing").is_err());
+    }
+}

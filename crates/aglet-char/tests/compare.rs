@@ -1,0 +1,494 @@
+//! Comparison bench tests
+
+use aglet_char::bench::{self, Cell, Drive};
+use aglet_char::compare::{civil_date, judge, lef_size, listed_misses, same_order, within, Check};
+use aglet_char::hand;
+use aglet_char::liberty;
+use aglet_char::netlist::read_subckt;
+use aglet_char::search::{least_d_to_q, worse, Edge, Pair, Plan};
+use aglet_char::spice::{check_finished, parse_values, read_corners, Analysis, Corner, Deck, Models};
+use std::path::{Path, PathBuf};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/compare").join(name)
+}
+
+fn text(name: &str) -> String {
+    std::fs::read_to_string(case(name)).unwrap()
+}
+
+fn names(list: &[&str]) -> Vec<String> {
+    list.iter().map(|s| s.to_string()).collect()
+}
+
+const PS: f64 = 1e-12;
+
+// fake simulator
+
+/// D to Q of a cell that stops flipping at `edge`, with its least D to Q at `edge + spread`.
+fn fake(edge: f64, spread: f64) -> impl Fn(f64) -> Option<f64> {
+    move |offset: f64| (offset > edge).then(|| offset + 150.0 * PS + spread * spread / (offset - edge))
+}
+
+fn pair(d_to_q: &impl Fn(f64) -> Option<f64>, offset: f64, plan: &Plan) -> Pair {
+    Pair { at: d_to_q(offset), earlier: d_to_q(offset + plan.probe) }
+}
+
+/// The true least D to Q of the fake cell, by a fine scan.
+fn true_least(d_to_q: &impl Fn(f64) -> Option<f64>, from: f64, to: f64) -> f64 {
+    (0..=20_000).filter_map(|k| d_to_q(from + (to - from) * k as f64 / 20_000.0)).fold(f64::INFINITY, f64::min)
+}
+
+fn check_search(edge: f64, spread: f64) -> aglet_char::search::Found {
+    let plan = Plan::standard();
+    let cell = fake(edge, spread);
+    let found = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap();
+    let least = true_least(&cell, edge, edge + 2000.0 * PS);
+    println!("search: least {:.2} ps found {:.2} ps at {:.1} ps in {} runs", least / PS, found.d_to_q / PS, found.offset / PS, found.runs);
+    assert!(found.bracket.1 - found.bracket.0 <= plan.resolution);
+    assert!(found.d_to_q >= least);
+    assert!(found.d_to_q - least < 1.0 * PS, "found {} ps against {} ps", found.d_to_q / PS, least / PS);
+    found
+}
+
+#[test]
+fn search_value_below_the_first_bracket() {
+    let found = check_search(-300.0 * PS, 40.0 * PS);
+    assert!(found.offset < 0.0);
+}
+
+#[test]
+fn search_value_inside_the_first_bracket() {
+    let found = check_search(10.0 * PS, 40.0 * PS);
+    assert!(found.offset > 0.0 && found.offset < 100.0 * PS);
+}
+
+#[test]
+fn search_value_above_the_first_bracket() {
+    let found = check_search(300.0 * PS, 40.0 * PS);
+    assert!(found.offset > 300.0 * PS);
+}
+
+#[test]
+fn search_value_at_the_edge_of_its_reach() {
+    // The last widening reaches 1600 ps, so a least D to Q 30 ps inside is found and 30 ps outside is not.
+    check_search(1530.0 * PS, 40.0 * PS);
+    let plan = Plan::standard();
+    let cell = fake(1600.0 * PS, 40.0 * PS);
+    let error = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap_err();
+    assert!(error.0.contains("never brackets"), "{error}");
+}
+
+#[test]
+fn search_fails_on_a_cell_that_never_flips() {
+    let plan = Plan::standard();
+    let error = least_d_to_q(&plan, |_| Ok(Pair { at: None, earlier: None })).unwrap_err();
+    assert!(error.0.contains("never flips"), "{error}");
+}
+
+#[test]
+fn search_fails_on_a_cell_that_always_flips() {
+    let plan = Plan::standard();
+    let cell = |offset: f64| Some(offset + 2000.0 * PS);
+    let error = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap_err();
+    assert!(error.0.contains("always flips"), "{error}");
+}
+
+#[test]
+fn search_fails_when_an_earlier_d_stops_the_flip() {
+    let plan = Plan::standard();
+    let error = least_d_to_q(&plan, |_| Ok(Pair { at: Some(300.0 * PS), earlier: None })).unwrap_err();
+    assert!(error.0.contains("but not at"), "{error}");
+}
+
+#[test]
+fn search_passes_on_a_failed_run() {
+    let plan = Plan::standard();
+    let error = least_d_to_q(&plan, |_| Err(aglet_char::error::Error("ngspice crashed".to_string()))).unwrap_err();
+    assert_eq!(error.0, "ngspice crashed");
+}
+
+#[test]
+fn search_simulates_both_ends_first() {
+    let plan = Plan::standard();
+    let cell = fake(10.0 * PS, 40.0 * PS);
+    let mut asked = Vec::new();
+    least_d_to_q(&plan, |offset| {
+        asked.push(offset);
+        Ok(pair(&cell, offset, &plan))
+    })
+    .unwrap();
+    assert_eq!(asked[..2], [plan.low, plan.high]);
+}
+
+// worse edge
+
+#[test]
+fn worse_edge_in_both_orders() {
+    assert_eq!(worse((300.0, "r"), (310.0, "f")), (Edge::Fall, 310.0, "f"));
+    assert_eq!(worse((310.0, "r"), (300.0, "f")), (Edge::Rise, 310.0, "r"));
+    assert_eq!(worse((300.0, "r"), (300.0, "f")).0, Edge::Rise);
+}
+
+// flip classification
+
+#[test]
+fn flip_bands_at_their_limits() {
+    let vdd = 1.2;
+    assert_eq!(bench::flip(0.91 * vdd, Some(300.0 * PS), vdd, true).unwrap(), Some(300.0 * PS));
+    assert!(bench::flip(0.89 * vdd, Some(300.0 * PS), vdd, true).is_err());
+    assert_eq!(bench::flip(0.09 * vdd, None, vdd, true).unwrap(), None);
+    assert!(bench::flip(0.11 * vdd, None, vdd, true).is_err());
+    assert_eq!(bench::flip(0.09 * vdd, Some(300.0 * PS), vdd, false).unwrap(), Some(300.0 * PS));
+    assert!(bench::flip(vdd, None, vdd, true).is_err());
+    assert!(bench::flip(0.0, Some(300.0 * PS), vdd, true).is_err());
+    assert!(bench::flip(vdd, Some(-5.0 * PS), vdd, true).is_err());
+}
+
+#[test]
+fn search_log_gives_one_flip_and_one_stay() {
+    let values = parse_values(&text("search.log"), &names(&["steps", "tran_end", "q_end_a", "q_end_b"]), &names(&["d_to_q_a", "d_to_q_b"])).unwrap();
+    let read = |tag: &str| bench::flip(values[&format!("q_end_{tag}")], values.get(&format!("d_to_q_{tag}")).copied(), 1.2, true).unwrap();
+    assert_eq!(read("a"), None);
+    assert_eq!(read("b"), Some(3.201e-10));
+}
+
+// ngspice output
+
+fn delay_names() -> Vec<String> {
+    names(&["steps", "tran_end", "clock_to_q_rise", "clock_to_q_fall", "transition_rise", "transition_fall"])
+}
+
+#[test]
+fn delay_log_is_read() {
+    let values = parse_values(&text("delay.log"), &delay_names(), &[]).unwrap();
+    let delay = bench::read_delay(&values).unwrap();
+    assert_eq!(delay.rise, 1.98818e-10);
+    assert_eq!(delay.fall_transition, 7.8277e-11);
+    check_finished(&values, 3e-9, 3000).unwrap();
+}
+
+#[test]
+fn missing_value_fails() {
+    let error = parse_values(&text("delay_missing.log"), &delay_names(), &[]).unwrap_err();
+    assert!(error.0.contains("no value of clock_to_q_fall"), "{error}");
+}
+
+#[test]
+fn garbled_values_fail() {
+    for name in ["delay_garbled.log", "delay_extra_words.log", "delay_nan.log"] {
+        let error = parse_values(&text(name), &delay_names(), &[]).unwrap_err();
+        println!("{name}: {error}");
+        assert!(error.0.contains("garbled"), "{name}: {error}");
+    }
+}
+
+#[test]
+fn value_printed_twice_fails() {
+    let error = parse_values(&text("delay_twice.log"), &delay_names(), &[]).unwrap_err();
+    assert!(error.0.contains("twice"), "{error}");
+}
+
+#[test]
+fn empty_log_fails() {
+    assert!(parse_values("", &delay_names(), &[]).is_err());
+}
+
+#[test]
+fn transient_cut_by_its_step_limit_fails() {
+    let values = parse_values(&text("delay_stopped.log"), &delay_names(), &[]).unwrap();
+    let error = check_finished(&values, 3e-9, 3000).unwrap_err();
+    assert!(error.0.contains("stopped at 2712.5 ps"), "{error}");
+    check_finished(&values, 2.7125e-9, 3000).unwrap();
+}
+
+#[test]
+fn delay_outside_the_window_fails() {
+    let mut values = parse_values(&text("delay.log"), &delay_names(), &[]).unwrap();
+    values.insert("clock_to_q_fall".to_string(), -1e-12);
+    assert!(bench::read_delay(&values).is_err());
+}
+
+// decks
+
+fn models() -> Models {
+    Models { library: PathBuf::from("/kit/cornerMOSlv.lib"), sections: names(&["mos_tt", "mos_ss"]), osdi: vec![PathBuf::from("/kit/psp103.osdi")] }
+}
+
+fn corner(process: &str) -> Corner {
+    Corner { name: "typ_1p20V_25C".to_string(), process: process.to_string(), vdd: 1.2, temp: 25.0 }
+}
+
+fn every_deck(cell: &Cell) -> Vec<Deck> {
+    let corner = corner("tt");
+    vec![
+        bench::delay_deck(cell, &corner, (bench::SLEW, bench::LOAD)).unwrap(),
+        bench::search_deck(cell, &corner, true, 50.0 * PS, 10.0 * PS).unwrap(),
+        bench::search_deck(cell, &corner, false, -700.0 * PS, 10.0 * PS).unwrap(),
+        bench::energy_deck(cell, &corner, bench::PATTERNS[2].1).unwrap(),
+        bench::state_deck(cell, &corner).unwrap(),
+        bench::leakage_deck(cell, &corner, bench::nodesets(&text("nodes.txt")).unwrap()).unwrap(),
+    ]
+}
+
+#[test]
+fn every_deck_has_one_thread_and_a_step_limit() {
+    for file in ["clock_chain.spice", "pulse_cell.spice"] {
+        let name = if file == "clock_chain.spice" { "chain_cell" } else { "pulse_cell" };
+        let cell = Cell::new(name, &case(file)).unwrap();
+        for deck in every_deck(&cell) {
+            let text = deck.text(&models()).unwrap();
+            println!("deck: {}", deck.title);
+            assert!(text.starts_with("* aglet compare"));
+            assert!(text.lines().any(|l| l == "set num_threads=1"), "{}", deck.title);
+            match deck.analysis {
+                Analysis::Transient { step_limit, .. } => {
+                    assert!(text.lines().any(|l| l == format!("stop after {step_limit}")), "{}", deck.title);
+                    assert!(text.contains("tran 1p "));
+                }
+                Analysis::Operating { iteration_limit } => {
+                    assert!(text.lines().any(|l| l == format!("option itl1={iteration_limit}")), "{}", deck.title);
+                }
+            }
+            assert!(text.contains(".option method=gear seed=1"));
+            assert!(text.contains("pre_osdi '/kit/psp103.osdi'"));
+            assert!(!text.contains(" m="));
+        }
+    }
+}
+
+#[test]
+fn deck_for_a_missing_model_section_fails() {
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    let deck = bench::delay_deck(&cell, &corner("ff"), (bench::SLEW, bench::LOAD)).unwrap();
+    assert!(deck.text(&models()).is_err());
+}
+
+#[test]
+fn cells_and_their_ports() {
+    let pulse = Cell::new("pulse_cell", &case("pulse_cell.spice")).unwrap();
+    assert_eq!(pulse.drive, Drive::Pulse);
+    assert_eq!(pulse.instance("a").unwrap(), "x_a d_a p pb q_a vdd_a vss pulse_cell");
+    let reset = Cell::new("reset_cell", &case("reset_cell.spice")).unwrap();
+    assert_eq!(reset.instance("b").unwrap(), "x_b q_b clk d_b vdd_b vdd_b vss reset_cell");
+    let scan = Cell::new("scan_cell", &case("scan_cell.spice")).unwrap();
+    assert!(scan.instance("a").is_err());
+    assert!(Cell::new("missing_cell", &case("pulse_cell.spice")).is_err());
+    assert!(Cell::new("pulse_cell", &case("no_such_file.spice")).is_err());
+}
+
+#[test]
+fn pwl_edges_at_their_limits() {
+    let ramp = 31.0 * PS;
+    assert!(bench::pwl(0.0, &[(100.0 * PS, 1.2), (131.5 * PS, 0.0)], ramp).is_ok());
+    assert!(bench::pwl(0.0, &[(100.0 * PS, 1.2), (130.5 * PS, 0.0)], ramp).is_err());
+    assert!(bench::pwl(0.0, &[(15.0 * PS, 1.2)], ramp).is_err());
+    assert_eq!(bench::pwl(0.0, &[(100.0 * PS, 1.2)], ramp).unwrap(), "pwl(0 0 84.5p 0 115.5p 1.2)");
+}
+
+// energy patterns
+
+#[test]
+fn pattern_activity() {
+    let activities: Vec<f64> = bench::PATTERNS.iter().map(|(_, bits)| bench::activity(bits).unwrap()).collect();
+    assert_eq!(activities, [0.0, 0.0, 0.25, 0.5, 1.0]);
+    assert!(bench::activity("0120").is_err());
+    assert!(bench::activity("").is_err());
+}
+
+#[test]
+fn energy_with_q_in_the_wrong_state_fails() {
+    let mut values = aglet_char::spice::Values::new();
+    values.insert("energy".to_string(), 20e-15);
+    values.insert("q_end_a".to_string(), 1.2);
+    assert!(bench::read_energy(&values, "0101", 1.2).unwrap() > 0.0);
+    assert!(bench::read_energy(&values, "1010", 1.2).is_err());
+    values.insert("energy".to_string(), -1e-15);
+    assert!(bench::read_energy(&values, "0101", 1.2).is_err());
+}
+
+// leakage
+
+#[test]
+fn nodesets_from_node_voltages() {
+    let lines = bench::nodesets(&text("nodes.txt")).unwrap();
+    assert_eq!(lines[2], ".nodeset v(x_a.cn)=1.2");
+    assert!(bench::nodesets(&text("nodes_garbled.txt")).is_err());
+    assert!(bench::nodesets(&text("nodes_empty.txt")).is_err());
+}
+
+#[test]
+fn leakage_with_a_lost_state_fails() {
+    let mut values = aglet_char::spice::Values::new();
+    for (name, value) in [("leakage_low", 300e-12), ("leakage_high", 280e-12), ("q_low", 0.0), ("q_high", 1.2)] {
+        values.insert(name.to_string(), value);
+    }
+    assert_eq!(bench::read_leakage(&values, 1.2).unwrap(), (300e-12, 280e-12));
+    values.insert("q_high".to_string(), 0.6);
+    assert!(bench::read_leakage(&values, 1.2).is_err());
+}
+
+// Liberty
+
+#[test]
+fn liberty_clock_arc_and_units() {
+    let library = liberty::read(&case("kit.lib")).unwrap();
+    let units = liberty::units(&library).unwrap();
+    assert_eq!((units.time, units.capacitance), (1e-9, 1e-12));
+    let arc = liberty::clock_arc(&library, "sg13g2_dfrbpq_1", "Q", "CLK").unwrap();
+    assert_eq!(arc.cell_rise.nearest(0.0186, 0.015), (0.0186, 0.0234, 0.220));
+    assert_eq!(arc.cell_fall.nearest(0.0186, 0.015), (0.0186, 0.0234, 0.210));
+    assert_eq!(arc.rise_transition.nearest(0.09, 0.035), (0.0966, 0.039, 0.161));
+}
+
+#[test]
+fn nearest_point_in_both_orders() {
+    let loads = [0.001, 0.0234, 0.039];
+    assert_eq!(liberty::nearest_index(&loads, 0.015), 1);
+    assert_eq!(liberty::nearest_index(&loads, 0.010), 0);
+    assert_eq!(liberty::nearest_index(&[0.0234, 0.001], 0.015), 0);
+    assert_eq!(liberty::nearest_index(&[0.001, 0.0234], 0.010), 0);
+    assert_eq!(liberty::nearest_index(&[1.0, 3.0], 2.0), 0);
+}
+
+#[test]
+fn garbled_liberty_fails() {
+    for name in ["short_table.lib", "garbled_number.lib", "no_q.lib", "unclosed.lib"] {
+        let result = liberty::read(&case(name)).and_then(|library| liberty::clock_arc(&library, "sg13g2_dfrbpq_1", "Q", "CLK"));
+        println!("{name}: {:?}", result.as_ref().err());
+        assert!(result.is_err(), "{name}");
+    }
+    let library = liberty::read(&case("unknown_unit.lib")).unwrap();
+    assert!(liberty::units(&library).is_err());
+    let library = liberty::read(&case("kit.lib")).unwrap();
+    assert!(liberty::clock_arc(&library, "sg13g2_dfrbq_1", "Q", "CLK").is_err());
+    assert!(liberty::read(&case("no_such.lib")).is_err());
+}
+
+// second methods
+
+#[test]
+fn tolerance_at_its_limits() {
+    assert!(within(124.9, 100.0, 0.25));
+    assert!(!within(125.1, 100.0, 0.25));
+    assert!(within(75.1, 100.0, 0.25));
+    assert!(!within(74.9, 100.0, 0.25));
+    assert!(within(129.9, 100.0, 0.30));
+    assert!(!within(130.1, 100.0, 0.30));
+    assert!(!within(1.0, 0.0, 0.30));
+}
+
+#[test]
+fn edge_order_in_both_orders() {
+    assert!(same_order((210.0, 200.0), (222.0, 209.0)));
+    assert!(same_order((200.0, 210.0), (209.0, 222.0)));
+    assert!(!same_order((200.0, 210.0), (222.0, 209.0)));
+    assert!(!same_order((210.0, 200.0), (209.0, 222.0)));
+    assert!(!same_order((200.0, 200.0), (222.0, 209.0)));
+}
+
+#[test]
+fn clock_energy_by_hand() {
+    let cell = read_subckt(&case("clock_chain.spice"), "chain_cell").unwrap();
+    let nets = hand::clock_nets(&cell, "CLK", "VDD", "VSS").unwrap();
+    assert_eq!(nets.into_iter().collect::<Vec<_>>(), ["cn", "cp"]);
+    let energy = hand::clock_energy(&cell, "CLK", "VDD", "VSS", 1.2).unwrap();
+    let cn = energy.nets.iter().find(|n| n.net == "cn").unwrap();
+    let cp = energy.nets.iter().find(|n| n.net == "cp").unwrap();
+
+    // cn sees 1 fF to VSS and 1 fF to cp, cp sees that 1 fF and 1 fF to CLK, and 5 fF between CLK and VDD is no clock net's
+    assert!((cn.wiring - 2e-15).abs() < 1e-21, "{}", cn.wiring);
+    assert!((cp.wiring - 2e-15).abs() < 1e-21, "{}", cp.wiring);
+
+    // gates of 1 um by 1 um, two NMOS and one PMOS on cn, one PMOS on cp
+    let oxide = |thickness: f64| 3.9 * 8.854e-12 / thickness * 1e-12;
+    assert!((cn.gates - (2.0 * oxide(2.2404e-9) + oxide(1.9704e-9))).abs() < 1e-21);
+    assert!((cp.gates - oxide(1.9704e-9)).abs() < 1e-21);
+    assert!(cn.diffusion > 0.0 && cp.diffusion > 0.0);
+    let total = cn.capacitance() + cp.capacitance();
+    assert!((energy.energy - 1.44 * total).abs() < 1e-24);
+}
+
+#[test]
+fn clock_energy_needs_a_clock_inverter_and_plain_wires() {
+    let cell = read_subckt(&case("no_inverter.spice"), "gate_cell").unwrap();
+    assert!(hand::clock_energy(&cell, "CLK", "VDD", "VSS", 1.2).is_err());
+    assert!(read_subckt(&case("resistor.spice"), "wired_cell").is_err());
+}
+
+// corners, LEF and dates
+
+#[test]
+fn corners_from_the_limits() {
+    let corners = read_corners(&case("limits.toml"), &["slow_1p08V_125C", "typ_1p20V_25C"]).unwrap();
+    assert_eq!(corners[0].process, "ss");
+    assert_eq!(corners[1].vdd, 1.2);
+    assert!(read_corners(&case("limits.toml"), &["fast_1p32V_m40C"]).is_err());
+    let error = read_corners(&case("nokit.toml"), &["typ_1p20V_25C"]).unwrap_err();
+    assert!(error.0.contains("nokit"), "{error}");
+    assert!(read_corners(&case("no_such_limits.toml"), &["typ_1p20V_25C"]).is_err());
+}
+
+#[test]
+fn lef_size_of_one_macro() {
+    let (w, h) = lef_size(&text("cells.lef"), "sg13g2_dfrbpq_1").unwrap();
+    assert!((w * h * 1e12 - 48.9888).abs() < 1e-9);
+    assert!(lef_size(&text("garbled.lef"), "sg13g2_dfrbpq_1").is_err());
+    assert!(lef_size(&text("cells.lef"), "aglet_ms_dff_1").is_err());
+}
+
+#[test]
+fn dates_from_days() {
+    assert_eq!(civil_date(0), (1970, 1, 1));
+    assert_eq!(civil_date(11_016), (2000, 2, 29));
+    assert_eq!(civil_date(19_723), (2024, 1, 1));
+}
+
+// listed misses of the second methods
+
+fn check(key: &'static str, agrees: bool) -> Check {
+    Check { key, what: key.to_string(), measured: String::new(), reference: String::new(), tolerance: String::new(), agrees }
+}
+
+fn checks(order_agrees: bool) -> Vec<Check> {
+    vec![check("kit_delay_rise", true), check("kit_delay_order", order_agrees)]
+}
+
+#[test]
+fn listed_disagreement_passes() {
+    let path = case("pending_listed.txt");
+    let listed = listed_misses(&path).unwrap();
+    assert_eq!(listed.len(), 1);
+    judge(&checks(false), &listed, &path).unwrap();
+}
+
+#[test]
+fn unlisted_disagreement_fails() {
+    let path = case("pending_none.txt");
+    let listed = listed_misses(&path).unwrap();
+    let error = judge(&checks(false), &listed, &path).unwrap_err().to_string();
+    assert!(error.contains("compare:kit_delay_order is not in"), "{error}");
+}
+
+#[test]
+fn row_for_an_agreement_fails() {
+    let path = case("pending_listed.txt");
+    let listed = listed_misses(&path).unwrap();
+    let error = judge(&checks(true), &listed, &path).unwrap_err().to_string();
+    assert!(error.contains("now agrees"), "{error}");
+}
+
+#[test]
+fn row_for_no_comparison_fails() {
+    let path = case("pending_unknown.txt");
+    let listed = listed_misses(&path).unwrap();
+    let error = judge(&checks(true), &listed, &path).unwrap_err().to_string();
+    assert!(error.contains("which is no comparison"), "{error}");
+}
+
+#[test]
+fn garbled_pending_rows_fail() {
+    for name in ["pending_no_reason.txt", "pending_twice.txt", "pending_missing.txt"] {
+        assert!(listed_misses(&case(name)).is_err(), "{name}");
+    }
+}

@@ -1,0 +1,60 @@
+/* a small library in the kit's form with made-up values, for the Liberty reader's tests */
+library (compare_cases) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  voltage_unit : "1V";
+  cell (sg13g2_dfrbpq_1) {
+    area : 40.0;
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_2x3) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+            "0.9, 0.9, 0.9", \
+            "0.9, 0.9, 0.9" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_2x3) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+            "0.150, 0.220, 0.260", \
+            "0.190, 0.25x0, 0.300" \
+          );
+        }
+        rise_transition (TIMING_DELAY_2x3) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+            "0.020, 0.100, 0.160", \
+            "0.021, 0.101, 0.161" \
+          );
+        }
+        cell_fall (TIMING_DELAY_2x3) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+            "0.140, 0.210, 0.240", \
+            "0.180, 0.240, 0.280" \
+          );
+        }
+        fall_transition (TIMING_DELAY_2x3) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.039");
+          values ( \
+            "0.015, 0.080, 0.120", \
+            "0.016, 0.081, 0.121" \
+          );
+        }
+      }
+    }
+  }
+}
