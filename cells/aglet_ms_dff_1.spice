@@ -7,8 +7,8 @@ XN0 dn D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP0 dn D VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 
 * local clock inverters, cn low and cp high while CLK is high
-XN1 cn CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP1 cn CLK VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN1 cn CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP1 cn CLK VDD VDD sg13_lv_pmos w=0.99u l=0.13u ng=1
 XN2 cp cn VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP2 cp cn VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 
@@ -41,7 +41,7 @@ XN10 sb s VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP10 sb s VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 
 * output inverter
-XN11 Q sb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP11 Q sb VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN11 Q sb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP11 Q sb VDD VDD sg13_lv_pmos w=0.99u l=0.13u ng=1
 
 .ends aglet_ms_dff_1

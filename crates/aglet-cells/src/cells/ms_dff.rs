@@ -31,6 +31,12 @@ const LEFT_N: (f64, f64) = (0.48, 0.90);
 const RIGHT_N: (f64, f64) = (0.765, 1.185);
 const P_BAND: (f64, f64) = (2.31, 3.05);
 
+// The first clock inverter and the output inverter have no top or bottom contacts, so their
+// island's bands reach further for stronger devices; its NMOS contacts stay in the bottom
+// row, under track 1, which crosses the island.
+const CLOCK_N: (f64, f64) = (0.48, 1.22);
+const CLOCK_P: (f64, f64) = (2.31, 3.30);
+
 // horizontal tracks and poly rows (um); tracks 2 and 3 are one grid step more than a Metal2
 // pitch apart because signoff's extraction joined the dn and sb nets when their Via1 cuts at
 // the turn stood exactly V1.b (0.22 um) apart
@@ -121,9 +127,11 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let z1 = z0 + r.gat_a;
 
     // diffusion islands
-    for (x0, x1, n_b, n_t) in [(in_vdd, in_dn, ln_b, ln_t), (clk_cn, q, ln_b, ln_t), (ck_vdd, ck_cp, ln_b, ln_t), (dn, sb, rn_b, rn_t)] {
+    let (cn_b, cn_t) = (um(CLOCK_N.0), um(CLOCK_N.1));
+    let (cp_b, cp_t) = (um(CLOCK_P.0), um(CLOCK_P.1));
+    for (x0, x1, n_b, n_t, top_p) in [(in_vdd, in_dn, ln_b, ln_t, p_t), (clk_cn, q, cn_b, cn_t, cp_t), (ck_vdd, ck_cp, ln_b, ln_t, p_t), (dn, sb, rn_b, rn_t, p_t)] {
         cell.draw("Activ", Rect::new(x0 - edge, n_b, x1 + edge, n_t));
-        cell.draw("Activ", Rect::new(x0 - edge, p_b, x1 + edge, p_t));
+        cell.draw("Activ", Rect::new(x0 - edge, p_b, x1 + edge, top_p));
     }
 
     // diffusion contacts: one row in NMOS, two in PMOS
@@ -132,10 +140,16 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let right_n = (rn_b + rn_t) / 2;
     let p_first = (p_b + p_t - pitch) / 2;
     let p_last = p_first + pitch;
-    let p_mid = (p_first + p_last) / 2;
-    for x in [in_vdd, in_dn, clk_cn, out_vdd, q, ck_vdd, ck_cp] {
+    for x in [in_vdd, in_dn, ck_vdd, ck_cp] {
         diffusion_contacts(&mut cell, r, x, left_n, left_n);
         diffusion_contacts(&mut cell, r, x, p_first, p_last);
+    }
+    let clock_p_first = (cp_b + cp_t - 2 * pitch) / 2;
+    let clock_p_last = clock_p_first + 2 * pitch;
+    let clock_p_mid = clock_p_first + pitch;
+    for x in [clk_cn, out_vdd, q] {
+        diffusion_contacts(&mut cell, r, x, left_n, left_n);
+        diffusion_contacts(&mut cell, r, x, clock_p_first, clock_p_last);
     }
     for x in [dn, m, m_vdd, mb, s, s_vdd, sb] {
         diffusion_contacts(&mut cell, r, x, right_n, right_n);
@@ -143,9 +157,9 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     }
 
     // rails to the sources
-    for (x, n) in [(in_vdd, left_n), (out_vdd, left_n), (ck_vdd, left_n), (m_vdd, right_n), (s_vdd, right_n)] {
+    for (x, n, p) in [(in_vdd, left_n, p_first), (out_vdd, left_n, clock_p_first), (ck_vdd, left_n, p_first), (m_vdd, right_n, p_first), (s_vdd, right_n, p_first)] {
         vwire(&mut cell, "Metal1", x, 0, n, m1);
-        vwire(&mut cell, "Metal1", x, p_first, height, m1);
+        vwire(&mut cell, "Metal1", x, p, height, m1);
     }
 
     // straps joining NMOS and PMOS drains: dn, m, mb, s, sb; cp also reaches the top and bottom wires
@@ -159,16 +173,19 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let n_pad = pad_length(r, r.v1_a + 2 * r.v1_c1);
     for (x, side) in [(clk_cn, -1), (q, 1)] {
         via1_vertical(&mut cell, r, x, left_n);
-        via1_vertical(&mut cell, r, x, p_mid);
+        via1_vertical(&mut cell, r, x, clock_p_mid);
         let inner = x - side * via_short;
         let outer = inner + side * n_pad;
         cell.draw("Metal1", Rect::new(inner.min(outer), left_n - via_long, inner.max(outer), left_n + via_long));
     }
-    vwire(&mut cell, "Metal2", clk_cn, left_n, p_mid, r.m2_a);
+    vwire(&mut cell, "Metal2", clk_cn, left_n, clock_p_mid, r.m2_a);
 
     // gates that both rows share
-    for x in [in_d, clk_gate, out_sb, ck_cn] {
+    for x in [in_d, ck_cn] {
         gate(&mut cell, r, x, ln_b - endcap, p_t + endcap);
+    }
+    for x in [clk_gate, out_sb] {
+        gate(&mut cell, r, x, cn_b - endcap, cp_t + endcap);
     }
     for x in [mb_gate, m_gate, sb_gate, s_gate] {
         gate(&mut cell, r, x, rn_b - endcap, p_t + endcap);
