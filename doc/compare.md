@@ -82,4 +82,4 @@ The clock energy by hand charges each clock net that the cell drives once per cy
 
 The miss `compare:kit_delay_order` is listed in `signoff/pending` because the extracted sg13g2_dfrbpq_1 gives Q falling 0.9 ps slower than Q rising at 18.6 ps and 23.4 fF, while the kit's Liberty has Q rising 12.7 ps slower, because the extracted rising delay lies 10% under the Liberty's and so reverses the Liberty's 6% gap.
 
-Made by `aglet compare` on 2026-12-22 at commit 3144365 with uncommitted changes.
+Made by `aglet compare` on 2026-12-22 at commit b7091bd.
