@@ -191,3 +191,11 @@ pub fn hwire(cell: &mut Cell, layer: &str, x0: Nm, x1: Nm, y: Nm, width: Nm) {
 pub fn vwire(cell: &mut Cell, layer: &str, x: Nm, y0: Nm, y1: Nm, width: Nm) {
     cell.draw(layer, Rect::new(x - width / 2, y0, x - width / 2 + width, y1));
 }
+
+/// The committed template and rule table, for tests of the generators.
+#[cfg(test)]
+pub(crate) fn committed_inputs() -> (crate::template::Template, Rules) {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let table = RuleTable::load(&root.join("rules/sg13g2.toml"), &aglet_geom::LayerMap::kit().unwrap()).unwrap();
+    (crate::template::Template::load(&root.join("template/slice.toml")).unwrap(), Rules::from_table(&table).unwrap())
+}

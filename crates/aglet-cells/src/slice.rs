@@ -57,24 +57,18 @@ pub fn metal2_near_edges(cell: &Cell, gap: Nm) -> Vec<Rect> {
 mod tests {
     use super::*;
     use crate::draw::{build, CELLS};
-    use aglet_geom::{LayerMap, RuleTable};
-    use std::path::Path;
+    use crate::kit::committed_inputs;
 
-    fn inputs() -> (Template, Rules) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-        let table = RuleTable::load(&root.join("rules/sg13g2.toml"), &LayerMap::kit().unwrap()).unwrap();
-        (Template::load(&root.join("template/slice.toml")).unwrap(), Rules::from_table(&table).unwrap())
-    }
 
     #[test]
     fn spine_gap_is_half_a_metal2_space() {
-        let (t, r) = inputs();
+        let (t, r) = committed_inputs();
         assert_eq!(2 * t.spine_end_gap, r.m2_b);
     }
 
     #[test]
     fn every_metal2_shape_stops_short_of_the_edges() {
-        let (t, r) = inputs();
+        let (t, r) = committed_inputs();
         for name in CELLS {
             let (cell, _) = build(name, &t, &r).unwrap();
             assert!(metal2_near_edges(&cell, r.m2_b / 2).is_empty(), "{name}");
@@ -83,7 +77,7 @@ mod tests {
 
     #[test]
     fn spine_one_step_too_long_is_found() {
-        let (mut t, r) = inputs();
+        let (mut t, r) = committed_inputs();
         t.spine_end_gap -= aglet_geom::GRID;
         let (cell, _) = build(crate::cells::pulse_latch::NAME, &t, &r).unwrap();
         assert_eq!(metal2_near_edges(&cell, r.m2_b / 2).len(), 4, "the D, P, PB and Q spines");
@@ -91,7 +85,7 @@ mod tests {
 
     #[test]
     fn slices_are_whole_sites_with_both_rails() {
-        let (t, r) = inputs();
+        let (t, r) = committed_inputs();
         for name in CELLS {
             let (cell, _) = build(name, &t, &r).unwrap();
             assert_eq!(cell.height, t.height, "{name}");

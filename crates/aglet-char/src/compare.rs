@@ -397,69 +397,48 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
 fn second_methods(hand: &HandEnergy, simulated: f64, delay: &Delay, arc: &ClockArc, point: (f64, f64), units: &liberty::Units) -> Vec<Check> {
     let (slew, load) = point;
     let at = format!("at {:.1} ps input slew and {:.1} fF load", slew * units.time * 1e12, load * units.capacitance * 1e15);
-    let rise = arc.cell_rise.nearest(slew, load).2 * units.time;
-    let fall = arc.cell_fall.nearest(slew, load).2 * units.time;
-    let rise_transition = arc.rise_transition.nearest(slew, load).2 * units.time;
-    let fall_transition = arc.fall_transition.nearest(slew, load).2 * units.time;
-    let percent = |t: f64| format!("{:.0}%", t * 100.0);
+    let table = |values: &liberty::Table| values.nearest(slew, load).2 * units.time;
+    let mut checks = vec![Check {
+        key: "energy_0",
+        what: format!("`{HAND_CELL}` energy at 0% activity at the typical corner, against V^2 times its clock net capacitance"),
+        measured: format!("{:.2} fJ", simulated * 1e15),
+        reference: format!("{:.2} fJ", hand.energy * 1e15),
+        tolerance: percent(ENERGY_TOLERANCE),
+        agrees: within(simulated, hand.energy, ENERGY_TOLERANCE),
+    }];
+    let delays = ((delay.rise, delay.fall), (table(&arc.cell_rise), table(&arc.cell_fall)));
+    let transitions = ((delay.rise_transition, delay.fall_transition), (table(&arc.rise_transition), table(&arc.fall_transition)));
+    checks.extend(edge_checks(["kit_delay_rise", "kit_delay_fall", "kit_delay_order"], "`CLK` to `Q`", &at, delays.0, delays.1));
+    checks.extend(edge_checks(["kit_transition_rise", "kit_transition_fall", "kit_transition_order"], "`Q` transition", &at, transitions.0, transitions.1));
+    checks
+}
+
+fn percent(tolerance: f64) -> String {
+    format!("{:.0}%", tolerance * 100.0)
+}
+
+/// Each edge of a kit cell figure against the Liberty, and which edge is slower in both.
+fn edge_checks(keys: [&'static str; 3], figure: &str, at: &str, measured: (f64, f64), reference: (f64, f64)) -> [Check; 3] {
     let ps = |t: f64| format!("{:.1} ps", t * 1e12);
-    let order = |a: f64, b: f64| if a > b { "rising".to_string() } else if a < b { "falling".to_string() } else { "neither".to_string() };
-    vec![
+    let order = |(rise, fall): (f64, f64)| if rise > fall { "rising" } else if rise < fall { "falling" } else { "neither" }.to_string();
+    let edge = |key: &'static str, name: &str, value: f64, liberty: f64| Check {
+        key,
+        what: format!("`{KIT_CELL}` {figure} with `Q` {name} {at}, against the kit's Liberty"),
+        measured: ps(value),
+        reference: ps(liberty),
+        tolerance: percent(DELAY_TOLERANCE),
+        agrees: within(value, liberty, DELAY_TOLERANCE),
+    };
+    [
+        edge(keys[0], "rising", measured.0, reference.0),
+        edge(keys[1], "falling", measured.1, reference.1),
         Check {
-            key: "energy_0",
-            what: format!("`{HAND_CELL}` energy at 0% activity at the typical corner, against V^2 times its clock net capacitance"),
-            measured: format!("{:.2} fJ", simulated * 1e15),
-            reference: format!("{:.2} fJ", hand.energy * 1e15),
-            tolerance: percent(ENERGY_TOLERANCE),
-            agrees: within(simulated, hand.energy, ENERGY_TOLERANCE),
-        },
-        Check {
-            key: "kit_delay_rise",
-            what: format!("`{KIT_CELL}` `CLK` to `Q` with `Q` rising {at}, against the kit's Liberty"),
-            measured: ps(delay.rise),
-            reference: ps(rise),
-            tolerance: percent(DELAY_TOLERANCE),
-            agrees: within(delay.rise, rise, DELAY_TOLERANCE),
-        },
-        Check {
-            key: "kit_delay_fall",
-            what: format!("`{KIT_CELL}` `CLK` to `Q` with `Q` falling {at}, against the kit's Liberty"),
-            measured: ps(delay.fall),
-            reference: ps(fall),
-            tolerance: percent(DELAY_TOLERANCE),
-            agrees: within(delay.fall, fall, DELAY_TOLERANCE),
-        },
-        Check {
-            key: "kit_delay_order",
-            what: format!("`{KIT_CELL}` `CLK` to `Q`, slower of the two edges {at}"),
-            measured: order(delay.rise, delay.fall),
-            reference: order(rise, fall),
+            key: keys[2],
+            what: format!("`{KIT_CELL}` {figure}, slower of the two edges {at}"),
+            measured: order(measured),
+            reference: order(reference),
             tolerance: "same edge".to_string(),
-            agrees: same_order((delay.rise, delay.fall), (rise, fall)),
-        },
-        Check {
-            key: "kit_transition_rise",
-            what: format!("`{KIT_CELL}` `Q` transition with `Q` rising {at}, against the kit's Liberty"),
-            measured: ps(delay.rise_transition),
-            reference: ps(rise_transition),
-            tolerance: percent(DELAY_TOLERANCE),
-            agrees: within(delay.rise_transition, rise_transition, DELAY_TOLERANCE),
-        },
-        Check {
-            key: "kit_transition_fall",
-            what: format!("`{KIT_CELL}` `Q` transition with `Q` falling {at}, against the kit's Liberty"),
-            measured: ps(delay.fall_transition),
-            reference: ps(fall_transition),
-            tolerance: percent(DELAY_TOLERANCE),
-            agrees: within(delay.fall_transition, fall_transition, DELAY_TOLERANCE),
-        },
-        Check {
-            key: "kit_transition_order",
-            what: format!("`{KIT_CELL}` `Q` transition, slower of the two edges {at}"),
-            measured: order(delay.rise_transition, delay.fall_transition),
-            reference: order(rise_transition, fall_transition),
-            tolerance: "same edge".to_string(),
-            agrees: same_order((delay.rise_transition, delay.fall_transition), (rise_transition, fall_transition)),
+            agrees: same_order(measured, reference),
         },
     ]
 }

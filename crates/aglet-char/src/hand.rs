@@ -7,7 +7,7 @@ use std::collections::BTreeSet;
 
 const EPSILON_OXIDE: f64 = 3.9 * 8.854e-12;
 
-/// Oxide and junction values of the kit's lv PSP model cards at tt, in F/m2, F/m and m.
+/// Oxide thickness (m), bottom junction capacitance (F/m2) and edge junction capacitances (F/m) of the kit's lv PSP model cards at tt.
 struct Device {
     oxide: f64,
     junction_bottom: f64,

@@ -296,18 +296,12 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use aglet_geom::{LayerMap, RuleTable};
-    use std::path::Path;
+    use crate::kit::committed_inputs;
 
-    fn inputs() -> (Template, Rules) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-        let table = RuleTable::load(&root.join("rules/sg13g2.toml"), &LayerMap::kit().unwrap()).unwrap();
-        (Template::load(&root.join("template/slice.toml")).unwrap(), Rules::from_table(&table).unwrap())
-    }
 
     #[test]
     fn clk_spine_over_the_cn_column_is_refused() {
-        let (mut t, r) = inputs();
+        let (mut t, r) = committed_inputs();
         t.spines.insert("CLK".into(), t.spine("CLK") - um(0.05));
         let error = draw(&t, &r).unwrap_err().to_string();
         assert!(error.contains("no Metal2 room"), "{error}");
@@ -315,7 +309,7 @@ mod tests {
 
     #[test]
     fn metal2_keeps_clear_of_the_spines() {
-        let (t, r) = inputs();
+        let (t, r) = committed_inputs();
         let cell = draw(&t, &r).unwrap();
         let half = t.spine_width / 2;
         let column = |name: &str, rect: &Rect| rect.x0 >= t.spine(name) - half && rect.x1 <= t.spine(name) + half;
@@ -329,7 +323,7 @@ mod tests {
 
     #[test]
     fn width_is_the_fit_table_width() {
-        let (t, r) = inputs();
+        let (t, r) = committed_inputs();
         let cell = draw(&t, &r).unwrap();
         assert_eq!(cell.width, um(9.60));
     }

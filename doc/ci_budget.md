@@ -12,4 +12,4 @@ CI must end within 60 minutes on a two-core machine, which is 120 core-minutes a
 | `rowblock` and `demo` through OpenROAD | none yet | | | 15 |
 | `signoff run`, both configurations, faults included | `signoff` | 25.5 s | 0.9 | 40 |
 
-The rule table test runs the kit's DRC twice at once, each run with one KLayout thread. `signoff run` covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`, 10 s of the 25.5 s). The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`. The comparison was timed as `time taskset -c 0,1 make compare` in the working tree of the commit that added it, with the cells already drawn, and runs at most two ngspice runs at once.
+The rule table test runs the kit's DRC twice at once, each run with one KLayout thread. `signoff run` covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`, 10 s of the 25.5 s). The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, and 153 s at commit 9d13da8, with the rule test and the comparison. The comparison was timed as `time taskset -c 0,1 make compare` in the working tree of the commit that added it, with the cells already drawn, and runs at most two ngspice runs at once.
