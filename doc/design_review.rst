@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second reading added three cases on the pulsed column's timing. This table keeps every finding with the fix that the project carries and the test or run that covers it. Where the part that answers a finding is not built yet, the part is named and its row stands in ``signoff/pending``. The toy circuits of the review are not the project's cells, so every covering test or run is made on AGLET's own extracted cells.
+The findings come from the Design review of the architecture, held once before any design work, and from its Second review, which added three cases on the pulsed column's timing. This table keeps every finding with the fix that the project carries and the test or run that covers it. Where the part that answers a finding is not built yet, the part is named and its row stands in ``signoff/pending``. The toy circuits of the review are not the project's cells, so every covering test or run is made on AGLET's own extracted cells.
 
 Ordinary operation
 ------------------

@@ -142,10 +142,7 @@ pub fn poly_contact(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
 
 /// A Via1 at (x, y) with Metal1 end caps along x and Metal2 end caps along y.
 pub fn via1(cell: &mut Cell, r: &Rules, x: Nm, y: Nm) {
-    let h = r.v1_a / 2;
-    cell.draw("Via1", Rect::new(x - h, y - h, x + h, y + h));
-    cell.draw("Metal1", Rect::new(x - h - r.v1_c1, y - h - r.v1_c, x + h + r.v1_c1, y + h + r.v1_c));
-    cell.draw("Metal2", Rect::new(x - h - r.m2_c, y - h - r.m2_c1, x + h + r.m2_c, y + h + r.m2_c1));
+    via1_oriented(cell, r, x, y, true, false);
 }
 
 /// A poly contact whose Metal1 end caps run along y.

@@ -2,7 +2,7 @@
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::netlist::number;
+use crate::netlist::{number, subckt_ports};
 use crate::spice::{seconds, trim, Analysis, Corner, Deck, Values};
 use std::path::{Path, PathBuf};
 
@@ -53,12 +53,7 @@ impl Cell {
     /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there.
     pub fn new(name: &str, netlist: &Path) -> Result<Cell> {
         let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
-        let Some(ports) = text.lines().find_map(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            (words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name).then(|| words[2..].iter().map(|w| w.to_string()).collect::<Vec<_>>())
-        }) else {
-            fail!("{}: no subcircuit {name}", netlist.display());
-        };
+        let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
         let drive = if ports.iter().any(|p| p == "P") { Drive::Pulse } else { Drive::Clock };
         let needed: &[&str] = match drive {
             Drive::Clock => &["D", "CLK", "Q", "VDD", "VSS"],

@@ -48,9 +48,8 @@ pub fn read_subckt(path: &Path, name: &str) -> Result<Subckt> {
     parse_subckt(&text, name).map_err(|e| Error(format!("{}: {e}", path.display())))
 }
 
-/// Read one flat subcircuit. Any element but a transistor or a capacitor fails, because the hand calculation would miss it.
-pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
-    // join continuation lines
+/// Lines of a netlist with continuation lines joined and comments dropped.
+fn logical_lines(text: &str) -> Result<Vec<String>> {
     let mut lines: Vec<String> = Vec::new();
     for line in text.lines() {
         let line = line.trim();
@@ -68,6 +67,23 @@ pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
             None => lines.push(line.to_string()),
         }
     }
+    Ok(lines)
+}
+
+/// The ports of subcircuit `name`, from its `.subckt` line and any continuation lines.
+pub fn subckt_ports(text: &str, name: &str) -> Result<Vec<String>> {
+    for line in logical_lines(text)? {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words[0].eq_ignore_ascii_case(".subckt") && words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(name)) {
+            return Ok(words[2..].iter().map(|w| w.to_string()).collect());
+        }
+    }
+    fail!("no subcircuit {name}")
+}
+
+/// Read one flat subcircuit. Any element but a transistor or a capacitor fails, because the hand calculation would miss it.
+pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
+    let lines = logical_lines(text)?;
 
     let mut subckt: Option<Subckt> = None;
     for line in &lines {

@@ -492,3 +492,10 @@ fn garbled_pending_rows_fail() {
         assert!(listed_misses(&case(name)).is_err(), "{name}");
     }
 }
+
+#[test]
+fn ports_on_a_continuation_line_are_read() {
+    let cell = Cell::new("continued_cell", &case("continued_header.spice")).unwrap();
+    assert_eq!(cell.ports, names(&["D", "CLK", "Q", "VDD", "VSS"]));
+    assert!(Cell::new("absent_cell", &case("continued_header.spice")).is_err());
+}

@@ -1,6 +1,6 @@
 //! aglet_ms_dff_1: transmission-gate master-slave flip-flop with local clock inverters
 
-use crate::kit::{diffusion_contacts, gate, hwire, pad_length, poly_contact, poly_contact_vertical, via1_oriented, via1_vertical, vwire, Rules};
+use crate::kit::{diffusion_contacts, gate, hwire, pad_length, poly_contact, poly_contact_vertical, via1, via1_oriented, via1_vertical, vwire, Rules};
 use crate::slice::{frame, rails, spine};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
@@ -202,12 +202,12 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     // CLK: gate contact beside the CLK spine, with a pad that meets the Metal1 area rule
     let clk_contact = clk_gate + offset;
     poly_contact(&mut cell, r, clk_contact, track_3);
-    via1_oriented(&mut cell, r, clk_spine, track_3, true, false);
+    via1(&mut cell, r, clk_spine, track_3);
     let clk_half = r.cnt_a / 2 + r.m1_c1;
     cell.draw("Metal1", Rect::new(clk_contact - clk_half, track_3 - clk_half, clk_spine + via_long, track_3 + clk_half));
 
     // cn: from its column along track 1 to the riser and the second inverter's gate
-    via1_oriented(&mut cell, r, clk_cn, track_1, true, false);
+    via1(&mut cell, r, clk_cn, track_1);
     let cn_contact = ck_cn - offset;
     poly_contact_vertical(&mut cell, r, cn_contact, track_1);
     hwire(&mut cell, "Metal1", clk_cn - via_long, cn_contact, track_1, m1);
