@@ -134,18 +134,10 @@ fn run_with_timeout(command: &mut Command, timeout: Duration, program: &str) -> 
 pub fn overridden_keys_check(json: &Path, default: &Path) -> Result<()> {
     let given = aglet_geom::rules::kit_rule_values(json)?;
     let kit = aglet_geom::rules::kit_rule_values(default)?;
-    let changed: Vec<String> = given
-        .iter()
-        .filter(|(key, value)| kit.get(*key).is_some_and(|k| (k - *value).abs() > 1e-12))
-        .map(|(key, value)| format!("{key} = {value}"))
-        .collect();
+    let changed: Vec<String> =
+        given.iter().filter(|(key, value)| kit.get(*key).is_some_and(|k| (k - *value).abs() > 1e-12)).map(|(key, value)| format!("{key} = {value}")).collect();
     if !changed.is_empty() {
-        fail!(
-            "{}: the kit's deck reads {} over this file, so these values would have no effect: {}",
-            json.display(),
-            default.display(),
-            changed.join(", ")
-        );
+        fail!("{}: the kit's deck reads {} over this file, so these values would have no effect: {}", json.display(), default.display(), changed.join(", "));
     }
     Ok(())
 }

@@ -144,10 +144,7 @@ pub fn cell_name(rule: &Rule, passing: bool) -> String {
 
 /// Sides of a rectangle of the given area in square nanometres, both on the grid, the longer one second.
 fn area_sides(area: Nm) -> Option<(Nm, Nm)> {
-    [300, 200, 250, 400, 350, 450, 500]
-        .into_iter()
-        .find(|w| area % w == 0 && (area / w) % GRID == 0 && area / w >= *w)
-        .map(|w| (w, area / w))
+    [300, 200, 250, 400, 350, 450, 500].into_iter().find(|w| area % w == 0 && (area / w) % GRID == 0 && area / w >= *w).map(|w| (w, area / w))
 }
 
 /// Draw the test structure of one entry, at its value when passing and one grid step under it when failing.
@@ -650,9 +647,7 @@ pub fn check(rules: &Path, out: &Path, pending: &Path) -> Result<()> {
     let (pass_markers, fail_markers) = std::thread::scope(|scope| {
         let pass = scope.spawn(|| timed_drc("pass", &pass_gds, PASS_TOP, &out.join("drc_pass")));
         let fail = scope.spawn(|| timed_drc("fail", &fail_gds, FAIL_TOP, &out.join("drc_fail")));
-        let join = |handle: std::thread::ScopedJoinHandle<'_, Result<Vec<Marker>>>| {
-            handle.join().unwrap_or_else(|_| Err(Error::new("a DRC thread crashed")))
-        };
+        let join = |handle: std::thread::ScopedJoinHandle<'_, Result<Vec<Marker>>>| handle.join().unwrap_or_else(|_| Err(Error::new("a DRC thread crashed")));
         (join(pass), join(fail))
     });
     let (pass_markers, fail_markers) = (pass_markers?, fail_markers?);
@@ -676,8 +671,7 @@ pub fn check(rules: &Path, out: &Path, pending: &Path) -> Result<()> {
     for marker in &judgement.stray_fail {
         println!("failing layout: {} outside every test cell at {:?}", marker.rule, marker.extent());
     }
-    std::fs::write(&report_path, report(&table, &comparisons, &judgement, &statuses))
-        .map_err(|e| Error(format!("{}: {e}", report_path.display())))?;
+    std::fs::write(&report_path, report(&table, &comparisons, &judgement, &statuses)).map_err(|e| Error(format!("{}: {e}", report_path.display())))?;
     println!("report: {}", report_path.display());
 
     // Verdict
@@ -849,14 +843,11 @@ mod tests {
     fn every_cell_carries_a_substrate_tie_and_its_wells_a_tie() {
         for rule in &table().rules {
             let cell = structure(rule, true).unwrap().cell;
-            let tie = cell.rects("Activ").any(|a| {
-                cell.rects("pSD").any(|p| p.contains(a)) && cell.rects("Cont").any(|c| a.contains(c))
-            });
+            let tie = cell.rects("Activ").any(|a| cell.rects("pSD").any(|p| p.contains(a)) && cell.rects("Cont").any(|c| a.contains(c)));
             assert!(tie, "{}: no substrate tie", rule.name);
             for well in cell.rects("NWell") {
-                let ntie = cell.rects("Activ").any(|a| {
-                    well.contains(a) && !cell.rects("pSD").any(|p| p.overlaps(a)) && cell.rects("Cont").any(|c| a.contains(c))
-                });
+                let ntie =
+                    cell.rects("Activ").any(|a| well.contains(a) && !cell.rects("pSD").any(|p| p.overlaps(a)) && cell.rects("Cont").any(|c| a.contains(c)));
                 assert!(ntie, "{}: NWell without a tie", rule.name);
             }
         }

@@ -59,7 +59,6 @@ mod tests {
     use crate::draw::{build, CELLS};
     use crate::kit::committed_inputs;
 
-
     #[test]
     fn spine_gap_is_half_a_metal2_space() {
         let (t, r) = committed_inputs();

@@ -21,13 +21,7 @@ fn point(x: i64, y: i64) -> Result<GdsPoint> {
 }
 
 fn boundary(layer: (i16, i16), rect: &Rect) -> Result<GdsElement> {
-    let xy = vec![
-        point(rect.x0, rect.y0)?,
-        point(rect.x1, rect.y0)?,
-        point(rect.x1, rect.y1)?,
-        point(rect.x0, rect.y1)?,
-        point(rect.x0, rect.y0)?,
-    ];
+    let xy = vec![point(rect.x0, rect.y0)?, point(rect.x1, rect.y0)?, point(rect.x1, rect.y1)?, point(rect.x0, rect.y1)?, point(rect.x0, rect.y0)?];
     Ok(GdsElement::GdsBoundary(GdsBoundary { layer: layer.0, datatype: layer.1, xy, ..Default::default() }))
 }
 

@@ -9,9 +9,7 @@ pub const KIT: &str = "ihp-sg13g2";
 
 /// The kit's folder under PDK_ROOT, which must exist.
 pub fn kit_root(kit: &str) -> Result<PathBuf> {
-    let Ok(root) = std::env::var("PDK_ROOT") else {
-        fail!("PDK_ROOT is not set, so the kit {kit} can't be found")
-    };
+    let Ok(root) = std::env::var("PDK_ROOT") else { fail!("PDK_ROOT is not set, so the kit {kit} can't be found") };
     let path = Path::new(&root).join(kit);
     if !path.is_dir() {
         fail!("kit {kit} is not installed: {} does not exist", path.display());
@@ -33,8 +31,7 @@ impl LayerMap {
     }
 
     pub fn from_lyp(path: &Path) -> Result<Self> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| Error(format!("{}: can't read the layer properties: {e}", path.display())))?;
+        let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: can't read the layer properties: {e}", path.display())))?;
         Self::parse_lyp(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
     }
 
@@ -70,10 +67,7 @@ impl LayerMap {
     /// GDS layer and datatype of `layer.purpose`, for example `Metal1.pin`.
     pub fn lookup(&self, layer: &str, purpose: &str) -> Result<(i16, i16)> {
         let key = format!("{layer}.{purpose}");
-        self.by_name
-            .get(&key)
-            .copied()
-            .ok_or_else(|| Error(format!("the kit has no layer {key}")))
+        self.by_name.get(&key).copied().ok_or_else(|| Error(format!("the kit has no layer {key}")))
     }
 }
 

@@ -4,8 +4,8 @@ use crate::grid::Nm;
 use crate::shapes::{Cell, Direction, PinUse, Rect};
 use crate::{Error, Result};
 use lef21::{
-    LefCoreClassType, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+    LefCoreClassType, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse,
+    LefPoint, LefPort, LefShape, LefSymmetry,
 };
 use rust_decimal::Decimal;
 use std::collections::BTreeMap;
@@ -34,11 +34,7 @@ fn rect_geometry(rect: &Rect) -> LefGeometry {
 }
 
 fn layer_geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries {
-        layer_name: layer.to_string(),
-        geometries: rects.iter().map(rect_geometry).collect(),
-        ..Default::default()
-    }
+    LefLayerGeometries { layer_name: layer.to_string(), geometries: rects.iter().map(rect_geometry).collect(), ..Default::default() }
 }
 
 /// The abstract of a cell: its pins' metal as ports and all other metal as obstruction.
@@ -51,10 +47,7 @@ pub fn abstract_of(cell: &Cell, class: MacroClass, site: Option<&str>) -> LefMac
             by_layer.entry(layer).or_default().push(*rect);
             pinned.push((layer.clone(), *rect));
         }
-        let port = LefPort {
-            layers: by_layer.iter().map(|(layer, rects)| layer_geometries(layer, rects)).collect(),
-            ..Default::default()
-        };
+        let port = LefPort { layers: by_layer.iter().map(|(layer, rects)| layer_geometries(layer, rects)).collect(), ..Default::default() };
         pins.push(LefPin {
             name: pin.name.clone(),
             ports: vec![port],
@@ -75,11 +68,7 @@ pub fn abstract_of(cell: &Cell, class: MacroClass, site: Option<&str>) -> LefMac
     }
     let mut obs = Vec::new();
     for layer in ROUTING_LAYERS {
-        let rects: Vec<Rect> = cell
-            .rects(layer)
-            .filter(|rect| !pinned.iter().any(|(l, r)| l == layer && r.contains(rect)))
-            .copied()
-            .collect();
+        let rects: Vec<Rect> = cell.rects(layer).filter(|rect| !pinned.iter().any(|(l, r)| l == layer && r.contains(rect))).copied().collect();
         if !rects.is_empty() {
             obs.push(layer_geometries(layer, &rects));
         }

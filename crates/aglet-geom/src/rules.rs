@@ -60,10 +60,7 @@ pub struct Rule {
 impl Rule {
     /// Section number as cited, for example `5.16`.
     pub fn section(&self) -> &str {
-        self.cite
-            .split(", ")
-            .find_map(|part| part.strip_prefix("section "))
-            .unwrap_or("")
+        self.cite.split(", ").find_map(|part| part.strip_prefix("section ")).unwrap_or("")
     }
 }
 
@@ -104,9 +101,11 @@ impl RuleTable {
             let expected_tail = format!(", {}", entry.name);
             let well_formed = cite.starts_with("SG13G2 Layout Rules, section ")
                 && cite.ends_with(&expected_tail)
-                && cite.split(", ").nth(1).and_then(|s| s.strip_prefix("section ")).is_some_and(|s| {
-                    !s.is_empty() && s.split('.').all(|n| !n.is_empty() && n.chars().all(|c| c.is_ascii_digit()))
-                });
+                && cite
+                    .split(", ")
+                    .nth(1)
+                    .and_then(|s| s.strip_prefix("section "))
+                    .is_some_and(|s| !s.is_empty() && s.split('.').all(|n| !n.is_empty() && n.chars().all(|c| c.is_ascii_digit())));
             if !well_formed {
                 fail!("{file}: {at} has the citation '{cite}', not 'SG13G2 Layout Rules, section N.N, {}'", entry.name);
             }
@@ -161,10 +160,7 @@ impl RuleTable {
     }
 
     pub fn get(&self, name: &str) -> Result<&Rule> {
-        self.rules
-            .iter()
-            .find(|rule| rule.name == name)
-            .ok_or_else(|| Error(format!("{}: no rule named {name}", self.path.display())))
+        self.rules.iter().find(|rule| rule.name == name).ok_or_else(|| Error(format!("{}: no rule named {name}", self.path.display())))
     }
 
     /// A length rule's value in nanometres.
@@ -200,8 +196,7 @@ pub struct KitComparison {
 /// The kit's rule value file as key and value.
 pub fn kit_rule_values(path: &Path) -> Result<BTreeMap<String, f64>> {
     let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: can't read the kit's rule values: {e}", path.display())))?;
-    let json: serde_json::Value =
-        serde_json::from_str(&text).map_err(|e| Error(format!("{}: not valid JSON: {e}", path.display())))?;
+    let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error(format!("{}: not valid JSON: {e}", path.display())))?;
     let Some(rules) = json.get("drc_rules").and_then(|v| v.as_object()) else {
         fail!("{}: no drc_rules section", path.display());
     };
@@ -236,10 +231,7 @@ pub fn kit_doc_values(paths: &[PathBuf]) -> Result<BTreeMap<String, f64>> {
 /// The kit's rule value file and DRC rule tables.
 pub fn kit_rule_sources() -> Result<(PathBuf, Vec<PathBuf>)> {
     let drc = kit_root(KIT)?.join("libs.tech/klayout/tech/drc");
-    Ok((
-        drc.join("rule_decks/sg13g2_tech_default.json"),
-        vec![drc.join("docs/main_rules.md"), drc.join("docs/extra_rules.md")],
-    ))
+    Ok((drc.join("rule_decks/sg13g2_tech_default.json"), vec![drc.join("docs/main_rules.md"), drc.join("docs/extra_rules.md")]))
 }
 
 /// Compare every entry with the kit: by its key in the value file, or else with the DRC rule tables.

@@ -129,7 +129,9 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     // diffusion islands
     let (cn_b, cn_t) = (um(CLOCK_N.0), um(CLOCK_N.1));
     let (cp_b, cp_t) = (um(CLOCK_P.0), um(CLOCK_P.1));
-    for (x0, x1, n_b, n_t, top_p) in [(in_vdd, in_dn, ln_b, ln_t, p_t), (clk_cn, q, cn_b, cn_t, cp_t), (ck_vdd, ck_cp, ln_b, ln_t, p_t), (dn, sb, rn_b, rn_t, p_t)] {
+    for (x0, x1, n_b, n_t, top_p) in
+        [(in_vdd, in_dn, ln_b, ln_t, p_t), (clk_cn, q, cn_b, cn_t, cp_t), (ck_vdd, ck_cp, ln_b, ln_t, p_t), (dn, sb, rn_b, rn_t, p_t)]
+    {
         cell.draw("Activ", Rect::new(x0 - edge, n_b, x1 + edge, n_t));
         cell.draw("Activ", Rect::new(x0 - edge, p_b, x1 + edge, top_p));
     }
@@ -157,7 +159,9 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     }
 
     // rails to the sources
-    for (x, n, p) in [(in_vdd, left_n, p_first), (out_vdd, left_n, clock_p_first), (ck_vdd, left_n, p_first), (m_vdd, right_n, p_first), (s_vdd, right_n, p_first)] {
+    for (x, n, p) in
+        [(in_vdd, left_n, p_first), (out_vdd, left_n, clock_p_first), (ck_vdd, left_n, p_first), (m_vdd, right_n, p_first), (s_vdd, right_n, p_first)]
+    {
         vwire(&mut cell, "Metal1", x, 0, n, m1);
         vwire(&mut cell, "Metal1", x, p, height, m1);
     }
@@ -297,7 +301,6 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
 mod tests {
     use super::*;
     use crate::kit::committed_inputs;
-
 
     #[test]
     fn clk_spine_over_the_cn_column_is_refused() {

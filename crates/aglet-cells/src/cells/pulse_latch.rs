@@ -1,6 +1,6 @@
 //! aglet_pulse_latch_1: static latch with a clocked keeper, transparent while P is high
 
-use crate::kit::{diffusion_contacts, gate, hwire, poly_contact, pad_length, poly_contact_vertical, via1, via1_vertical, vwire, Rules};
+use crate::kit::{diffusion_contacts, gate, hwire, pad_length, poly_contact, poly_contact_vertical, via1, via1_vertical, vwire, Rules};
 use crate::slice::{frame, rails, spine};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
@@ -43,7 +43,12 @@ const FIRST_ACTIV: f64 = 0.24;
 const KEEPER_EXTRA: f64 = 0.09;
 
 /// Device widths of the schematic, in the order of the stick diagram.
-pub const WIDTHS: [(&str, f64); 4] = [("island 1 nmos", N1_TOP - N1_BOTTOM), ("island 1 pmos", P1_TOP - P1_BOTTOM), ("island 2 nmos", N2_TOP - N2_BOTTOM), ("island 2 pmos", P2_TOP - P2_BOTTOM)];
+pub const WIDTHS: [(&str, f64); 4] = [
+    ("island 1 nmos", N1_TOP - N1_BOTTOM),
+    ("island 1 pmos", P1_TOP - P1_BOTTOM),
+    ("island 2 nmos", N2_TOP - N2_BOTTOM),
+    ("island 2 pmos", P2_TOP - P2_BOTTOM),
+];
 
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let mut cell = frame(NAME, SITES, t, r);
