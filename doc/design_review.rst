@@ -33,7 +33,7 @@ Ordinary operation
    * - O4
      - medium
      - Bridging every spine through every slice joins a driver's input to its output, and pins of two stacked row cells on one track short across the row boundary.
-     - Spine segments stop 0.105 um short of both edges, and the column assembler bridges a track only where both slices carry the same net.
+     - Spine segments stop 0.355 um short of both edges, and the column assembler bridges a track only where both slices carry the same net.
      - The spine gap: the Rust tests ``spine_gap_is_half_a_metal2_space``, ``every_metal2_shape_stops_short_of_the_edges`` and ``spine_one_step_too_long_is_found``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: the column assembler (``column:sipo_pulsed`` pending).
    * - O5
      - medium

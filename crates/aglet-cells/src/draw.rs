@@ -35,6 +35,7 @@ pub fn draw(names: &[String], rules_path: &Path, template_path: &Path, out: &Pat
         let start = Instant::now();
         let (cell, class) = build(name, &template, &rules)?;
         cell.check_grid()?;
+        crate::slice::check_edge_gap(&cell, &template, &rules)?;
         built.push((cell, class, start.elapsed()));
     }
     for (cell, class, elapsed) in &built {

@@ -40,17 +40,35 @@ pub fn rails(cell: &mut Cell, t: &Template) {
     cell.pin("VSS", Direction::Inout, PinUse::Ground, &t.rail_layer, Rect::new(0, -half, width, half));
 }
 
-/// A spine segment of the named track, stopping short of both edges, as a pin.
-pub fn spine(cell: &mut Cell, t: &Template, name: &str, direction: Direction, use_: PinUse) {
+/// Metal2 keep-out at the top and bottom edges: the power grid's pad on the rail and M2.b beyond it.
+pub fn metal2_edge_gap(t: &Template, r: &Rules) -> Nm {
+    t.grid_pad_half + r.m2_b
+}
+
+/// A spine segment of the named track, stopping at the Metal2 keep-out of both edges, as a pin.
+pub fn spine(cell: &mut Cell, t: &Template, r: &Rules, name: &str, direction: Direction, use_: PinUse) {
     let x = t.spine(name);
     let half = t.spine_width / 2;
-    let rect = Rect::new(x - half, t.spine_end_gap, x + half, t.height - t.spine_end_gap);
+    let gap = metal2_edge_gap(t, r);
+    let rect = Rect::new(x - half, gap, x + half, t.height - gap);
     cell.pin(name, direction, use_, &t.spine_layer, rect);
 }
 
 /// Metal2 shapes that come nearer than `gap` to the top or bottom edge.
 pub fn metal2_near_edges(cell: &Cell, gap: Nm) -> Vec<Rect> {
     cell.rects("Metal2").filter(|r| r.y0 < gap || r.y1 > cell.height - gap).copied().collect()
+}
+
+/// Refuse a row cell with Metal2 inside the keep-out, which a power grid pad on the rail would short or crowd.
+pub fn check_edge_gap(cell: &Cell, t: &Template, r: &Rules) -> aglet_geom::Result<()> {
+    let gap = metal2_edge_gap(t, r);
+    if let Some(rect) = metal2_near_edges(cell, gap).first() {
+        return Err(aglet_geom::Error(format!(
+            "{}: Metal2 from y = {} to {} nm comes within {gap} nm of the top or bottom edge, where the power grid puts its pad",
+            cell.name, rect.y0, rect.y1
+        )));
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -60,26 +78,50 @@ mod tests {
     use crate::kit::committed_inputs;
 
     #[test]
-    fn spine_gap_is_half_a_metal2_space() {
+    fn edge_gap_is_the_grid_pad_and_a_metal2_space() {
         let (t, r) = committed_inputs();
-        assert_eq!(2 * t.spine_end_gap, r.m2_b);
+        assert_eq!(metal2_edge_gap(&t, &r), aglet_geom::um(0.355));
+        assert_eq!(metal2_edge_gap(&t, &r), t.grid_pad_half + r.m2_b);
     }
 
     #[test]
-    fn every_metal2_shape_stops_short_of_the_edges() {
+    fn every_metal2_shape_keeps_the_edge_gap() {
         let (t, r) = committed_inputs();
         for name in CELLS {
             let (cell, _) = build(name, &t, &r).unwrap();
-            assert!(metal2_near_edges(&cell, r.m2_b / 2).is_empty(), "{name}");
+            assert!(metal2_near_edges(&cell, metal2_edge_gap(&t, &r)).is_empty(), "{name}");
+            check_edge_gap(&cell, &t, &r).unwrap();
         }
     }
 
     #[test]
-    fn spine_one_step_too_long_is_found() {
+    fn shape_one_step_into_the_gap_fails() {
+        let (t, r) = committed_inputs();
+        let gap = metal2_edge_gap(&t, &r);
+        let step = aglet_geom::GRID;
+        for name in CELLS {
+            let (cell, _) = build(name, &t, &r).unwrap();
+            let (width, height) = (cell.width, cell.height);
+            for (label, rect, fails) in [
+                ("top at the gap", Rect::new(0, height - gap - 200, 200, height - gap), false),
+                ("top one step in", Rect::new(0, height - gap - 200, 200, height - gap + step), true),
+                ("bottom at the gap", Rect::new(width - 200, gap, width, gap + 200), false),
+                ("bottom one step in", Rect::new(width - 200, gap - step, width, gap + 200), true),
+            ] {
+                let mut probe = cell.clone();
+                probe.draw("Metal2", rect);
+                let result = check_edge_gap(&probe, &t, &r);
+                assert_eq!(result.is_err(), fails, "{name}, {label}");
+            }
+        }
+    }
+
+    #[test]
+    fn smaller_grid_pad_lets_spines_reach_nearer() {
         let (mut t, r) = committed_inputs();
-        t.spine_end_gap -= aglet_geom::GRID;
         let (cell, _) = build(crate::cells::pulse_latch::NAME, &t, &r).unwrap();
-        assert_eq!(metal2_near_edges(&cell, r.m2_b / 2).len(), 4, "the D, P, PB and Q spines");
+        t.grid_pad_half += aglet_geom::GRID;
+        assert_eq!(metal2_near_edges(&cell, metal2_edge_gap(&t, &r)).len(), 4, "the D, P, PB and Q spines");
     }
 
     #[test]

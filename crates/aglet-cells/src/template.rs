@@ -51,9 +51,14 @@ struct TapToml {
 struct SpinesToml {
     layer: String,
     width: f64,
-    end_gap: f64,
     #[serde(flatten)]
     tracks: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PowerGridToml {
+    metal2_pad_half_height: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -73,6 +78,7 @@ struct TemplateToml {
     psd: PsdToml,
     tap: TapToml,
     spines: SpinesToml,
+    power_grid: PowerGridToml,
     reserved: ReservedToml,
 }
 
@@ -96,9 +102,10 @@ pub struct Template {
     pub tap_pitch: Nm,
     pub spine_layer: String,
     pub spine_width: Nm,
-    pub spine_end_gap: Nm,
     /// Spine name and centre x.
     pub spines: BTreeMap<String, Nm>,
+    /// Half-height of the Metal2 pad that the platform's power grid puts on a rail.
+    pub grid_pad_half: Nm,
     pub reserved_layer: String,
     pub reserved_y: Nm,
     pub reserved_width: Nm,
@@ -131,7 +138,7 @@ impl Template {
             ("tap.contact_offset", raw.tap.contact_offset),
             ("tap.contact_pitch", raw.tap.contact_pitch),
             ("spines.width", raw.spines.width),
-            ("spines.end_gap", raw.spines.end_gap),
+            ("power_grid.metal2_pad_half_height", raw.power_grid.metal2_pad_half_height),
             ("reserved.y", raw.reserved.y),
             ("reserved.width", raw.reserved.width),
         ];
@@ -170,8 +177,8 @@ impl Template {
             tap_pitch: um(raw.tap.contact_pitch),
             spine_layer: raw.spines.layer,
             spine_width: um(raw.spines.width),
-            spine_end_gap: um(raw.spines.end_gap),
             spines,
+            grid_pad_half: um(raw.power_grid.metal2_pad_half_height),
             reserved_layer: raw.reserved.layer,
             reserved_y: um(raw.reserved.y),
             reserved_width: um(raw.reserved.width),

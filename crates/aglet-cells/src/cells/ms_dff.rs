@@ -290,9 +290,9 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     }
 
     // spines
-    spine(&mut cell, t, "D", Direction::Input, PinUse::Signal);
-    spine(&mut cell, t, "CLK", Direction::Input, PinUse::Clock);
-    spine(&mut cell, t, "Q", Direction::Output, PinUse::Signal);
+    spine(&mut cell, t, r, "D", Direction::Input, PinUse::Signal);
+    spine(&mut cell, t, r, "CLK", Direction::Input, PinUse::Clock);
+    spine(&mut cell, t, r, "Q", Direction::Output, PinUse::Signal);
     rails(&mut cell, t);
     Ok(cell)
 }

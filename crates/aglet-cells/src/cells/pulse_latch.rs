@@ -174,10 +174,10 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     via1_vertical(&mut cell, r, g5, p2_first + pitch);
 
     // spines
-    spine(&mut cell, t, "D", Direction::Input, PinUse::Signal);
-    spine(&mut cell, t, "P", Direction::Input, PinUse::Clock);
-    spine(&mut cell, t, "PB", Direction::Input, PinUse::Clock);
-    spine(&mut cell, t, "Q", Direction::Output, PinUse::Signal);
+    spine(&mut cell, t, r, "D", Direction::Input, PinUse::Signal);
+    spine(&mut cell, t, r, "P", Direction::Input, PinUse::Clock);
+    spine(&mut cell, t, r, "PB", Direction::Input, PinUse::Clock);
+    spine(&mut cell, t, r, "Q", Direction::Output, PinUse::Signal);
     rails(&mut cell, t);
 
     for (name, x) in [("PB", c1), ("P", c2)] {

@@ -12,8 +12,14 @@ Every AGLET slice is a row cell on the kit's `CoreSite`, so it abuts the kit's s
 | pSD over the `VSS` tie strip | 0.18 um either side of the bottom edge, 0.11 um past each side | 0.70 um by 0.36 um is 0.252 um2, so a lone one-site tap meets pSD.k (0.25 um2) |
 | Tie strips | Activ 0.15 um either side of each rail's centre, one Cont per site at the site centre | each slice ties its own wells, so no tap cell is needed between slices |
 | Spine tracks | Metal2, 0.20 um wide, `D` at 0.48 um, `PB` at 1.155 um, `P` at 1.665 um, `CLK` at 2.25 um, `Q` at 2.83 um from the slice's left edge | fixed by the pulsed latch's gate columns (see below) |
-| Spine ends | 0.105 um short of the top and bottom edges | half of M2.b (0.21 um), so pins of two stacked row cells on one track never touch |
+| Metal2 keep-out | no Metal2 of a row cell, spine or inner wire, within 0.355 um of the top and bottom edges | the power grid's Metal2 pad on the rail (0.145 um half-height) plus M2.b (0.21 um), see below |
 | Reserved track | Metal3, 0.20 um wide, centred at y = 1.89 um | kept free for the body-bias line of the next release |
+
+## Metal2 at the rails
+
+OpenROAD places AGLET slices under the ihp-sg13g2 platform's own power grid (`pdn.tcl` in OpenROAD-flow-scripts). Wherever a TopMetal1 strap crosses a row, the grid drops a via stack onto the Metal1 rail, and its Metal2 pad reaches 0.145 um either side of the rail's centre line. That is half of a 0.19 um Via1 cut plus the 0.05 um Metal2 enclosure of the `via1Array` rule in the platform's technology LEF, and the template keeps it as `power_grid.metal2_pad_half_height`. A spine that ends 0.105 um short of the edge runs into that pad and shorts its net to the rail. The kit's DRC of the routed block shows only a notch (M2.a, M2.b), so the short is found by LVS alone.
+
+Every Metal2 shape of a row cell therefore stops 0.355 um from the top and bottom edges, which is the pad's half-height plus M2.b from the rule table. `aglet draw` refuses a cell that breaks the keep-out, and a Rust test holds every slice to it. Spines of stacked slices stop 0.71 um apart across a shared rail, so a column joins them with bridges of its own where both slices carry the same net.
 
 The kit's own cells draw the `VSS` pSD band 0.07 um past each side. AGLET draws it 0.11 um past each side, because a one-site tap with the kit's band (0.62 um by 0.36 um, 0.2232 um2) violates pSD.k when it stands alone. The extra 0.04 um lies inside the kit's own band wherever a kit cell abuts, so it adds no edge beside a kit cell. A taller band was tried first and came 0.09 um from the N+ Activ of `sg13g2_fill_1` and `sg13g2_dfrbpq_1` (pSD.d).
 
