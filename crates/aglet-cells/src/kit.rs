@@ -1,16 +1,15 @@
 //! Rule values and primitives that the generators draw with
 
+use crate::template::Template;
 use aglet_geom::{Cell, Nm, Rect, Result, RuleTable};
 
 /// Every rule that a generator reads, by the kit's name, in nanometres.
 #[derive(Debug, Clone)]
 pub struct Rules {
-    pub act_a: Nm,
     pub act_b: Nm,
     pub gat_a: Nm,
     pub gat_b: Nm,
     pub gat_c: Nm,
-    pub gat_d: Nm,
     pub cnt_a: Nm,
     pub cnt_b: Nm,
     pub cnt_c: Nm,
@@ -20,7 +19,6 @@ pub struct Rules {
     pub m1_a: Nm,
     pub m1_b: Nm,
     pub m1_c1: Nm,
-    pub m1_e: Nm,
     pub v1_a: Nm,
     pub v1_b: Nm,
     pub v1_c: Nm,
@@ -29,29 +27,16 @@ pub struct Rules {
     pub m2_b: Nm,
     pub m2_c: Nm,
     pub m2_c1: Nm,
-    pub psd_c: Nm,
-    pub psd_c1: Nm,
-    pub psd_d: Nm,
-    pub psd_d1: Nm,
-    pub psd_i: Nm,
-    pub psd_j: Nm,
-    pub nw_c: Nm,
-    pub nw_d: Nm,
-    pub nw_e: Nm,
-    pub gat_e: Nm,
     pub m1_d: Nm,
-    pub m2_d: Nm,
 }
 
 impl Rules {
     pub fn from_table(table: &RuleTable) -> Result<Self> {
         Ok(Rules {
-            act_a: table.nm("Act.a")?,
             act_b: table.nm("Act.b")?,
             gat_a: table.nm("Gat.a")?,
             gat_b: table.nm("Gat.b")?,
             gat_c: table.nm("Gat.c")?,
-            gat_d: table.nm("Gat.d")?,
             cnt_a: table.nm("Cnt.a")?,
             cnt_b: table.nm("Cnt.b")?,
             cnt_c: table.nm("Cnt.c")?,
@@ -61,7 +46,6 @@ impl Rules {
             m1_a: table.nm("M1.a")?,
             m1_b: table.nm("M1.b")?,
             m1_c1: table.nm("M1.c1")?,
-            m1_e: table.nm("M1.e")?,
             v1_a: table.nm("V1.a")?,
             v1_b: table.nm("V1.b")?,
             v1_c: table.nm("V1.c")?,
@@ -70,18 +54,7 @@ impl Rules {
             m2_b: table.nm("M2.b")?,
             m2_c: table.nm("M2.c")?,
             m2_c1: table.nm("M2.c1")?,
-            psd_c: table.nm("pSD.c")?,
-            psd_c1: table.nm("pSD.c1")?,
-            psd_d: table.nm("pSD.d")?,
-            psd_d1: table.nm("pSD.d1")?,
-            psd_i: table.nm("pSD.i")?,
-            psd_j: table.nm("pSD.j")?,
-            nw_c: table.nm("NW.c")?,
-            nw_d: table.nm("NW.d")?,
-            nw_e: table.nm("NW.e")?,
-            gat_e: table.nm2("Gat.e")?,
             m1_d: table.nm2("M1.d")?,
-            m2_d: table.nm2("M2.d")?,
         })
     }
 
@@ -103,6 +76,23 @@ impl Rules {
     /// Contact centre to contact centre across a diffusion break.
     pub fn break_pitch(&self) -> Nm {
         2 * self.contact_to_activ_edge() + self.act_b
+    }
+
+    /// Gate centre to the centre of a poly contact beside it, whose pad lines up with the gate's near edge.
+    pub fn gate_contact_offset(&self) -> Nm {
+        self.cnt_a / 2 + self.cnt_d - self.gat_a / 2
+    }
+
+    /// Centre of a poly contact row Cnt.e beyond an Activ edge, `side` +1 above a top edge and -1 below a bottom edge.
+    pub fn poly_contact_row(&self, activ_edge: Nm, side: Nm) -> Nm {
+        activ_edge + side * (self.cnt_e + self.cnt_a / 2)
+    }
+
+    /// Centre to centre of two Via1 cuts of different nets. The extraction that signoff runs joined two cuts
+    /// that stood exactly V1.b apart although the kit's DRC passed them, so cuts of different nets keep one
+    /// grid step more.
+    pub fn via1_pitch_between_nets(&self) -> Nm {
+        self.v1_a + self.v1_b + aglet_geom::GRID
     }
 
     /// Half the side of the Metal1 pad that a Via1 needs, with its end caps along one axis.
@@ -172,6 +162,31 @@ pub fn via1_oriented(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, metal1_along_x: b
 /// Length of a Metal1 pad of the given width that meets the Metal1 area rule, on the grid.
 pub fn pad_length(r: &Rules, width: Nm) -> Nm {
     aglet_geom::grid::snap_up((r.m1_d + width - 1) / width)
+}
+
+/// The poly crossing of a gate pair: a GatPoly bar from the left gate to the right one, from z0 up by a gate length.
+/// Returns its top edge.
+pub fn gate_pair_crossing(cell: &mut Cell, r: &Rules, left: Nm, right: Nm, z0: Nm) -> Nm {
+    let z1 = z0 + r.gat_a;
+    cell.draw("GatPoly", Rect::new(left - r.gat_a / 2, z0, right + r.gat_a / 2, z1));
+    z1
+}
+
+/// The D input: a poly contact at (contact_x, y) with a Metal1 pad to its left that meets the area rule, and a
+/// Via1 onto the D spine inside that pad. Refused where the spine's via would not land on the pad.
+pub fn d_input(cell: &mut Cell, r: &Rules, t: &Template, contact_x: Nm, y: Nm) -> Result<()> {
+    let spine = t.spine("D");
+    let half = r.v1_a / 2 + r.v1_c1;
+    let right = contact_x + r.cnt_a / 2;
+    let left = right - pad_length(r, 2 * half);
+    let via_half = r.v1_a / 2 + r.v1_c;
+    if spine - via_half < left || spine + via_half > right {
+        return Err(aglet_geom::Error(format!("{}: the D spine at {spine} nm is not over the D gate contact's pad from {left} to {right} nm", cell.name)));
+    }
+    poly_contact_vertical(cell, r, contact_x, y);
+    via1_vertical(cell, r, spine, y);
+    cell.draw("Metal1", Rect::new(left, y - half, right, y + half));
+    Ok(())
 }
 
 /// A vertical gate from y0 to y1 at centre x.
