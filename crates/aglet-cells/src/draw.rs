@@ -36,6 +36,7 @@ pub fn draw(names: &[String], rules_path: &Path, template_path: &Path, out: &Pat
         let (cell, class) = build(name, &template, &rules)?;
         cell.check_grid()?;
         crate::slice::check_edge_gap(&cell, &template, &rules)?;
+        crate::slice::check_via1_space(&cell, &rules)?;
         built.push((cell, class, start.elapsed()));
     }
     for (cell, class, elapsed) in &built {

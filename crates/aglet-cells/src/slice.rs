@@ -59,6 +59,25 @@ pub fn metal2_near_edges(cell: &Cell, gap: Nm) -> Vec<Rect> {
     cell.rects("Metal2").filter(|r| r.y0 < gap || r.y1 > cell.height - gap).copied().collect()
 }
 
+/// Refuse Via1 cuts nearer than V1.b plus one grid step, the least space that the generators keep between cuts.
+pub fn check_via1_space(cell: &Cell, r: &Rules) -> aglet_geom::Result<()> {
+    let least = r.via1_pitch_between_nets() - r.v1_a;
+    let cuts: Vec<&Rect> = cell.rects("Via1").collect();
+    for (i, a) in cuts.iter().enumerate() {
+        for b in &cuts[i + 1..] {
+            let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+            let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+            if dx * dx + dy * dy < least * least {
+                return Err(aglet_geom::Error(format!(
+                    "{}: Via1 cuts at ({}, {}) and ({}, {}) nm stand nearer than {least} nm",
+                    cell.name, a.x0, a.y0, b.x0, b.y0
+                )));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Refuse a row cell with Metal2 inside the keep-out, which a power grid pad on the rail would short or crowd.
 pub fn check_edge_gap(cell: &Cell, t: &Template, r: &Rules) -> aglet_geom::Result<()> {
     let gap = metal2_edge_gap(t, r);
@@ -122,6 +141,31 @@ mod tests {
         let (cell, _) = build(crate::cells::pulse_latch::NAME, &t, &r).unwrap();
         t.grid_pad_half += aglet_geom::GRID;
         assert_eq!(metal2_near_edges(&cell, metal2_edge_gap(&t, &r)).len(), 4, "the D, P, PB and Q spines");
+    }
+
+    #[test]
+    fn via1_cuts_stand_one_step_over_v1_b_apart() {
+        let (t, r) = committed_inputs();
+        assert_eq!(r.via1_pitch_between_nets() - r.v1_a, r.v1_b + aglet_geom::GRID);
+        for name in CELLS {
+            let (cell, _) = build(name, &t, &r).unwrap();
+            check_via1_space(&cell, &r).unwrap();
+        }
+    }
+
+    #[test]
+    fn via1_cuts_at_v1_b_fail() {
+        let (t, r) = committed_inputs();
+        let (cell, _) = build(crate::cells::tap_end::NAME, &t, &r).unwrap();
+        let h = r.v1_a / 2;
+        for (label, pitch, fails) in [("one step over V1.b", r.via1_pitch_between_nets(), false), ("exactly V1.b", r.v1_a + r.v1_b, true)] {
+            for (dx, dy) in [(pitch, 0), (0, pitch)] {
+                let mut probe = cell.clone();
+                probe.draw("Via1", Rect::new(1000 - h, 1000 - h, 1000 + h, 1000 + h));
+                probe.draw("Via1", Rect::new(1000 + dx - h, 1000 + dy - h, 1000 + dx + h, 1000 + dy + h));
+                assert_eq!(check_via1_space(&probe, &r).is_err(), fails, "{label}, {dx} {dy}");
+            }
+        }
     }
 
     #[test]
