@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings come from the Design review of the architecture, held once before any design work, and from its Second review, which added three cases on the pulsed column's timing. This table keeps every finding with the fix that the project carries and the test or run that covers it. Where the part that answers a finding is not built yet, the part is named and its row stands in ``signoff/pending``. The toy circuits of the review are not the project's cells, so every covering test or run is made on AGLET's own extracted cells.
+The findings come from the Design review of the architecture, held once before any design work, from its Second review, which added three cases on the pulsed column's timing, and from its Third review of the landed library. This table keeps every finding with the fix that the project carries and the test or run that covers it. Where the part that answers a finding is not built yet, the part is named and its row stands in ``signoff/pending``. The toy circuits of the review are not the project's cells, so every covering test or run is made on AGLET's own extracted cells.
 
 Ordinary operation
 ------------------
@@ -34,7 +34,7 @@ Ordinary operation
      - medium
      - Bridging every spine through every slice joins a driver's input to its output, and pins of two stacked row cells on one track short across the row boundary.
      - Spine segments stop 0.355 um short of both edges, and the column assembler bridges a track only where both slices carry the same net.
-     - The spine gap: the Rust tests ``spine_gap_is_half_a_metal2_space``, ``every_metal2_shape_stops_short_of_the_edges`` and ``spine_one_step_too_long_is_found``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: the column assembler (``column:sipo_pulsed`` pending).
+     - The spine gap: the Rust tests ``edge_gap_is_the_grid_pad_and_a_metal2_space``, ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: the column assembler (``column:sipo_pulsed`` pending).
    * - O5
      - medium
      - The kit's power grid reaches only Metal1 and the top metals, so the columns' Metal4 pins meet none of it.
@@ -146,3 +146,68 @@ These three cases came from reading the plan and the specification, with nothing
      - A skew row on the opening edge only passes a ``PB`` that rises well after ``P`` falls, while the PMOS half of the input gate still passes new data.
      - ``pulse_skew`` bounds the skew at both edges, and the hold bench takes the window as closed at the later of ``P`` falling and ``PB`` rising.
      - The ``pulse`` and ``shift`` benches (``aglet:spec:pulse_skew`` and ``aglet:spec:shift_hold_margin`` pending).
+
+Third review
+------------
+
+These findings came from a routed trial block, a reading of the generators and benches, and simulations of the extracted cells at main 0451c12, and then from a reading of the changed plan with small probe decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Under the ihp-sg13g2 platform's power grid, each strap's via stack puts a Metal2 pad 0.145 um either side of the rail's centre, and spines ending 0.105 um short of the edge shorted ``D``, ``P`` and ``PB`` of latches to ``VDD``. The kit's DRC showed only notches, and LVS found the shorts.
+     - Every Metal2 shape of a row cell stops 0.355 um from the top and bottom edges, the pad's half-height from the template plus M2.b from the rule table, and ``aglet draw`` refuses a cell that breaks it.
+     - The Rust tests ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, with ``drc``, ``lvs``, ``abutment`` and ``lef`` of ``signoff run`` on the redrawn cells. The routed check under the platform's grid comes with ``rowblock`` (``block:rowblock`` and ``aglet:routed`` pending).
+   * - R2
+     - high
+     - With ideal edges on the extracted latch, the least capture window at the slow corner is longer than the race limit with alternating data at the fast corner, so no fixed pulse width meets both, and a race test with a held value hides the worse case.
+     - The pulse width tracks the latch's speed through a delay chain of the same devices and is set near the middle of the window, and the benches shift alternating data as well as runs.
+     - The window table and ``aglet_pulse_gen`` (``cell:aglet_pulse_gen`` and ``bench:pulse`` pending), and the ``capture`` and ``shift`` benches (``bench:capture`` and ``bench:shift`` pending).
+   * - R3
+     - medium
+     - The comparison counted only the charge from ``VDD``, left out the latch's hold beside its least ``D`` to ``Q``, let a swap of rising and falling delays agree, and set the pulsed latch beside a reference flip-flop 1.37 times slower than the kit cell.
+     - Energy is reported from ``VDD``, from the clock pins and as their sum, hold stands beside least ``D`` to ``Q`` for every storage cell, each edge pair is compared against the swapped pair too, and the reference is sized to the kit cell's ``CLK`` to ``Q``.
+     - ``aglet compare`` in ``make test``, its tests in ``crates/aglet-char/tests/compare.rs``, and ``doc/compare.md`` from ``make compare``.
+   * - R4
+     - medium
+     - The AGLET LEFs carry no antenna figures, so the router's antenna check passes AGLET pins without looking at them.
+     - Every signal pin's LEF carries ``ANTENNAGATEAREA`` or ``ANTENNADIFFAREA`` measured from the drawn shapes, with a hand check of one pin.
+     - Not built yet (``views:antenna`` pending).
+   * - R5
+     - medium
+     - Two Via1 cuts of different nets at exactly V1.b were joined by the extraction that ``signoff`` runs, though the kit's DRC passed them.
+     - Via1 cuts stand one grid step more than V1.b apart, set once in ``kit.rs`` with its reason, and ``aglet draw`` refuses a cell with nearer cuts.
+     - The Rust tests ``via1_cuts_stand_one_step_over_v1_b_apart`` and ``via1_cuts_at_v1_b_fail``, and ``lvs`` and ``pex`` of ``signoff run``. A routed block in which the router places such cuts is judged with ``rowblock`` (pending).
+   * - R6
+     - high
+     - An ideal ``P`` or ``PB`` source takes back on its falling edge the charge it gave on the rising one, so a pin energy integrated over the cycle is near zero where a CMOS driver spends several femtojoules.
+     - Each clock source's charge is counted only while it sources current, and the figure is checked once against the pin's capacitance times ``VDD``.
+     - The clock-pin energy of ``aglet compare`` and its second method against the extracted pin capacitance, in ``doc/compare.md``.
+   * - R7
+     - high
+     - The kit draws mismatch per device in netlist order, so a replay deck of one latch judges another draw than the column's latch, and the wrong-bit rows ran their samples at the typical corner only.
+     - The replay runs on the whole column netlist in the same instance order and seed, the capture mismatch rows run at the typical and slow corners, and ``shift_errors_mismatch`` counts wrong bits of alternating data over 30 samples at the typical and fast corners.
+     - The locked limits, copied again (``signoff lock`` passes). The ``capture`` and ``shift`` benches (``bench:capture``, ``bench:shift`` and the ``aglet:spec`` capture and shift rows, ``shift_errors_mismatch`` among them, pending).
+   * - R8
+     - medium
+     - A fault build that remakes only the patched generator leaves the column GDS with the uncut generator, so no column bench can catch the three pulse faults.
+     - A fault's build also re-assembles every column that holds the patched cell, and a test shows the column holds the patched generator.
+     - The three pulse faults (``fault:delay_node_cut``, ``fault:pulse_too_narrow`` and ``fault:pulse_too_wide`` pending).
+   * - R9
+     - medium
+     - Replaying each of eight latches one at a time on the whole column costs about 75 core-minutes against a 40 core-minute cap for the ``signoff`` stage.
+     - The eight searches run in lockstep in one transient, timed before the benches are merged.
+     - The ``capture`` bench and its row in ``doc/ci_budget.md`` (``bench:capture`` pending).
+   * - R10
+     - medium
+     - The 0.355 um end applied to spines only, while any other Metal2 shape near the top or bottom edge overlaps or crowds a power-grid pad and the cell's own DRC passes it.
+     - No Metal2 shape of a row cell comes within 0.355 um of its top or bottom edge.
+     - The Rust tests ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, and the refusal in ``aglet draw``.
