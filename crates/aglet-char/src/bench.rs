@@ -13,25 +13,25 @@ pub const PULSE_WIDTH: f64 = 150e-12;
 pub const PERIOD: f64 = 2e-9;
 
 /// Data patterns of the energy bench, one bit a cycle, read as a loop.
-pub const PATTERNS: [(&str, &str); 5] = [
-    ("zeros", "0000000000000000"),
-    ("ones", "1111111111111111"),
-    ("25", "0000111100001111"),
-    ("50", "0011001100110011"),
-    ("100", "0101010101010101"),
-];
+pub const PATTERNS: [(&str, &str); 5] =
+    [("zeros", "0000000000000000"), ("ones", "1111111111111111"), ("25", "0000111100001111"), ("50", "0011001100110011"), ("100", "0101010101010101")];
 
 // step limits
 pub const DELAY_STEPS: usize = 3_000;
 pub const SEARCH_STEPS: usize = 6_000;
 pub const ENERGY_STEPS: usize = 15_000;
 pub const STATE_STEPS: usize = 3_000;
+pub const HOLD_STEPS: usize = 6_000;
 pub const OPERATING_ITERATIONS: usize = 200;
 
 const FIRST_EDGE: f64 = 0.2e-9;
 const CLOCK_HIGH: f64 = 0.4e-9;
 /// The search watches Q this long after the later of D and the clock.
 const SEARCH_WINDOW: f64 = 1.5e-9;
+/// The hold bench sets D up this long before the opening edge, or before its own change if that comes earlier.
+const HOLD_SETUP: f64 = 0.6e-9;
+/// A D change disturbs the capture if it delays Q by more than this share of the undisturbed clock to Q.
+pub const PUSHOUT: f64 = 0.10;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Drive {
@@ -130,6 +130,14 @@ fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) ->
         Drive::Clock => vec![format!("vclk clk 0 {}", pwl(0.0, &rising, ramp)?)],
         Drive::Pulse => vec![format!("vp p 0 {}", pwl(0.0, &rising, ramp)?), format!("vpb pb 0 {}", pwl(vdd, &falling, ramp)?)],
     })
+}
+
+/// Each clock pin with the name of its source.
+pub fn clock_pins(cell: &Cell) -> &'static [(&'static str, &'static str)] {
+    match cell.drive {
+        Drive::Clock => &[("CLK", "vclk")],
+        Drive::Pulse => &[("P", "vp"), ("PB", "vpb")],
+    }
 }
 
 fn supplies(vdd: f64, tags: &[&str]) -> Vec<String> {
@@ -255,6 +263,87 @@ pub fn flip(q_end: f64, d_to_q: Option<f64>, vdd: f64, rising: bool) -> Result<O
     }
 }
 
+/// Copy a captures, then D changes away from the captured value `offset` after the opening edge. Copy b keeps D, so its clock to Q is the undisturbed one.
+/// `rising` names the edge of the late change, so with D rising the captured value is 0. `slews` are D's and the clock's, from 20% to 80%.
+pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, slews: (f64, f64)) -> Result<Deck> {
+    let vdd = corner.vdd;
+    let (captured, changed) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let (data_ramp, clock_ramp) = (slews.0 / 0.6, slews.1 / 0.6);
+    let set = FIRST_EDGE + 0.6e-9;
+    let capture = set + HOLD_SETUP + (-offset).max(0.0);
+    let stop = capture + offset.max(0.0) + SEARCH_WINDOW;
+
+    let mut circuit = supplies(vdd, &["a", "b"]);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, clock_ramp)?);
+    circuit.push(format!("vd_a d_a 0 {}", pwl(changed, &[(set, captured), (capture + offset, changed)], data_ramp)?));
+    circuit.push(format!("vd_b d_b 0 {}", pwl(changed, &[(set, captured)], data_ramp)?));
+    let half = trim(0.5 * vdd, 4);
+    let (toward, away) = if rising { ("fall", "rise") } else { ("rise", "fall") };
+    let after = seconds(FIRST_EDGE + 0.5e-9);
+    let mut control = Vec::new();
+    for tag in ["a", "b"] {
+        circuit.push(cell.instance(tag)?);
+        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {toward}=1 td={after}"));
+        control.push(format!("meas tran back_{tag} when v(q_{tag})={half} {away}=1 td={after}"));
+        control.push(format!("let clock_to_q_{tag} = when_{tag} - {}", number_text(capture)));
+        control.push(format!("let crossed_back_{tag} = back_{tag} - {}", number_text(capture)));
+        control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
+    }
+    let direction = if rising { "rise" } else { "fall" };
+    Ok(Deck {
+        title: format!("aglet compare hold of {}, D {direction} {:.1} ps after {}", cell.name, offset * 1e12, cell.clock_name()),
+        corner: corner.clone(),
+        netlists: vec![cell.netlist.clone()],
+        circuit,
+        analysis: Analysis::Transient { stop, step_limit: HOLD_STEPS },
+        control,
+        required: vec!["q_end_a".to_string(), "q_end_b".to_string()],
+        optional: ["clock_to_q_a", "clock_to_q_b", "crossed_back_a", "crossed_back_b"].map(String::from).to_vec(),
+    })
+}
+
+/// What Q of one hold copy did after the opening edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Capture {
+    pub q_end: f64,
+    /// Q's first 50% crossing toward the captured value, from the opening edge.
+    pub clock_to_q: Option<f64>,
+    /// Q's first 50% crossing away from it.
+    pub back: Option<f64>,
+}
+
+pub fn read_capture(values: &Values, tag: &str) -> Capture {
+    Capture {
+        q_end: values[&format!("q_end_{tag}")],
+        clock_to_q: values.get(&format!("clock_to_q_{tag}")).copied(),
+        back: values.get(&format!("crossed_back_{tag}")).copied(),
+    }
+}
+
+/// Whether the late D change disturbed the capture. It did if Q ends at the old value, crosses back through 50%, or reaches the captured value more than `PUSHOUT` later than with D held.
+/// Q left between the 10% bands, and a copy with D held that did not capture cleanly, fail.
+pub fn disturbed(changed: Capture, held: Capture, vdd: f64, rising: bool) -> Result<bool> {
+    let (captured, old) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
+    let at = |q: f64, level: f64| (q - level).abs() <= 0.1 * vdd;
+    let reference = match (at(held.q_end, captured), held.clock_to_q, held.back) {
+        (true, Some(time), None) if time > 0.0 => time,
+        _ => fail!("the copy with D held did not capture cleanly (Q ends at {:.3} V)", held.q_end),
+    };
+    if at(changed.q_end, old) {
+        return Ok(true);
+    }
+    if !at(changed.q_end, captured) {
+        fail!("Q ended at {:.3} V, undecided", changed.q_end);
+    }
+    match (changed.clock_to_q, changed.back) {
+        (None, _) => fail!("Q ended at {:.3} V without crossing 50%", changed.q_end),
+        (Some(time), _) if time <= 0.0 => fail!("Q moved {:.1} ps before the clock", -time * 1e12),
+        (Some(_), Some(_)) => Ok(true),
+        (Some(time), None) => Ok(time > (1.0 + PUSHOUT) * reference),
+    }
+}
+
 /// One settling capture and 16 measured cycles of a pattern. The charge is taken over 16 whole periods that start and end where every node is quiet.
 pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> {
     let vdd = corner.vdd;
@@ -279,13 +368,23 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
     circuit.push(cell.instance("a")?);
     circuit.push(format!("cload_a q_a 0 {}f", trim(LOAD * 1e15, 4)));
 
+    // A clock source takes back on its falling edge what it gave on its rising one, so only the current that it sources counts.
     let start = events[1] - 0.25e-9;
     let stop = start + cycles as f64 * PERIOD;
-    let control = vec![
-        format!("meas tran charge_a integ i(vvdd_a) from={} to={}", seconds(start), seconds(stop)),
-        format!("let energy = -charge_a * {} / {cycles}", trim(vdd, 4)),
+    let volts = trim(vdd, 4);
+    let window = format!("from={} to={}", seconds(start), seconds(stop));
+    let mut control = vec![
+        format!("meas tran charge_a integ i(vvdd_a) {window}"),
+        format!("let energy = -charge_a * {volts} / {cycles}"),
         "let q_end_a = v(q_a)[length(time) - 1]".to_string(),
     ];
+    let mut required = vec!["energy".to_string(), "q_end_a".to_string()];
+    for (_, source) in clock_pins(cell) {
+        control.push(format!("let sourced_{source} = (abs(i({source})) - i({source})) / 2"));
+        control.push(format!("meas tran charge_{source} integ sourced_{source} {window}"));
+        control.push(format!("let pin_energy_{source} = charge_{source} * {volts} / {cycles}"));
+        required.push(format!("pin_energy_{source}"));
+    }
     Ok(Deck {
         title: format!("aglet compare energy of {}, pattern {pattern}", cell.name),
         corner: corner.clone(),
@@ -293,23 +392,69 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
         circuit,
         analysis: Analysis::Transient { stop, step_limit: ENERGY_STEPS },
         control,
-        required: vec!["energy".to_string(), "q_end_a".to_string()],
+        required,
         optional: vec![],
     })
 }
 
-/// The energy per cycle, once Q is found holding the pattern's last bit.
-pub fn read_energy(values: &Values, pattern: &str, vdd: f64) -> Result<f64> {
+/// Energy per cycle from `VDD` and from each clock pin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Energy {
+    pub supply: f64,
+    pub pins: Vec<(String, f64)>,
+}
+
+impl Energy {
+    pub fn clock_pins(&self) -> f64 {
+        self.pins.iter().map(|(_, energy)| energy).sum()
+    }
+
+    pub fn total(&self) -> f64 {
+        self.supply + self.clock_pins()
+    }
+
+    pub fn pin(&self, name: &str) -> Option<f64> {
+        self.pins.iter().find(|(pin, _)| pin == name).map(|(_, energy)| *energy)
+    }
+
+    /// The mean of two runs, pin by pin.
+    pub fn mean(&self, other: &Energy) -> Result<Energy> {
+        let mut pins = Vec::new();
+        for (pin, energy) in &self.pins {
+            let Some(second) = other.pin(pin) else {
+                fail!("clock pin {pin} is missing from one of two energy runs");
+            };
+            pins.push((pin.clone(), 0.5 * (energy + second)));
+        }
+        if pins.len() != other.pins.len() {
+            fail!("two energy runs have different clock pins");
+        }
+        Ok(Energy { supply: 0.5 * (self.supply + other.supply), pins })
+    }
+}
+
+/// The energy per cycle, once Q is found holding the pattern's last bit. Every clock pin must have sourced charge.
+pub fn read_energy(values: &Values, cell: &Cell, pattern: &str, vdd: f64) -> Result<Energy> {
     let bits = pattern_bits(pattern)?;
     let last = if bits[bits.len() - 1] { vdd } else { 0.0 };
     if (values["q_end_a"] - last).abs() > 0.1 * vdd {
         fail!("Q ends at {:.3} V, not at the pattern's last bit", values["q_end_a"]);
     }
-    let energy = values["energy"];
-    if energy <= 0.0 {
-        fail!("energy per cycle of {:.3} fJ is not positive", energy * 1e15);
+    let supply = values["energy"];
+    if supply <= 0.0 {
+        fail!("energy per cycle of {:.3} fJ is not positive", supply * 1e15);
     }
-    Ok(energy)
+    let mut pins = Vec::new();
+    for (pin, source) in clock_pins(cell) {
+        let Some(&energy) = values.get(&format!("pin_energy_{source}")) else {
+            fail!("no energy of clock pin {pin}");
+        };
+        if energy <= 0.0 {
+            fail!("clock pin {pin} sourced {:.3} fJ per cycle, which is not positive", energy * 1e15);
+        }
+        pins.push((pin.to_string(), energy));
+    }
+    Ok(Energy { supply, pins })
 }
 
 pub fn pattern_bits(pattern: &str) -> Result<Vec<bool>> {

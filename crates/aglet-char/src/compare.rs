@@ -1,12 +1,12 @@
 //! Storage cell comparison
 
-use crate::bench::{self, Cell, Delay, PATTERNS};
+use crate::bench::{self, Cell, Delay, Energy, PATTERNS};
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::hand::{self, HandEnergy};
-use crate::liberty::{self, ClockArc};
-use crate::netlist;
-use crate::search::{self, Edge, Found, Pair, Plan};
+use crate::hand::{self, ClockNet, HandEnergy};
+use crate::liberty::{self, ClockArc, ConstraintArc, Units};
+use crate::netlist::{self, Subckt};
+use crate::search::{self, Bracket, Edge, Found, Hold, Pair, Plan};
 use crate::spice::{read_corners, Corner, Models, KIT};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -20,11 +20,17 @@ pub const CORNERS: [&str; 2] = ["typ_1p20V_25C", "slow_1p08V_125C"];
 
 /// The cell whose clock energy is checked by hand.
 pub const HAND_CELL: &str = "aglet_ms_dff_1";
+/// The cell whose clock pins are checked by hand, besides the hand cell's `CLK`.
+pub const LATCH_CELL: &str = "aglet_pulse_latch_1";
 pub const ENERGY_TOLERANCE: f64 = 0.30;
 pub const DELAY_TOLERANCE: f64 = 0.25;
+/// A hold is the difference of two path delays, so it gets a looser tolerance than a delay. 40% still catches a factor of 2 either way and a sign error.
+pub const HOLD_TOLERANCE: f64 = 0.40;
 
 /// ngspice runs at once.
 pub const WORKERS: usize = 2;
+
+const EDGES: [Edge; 2] = [Edge::Rise, Edge::Fall];
 
 #[derive(Debug, Clone)]
 pub struct Options {
@@ -33,6 +39,7 @@ pub struct Options {
     pub schematics: PathBuf,
     /// Project cells measured on their schematics.
     pub schematic_cells: Vec<String>,
+    /// The LEF that `aglet draw` just wrote, for the project cells' areas.
     pub lef: PathBuf,
     pub out: PathBuf,
     pub report: PathBuf,
@@ -42,11 +49,12 @@ pub struct Options {
     pub command: String,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq)]
 enum Task {
     Delay { cell: usize, corner: usize },
-    Liberty { slew: f64, load: f64 },
+    Liberty { corner: usize, slew: f64, load: f64 },
     Search { cell: usize, corner: usize, edge: Edge },
+    Hold { cell: usize, corner: usize, edge: Edge, slews: (f64, f64) },
     Energy { cell: usize, corner: usize, pattern: usize },
     Leakage { cell: usize, corner: usize },
 }
@@ -55,7 +63,8 @@ enum Task {
 enum Outcome {
     Delay(Delay),
     Search(Found),
-    Energy(f64),
+    Hold(Hold),
+    Energy(Energy),
     Leakage(f64, f64),
 }
 
@@ -70,8 +79,11 @@ struct Setup {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Figures {
     pub delay: Delay,
-    pub least: (Edge, Found),
-    pub energy: BTreeMap<&'static str, f64>,
+    pub least: BTreeMap<Edge, Found>,
+    /// Hold by the edge of the late D change.
+    pub hold: BTreeMap<Edge, Hold>,
+    /// Energy by activity, `0` the mean of all zeros and all ones.
+    pub energy: BTreeMap<&'static str, Energy>,
     pub leakage: (f64, f64),
 }
 
@@ -79,23 +91,65 @@ pub struct Figures {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Check {
     /// Name of the comparison in a `compare:KEY` row of the pending list.
-    pub key: &'static str,
+    pub key: String,
     pub what: String,
     pub measured: String,
     pub reference: String,
     pub tolerance: String,
     pub agrees: bool,
+    /// What decided the outcome, where a bare tolerance does not say it.
+    pub detail: String,
 }
 
 pub fn within(measured: f64, reference: f64, tolerance: f64) -> bool {
     reference != 0.0 && ((measured - reference) / reference).abs() <= tolerance
 }
 
-/// Whether two pairs of values are ordered alike. An equal pair is undecided and does not agree.
-pub fn same_order(measured: (f64, f64), reference: (f64, f64)) -> bool {
-    let a = measured.0 - measured.1;
-    let b = reference.0 - reference.1;
-    a != 0.0 && b != 0.0 && (a > 0.0) == (b > 0.0)
+/// The sums of squared relative differences of a (rise, fall) pair from the reference, matched edge to edge and swapped.
+pub fn pair_fit(measured: (f64, f64), reference: (f64, f64)) -> (f64, f64) {
+    let relative = |value: f64, against: f64| ((value - against) / against).powi(2);
+    let matched = relative(measured.0, reference.0) + relative(measured.1, reference.1);
+    let swapped = relative(measured.0, reference.1) + relative(measured.1, reference.0);
+    (matched, swapped)
+}
+
+/// A pair agrees if each edge is within tolerance of its own reference and the matched pair fits strictly better than the swapped one.
+/// Two equal values on either side can't tell a swap, so they do not agree.
+pub fn pair_agrees(measured: (f64, f64), reference: (f64, f64), tolerance: f64) -> bool {
+    let (matched, swapped) = pair_fit(measured, reference);
+    within(measured.0, reference.0, tolerance) && within(measured.1, reference.1, tolerance) && matched < swapped
+}
+
+/// The kit's Liberty at one corner, with the index point nearest to the bench.
+struct Reference {
+    corner: usize,
+    units: Units,
+    arc: ClockArc,
+    point: (f64, f64),
+    hold: Option<ConstraintArc>,
+}
+
+fn reference(stdcell: &Path, corner: usize, name: &str, with_hold: bool) -> Result<Reference> {
+    let path = stdcell.join(format!("lib/sg13g2_stdcell_{name}.lib"));
+    let library = liberty::read(&path)?;
+    let place = |e: Error| Error(format!("{}: {e}", path.display()));
+    let units = liberty::units(&library).map_err(place)?;
+    let arc = liberty::clock_arc(&library, KIT_CELL, "Q", "CLK").map_err(place)?;
+    let (slew, load, _) = arc.cell_rise.nearest(bench::SLEW / units.time, bench::LOAD / units.capacitance);
+    let hold = if with_hold { Some(liberty::constraint_arc(&library, KIT_CELL, "D", "CLK", "hold_rising").map_err(place)?) } else { None };
+    Ok(Reference { corner, units, arc, point: (slew, load), hold })
+}
+
+/// The hold table of one edge at the index point nearest to the bench, as (D slew, clock slew, hold) in seconds.
+fn hold_point(reference: &Reference, edge: Edge) -> Option<(f64, f64, f64)> {
+    let arc = reference.hold.as_ref()?;
+    let table = match edge {
+        Edge::Rise => &arc.rise,
+        Edge::Fall => &arc.fall,
+    };
+    let time = reference.units.time;
+    let (data, clock, value) = table.nearest(bench::SLEW / time, bench::SLEW / time);
+    Some((data * time, clock * time, value * time))
 }
 
 pub fn run(options: &Options) -> Result<()> {
@@ -120,21 +174,21 @@ pub fn run(options: &Options) -> Result<()> {
         println!("compare: {name} from {}", path.display());
     }
 
-    // areas
+    // areas, a drawn cell's from the LEF just drawn
     let mut areas = Vec::new();
-    for name in PROJECT_CELLS {
+    for (name, source) in PROJECT_CELLS.iter().zip(&sources) {
         let path = options.lef.join(format!("{name}.lef"));
-        areas.push(if path.is_file() { Some(lef_area(&path, name)?) } else { None });
+        areas.push(match (path.is_file(), *source) {
+            (true, _) => Some(lef_area(&path, name)?),
+            (false, "schematic") => None,
+            (false, _) => fail!("{} does not exist, so the extracted {name} has no drawn area", path.display()),
+        });
     }
     areas.push(Some(lef_area(&stdcell.join("lef/sg13g2_stdcell.lef"), KIT_CELL)?));
 
-    // Liberty point nearest to the bench
-    let liberty_path = stdcell.join(format!("lib/sg13g2_stdcell_{}.lib", corners[0].name));
-    let library = liberty::read(&liberty_path)?;
-    let units = liberty::units(&library).map_err(|e| Error(format!("{}: {e}", liberty_path.display())))?;
-    let arc = liberty::clock_arc(&library, KIT_CELL, "Q", "CLK").map_err(|e| Error(format!("{}: {e}", liberty_path.display())))?;
-    let (table_slew, table_load, _) = arc.cell_rise.nearest(bench::SLEW / units.time, bench::LOAD / units.capacitance);
-    let (liberty_slew, liberty_load) = (table_slew * units.time, table_load * units.capacitance);
+    // Liberty points nearest to the bench, at both corners
+    let references = vec![reference(&stdcell, 0, &corners[0].name, true)?, reference(&stdcell, 1, &corners[1].name, false)?];
+    let kit = cells.len() - 1;
 
     // tasks, the searches first because they are longest
     for corner in &corners {
@@ -146,9 +200,17 @@ pub fn run(options: &Options) -> Result<()> {
     let mut tasks = Vec::new();
     for corner in 0..corners.len() {
         for cell in 0..cells.len() {
-            for edge in [Edge::Rise, Edge::Fall] {
+            for edge in EDGES {
                 tasks.push(Task::Search { cell, corner, edge });
+                tasks.push(Task::Hold { cell, corner, edge, slews: (bench::SLEW, bench::SLEW) });
             }
+        }
+    }
+    for edge in EDGES {
+        let (data, clock, _) = hold_point(&references[0], edge).expect("the typical reference reads the hold arc");
+        let task = Task::Hold { cell: kit, corner: 0, edge, slews: (data, clock) };
+        if !tasks.contains(&task) {
+            tasks.push(task);
         }
     }
     for corner in 0..corners.len() {
@@ -160,7 +222,10 @@ pub fn run(options: &Options) -> Result<()> {
             tasks.push(Task::Leakage { cell, corner });
         }
     }
-    tasks.push(Task::Liberty { slew: liberty_slew, load: liberty_load });
+    for reference in &references {
+        let (slew, load) = reference.point;
+        tasks.push(Task::Liberty { corner: reference.corner, slew: slew * reference.units.time, load: load * reference.units.capacitance });
+    }
 
     let setup = Setup { models, corners, cells, out: options.out.clone() };
     let outcomes = run_tasks(&setup, &tasks);
@@ -174,20 +239,25 @@ pub fn run(options: &Options) -> Result<()> {
     let outcomes: Vec<Outcome> = outcomes.into_iter().map(|o| o.expect("failures were handled")).collect();
 
     // figures
-    let mut figures: BTreeMap<(usize, usize), Figures> = BTreeMap::new();
-    let mut liberty_delay = None;
+    let mut liberty_delays = BTreeMap::new();
     let mut delays = BTreeMap::new();
     let mut searches = BTreeMap::new();
-    let mut energies: BTreeMap<(usize, usize), BTreeMap<&str, f64>> = BTreeMap::new();
+    let mut holds = BTreeMap::new();
+    let mut energies: BTreeMap<(usize, usize), BTreeMap<&str, Energy>> = BTreeMap::new();
     let mut leakages = BTreeMap::new();
     for (task, outcome) in tasks.iter().zip(outcomes) {
         match (task, outcome) {
             (Task::Delay { cell, corner }, Outcome::Delay(d)) => {
                 delays.insert((*corner, *cell), d);
             }
-            (Task::Liberty { .. }, Outcome::Delay(d)) => liberty_delay = Some(d),
+            (Task::Liberty { corner, .. }, Outcome::Delay(d)) => {
+                liberty_delays.insert(*corner, d);
+            }
             (Task::Search { cell, corner, edge }, Outcome::Search(found)) => {
                 searches.insert((*corner, *cell, *edge), found);
+            }
+            (Task::Hold { cell, corner, edge, slews }, Outcome::Hold(hold)) => {
+                holds.insert((*corner, *cell, *edge, slew_key(*slews)), hold);
             }
             (Task::Energy { cell, corner, pattern }, Outcome::Energy(e)) => {
                 energies.entry((*corner, *cell)).or_default().insert(PATTERNS[*pattern].0, e);
@@ -198,36 +268,95 @@ pub fn run(options: &Options) -> Result<()> {
             _ => fail!("a measurement returned the wrong kind of result"),
         }
     }
+    let bench_slews = slew_key((bench::SLEW, bench::SLEW));
+    let mut figures: BTreeMap<(usize, usize), Figures> = BTreeMap::new();
     for corner in 0..setup.corners.len() {
         for cell in 0..setup.cells.len() {
             let key = (corner, cell);
-            let rise = searches[&(corner, cell, Edge::Rise)].clone();
-            let fall = searches[&(corner, cell, Edge::Fall)].clone();
-            let (edge, _, found) = search::worse((rise.d_to_q, &rise), (fall.d_to_q, &fall));
+            let least: BTreeMap<Edge, Found> = EDGES.iter().map(|&edge| (edge, searches[&(corner, cell, edge)].clone())).collect();
+            if setup.cells[cell].drive == bench::Drive::Pulse {
+                for (edge, found) in &least {
+                    if found.latest >= 0.0 {
+                        fail!(
+                            "the {} search of {} at {} never had D arrive after P rose",
+                            edge.adjective(),
+                            setup.cells[cell].name,
+                            setup.corners[corner].name
+                        );
+                    }
+                }
+            }
+            let hold = EDGES.iter().map(|&edge| (edge, holds[&(corner, cell, edge, bench_slews)].clone())).collect();
             let patterns = &energies[&key];
             let energy = BTreeMap::from([
-                ("0", 0.5 * (patterns["zeros"] + patterns["ones"])),
-                ("25", patterns["25"]),
-                ("50", patterns["50"]),
-                ("100", patterns["100"]),
+                ("0", patterns["zeros"].mean(&patterns["ones"])?),
+                ("25", patterns["25"].clone()),
+                ("50", patterns["50"].clone()),
+                ("100", patterns["100"].clone()),
             ]);
-            figures.insert(key, Figures { delay: delays[&key], least: (edge, found.clone()), energy, leakage: leakages[&key] });
+            figures.insert(key, Figures { delay: delays[&key], least, hold, energy, leakage: leakages[&key] });
         }
     }
 
     // second methods
-    let hand_index = PROJECT_CELLS.iter().position(|c| *c == HAND_CELL).expect("the hand cell is a project cell");
+    let index = |name: &str| setup.cells.iter().position(|c| c.name == name).expect("a measured cell");
+    let (hand_index, latch_index) = (index(HAND_CELL), index(LATCH_CELL));
     let hand_cell = netlist::read_subckt(&setup.cells[hand_index].netlist, HAND_CELL)?;
-    let hand = hand::clock_energy(&hand_cell, "CLK", "VDD", "VSS", setup.corners[0].vdd)?;
-    let simulated = figures[&(0, hand_index)].energy["0"];
-    let Some(liberty_delay) = liberty_delay else {
-        fail!("the Liberty point was not measured");
-    };
-    let checks = second_methods(&hand, simulated, &liberty_delay, &arc, (table_slew, table_load), &units);
+    let latch_cell = netlist::read_subckt(&setup.cells[latch_index].netlist, LATCH_CELL)?;
+    let vdd = setup.corners[0].vdd;
+    let hand = hand::clock_energy(&hand_cell, "CLK", "VDD", "VSS", vdd)?;
+    let mut checks = vec![Check {
+        key: "energy_0".to_string(),
+        what: format!("`{HAND_CELL}` energy from `VDD` at 0% activity at the typical corner, against V^2 times its clock net capacitance"),
+        measured: femtojoules(figures[&(0, hand_index)].energy["0"].supply),
+        reference: femtojoules(hand.energy),
+        tolerance: percent(ENERGY_TOLERANCE),
+        agrees: within(figures[&(0, hand_index)].energy["0"].supply, hand.energy, ENERGY_TOLERANCE),
+        detail: String::new(),
+    }];
+    let mut pins = Vec::new();
+    for (key, cell, subckt, pin) in [
+        ("latch_energy_p", latch_index, &latch_cell, "P"),
+        ("latch_energy_pb", latch_index, &latch_cell, "PB"),
+        ("ms_dff_energy_clk", hand_index, &hand_cell, "CLK"),
+    ] {
+        checks.push(pin_check(key, subckt, pin, &figures[&(0, cell)].energy["0"], vdd, &mut pins)?);
+    }
+    for reference in &references {
+        let Some(delay) = liberty_delays.get(&reference.corner) else {
+            fail!("the Liberty point at {} was not measured", setup.corners[reference.corner].name);
+        };
+        let suffix = if reference.corner == 0 { "" } else { "_slow" };
+        checks.extend(pair_checks(reference, delay, &setup.corners[reference.corner], suffix));
+    }
+    for edge in EDGES {
+        let (data, clock, liberty) = hold_point(&references[0], edge).expect("the typical reference reads the hold arc");
+        let simulated = holds[&(0, kit, edge, slew_key((data, clock)))].hold;
+        checks.push(Check {
+            key: format!("kit_hold_{}", edge.name()),
+            what: format!(
+                "`{KIT_CELL}` hold with the late `D` {} at {:.1} ps on `D` and {:.1} ps on `CLK`, against the kit's Liberty (`hold_rising`)",
+                edge.adjective(),
+                data * 1e12,
+                clock * 1e12
+            ),
+            measured: picoseconds(simulated),
+            reference: picoseconds(liberty),
+            tolerance: percent(HOLD_TOLERANCE),
+            agrees: within(simulated, liberty, HOLD_TOLERANCE),
+            detail: String::new(),
+        });
+    }
     let listed = listed_misses(&options.pending)?;
     for check in &checks {
-        let outcome = if check.agrees { "agrees" } else if listed.contains_key(check.key) { "disagrees, a listed miss" } else { "DISAGREES" };
-        println!("compare: {} {}: {}: {} against {}, {}", check.key, outcome, check.what, check.measured, check.reference, check.tolerance);
+        let outcome = if check.agrees {
+            "agrees"
+        } else if listed.contains_key(&check.key) {
+            "disagrees, a listed miss"
+        } else {
+            "DISAGREES"
+        };
+        println!("compare: {} {}: {}: {} against {}, {} {}", check.key, outcome, check.what, check.measured, check.reference, check.tolerance, check.detail);
     }
 
     // report
@@ -241,6 +370,7 @@ pub fn run(options: &Options) -> Result<()> {
         checks: &checks,
         listed: &listed,
         hand: &hand,
+        pins: &pins,
         command: &options.command,
         provenance: &provenance,
     };
@@ -254,16 +384,79 @@ pub fn run(options: &Options) -> Result<()> {
     judge(&checks, &listed, &options.pending)
 }
 
+/// Slews in whole femtoseconds, so that equal points compare equal.
+fn slew_key(slews: (f64, f64)) -> (i64, i64) {
+    ((slews.0 * 1e15).round() as i64, (slews.1 * 1e15).round() as i64)
+}
+
+fn femtojoules(energy: f64) -> String {
+    format!("{:.2} fJ", energy * 1e15)
+}
+
+fn picoseconds(time: f64) -> String {
+    format!("{:.1} ps", time * 1e12)
+}
+
+fn percent(tolerance: f64) -> String {
+    format!("{:.0}%", tolerance * 100.0)
+}
+
+/// One clock pin's simulated energy at 0% activity against V^2 times the pin's capacitance.
+fn pin_check(key: &str, cell: &Subckt, pin: &str, energy: &Energy, vdd: f64, pins: &mut Vec<(String, ClockNet)>) -> Result<Check> {
+    let (net, by_hand) = hand::pin_energy(cell, pin, vdd)?;
+    let Some(simulated) = energy.pin(pin) else {
+        fail!("{}: no simulated energy of pin {pin}", cell.name);
+    };
+    pins.push((cell.name.clone(), net));
+    Ok(Check {
+        key: key.to_string(),
+        what: format!("`{}` energy from its `{pin}` source at 0% activity at the typical corner, against V^2 times the pin's capacitance", cell.name),
+        measured: femtojoules(simulated),
+        reference: femtojoules(by_hand),
+        tolerance: percent(ENERGY_TOLERANCE),
+        agrees: within(simulated, by_hand, ENERGY_TOLERANCE),
+        detail: String::new(),
+    })
+}
+
+/// The kit cell's delay pair and transition pair against the Liberty at one corner, each against the matched and the swapped edges.
+fn pair_checks(reference: &Reference, delay: &Delay, corner: &Corner, suffix: &str) -> Vec<Check> {
+    let (slew, load) = reference.point;
+    let units = &reference.units;
+    let at = format!("at {:.1} ps input slew and {:.1} fF load at `{}`", slew * units.time * 1e12, load * units.capacitance * 1e15, corner.name);
+    let table = |values: &liberty::Table| values.nearest(slew, load).2 * units.time;
+    let arc = &reference.arc;
+    let pairs = [
+        ("kit_delay_pair", "`CLK` to `Q`", (delay.rise, delay.fall), (table(&arc.cell_rise), table(&arc.cell_fall))),
+        ("kit_transition_pair", "`Q` transition", (delay.rise_transition, delay.fall_transition), (table(&arc.rise_transition), table(&arc.fall_transition))),
+    ];
+    pairs
+        .into_iter()
+        .map(|(key, figure, measured, liberty)| {
+            let (matched, swapped) = pair_fit(measured, liberty);
+            Check {
+                key: format!("{key}{suffix}"),
+                what: format!("`{KIT_CELL}` {figure}, `Q` rising and falling, {at}, against the kit's Liberty"),
+                measured: format!("{} and {}", picoseconds(measured.0), picoseconds(measured.1)),
+                reference: format!("{} and {}", picoseconds(liberty.0), picoseconds(liberty.1)),
+                tolerance: format!("{} each, and matched closer than swapped", percent(DELAY_TOLERANCE)),
+                agrees: pair_agrees(measured, liberty, DELAY_TOLERANCE),
+                detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
+            }
+        })
+        .collect()
+}
+
 /// Fail on a disagreement that the pending list does not name, and on a row that names no disagreement.
 pub fn judge(checks: &[Check], listed: &BTreeMap<String, String>, pending: &Path) -> Result<()> {
     let mut problems = Vec::new();
     for check in checks {
-        if !check.agrees && !listed.contains_key(check.key) {
+        if !check.agrees && !listed.contains_key(&check.key) {
             problems.push(format!("the second method disagrees for {} (compare:{} is not in {})", check.what, check.key, pending.display()));
         }
     }
     for key in listed.keys() {
-        match checks.iter().find(|c| c.key == key) {
+        match checks.iter().find(|c| c.key == *key) {
             None => problems.push(format!("{} lists compare:{key}, which is no comparison", pending.display())),
             Some(check) if check.agrees => problems.push(format!("{} lists compare:{key}, which now agrees, so its row must go", pending.display())),
             Some(_) => {}
@@ -331,12 +524,13 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             );
             Ok(Outcome::Delay(delay))
         }
-        Task::Liberty { slew, load } => {
-            let corner = &setup.corners[0];
+        Task::Liberty { corner, slew, load } => {
+            let corner = &setup.corners[corner];
             let cell = setup.cells.iter().find(|c| c.name == KIT_CELL).expect("the kit cell is measured");
             let folder = setup.out.join(&corner.name).join(&cell.name).join("delay_liberty_point");
             let deck = bench::delay_deck(cell, corner, (slew, load))?;
-            let delay = bench::read_delay(&deck.run(&setup.models, &folder)?).map_err(|e| Error(format!("{} Liberty point: {e}", cell.name)))?;
+            let delay =
+                bench::read_delay(&deck.run(&setup.models, &folder)?).map_err(|e| Error(format!("{} Liberty point at {}: {e}", cell.name, corner.name)))?;
             println!(
                 "compare: {} {} at {:.1} ps and {:.1} fF: Q rising {:.1} ps, Q falling {:.1} ps",
                 corner.name,
@@ -353,7 +547,7 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let rising = edge == Edge::Rise;
             let plan = Plan::standard();
             let mut count = 0;
-            let place = format!("{} {} D {}", corner.name, cell.name, if rising { "rising" } else { "falling" });
+            let place = format!("{} {} D {}", corner.name, cell.name, edge.adjective());
             let found = search::least_d_to_q(&plan, |offset| {
                 count += 1;
                 let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("search_{}_{count:02}", edge.name()));
@@ -362,20 +556,66 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
                 let read = |tag: &str| bench::flip(values[&format!("q_end_{tag}")], values.get(&format!("d_to_q_{tag}")).copied(), corner.vdd, rising);
                 let pair = Pair { at: read("a")?, earlier: read("b")? };
                 let show = |v: Option<f64>| v.map_or("no flip".to_string(), |t| format!("{:.1} ps", t * 1e12));
-                println!("compare: {place}, offset {:.1} ps: D to Q {} and {} with D {:.0} ps earlier", offset * 1e12, show(pair.at), show(pair.earlier), plan.probe * 1e12);
+                println!(
+                    "compare: {place}, offset {:.1} ps: D to Q {} and {} with D {:.0} ps earlier",
+                    offset * 1e12,
+                    show(pair.at),
+                    show(pair.earlier),
+                    plan.probe * 1e12
+                );
                 Ok(pair)
             })
             .map_err(|e| Error(format!("{place}: {e}")))?;
             println!("compare: {place}: least D to Q {:.1} ps at offset {:.1} ps after {} runs", found.d_to_q * 1e12, found.offset * 1e12, found.runs);
             Ok(Outcome::Search(found))
         }
+        Task::Hold { cell, corner, edge, slews } => {
+            let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
+            let rising = edge == Edge::Rise;
+            let bench_point = slew_key(slews) == slew_key((bench::SLEW, bench::SLEW));
+            let name = if bench_point { format!("hold_{}", edge.name()) } else { format!("hold_liberty_point_{}", edge.name()) };
+            let place = format!(
+                "{} {} hold, D {}, {:.1} ps on D and {:.1} ps on {}",
+                corner.name,
+                cell.name,
+                edge.adjective(),
+                slews.0 * 1e12,
+                slews.1 * 1e12,
+                cell.clock_name()
+            );
+            let mut count = 0;
+            let hold = search::hold(&Bracket::standard(), |offset| {
+                count += 1;
+                let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("{name}_{count:02}"));
+                let deck = bench::hold_deck(cell, corner, rising, offset, slews)?;
+                let values = deck.run(&setup.models, &folder)?;
+                let (changed, held) = (bench::read_capture(&values, "a"), bench::read_capture(&values, "b"));
+                let disturbed = bench::disturbed(changed, held, corner.vdd, rising)
+                    .map_err(|e| Error(format!("D changing {:.1} ps after the clock: {e}", offset * 1e12)))?;
+                let show = |v: Option<f64>| v.map_or("none".to_string(), |t| format!("{:.1} ps", t * 1e12));
+                println!(
+                    "compare: {place}, D changing {:.1} ps after {}: clock to Q {} against {} held, {}",
+                    offset * 1e12,
+                    cell.clock_name(),
+                    show(changed.clock_to_q),
+                    show(held.clock_to_q),
+                    if disturbed { "disturbed" } else { "kept" }
+                );
+                Ok(disturbed)
+            })
+            .map_err(|e| Error(format!("{place}: {e}")))?;
+            println!("compare: {place}: hold {:.1} ps after {} runs", hold.hold * 1e12, hold.runs);
+            Ok(Outcome::Hold(hold))
+        }
         Task::Energy { cell, corner, pattern } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
             let (label, bits) = PATTERNS[pattern];
             let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("energy_{label}"));
             let deck = bench::energy_deck(cell, corner, bits)?;
-            let energy = bench::read_energy(&deck.run(&setup.models, &folder)?, bits, corner.vdd).map_err(|e| Error(format!("{} energy {label} at {}: {e}", cell.name, corner.name)))?;
-            println!("compare: {} {} energy, pattern {bits}: {:.2} fJ per cycle", corner.name, cell.name, energy * 1e15);
+            let energy = bench::read_energy(&deck.run(&setup.models, &folder)?, cell, bits, corner.vdd)
+                .map_err(|e| Error(format!("{} energy {label} at {}: {e}", cell.name, corner.name)))?;
+            let pins: Vec<String> = energy.pins.iter().map(|(pin, e)| format!("{:.2} fJ from {pin}", e * 1e15)).collect();
+            println!("compare: {} {} energy, pattern {bits}: {:.2} fJ per cycle from VDD, {}", corner.name, cell.name, energy.supply * 1e15, pins.join(", "));
             Ok(Outcome::Energy(energy))
         }
         Task::Leakage { cell, corner } => {
@@ -387,60 +627,12 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let text = std::fs::read_to_string(&nodes).map_err(|e| Error(format!("{}: {e}", nodes.display())))?;
             let nodesets = bench::nodesets(&text).map_err(|e| Error(format!("{}: {e}", nodes.display())))?;
             let deck = bench::leakage_deck(cell, corner, nodesets)?;
-            let (low, high) = bench::read_leakage(&deck.run(&setup.models, &base.join("leakage"))?, corner.vdd).map_err(|e| Error(format!("{} leakage at {}: {e}", cell.name, corner.name)))?;
+            let (low, high) = bench::read_leakage(&deck.run(&setup.models, &base.join("leakage"))?, corner.vdd)
+                .map_err(|e| Error(format!("{} leakage at {}: {e}", cell.name, corner.name)))?;
             println!("compare: {} {} leakage: {:.1} pW with Q low, {:.1} pW with Q high", corner.name, cell.name, low * 1e12, high * 1e12);
             Ok(Outcome::Leakage(low, high))
         }
     }
-}
-
-fn second_methods(hand: &HandEnergy, simulated: f64, delay: &Delay, arc: &ClockArc, point: (f64, f64), units: &liberty::Units) -> Vec<Check> {
-    let (slew, load) = point;
-    let at = format!("at {:.1} ps input slew and {:.1} fF load", slew * units.time * 1e12, load * units.capacitance * 1e15);
-    let table = |values: &liberty::Table| values.nearest(slew, load).2 * units.time;
-    let mut checks = vec![Check {
-        key: "energy_0",
-        what: format!("`{HAND_CELL}` energy at 0% activity at the typical corner, against V^2 times its clock net capacitance"),
-        measured: format!("{:.2} fJ", simulated * 1e15),
-        reference: format!("{:.2} fJ", hand.energy * 1e15),
-        tolerance: percent(ENERGY_TOLERANCE),
-        agrees: within(simulated, hand.energy, ENERGY_TOLERANCE),
-    }];
-    let delays = ((delay.rise, delay.fall), (table(&arc.cell_rise), table(&arc.cell_fall)));
-    let transitions = ((delay.rise_transition, delay.fall_transition), (table(&arc.rise_transition), table(&arc.fall_transition)));
-    checks.extend(edge_checks(["kit_delay_rise", "kit_delay_fall", "kit_delay_order"], "`CLK` to `Q`", &at, delays.0, delays.1));
-    checks.extend(edge_checks(["kit_transition_rise", "kit_transition_fall", "kit_transition_order"], "`Q` transition", &at, transitions.0, transitions.1));
-    checks
-}
-
-fn percent(tolerance: f64) -> String {
-    format!("{:.0}%", tolerance * 100.0)
-}
-
-/// Each edge of a kit cell figure against the Liberty, and which edge is slower in both.
-fn edge_checks(keys: [&'static str; 3], figure: &str, at: &str, measured: (f64, f64), reference: (f64, f64)) -> [Check; 3] {
-    let ps = |t: f64| format!("{:.1} ps", t * 1e12);
-    let order = |(rise, fall): (f64, f64)| if rise > fall { "rising" } else if rise < fall { "falling" } else { "neither" }.to_string();
-    let edge = |key: &'static str, name: &str, value: f64, liberty: f64| Check {
-        key,
-        what: format!("`{KIT_CELL}` {figure} with `Q` {name} {at}, against the kit's Liberty"),
-        measured: ps(value),
-        reference: ps(liberty),
-        tolerance: percent(DELAY_TOLERANCE),
-        agrees: within(value, liberty, DELAY_TOLERANCE),
-    };
-    [
-        edge(keys[0], "rising", measured.0, reference.0),
-        edge(keys[1], "falling", measured.1, reference.1),
-        Check {
-            key: keys[2],
-            what: format!("`{KIT_CELL}` {figure}, slower of the two edges {at}"),
-            measured: order(measured),
-            reference: order(reference),
-            tolerance: "same edge".to_string(),
-            agrees: same_order(measured, reference),
-        },
-    ]
 }
 
 /// Cell area from the `SIZE` line of its macro, in square metres.
@@ -512,22 +704,49 @@ struct Report<'a> {
     checks: &'a [Check],
     listed: &'a BTreeMap<String, String>,
     hand: &'a HandEnergy,
+    pins: &'a [(String, ClockNet)],
     command: &'a str,
     provenance: &'a str,
 }
 
+/// One figure of a results table.
+struct Row<'a> {
+    label: String,
+    value: &'a dyn Fn(&Figures) -> f64,
+    scale: f64,
+    places: usize,
+    ratio: bool,
+    extra: &'a dyn Fn(&Figures) -> String,
+}
+
 impl Report<'_> {
+    fn row(&self, corner: usize, row: &Row) -> String {
+        let kit = self.cells.len() - 1;
+        let reference = (row.value)(&self.figures[&(corner, kit)]);
+        let mut text = format!("| {} |", row.label);
+        for i in 0..self.cells.len() {
+            let figures = &self.figures[&(corner, i)];
+            let v = (row.value)(figures);
+            let ratio = if i == kit || !row.ratio { String::new() } else { format!(" ({:.2})", v / reference) };
+            text.push_str(&format!(" {:.*}{ratio}{} |", row.places, v * row.scale, (row.extra)(figures)));
+        }
+        text
+    }
+
     fn text(&self) -> String {
         let kit = self.cells.len() - 1;
         let mut lines = vec!["<!-- Generated by aglet compare -->".to_string(), "# Storage cell comparison".to_string(), String::new()];
         lines.push(format!(
             "This page sets the project's master-slave flip-flop and pulsed latch beside the kit's `{KIT_CELL}`. \
              All three are measured in the same ngspice benches on the netlists that `signoff extract` writes, with the kit cell's `RESET_B` tied to `VDD`. \
-             To refresh the page, run `make compare`, which extracts the cells again and rewrites it."
+             To refresh the page, run `make compare`, which extracts the cells again and rewrites it. \
+             `make test` writes the same page to `build/char/compare/compare.md` and leaves this one alone."
         ));
         lines.push(String::new());
 
         // cells
+        lines.push("The areas of the project cells come from the LEF that `aglet draw` has just written in `build/lef`.".to_string());
+        lines.push(String::new());
         lines.push("| Cell | Clock input | Netlist | Area | Ratio to the kit cell |".to_string());
         lines.push("|---|---|---|---|---|".to_string());
         for (i, cell) in self.cells.iter().enumerate() {
@@ -539,7 +758,7 @@ impl Report<'_> {
                 (Some(area), Some(reference)) => (format!("{:.2} um2", area * 1e12), if i == kit { String::new() } else { format!("{:.2}", area / reference) }),
                 _ => ("not drawn yet".to_string(), String::new()),
             };
-            lines.push(format!("| `{}` | `{}` | {netlist} | {area} | {ratio} |", cell.name, clock_text(cell)));
+            lines.push(format!("| `{}` | `{}` | {netlist} | {area} | {ratio} |", cell.name, cell.clock_name()));
         }
         lines.push(String::new());
 
@@ -552,34 +771,87 @@ impl Report<'_> {
             lines.push(format!("| `{}` | {} | {:.2} V | {} C |", corner.name, corner.process, corner.vdd, corner.temp));
         }
         lines.push(String::new());
+        let plan = Plan::standard();
+        let bracket = &plan.bracket;
+        let widenings: Vec<String> = bracket.widenings.iter().map(|w| format!("{:.0}", w * 1e12)).collect();
+        let widenings = format!("{} and {} ps", widenings[..widenings.len() - 1].join(", "), widenings[widenings.len() - 1]);
+        let widths: Vec<String> = self.corners.iter().map(|c| format!("{:.0} ps at `{}`", bench::PULSE_WIDTH * 1e12, c.name)).collect();
+        let edge = 85e-12;
+        let resolved = 7.0 * 0.001 * edge / 0.6;
         lines.push("| Bench setting | Value |".to_string());
         lines.push("|---|---|".to_string());
         lines.push(format!("| Input slew of `CLK`, `P`, `PB` and `D` | {:.1} ps from 20% to 80%, the kit's first index point |", bench::SLEW * 1e12));
         lines.push(format!("| Load on `Q` | {:.0} fF |", bench::LOAD * 1e15));
         lines.push("| Delay thresholds | 50% of VDD at input and output |".to_string());
-        lines.push(format!("| `P` pulse width | {:.0} ps between 50% points, with `PB` its exact complement |", bench::PULSE_WIDTH * 1e12));
-        lines.push(format!("| Clock for energy | {:.0} MHz, one settling cycle and then 16 measured cycles |", 1e-6 / bench::PERIOD));
-        lines.push("| Energy per cycle | VDD times the charge drawn from `VDD` in the 16 cycles, divided by 16 |".to_string());
-        lines.push("| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state |".to_string());
-        let plan = Plan::standard();
-        lines.push("| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the time by which `D` leads the clock |".to_string());
-        lines.push(format!("| First bracket | {:.0} to {:.0} ps, both ends simulated first |", plan.low * 1e12, plan.high * 1e12));
-        let widenings: Vec<String> = plan.widenings.iter().map(|w| format!("{:.0}", w * 1e12)).collect();
         lines.push(format!(
-            "| Widenings | {} and {} ps, in that order, at the end that has not bracketed |",
-            widenings[..widenings.len() - 1].join(", "),
-            widenings[widenings.len() - 1]
+            "| `P` pulse | an ideal input from the bench, not from a pulse generator, with `PB` its exact complement. Its width between 50% points is {}. |",
+            widths.join(" and ")
         ));
-        lines.push(format!("| Bisection | down to a bracket of {:.0} ps |", plan.resolution * 1e12));
-        lines.push(format!("| Slope probe | a second copy of the cell sees `D` {:.0} ps earlier, so each run shows whether `D` to `Q` still falls |", plan.probe * 1e12));
-        lines.push(format!("| Simulator | ngspice with the kit's PSP models, Gear integration, {:.0} ps largest step, one thread, a step limit on every run |", crate::spice::MAX_STEP * 1e12));
+        lines.push(format!("| Clock for energy | {:.0} MHz, one settling cycle and then 16 measured cycles |", 1e-6 / bench::PERIOD));
+        lines.push("| Energy from `VDD` | VDD times the charge drawn from `VDD` in the 16 cycles, divided by 16 |".to_string());
+        lines.push(
+            "| Energy from the clock pins | VDD times the charge that each clock source (`CLK`, or `P` and `PB`) delivers while it sources current in the 16 cycles, divided by 16. \
+             The charge that a source takes back while the pin falls is not subtracted, because a CMOS driver would draw the charge from its own supply and dump it to ground. |"
+                .to_string(),
+        );
+        lines.push("| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state |".to_string());
+        lines.push(
+            "| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. \
+             The lead is negative when `D` arrives after the edge. The first bracket reaches that far for every cell, so data that arrives while the pulsed latch is transparent is always simulated. |"
+                .to_string(),
+        );
+        lines.push(format!("| First bracket | {:.0} to {:.0} ps of lead, both ends simulated first |", bracket.low * 1e12, bracket.high * 1e12));
+        lines.push(format!("| Widenings | {widenings}, in that order, at the end that has not bracketed |"));
+        lines.push(format!("| Bisection | down to a bracket of {:.0} ps |", bracket.resolution * 1e12));
+        lines.push(format!(
+            "| Slope probe | a second copy of the cell sees `D` {:.0} ps earlier, so each run shows whether `D` to `Q` still falls |",
+            plan.probe * 1e12
+        ));
+        lines.push(format!(
+            "| Flat slope | a `D` to `Q` that falls by {:.0} ps or less when `D` comes {:.0} ps earlier counts as flat, and flat is not late. \
+             ngspice holds each node to its truncation tolerance of trtol times reltol, 7 times 0.001 of VDD, and on a `Q` edge of {:.0} ps from 20% to 80% that voltage is {:.1} ps of time. \
+             No slope decision is made on a smaller difference. |",
+            plan.flat * 1e12,
+            plan.probe * 1e12,
+            edge * 1e12,
+            resolved * 1e12
+        ));
+        lines.push(
+            "| Hold | the time from the clock input's opening edge (`CLK` rising, or `P` rising) to the earliest change of `D` that leaves the captured value undisturbed, each at 50%. \
+             A positive hold means that `D` must stay that long after the edge, and a negative one that it may change that long before it. \
+             A hold row names the edge of the late `D` change, so with `D` rising the captured value is 0. |"
+                .to_string(),
+        );
+        lines.push(format!(
+            "| Hold pass criterion | a second copy with `D` held gives the undisturbed clock to `Q`. \
+             The change of `D` passes if `Q` crosses 50% toward the captured value no more than {:.0}% later than that, never crosses 50% back, and ends within 10% of VDD of the captured value. \
+             `Q` ending at the old value fails, and `Q` ending between the two 10% bands is undecided and stops the run. |",
+            bench::PUSHOUT * 100.0
+        ));
+        let hold = Bracket::standard();
+        lines.push(format!(
+            "| Hold search | first bracket {:.0} to {:.0} ps after the edge, the same widenings and bisection, and the passing end of the last bracket reported |",
+            hold.low * 1e12,
+            hold.high * 1e12
+        ));
+        lines.push(format!(
+            "| Simulator | ngspice with the kit's PSP models, Gear integration, {:.0} ps largest step, one thread, a step limit on every run |",
+            crate::spice::MAX_STEP * 1e12
+        ));
         lines.push(String::new());
 
         // results
+        let none = |_: &Figures| String::new();
         for (c, corner) in self.corners.iter().enumerate() {
             lines.push(format!("## Results at `{}`", corner.name));
             lines.push(String::new());
-            lines.push(format!("The ratio to `{KIT_CELL}` follows each figure of a project cell in parentheses. For the pulsed latch, the clock input is `P`."));
+            lines.push(format!(
+                "The ratio to `{KIT_CELL}` follows each figure of a project cell in parentheses, and for energy it is given on the sum. \
+                 Each least `D` to `Q` is followed by the lead of `D` at which it was found. \
+                 Hold has no ratio, because it is a time of either sign from the clock's edge. \
+                 For the pulsed latch, the clock input is `P`, an ideal pulse of {:.0} ps at this corner.",
+                bench::PULSE_WIDTH * 1e12
+            ));
             lines.push(String::new());
             let mut header = "| Figure |".to_string();
             let mut rule = "|---|".to_string();
@@ -589,52 +861,82 @@ impl Report<'_> {
             }
             lines.push(header);
             lines.push(rule);
-            let row = |label: &str, value: &dyn Fn(&Figures) -> f64, scale: f64, places: usize, extra: &dyn Fn(&Figures) -> String| {
-                let reference = value(&self.figures[&(c, kit)]);
-                let mut text = format!("| {label} |");
-                for i in 0..self.cells.len() {
-                    let figures = &self.figures[&(c, i)];
-                    let v = value(figures);
-                    let ratio = if i == kit { String::new() } else { format!(" ({:.2})", v / reference) };
-                    text.push_str(&format!(" {:.*}{ratio}{} |", places, v * scale, extra(figures)));
-                }
-                text
+            let row = |label: String, value: &dyn Fn(&Figures) -> f64, scale: f64, places: usize, ratio: bool, extra: &dyn Fn(&Figures) -> String| {
+                self.row(c, &Row { label, value, scale, places, ratio, extra })
             };
-            let none = |_: &Figures| String::new();
-            lines.push(row("Clock to `Q`, `Q` rising (ps)", &|f| f.delay.rise, 1e12, 1, &none));
-            lines.push(row("Clock to `Q`, `Q` falling (ps)", &|f| f.delay.fall, 1e12, 1, &none));
-            lines.push(row("Least `D` to `Q`, worse edge (ps)", &|f| f.least.1.d_to_q, 1e12, 1, &|f| format!(", `D` {}", if f.least.0 == Edge::Rise { "rising" } else { "falling" })));
-            for (key, label) in [("0", "0%"), ("25", "25%"), ("50", "50%"), ("100", "100%")] {
-                lines.push(row(&format!("Energy at {label} activity (fJ per cycle)"), &|f| f.energy[key], 1e15, 2, &none));
+            lines.push(row("Clock to `Q`, `Q` rising (ps)".to_string(), &|f| f.delay.rise, 1e12, 1, true, &none));
+            lines.push(row("Clock to `Q`, `Q` falling (ps)".to_string(), &|f| f.delay.fall, 1e12, 1, true, &none));
+            for edge in EDGES {
+                lines.push(row(format!("Least `D` to `Q`, `D` {} (ps)", edge.adjective()), &|f| f.least[&edge].d_to_q, 1e12, 1, true, &|f| {
+                    format!(" at {:.1} ps lead", f.least[&edge].offset * 1e12)
+                }));
             }
-            lines.push(row("Leakage with `Q` low (pW)", &|f| f.leakage.0, 1e12, 0, &none));
-            lines.push(row("Leakage with `Q` high (pW)", &|f| f.leakage.1, 1e12, 0, &none));
+            for edge in EDGES {
+                lines.push(row(format!("Hold, late `D` {} (ps)", edge.adjective()), &|f| f.hold[&edge].hold, 1e12, 1, false, &none));
+            }
+            for (key, label) in [("0", "0%"), ("25", "25%"), ("50", "50%"), ("100", "100%")] {
+                lines.push(row(format!("Energy at {label} activity from `VDD` (fJ per cycle)"), &|f| f.energy[key].supply, 1e15, 2, false, &none));
+                lines.push(row(
+                    format!("Energy at {label} activity from the clock pins (fJ per cycle)"),
+                    &|f| f.energy[key].clock_pins(),
+                    1e15,
+                    2,
+                    false,
+                    &none,
+                ));
+                lines.push(row(format!("Energy at {label} activity in all (fJ per cycle)"), &|f| f.energy[key].total(), 1e15, 2, true, &none));
+            }
+            lines.push(row("Leakage with `Q` low (pW)".to_string(), &|f| f.leakage.0, 1e12, 0, true, &none));
+            lines.push(row("Leakage with `Q` high (pW)".to_string(), &|f| f.leakage.1, 1e12, 0, true, &none));
             lines.push(String::new());
         }
-        lines.push("The energy counts only the current drawn from the cell's `VDD`. The ideal sources of `CLK`, `P`, `PB` and `D` charge the input pins, so the pulsed latch's share of a pulse generator is not in its figures.".to_string());
+        lines.push(
+            "The charge into `D` is not counted in any energy. \
+             No pulse generator drives the pulsed latch yet, so the latch's share of one is not in its figures."
+                .to_string(),
+        );
         lines.push(String::new());
 
         // second methods
         lines.push("## Second methods".to_string());
         lines.push(String::new());
         let nets: Vec<String> = self.hand.nets.iter().map(|n| format!("`{}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect();
+        let pins: Vec<String> = self.pins.iter().map(|(cell, n)| format!("`{}` of `{cell}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect();
         lines.push(format!(
-            "The clock energy by hand charges each clock net that the cell drives once per cycle ({}). \
+            "The clock energy by hand charges each clock net that `{HAND_CELL}` drives once per cycle ({}). \
+             A clock pin's energy by hand charges the pin's own net once per cycle ({}). \
              A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. \
-             The delay is compared with the kit's Liberty at the table point nearest to the bench, simulated at exactly that point. \
+             Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.",
+            nets.join(", "),
+            pins.join(", ")
+        ));
+        lines.push(String::new());
+        lines.push(format!(
+            "The kit cell's delays and transitions are compared with the kit's Liberty at both corners, at the table point nearest to the bench and simulated at exactly that point. \
+             A pair of rising and falling figures agrees when each is within the tolerance of the Liberty's figure for the same edge and the sum of squared relative differences is strictly smaller for the matched pair than for the swapped pair, so a swap of the two edges fails. \
+             The kit cell's hold is compared with the Liberty's `hold_rising` table at the index point nearest to the bench, found by the hold search at exactly that point. \
+             Its tolerance of {} is looser than the {} on delays, because a hold is the difference of two path delays, and it still catches a factor of 2 either way and a sign error. \
              A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.",
-            nets.join(", ")
+            percent(HOLD_TOLERANCE),
+            percent(DELAY_TOLERANCE)
         ));
         lines.push(String::new());
         lines.push("| Key | Comparison | Simulated | Reference | Tolerance | Outcome |".to_string());
         lines.push("|---|---|---|---|---|---|".to_string());
         for check in self.checks {
-            let outcome = if check.agrees { "agrees" } else if self.listed.contains_key(check.key) { "disagrees, a listed miss" } else { "disagrees" };
-            lines.push(format!("| `{}` | {} | {} | {} | {} | {} |", check.key, check.what, check.measured, check.reference, check.tolerance, outcome));
+            let outcome = if check.agrees {
+                "agrees"
+            } else if self.listed.contains_key(&check.key) {
+                "disagrees, a listed miss"
+            } else {
+                "disagrees"
+            };
+            let detail = if check.detail.is_empty() { String::new() } else { format!(" {}", check.detail) };
+            lines.push(format!("| `{}` | {} | {} | {} | {} | {outcome}{detail} |", check.key, check.what, check.measured, check.reference, check.tolerance));
         }
         lines.push(String::new());
         for check in self.checks.iter().filter(|c| !c.agrees) {
-            if let Some(reason) = self.listed.get(check.key) {
+            if let Some(reason) = self.listed.get(&check.key) {
                 lines.push(format!("The miss `compare:{}` is listed in `signoff/pending` because {reason}.", check.key));
                 lines.push(String::new());
             }
@@ -643,12 +945,5 @@ impl Report<'_> {
         // run
         lines.push(format!("Made by `{}` {}.", self.command, self.provenance));
         lines.join("\n") + "\n"
-    }
-}
-
-fn clock_text(cell: &Cell) -> &'static str {
-    match cell.drive {
-        bench::Drive::Clock => "CLK",
-        bench::Drive::Pulse => "P",
     }
 }

@@ -105,23 +105,42 @@ fn diffusion_capacitance(t: &Transistor, drain: bool) -> Result<f64> {
     Ok(area * d.junction_bottom + perimeter * d.junction_sti + w * d.junction_gate)
 }
 
+/// Every capacitance on one net: netlist capacitors that touch it, gate oxide of the gates on it and junctions of the diffusions on it.
+pub fn net_capacitance(cell: &Subckt, net: &str) -> Result<ClockNet> {
+    let gates = cell.transistors.iter().filter(|t| t.gate == net).map(gate_capacitance).sum();
+    let mut diffusion = 0.0;
+    for t in &cell.transistors {
+        if t.drain == net {
+            diffusion += diffusion_capacitance(t, true)?;
+        }
+        if t.source == net {
+            diffusion += diffusion_capacitance(t, false)?;
+        }
+    }
+    let wiring = cell.capacitors.iter().filter(|c| c.a == net || c.b == net).map(|c| c.value).sum();
+    let found = ClockNet { net: net.to_string(), gates, diffusion, wiring };
+    if found.capacitance() <= 0.0 {
+        fail!("{}: nothing loads net {net}", cell.name);
+    }
+    Ok(found)
+}
+
 /// V^2 times the capacitance of every clock net that the cell drives itself. A capacitance counts once on every clock net that it touches.
 pub fn clock_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: f64) -> Result<HandEnergy> {
     let mut nets = Vec::new();
     for net in clock_nets(cell, clock, vdd, vss)? {
-        let gates = cell.transistors.iter().filter(|t| t.gate == net).map(gate_capacitance).sum();
-        let mut diffusion = 0.0;
-        for t in &cell.transistors {
-            if t.drain == net {
-                diffusion += diffusion_capacitance(t, true)?;
-            }
-            if t.source == net {
-                diffusion += diffusion_capacitance(t, false)?;
-            }
-        }
-        let wiring = cell.capacitors.iter().filter(|c| c.a == net || c.b == net).map(|c| c.value).sum();
-        nets.push(ClockNet { net, gates, diffusion, wiring });
+        nets.push(net_capacitance(cell, &net)?);
     }
     let energy = supply * supply * nets.iter().map(ClockNet::capacitance).sum::<f64>();
     Ok(HandEnergy { nets, energy })
+}
+
+/// V^2 times the capacitance of a clock pin, the energy that a driver spends on it each cycle.
+pub fn pin_energy(cell: &Subckt, pin: &str, supply: f64) -> Result<(ClockNet, f64)> {
+    if !cell.ports.iter().any(|port| port == pin) {
+        fail!("{}: no pin {pin}", cell.name);
+    }
+    let net = net_capacitance(cell, pin)?;
+    let energy = supply * supply * net.capacitance();
+    Ok((net, energy))
 }

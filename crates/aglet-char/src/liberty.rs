@@ -116,7 +116,82 @@ pub fn clock_arc(library: &Group, cell: &str, output: &str, clock: &str) -> Resu
         };
         read_table(group).map_err(|e| Error(format!("{kind} of {cell}: {e}")))
     };
-    Ok(ClockArc { cell_rise: table("cell_rise")?, cell_fall: table("cell_fall")?, rise_transition: table("rise_transition")?, fall_transition: table("fall_transition")? })
+    Ok(ClockArc {
+        cell_rise: table("cell_rise")?,
+        cell_fall: table("cell_fall")?,
+        rise_transition: table("rise_transition")?,
+        fall_transition: table("fall_transition")?,
+    })
+}
+
+/// A constraint table by the constrained pin's transition (`data`) and the clock's, in the library's units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Constraint {
+    pub data: Vec<f64>,
+    pub clock: Vec<f64>,
+    /// Values by data transition, then clock transition.
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Constraint {
+    /// The index point nearest to a data and a clock transition, as (data, clock, value).
+    pub fn nearest(&self, data: f64, clock: f64) -> (f64, f64, f64) {
+        let i = nearest_index(&self.data, data);
+        let j = nearest_index(&self.clock, clock);
+        (self.data[i], self.clock[j], self.values[i][j])
+    }
+}
+
+/// A setup or hold arc, `rise` for the constrained pin rising and `fall` for it falling.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintArc {
+    pub rise: Constraint,
+    pub fall: Constraint,
+}
+
+/// The constraint arc of `kind` (such as `hold_rising`) from `clock` to `pin`. Its templates say which index is which.
+pub fn constraint_arc(library: &Group, cell: &str, pin: &str, clock: &str, kind: &str) -> Result<ConstraintArc> {
+    let Some(found) = library.named("cell", cell) else {
+        fail!("no cell {cell}");
+    };
+    let Some(input) = found.named("pin", pin) else {
+        fail!("cell {cell} has no pin {pin}");
+    };
+    let mut arcs = input.children("timing").filter(|t| first(t, "related_pin") == Some(clock) && first(t, "timing_type") == Some(kind));
+    let Some(arc) = arcs.next() else {
+        fail!("pin {pin} of {cell} has no {kind} arc from {clock}");
+    };
+    if arcs.next().is_some() {
+        fail!("pin {pin} of {cell} has more than one {kind} arc from {clock}");
+    }
+    let table = |side: &str| -> Result<Constraint> {
+        let Some(group) = arc.children(side).next() else {
+            fail!("the {kind} arc of {cell} has no {side}");
+        };
+        let Some(template) = group.arguments.first() else {
+            fail!("{side} of {cell} names no template");
+        };
+        let Some(definition) = library.named("lu_table_template", template) else {
+            fail!("{side} of {cell} uses template {template}, which the library does not define");
+        };
+        let table = read_table(group).map_err(|e| Error(format!("{side} of {cell}: {e}")))?;
+        match (first(definition, "variable_1"), first(definition, "variable_2")) {
+            (Some("constrained_pin_transition"), Some("related_pin_transition")) => {
+                Ok(Constraint { data: table.slews, clock: table.loads, values: table.values })
+            }
+            (Some("related_pin_transition"), Some("constrained_pin_transition")) => {
+                let values = (0..table.loads.len()).map(|j| table.values.iter().map(|row| row[j]).collect()).collect();
+                Ok(Constraint { data: table.loads, clock: table.slews, values })
+            }
+            (one, two) => fail!("template {template} has variables {one:?} and {two:?}, not the two pin transitions"),
+        }
+    };
+    Ok(ConstraintArc { rise: table("rise_constraint")?, fall: table("fall_constraint")? })
+}
+
+/// The first value of a simple attribute.
+fn first<'a>(group: &'a Group, name: &str) -> Option<&'a str> {
+    group.attribute(name).and_then(|v| v.first()).map(String::as_str)
 }
 
 fn read_table(group: &Group) -> Result<Table> {

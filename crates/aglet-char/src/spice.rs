@@ -210,7 +210,8 @@ impl Deck {
         if let Analysis::Transient { .. } = self.analysis {
             required.extend(["steps".to_string(), "tran_end".to_string()]);
         }
-        let values = parse_values(&log, &required, &self.optional).map_err(|e| Error(format!("{place}: {e}; ngspice said: {}", complaints(&log, &messages))))?;
+        let values =
+            parse_values(&log, &required, &self.optional).map_err(|e| Error(format!("{place}: {e}; ngspice said: {}", complaints(&log, &messages))))?;
         if let Analysis::Transient { stop, step_limit } = self.analysis {
             check_finished(&values, stop, step_limit).map_err(|e| Error(format!("{place}: {e}; ngspice said: {}", complaints(&log, &messages))))?;
         }
@@ -268,7 +269,11 @@ fn complaints(log: &str, messages: &str) -> String {
         .map(str::trim)
         .filter(|line| {
             let lower = line.to_lowercase();
-            lower.contains("error") || lower.contains("too small") || lower.contains("aborted") || lower.contains("not available") || lower.contains("condition met")
+            lower.contains("error")
+                || lower.contains("too small")
+                || lower.contains("aborted")
+                || lower.contains("not available")
+                || lower.contains("condition met")
         })
         .take(3)
         .collect();

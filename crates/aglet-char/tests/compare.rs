@@ -1,11 +1,11 @@
 //! Comparison bench tests
 
 use aglet_char::bench::{self, Cell, Drive};
-use aglet_char::compare::{civil_date, judge, lef_size, listed_misses, same_order, within, Check};
+use aglet_char::compare::{civil_date, judge, lef_size, listed_misses, pair_agrees, pair_fit, within, Check};
 use aglet_char::hand;
 use aglet_char::liberty;
-use aglet_char::netlist::read_subckt;
-use aglet_char::search::{least_d_to_q, worse, Edge, Pair, Plan};
+use aglet_char::netlist::{read_subckt, Subckt};
+use aglet_char::search::{hold, late, least_d_to_q, Bracket, Pair, Plan};
 use aglet_char::spice::{check_finished, parse_values, read_corners, Analysis, Corner, Deck, Models};
 use std::path::{Path, PathBuf};
 
@@ -45,7 +45,7 @@ fn check_search(edge: f64, spread: f64) -> aglet_char::search::Found {
     let found = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap();
     let least = true_least(&cell, edge, edge + 2000.0 * PS);
     println!("search: least {:.2} ps found {:.2} ps at {:.1} ps in {} runs", least / PS, found.d_to_q / PS, found.offset / PS, found.runs);
-    assert!(found.bracket.1 - found.bracket.0 <= plan.resolution);
+    assert!(found.bracket.1 - found.bracket.0 <= plan.bracket.resolution);
     assert!(found.d_to_q >= least);
     assert!(found.d_to_q - least < 1.0 * PS, "found {} ps against {} ps", found.d_to_q / PS, least / PS);
     found
@@ -118,16 +118,152 @@ fn search_simulates_both_ends_first() {
         Ok(pair(&cell, offset, &plan))
     })
     .unwrap();
-    assert_eq!(asked[..2], [plan.low, plan.high]);
+    assert_eq!(asked[..2], [plan.bracket.low, plan.bracket.high]);
 }
 
-// worse edge
+#[test]
+fn flat_slope_at_its_limit() {
+    let plan = Plan::standard();
+    let pair = |at: f64, earlier: f64| Pair { at: Some(at * PS), earlier: Some(earlier * PS) };
+    assert!(!late(0.0, pair(2.0, 1.0), &plan).unwrap());
+    assert!(late(0.0, pair(2.01, 1.0), &plan).unwrap());
+    assert!(!late(0.0, pair(1.0, 2.01), &plan).unwrap());
+    assert!(late(0.0, Pair { at: None, earlier: Some(PS) }, &plan).unwrap());
+    assert!(late(0.0, Pair { at: Some(PS), earlier: None }, &plan).is_err());
+}
+
+/// D to Q of a pulsed latch at 160 ps while it is transparent, with simulator noise of 0.4 ps, and no flip once D comes 60 ps after P.
+fn transparent(offset: f64) -> Option<f64> {
+    let noise = 0.4 * PS * (offset / (3.0 * PS)).sin();
+    (offset > -60.0 * PS).then(|| (offset + 145.0 * PS).max(160.0 * PS) + noise)
+}
 
 #[test]
-fn worse_edge_in_both_orders() {
-    assert_eq!(worse((300.0, "r"), (310.0, "f")), (Edge::Fall, 310.0, "f"));
-    assert_eq!(worse((310.0, "r"), (300.0, "f")), (Edge::Rise, 310.0, "r"));
-    assert_eq!(worse((300.0, "r"), (300.0, "f")).0, Edge::Rise);
+fn search_goes_past_the_edge_of_a_transparent_latch() {
+    let plan = Plan::standard();
+    let found = least_d_to_q(&plan, |offset| Ok(pair(&transparent, offset, &plan))).unwrap();
+    println!("search: least {:.2} ps at {:.1} ps, latest D at {:.1} ps, {} runs", found.d_to_q / PS, found.offset / PS, found.latest / PS, found.runs);
+    assert!(found.latest < 0.0);
+    assert!(found.d_to_q <= 160.4 * PS && found.d_to_q >= 159.6 * PS);
+    assert!(found.bracket.0 >= -62.0 * PS && found.bracket.1 <= -58.0 * PS + plan.bracket.resolution, "{:?}", found.bracket);
+}
+
+#[test]
+fn search_fails_on_a_cell_that_is_always_flat() {
+    let plan = Plan::standard();
+    let cell = |_: f64| Some(160.0 * PS);
+    let error = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap_err();
+    assert!(error.0.contains("always flips"), "{error}");
+}
+
+// hold search
+
+fn check_hold(boundary: f64) -> aglet_char::search::Hold {
+    let bracket = Bracket::standard();
+    let mut asked = Vec::new();
+    let found = hold(&bracket, |offset| {
+        asked.push(offset);
+        Ok(offset < boundary)
+    })
+    .unwrap();
+    println!("hold: boundary {:.1} ps found {:.2} ps in {} runs", boundary / PS, found.hold / PS, found.runs);
+    assert_eq!(asked[..2], [bracket.low, bracket.high]);
+    assert!(found.hold >= boundary && found.hold - boundary <= bracket.resolution);
+    found
+}
+
+#[test]
+fn hold_below_the_first_bracket() {
+    check_hold(-300.0 * PS);
+}
+
+#[test]
+fn hold_inside_the_first_bracket() {
+    check_hold(50.0 * PS);
+}
+
+#[test]
+fn hold_above_the_first_bracket() {
+    check_hold(300.0 * PS);
+}
+
+#[test]
+fn hold_at_the_edges_of_its_reach() {
+    // The widenings reach from -1500 ps to 1600 ps, so a boundary 10 ps inside is found and 10 ps outside is not.
+    let bracket = Bracket::standard();
+    let (low, high) = bracket.reach();
+    assert!((low + 1500.0 * PS).abs() < 1e-6 * PS && (high - 1600.0 * PS).abs() < 1e-6 * PS);
+    check_hold(-1490.0 * PS);
+    check_hold(1590.0 * PS);
+    let error = hold(&bracket, |offset| Ok(offset < -1510.0 * PS)).unwrap_err();
+    assert!(error.0.contains("no D change"), "{error}");
+    let error = hold(&bracket, |offset| Ok(offset < 1610.0 * PS)).unwrap_err();
+    assert!(error.0.contains("every D change"), "{error}");
+}
+
+#[test]
+fn hold_fails_on_a_cell_that_never_captures() {
+    let error = hold(&Bracket::standard(), |_| Ok(true)).unwrap_err();
+    assert!(error.0.contains("every D change"), "{error}");
+}
+
+#[test]
+fn hold_fails_on_a_cell_that_is_never_disturbed() {
+    let error = hold(&Bracket::standard(), |_| Ok(false)).unwrap_err();
+    assert!(error.0.contains("no D change"), "{error}");
+}
+
+#[test]
+fn hold_fails_on_a_reversed_cell() {
+    let error = hold(&Bracket::standard(), |offset| Ok(offset > 50.0 * PS)).unwrap_err();
+    assert!(error.0.contains("never brackets"), "{error}");
+}
+
+#[test]
+fn hold_passes_on_a_failed_run() {
+    let error = hold(&Bracket::standard(), |_| Err(aglet_char::error::Error("ngspice crashed".to_string()))).unwrap_err();
+    assert_eq!(error.0, "ngspice crashed");
+}
+
+// hold judgement
+
+fn capture(q_end: f64, clock_to_q: Option<f64>, back: Option<f64>) -> bench::Capture {
+    bench::Capture { q_end, clock_to_q: clock_to_q.map(|t| t * PS), back: back.map(|t| t * PS) }
+}
+
+#[test]
+fn pushout_at_its_limit_in_both_senses() {
+    let vdd = 1.2;
+    // D rising after the edge leaves a captured 0, D falling a captured 1
+    for (rising, captured, old) in [(true, 0.0, vdd), (false, vdd, 0.0)] {
+        let held = capture(captured, Some(150.0), None);
+        assert!(!bench::disturbed(capture(captured, Some(164.9), None), held, vdd, rising).unwrap());
+        assert!(bench::disturbed(capture(captured, Some(165.1), None), held, vdd, rising).unwrap());
+        assert!(bench::disturbed(capture(captured, Some(150.0), Some(400.0)), held, vdd, rising).unwrap());
+        assert!(bench::disturbed(capture(old, None, None), held, vdd, rising).unwrap());
+        assert!(bench::disturbed(capture(old, Some(150.0), Some(300.0)), held, vdd, rising).unwrap());
+        assert!(bench::disturbed(capture(0.5 * vdd, Some(150.0), None), held, vdd, rising).is_err());
+        assert!(bench::disturbed(capture(captured, None, None), held, vdd, rising).is_err());
+        assert!(bench::disturbed(capture(captured, Some(-5.0), None), held, vdd, rising).is_err());
+        assert!(bench::disturbed(capture(captured, Some(150.0), None), capture(old, None, None), vdd, rising).is_err());
+        assert!(bench::disturbed(capture(captured, Some(150.0), None), capture(captured, Some(150.0), Some(300.0)), vdd, rising).is_err());
+    }
+}
+
+fn hold_names() -> (Vec<String>, Vec<String>) {
+    (names(&["steps", "tran_end", "q_end_a", "q_end_b"]), names(&["clock_to_q_a", "clock_to_q_b", "crossed_back_a", "crossed_back_b"]))
+}
+
+#[test]
+fn hold_logs_are_judged() {
+    let (required, optional) = hold_names();
+    let read = |name: &str| {
+        let values = parse_values(&text(name), &required, &optional).unwrap();
+        bench::disturbed(bench::read_capture(&values, "a"), bench::read_capture(&values, "b"), 1.2, true).unwrap()
+    };
+    assert!(!read("hold_kept.log"));
+    assert!(read("hold_disturbed.log"));
+    assert!(parse_values(&text("hold_garbled.log"), &required, &optional).is_err());
 }
 
 // flip classification
@@ -225,6 +361,8 @@ fn every_deck(cell: &Cell) -> Vec<Deck> {
         bench::delay_deck(cell, &corner, (bench::SLEW, bench::LOAD)).unwrap(),
         bench::search_deck(cell, &corner, true, 50.0 * PS, 10.0 * PS).unwrap(),
         bench::search_deck(cell, &corner, false, -700.0 * PS, 10.0 * PS).unwrap(),
+        bench::hold_deck(cell, &corner, true, 50.0 * PS, (bench::SLEW, bench::SLEW)).unwrap(),
+        bench::hold_deck(cell, &corner, false, -1500.0 * PS, (bench::SLEW, 50e-12)).unwrap(),
         bench::energy_deck(cell, &corner, bench::PATTERNS[2].1).unwrap(),
         bench::state_deck(cell, &corner).unwrap(),
         bench::leakage_deck(cell, &corner, bench::nodesets(&text("nodes.txt")).unwrap()).unwrap(),
@@ -255,6 +393,14 @@ fn every_deck_has_one_thread_and_a_step_limit() {
             assert!(!text.contains(" m="));
         }
     }
+}
+
+#[test]
+fn hold_deck_clock_slew_at_its_limit() {
+    // The first clock edge sits at 200 ps, so its ramp of slew / 0.6 must start after time zero.
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, (bench::SLEW, 0.239e-9)).is_ok());
+    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, (bench::SLEW, 0.241e-9)).is_err());
 }
 
 #[test]
@@ -296,15 +442,61 @@ fn pattern_activity() {
     assert!(bench::activity("").is_err());
 }
 
-#[test]
-fn energy_with_q_in_the_wrong_state_fails() {
+fn energy_values(pins: &[(&str, f64)]) -> aglet_char::spice::Values {
     let mut values = aglet_char::spice::Values::new();
     values.insert("energy".to_string(), 20e-15);
     values.insert("q_end_a".to_string(), 1.2);
-    assert!(bench::read_energy(&values, "0101", 1.2).unwrap() > 0.0);
-    assert!(bench::read_energy(&values, "1010", 1.2).is_err());
+    for (name, value) in pins {
+        values.insert(name.to_string(), *value);
+    }
+    values
+}
+
+#[test]
+fn energy_with_q_in_the_wrong_state_fails() {
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    let mut values = energy_values(&[("pin_energy_vclk", 4e-15)]);
+    assert!(bench::read_energy(&values, &cell, "0101", 1.2).unwrap().supply > 0.0);
+    assert!(bench::read_energy(&values, &cell, "1010", 1.2).is_err());
     values.insert("energy".to_string(), -1e-15);
-    assert!(bench::read_energy(&values, "0101", 1.2).is_err());
+    assert!(bench::read_energy(&values, &cell, "0101", 1.2).is_err());
+}
+
+#[test]
+fn clock_pin_energy_must_be_sourced() {
+    let cell = Cell::new("pulse_cell", &case("pulse_cell.spice")).unwrap();
+    let energy = bench::read_energy(&energy_values(&[("pin_energy_vp", 4e-15), ("pin_energy_vpb", 5e-15)]), &cell, "0101", 1.2).unwrap();
+    assert_eq!(energy.pins, vec![("P".to_string(), 4e-15), ("PB".to_string(), 5e-15)]);
+    assert!((energy.total() - 29e-15).abs() < 1e-24);
+    assert!(bench::read_energy(&energy_values(&[("pin_energy_vp", 4e-15), ("pin_energy_vpb", 0.0)]), &cell, "0101", 1.2).is_err());
+    assert!(bench::read_energy(&energy_values(&[("pin_energy_vp", -4e-15), ("pin_energy_vpb", 5e-15)]), &cell, "0101", 1.2).is_err());
+    assert!(bench::read_energy(&energy_values(&[("pin_energy_vp", 4e-15)]), &cell, "0101", 1.2).is_err());
+}
+
+#[test]
+fn energy_log_with_clock_pins() {
+    let cell = Cell::new("pulse_cell", &case("pulse_cell.spice")).unwrap();
+    let required = names(&["steps", "tran_end", "energy", "q_end_a", "pin_energy_vp", "pin_energy_vpb"]);
+    let values = parse_values(&text("energy_pins.log"), &required, &[]).unwrap();
+    let energy = bench::read_energy(&values, &cell, "0000", 1.2).unwrap();
+
+    // charge_vp of 58.514 fC over 16 cycles at 1.2 V
+    assert!((energy.pin("P").unwrap() - 58.514e-15 * 1.2 / 16.0).abs() < 1e-20);
+    assert!(parse_values(&text("energy_pins_missing.log"), &required, &[]).is_err());
+}
+
+#[test]
+fn mean_of_two_energy_runs() {
+    let one = bench::Energy { supply: 2e-15, pins: vec![("P".to_string(), 4e-15), ("PB".to_string(), 6e-15)] };
+    let two = bench::Energy { supply: 4e-15, pins: vec![("PB".to_string(), 8e-15), ("P".to_string(), 2e-15)] };
+    let mean = one.mean(&two).unwrap();
+    let close = |value: Option<f64>, expected: f64| value.is_some_and(|v| (v - expected).abs() < 1e-24);
+    assert!(close(Some(mean.supply), 3e-15));
+    assert!(close(mean.pin("P"), 3e-15));
+    assert!(close(mean.pin("PB"), 7e-15));
+    let short = bench::Energy { supply: 4e-15, pins: vec![("P".to_string(), 2e-15)] };
+    assert!(one.mean(&short).is_err());
+    assert!(short.mean(&one).is_err());
 }
 
 // leakage
@@ -339,6 +531,38 @@ fn liberty_clock_arc_and_units() {
     assert_eq!(arc.cell_rise.nearest(0.0186, 0.015), (0.0186, 0.0234, 0.220));
     assert_eq!(arc.cell_fall.nearest(0.0186, 0.015), (0.0186, 0.0234, 0.210));
     assert_eq!(arc.rise_transition.nearest(0.09, 0.035), (0.0966, 0.039, 0.161));
+}
+
+#[test]
+fn liberty_hold_tables() {
+    let library = liberty::read(&case("kit.lib")).unwrap();
+    let arc = liberty::constraint_arc(&library, "sg13g2_dfrbpq_1", "D", "CLK", "hold_rising").unwrap();
+    assert_eq!(arc.rise.nearest(0.0186, 0.0186), (0.0186, 0.0186, -0.060));
+    assert_eq!(arc.fall.nearest(0.0186, 0.0186), (0.0186, 0.0186, -0.035));
+    assert_eq!(arc.rise.nearest(0.6, 1.0), (0.51636, 1.263, -0.100));
+    assert_eq!(arc.fall.nearest(0.0186, 1.0), (0.0186, 1.263, 0.130));
+}
+
+#[test]
+fn liberty_hold_tables_follow_their_template() {
+    let library = liberty::read(&case("hold_transposed.lib")).unwrap();
+    let arc = liberty::constraint_arc(&library, "sg13g2_dfrbpq_1", "D", "CLK", "hold_rising").unwrap();
+    assert_eq!(arc.rise.data, [0.0186, 0.51636]);
+    assert_eq!(arc.rise.nearest(0.6, 1.0), (0.51636, 1.263, -0.100));
+    assert_eq!(arc.fall.nearest(0.0186, 1.0), (0.0186, 1.263, 0.130));
+}
+
+#[test]
+fn liberty_hold_without_its_template_fails() {
+    for name in ["hold_no_template.lib", "hold_bad_variable.lib"] {
+        let library = liberty::read(&case(name)).unwrap();
+        let result = liberty::constraint_arc(&library, "sg13g2_dfrbpq_1", "D", "CLK", "hold_rising");
+        println!("{name}: {:?}", result.as_ref().err());
+        assert!(result.is_err(), "{name}");
+    }
+    let library = liberty::read(&case("kit.lib")).unwrap();
+    assert!(liberty::constraint_arc(&library, "sg13g2_dfrbpq_1", "D", "CLK", "removal_rising").is_err());
+    assert!(liberty::constraint_arc(&library, "sg13g2_dfrbpq_1", "RESET_B", "CLK", "hold_rising").is_err());
 }
 
 #[test]
@@ -379,12 +603,46 @@ fn tolerance_at_its_limits() {
 }
 
 #[test]
-fn edge_order_in_both_orders() {
-    assert!(same_order((210.0, 200.0), (222.0, 209.0)));
-    assert!(same_order((200.0, 210.0), (209.0, 222.0)));
-    assert!(!same_order((200.0, 210.0), (222.0, 209.0)));
-    assert!(!same_order((210.0, 200.0), (209.0, 222.0)));
-    assert!(!same_order((200.0, 200.0), (222.0, 209.0)));
+fn pair_in_both_orders() {
+    assert!(pair_agrees((103.4, 78.6), (103.1, 78.7), 0.25));
+    assert!(pair_agrees((78.6, 103.4), (78.7, 103.1), 0.25));
+    assert!(pair_agrees((100.0, 90.0), (100.0, 90.0), 0.25));
+    assert!(pair_agrees((90.0, 100.0), (90.0, 100.0), 0.25));
+}
+
+#[test]
+fn swapped_pair_fails() {
+    // each edge lies within 25% of the other edge's reference, so only the swap test catches it
+    assert!(within(100.0, 90.0, 0.25) && within(90.0, 100.0, 0.25));
+    assert!(!pair_agrees((100.0, 90.0), (90.0, 100.0), 0.25));
+    assert!(!pair_agrees((90.0, 100.0), (100.0, 90.0), 0.25));
+    let (matched, swapped) = pair_fit((100.0, 90.0), (90.0, 100.0));
+    assert!(swapped < 1e-12 && matched > 0.02);
+}
+
+#[test]
+fn pair_that_cant_tell_a_swap_fails() {
+    assert!(!pair_agrees((95.0, 95.0), (90.0, 100.0), 0.25));
+    assert!(!pair_agrees((90.0, 100.0), (95.0, 95.0), 0.25));
+    let (matched, swapped) = pair_fit((95.0, 95.0), (90.0, 100.0));
+    assert_eq!(matched, swapped);
+}
+
+#[test]
+fn pair_tolerance_at_its_limits() {
+    assert!(pair_agrees((124.9, 80.0), (100.0, 80.0), 0.25));
+    assert!(!pair_agrees((125.1, 80.0), (100.0, 80.0), 0.25));
+    assert!(pair_agrees((100.0, 60.1), (100.0, 80.0), 0.25));
+    assert!(!pair_agrees((100.0, 59.9), (100.0, 80.0), 0.25));
+}
+
+#[test]
+fn hold_tolerance_catches_a_factor_of_2_and_a_sign() {
+    let tolerance = aglet_char::compare::HOLD_TOLERANCE;
+    assert!(within(-40.0, -58.7, tolerance));
+    assert!(!within(-2.0 * 58.7, -58.7, tolerance));
+    assert!(!within(-0.5 * 58.7, -58.7, tolerance));
+    assert!(!within(58.7, -58.7, tolerance));
 }
 
 #[test]
@@ -407,6 +665,22 @@ fn clock_energy_by_hand() {
     assert!(cn.diffusion > 0.0 && cp.diffusion > 0.0);
     let total = cn.capacitance() + cp.capacitance();
     assert!((energy.energy - 1.44 * total).abs() < 1e-24);
+}
+
+#[test]
+fn clock_pin_energy_by_hand() {
+    let cell = read_subckt(&case("clock_chain.spice"), "chain_cell").unwrap();
+    let (net, energy) = hand::pin_energy(&cell, "CLK", 1.2).unwrap();
+
+    // two gates of 1 um by 1 um, 1 fF to cp and 5 fF to VDD
+    let oxide = |thickness: f64| 3.9 * 8.854e-12 / thickness * 1e-12;
+    assert!((net.wiring - 6e-15).abs() < 1e-21, "{}", net.wiring);
+    assert!((net.gates - (oxide(2.2404e-9) + oxide(1.9704e-9))).abs() < 1e-21);
+    assert_eq!(net.diffusion, 0.0);
+    assert!((energy - 1.44 * net.capacitance()).abs() < 1e-24);
+    assert!(hand::pin_energy(&cell, "P", 1.2).is_err());
+    let bare = Subckt { name: "bare_cell".to_string(), ports: names(&["CLK"]), ..Subckt::default() };
+    assert!(hand::pin_energy(&bare, "CLK", 1.2).is_err());
 }
 
 #[test]
@@ -446,8 +720,16 @@ fn dates_from_days() {
 
 // listed misses of the second methods
 
-fn check(key: &'static str, agrees: bool) -> Check {
-    Check { key, what: key.to_string(), measured: String::new(), reference: String::new(), tolerance: String::new(), agrees }
+fn check(key: &str, agrees: bool) -> Check {
+    Check {
+        key: key.to_string(),
+        what: key.to_string(),
+        measured: String::new(),
+        reference: String::new(),
+        tolerance: String::new(),
+        agrees,
+        detail: String::new(),
+    }
 }
 
 fn checks(order_agrees: bool) -> Vec<Check> {
