@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules rust-test signoff pending compare test clean
+.PHONY: all tools gds lef rules rust-test signoff pending compare-check compare test clean
 
 all: gds
 
@@ -29,17 +29,21 @@ rust-test:
 signoff: gds
 	signoff run signoff/aglet.toml
 
-# storage cells beside the kit's flip-flop, extracted and measured alike, into doc/compare.md
-compare: gds
+# storage cells beside the kit's flip-flop, extracted and measured alike, into build/char/compare/compare.md
+compare-check: gds
 	signoff extract signoff/aglet.toml aglet_ms_dff_1 aglet_pulse_latch_1 sg13g2_dfrbpq_1 --out build/char/compare/extract
-	$(AGLET) compare
+	$(AGLET) compare --lef build/lef --report build/char/compare/compare.md
+
+# the same page, copied over doc/compare.md once it has passed
+compare: compare-check
+	cp build/char/compare/compare.md doc/compare.md
 
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: rust-test rules gds compare
+test: rust-test rules gds compare-check
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -40,11 +40,12 @@ enum Command {
         extracted: PathBuf,
         #[arg(long, default_value = "cells")]
         cells: PathBuf,
-        #[arg(long, default_value = "lef")]
+        /// LEF just drawn by `aglet draw`, for the project cells' areas
+        #[arg(long, default_value = "build/lef")]
         lef: PathBuf,
         #[arg(long, default_value = "build/char/compare")]
         out: PathBuf,
-        #[arg(long, default_value = "doc/compare.md")]
+        #[arg(long, default_value = "build/char/compare/compare.md")]
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
