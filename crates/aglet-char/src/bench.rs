@@ -118,6 +118,20 @@ fn ramp() -> f64 {
     SLEW / 0.6
 }
 
+/// Slews from 20% to 80% of `D` and of the clock inputs, and the load on `Q`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Stimulus {
+    pub data_slew: f64,
+    pub clock_slew: f64,
+    pub load: f64,
+}
+
+impl Stimulus {
+    pub fn bench() -> Stimulus {
+        Stimulus { data_slew: SLEW, clock_slew: SLEW, load: LOAD }
+    }
+}
+
 /// The clock sources that capture at each event time.
 fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) -> Result<Vec<String>> {
     let width = match cell.drive {
@@ -213,7 +227,7 @@ pub fn read_delay(values: &Values) -> Result<Delay> {
 }
 
 /// Two copies, D at `offset` and at `offset + probe` before the clock, each from the opposite settled state.
-pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, probe: f64) -> Result<Deck> {
+pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, probe: f64, stimulus: &Stimulus) -> Result<Deck> {
     let vdd = corner.vdd;
     let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
     let offsets = [offset, offset + probe];
@@ -223,15 +237,15 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
     let stop = capture - latest + SEARCH_WINDOW;
 
     let mut circuit = supplies(vdd, &["a", "b"]);
-    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, ramp())?);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, stimulus.clock_slew / 0.6)?);
     let half = trim(0.5 * vdd, 4);
     let direction = if rising { "rise" } else { "fall" };
     let mut control = Vec::new();
     for (tag, offset) in ["a", "b"].iter().zip(offsets) {
         let d_time = capture - offset;
-        circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], ramp())?));
+        circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], stimulus.data_slew / 0.6)?));
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(FIRST_EDGE + 0.5e-9)));
         control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
         control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
@@ -264,11 +278,11 @@ pub fn flip(q_end: f64, d_to_q: Option<f64>, vdd: f64, rising: bool) -> Result<O
 }
 
 /// Copy a captures, then D changes away from the captured value `offset` after the opening edge. Copy b keeps D, so its clock to Q is the undisturbed one.
-/// `rising` names the edge of the late change, so with D rising the captured value is 0. `slews` are D's and the clock's, from 20% to 80%.
-pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, slews: (f64, f64)) -> Result<Deck> {
+/// `rising` names the edge of the late change, so with D rising the captured value is 0.
+pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimulus: &Stimulus) -> Result<Deck> {
     let vdd = corner.vdd;
     let (captured, changed) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-    let (data_ramp, clock_ramp) = (slews.0 / 0.6, slews.1 / 0.6);
+    let (data_ramp, clock_ramp) = (stimulus.data_slew / 0.6, stimulus.clock_slew / 0.6);
     let set = FIRST_EDGE + 0.6e-9;
     let capture = set + HOLD_SETUP + (-offset).max(0.0);
     let stop = capture + offset.max(0.0) + SEARCH_WINDOW;
@@ -283,7 +297,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, slews:
     let mut control = Vec::new();
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {toward}=1 td={after}"));
         control.push(format!("meas tran back_{tag} when v(q_{tag})={half} {away}=1 td={after}"));
         control.push(format!("let clock_to_q_{tag} = when_{tag} - {}", number_text(capture)));

@@ -1,6 +1,6 @@
 //! Storage cell comparison
 
-use crate::bench::{self, Cell, Delay, Energy, PATTERNS};
+use crate::bench::{self, Cell, Delay, Energy, Stimulus, PATTERNS};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::hand::{self, ClockNet, HandEnergy};
@@ -53,8 +53,8 @@ pub struct Options {
 enum Task {
     Delay { cell: usize, corner: usize },
     Liberty { corner: usize, slew: f64, load: f64 },
-    Search { cell: usize, corner: usize, edge: Edge },
-    Hold { cell: usize, corner: usize, edge: Edge, slews: (f64, f64) },
+    Search { cell: usize, corner: usize, edge: Edge, stimulus: Stimulus },
+    Hold { cell: usize, corner: usize, edge: Edge, stimulus: Stimulus },
     Energy { cell: usize, corner: usize, pattern: usize },
     Leakage { cell: usize, corner: usize },
 }
@@ -126,30 +126,39 @@ struct Reference {
     units: Units,
     arc: ClockArc,
     point: (f64, f64),
-    hold: Option<ConstraintArc>,
+    /// Hold and setup, read at the typical corner only.
+    constraints: Option<(ConstraintArc, ConstraintArc)>,
 }
 
-fn reference(stdcell: &Path, corner: usize, name: &str, with_hold: bool) -> Result<Reference> {
+fn reference(stdcell: &Path, corner: usize, name: &str, with_constraints: bool) -> Result<Reference> {
     let path = stdcell.join(format!("lib/sg13g2_stdcell_{name}.lib"));
     let library = liberty::read(&path)?;
     let place = |e: Error| Error(format!("{}: {e}", path.display()));
     let units = liberty::units(&library).map_err(place)?;
     let arc = liberty::clock_arc(&library, KIT_CELL, "Q", "CLK").map_err(place)?;
     let (slew, load, _) = arc.cell_rise.nearest(bench::SLEW / units.time, bench::LOAD / units.capacitance);
-    let hold = if with_hold { Some(liberty::constraint_arc(&library, KIT_CELL, "D", "CLK", "hold_rising").map_err(place)?) } else { None };
-    Ok(Reference { corner, units, arc, point: (slew, load), hold })
+    let constraints = if with_constraints {
+        let hold = liberty::constraint_arc(&library, KIT_CELL, "D", "CLK", "hold_rising").map_err(place)?;
+        let setup = liberty::constraint_arc(&library, KIT_CELL, "D", "CLK", "setup_rising").map_err(place)?;
+        Some((hold, setup))
+    } else {
+        None
+    };
+    Ok(Reference { corner, units, arc, point: (slew, load), constraints })
 }
 
-/// The hold table of one edge at the index point nearest to the bench, as (D slew, clock slew, hold) in seconds.
-fn hold_point(reference: &Reference, edge: Edge) -> Option<(f64, f64, f64)> {
-    let arc = reference.hold.as_ref()?;
+/// A constraint table of one edge at the index point nearest to the bench, as the stimulus of that point and the constraint in seconds.
+fn constraint_point(reference: &Reference, setup: bool, edge: Edge) -> Option<(Stimulus, f64)> {
+    let (hold_arc, setup_arc) = reference.constraints.as_ref()?;
+    let arc = if setup { setup_arc } else { hold_arc };
     let table = match edge {
         Edge::Rise => &arc.rise,
         Edge::Fall => &arc.fall,
     };
     let time = reference.units.time;
     let (data, clock, value) = table.nearest(bench::SLEW / time, bench::SLEW / time);
-    Some((data * time, clock * time, value * time))
+    let load = if setup { reference.point.1 * reference.units.capacitance } else { bench::LOAD };
+    Some((Stimulus { data_slew: data * time, clock_slew: clock * time, load }, value * time))
 }
 
 pub fn run(options: &Options) -> Result<()> {
@@ -201,16 +210,18 @@ pub fn run(options: &Options) -> Result<()> {
     for corner in 0..corners.len() {
         for cell in 0..cells.len() {
             for edge in EDGES {
-                tasks.push(Task::Search { cell, corner, edge });
-                tasks.push(Task::Hold { cell, corner, edge, slews: (bench::SLEW, bench::SLEW) });
+                tasks.push(Task::Search { cell, corner, edge, stimulus: Stimulus::bench() });
+                tasks.push(Task::Hold { cell, corner, edge, stimulus: Stimulus::bench() });
             }
         }
     }
     for edge in EDGES {
-        let (data, clock, _) = hold_point(&references[0], edge).expect("the typical reference reads the hold arc");
-        let task = Task::Hold { cell: kit, corner: 0, edge, slews: (data, clock) };
-        if !tasks.contains(&task) {
-            tasks.push(task);
+        let (setup, _) = constraint_point(&references[0], true, edge).expect("the typical reference reads the constraints");
+        let (hold, _) = constraint_point(&references[0], false, edge).expect("the typical reference reads the constraints");
+        for task in [Task::Search { cell: kit, corner: 0, edge, stimulus: setup }, Task::Hold { cell: kit, corner: 0, edge, stimulus: hold }] {
+            if !tasks.contains(&task) {
+                tasks.push(task);
+            }
         }
     }
     for corner in 0..corners.len() {
@@ -253,11 +264,11 @@ pub fn run(options: &Options) -> Result<()> {
             (Task::Liberty { corner, .. }, Outcome::Delay(d)) => {
                 liberty_delays.insert(*corner, d);
             }
-            (Task::Search { cell, corner, edge }, Outcome::Search(found)) => {
-                searches.insert((*corner, *cell, *edge), found);
+            (Task::Search { cell, corner, edge, stimulus }, Outcome::Search(found)) => {
+                searches.insert((*corner, *cell, *edge, stimulus_key(stimulus)), found);
             }
-            (Task::Hold { cell, corner, edge, slews }, Outcome::Hold(hold)) => {
-                holds.insert((*corner, *cell, *edge, slew_key(*slews)), hold);
+            (Task::Hold { cell, corner, edge, stimulus }, Outcome::Hold(hold)) => {
+                holds.insert((*corner, *cell, *edge, stimulus_key(stimulus)), hold);
             }
             (Task::Energy { cell, corner, pattern }, Outcome::Energy(e)) => {
                 energies.entry((*corner, *cell)).or_default().insert(PATTERNS[*pattern].0, e);
@@ -268,12 +279,12 @@ pub fn run(options: &Options) -> Result<()> {
             _ => fail!("a measurement returned the wrong kind of result"),
         }
     }
-    let bench_slews = slew_key((bench::SLEW, bench::SLEW));
+    let bench_point = stimulus_key(&Stimulus::bench());
     let mut figures: BTreeMap<(usize, usize), Figures> = BTreeMap::new();
     for corner in 0..setup.corners.len() {
         for cell in 0..setup.cells.len() {
             let key = (corner, cell);
-            let least: BTreeMap<Edge, Found> = EDGES.iter().map(|&edge| (edge, searches[&(corner, cell, edge)].clone())).collect();
+            let least: BTreeMap<Edge, Found> = EDGES.iter().map(|&edge| (edge, searches[&(corner, cell, edge, bench_point)].clone())).collect();
             if setup.cells[cell].drive == bench::Drive::Pulse {
                 for (edge, found) in &least {
                     if found.latest >= 0.0 {
@@ -286,7 +297,7 @@ pub fn run(options: &Options) -> Result<()> {
                     }
                 }
             }
-            let hold = EDGES.iter().map(|&edge| (edge, holds[&(corner, cell, edge, bench_slews)].clone())).collect();
+            let hold = EDGES.iter().map(|&edge| (edge, holds[&(corner, cell, edge, bench_point)].clone())).collect();
             let patterns = &energies[&key];
             let energy = BTreeMap::from([
                 ("0", patterns["zeros"].mean(&patterns["ones"])?),
@@ -330,15 +341,16 @@ pub fn run(options: &Options) -> Result<()> {
         checks.extend(pair_checks(reference, delay, &setup.corners[reference.corner], suffix));
     }
     for edge in EDGES {
-        let (data, clock, liberty) = hold_point(&references[0], edge).expect("the typical reference reads the hold arc");
-        let simulated = holds[&(0, kit, edge, slew_key((data, clock)))].hold;
+        let (point, liberty) = constraint_point(&references[0], false, edge).expect("the typical reference reads the constraints");
+        let simulated = holds[&(0, kit, edge, stimulus_key(&point))].hold;
         checks.push(Check {
             key: format!("kit_hold_{}", edge.name()),
             what: format!(
-                "`{KIT_CELL}` hold with the late `D` {} at {:.1} ps on `D` and {:.1} ps on `CLK`, against the kit's Liberty (`hold_rising`)",
+                "`{KIT_CELL}` hold with the late `D` {} at {:.1} ps on `D` and {:.1} ps on `CLK` at `{}`, against the kit's Liberty (`hold_rising`)",
                 edge.adjective(),
-                data * 1e12,
-                clock * 1e12
+                point.data_slew * 1e12,
+                point.clock_slew * 1e12,
+                setup.corners[0].name
             ),
             measured: picoseconds(simulated),
             reference: picoseconds(liberty),
@@ -347,6 +359,7 @@ pub fn run(options: &Options) -> Result<()> {
             detail: String::new(),
         });
     }
+    checks.push(least_check(&references[0], &searches, kit, &setup.corners[0]));
     let listed = listed_misses(&options.pending)?;
     for check in &checks {
         let outcome = if check.agrees {
@@ -384,9 +397,48 @@ pub fn run(options: &Options) -> Result<()> {
     judge(&checks, &listed, &options.pending)
 }
 
-/// Slews in whole femtoseconds, so that equal points compare equal.
-fn slew_key(slews: (f64, f64)) -> (i64, i64) {
-    ((slews.0 * 1e15).round() as i64, (slews.1 * 1e15).round() as i64)
+/// Slews in whole femtoseconds and the load in whole attofarads, so that equal points compare equal.
+fn stimulus_key(stimulus: &Stimulus) -> (i64, i64, i64) {
+    ((stimulus.data_slew * 1e15).round() as i64, (stimulus.clock_slew * 1e15).round() as i64, (stimulus.load * 1e18).round() as i64)
+}
+
+type Searches = BTreeMap<(usize, usize, Edge, (i64, i64, i64)), Found>;
+
+/// The kit cell's least D to Q at the Liberty's setup point, against the D to Q that the Liberty allows there.
+/// The Liberty's setup lets `Q` come up to `PUSHOUT` later than its clock to `Q`, so the reference is setup plus that delay.
+fn least_check(reference: &Reference, searches: &Searches, kit: usize, corner: &Corner) -> Check {
+    let mut measured = [0.0; 2];
+    let mut allowed = [0.0; 2];
+    let mut point = Stimulus::bench();
+    let units = &reference.units;
+    for (i, edge) in EDGES.into_iter().enumerate() {
+        let (stimulus, setup) = constraint_point(reference, true, edge).expect("the typical reference reads the constraints");
+        let table = match edge {
+            Edge::Rise => &reference.arc.cell_rise,
+            Edge::Fall => &reference.arc.cell_fall,
+        };
+        let delay = table.nearest(stimulus.clock_slew / units.time, stimulus.load / units.capacitance).2 * units.time;
+        measured[i] = searches[&(reference.corner, kit, edge, stimulus_key(&stimulus))].d_to_q;
+        allowed[i] = setup + (1.0 + bench::PUSHOUT) * delay;
+        point = stimulus;
+    }
+    let (measured, allowed) = ((measured[0], measured[1]), (allowed[0], allowed[1]));
+    let (matched, swapped) = pair_fit(measured, allowed);
+    Check {
+        key: "kit_least_d_to_q_pair".to_string(),
+        what: format!(
+            "`{KIT_CELL}` least `D` to `Q`, `D` rising and falling, at {:.1} ps on `D` and `CLK` and {:.1} fF load at `{}`, against the Liberty's setup plus {:.0}% of its clock to `Q`",
+            point.data_slew * 1e12,
+            point.load * 1e15,
+            corner.name,
+            (1.0 + bench::PUSHOUT) * 100.0
+        ),
+        measured: format!("{} and {}", picoseconds(measured.0), picoseconds(measured.1)),
+        reference: format!("{} and {}", picoseconds(allowed.0), picoseconds(allowed.1)),
+        tolerance: format!("{} each, and matched closer than swapped", percent(DELAY_TOLERANCE)),
+        agrees: pair_agrees(measured, allowed, DELAY_TOLERANCE),
+        detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
+    }
 }
 
 fn femtojoules(energy: f64) -> String {
@@ -542,16 +594,17 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             );
             Ok(Outcome::Delay(delay))
         }
-        Task::Search { cell, corner, edge } => {
+        Task::Search { cell, corner, edge, stimulus } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
             let rising = edge == Edge::Rise;
             let plan = Plan::standard();
             let mut count = 0;
-            let place = format!("{} {} D {}", corner.name, cell.name, edge.adjective());
+            let name = if stimulus == Stimulus::bench() { format!("search_{}", edge.name()) } else { format!("search_liberty_point_{}", edge.name()) };
+            let place = format!("{} {} D {}, {:.1} fF", corner.name, cell.name, edge.adjective(), stimulus.load * 1e15);
             let found = search::least_d_to_q(&plan, |offset| {
                 count += 1;
-                let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("search_{}_{count:02}", edge.name()));
-                let deck = bench::search_deck(cell, corner, rising, offset, plan.probe)?;
+                let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("{name}_{count:02}"));
+                let deck = bench::search_deck(cell, corner, rising, offset, plan.probe, &stimulus)?;
                 let values = deck.run(&setup.models, &folder)?;
                 let read = |tag: &str| bench::flip(values[&format!("q_end_{tag}")], values.get(&format!("d_to_q_{tag}")).copied(), corner.vdd, rising);
                 let pair = Pair { at: read("a")?, earlier: read("b")? };
@@ -569,25 +622,17 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             println!("compare: {place}: least D to Q {:.1} ps at offset {:.1} ps after {} runs", found.d_to_q * 1e12, found.offset * 1e12, found.runs);
             Ok(Outcome::Search(found))
         }
-        Task::Hold { cell, corner, edge, slews } => {
+        Task::Hold { cell, corner, edge, stimulus } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
             let rising = edge == Edge::Rise;
-            let bench_point = slew_key(slews) == slew_key((bench::SLEW, bench::SLEW));
-            let name = if bench_point { format!("hold_{}", edge.name()) } else { format!("hold_liberty_point_{}", edge.name()) };
-            let place = format!(
-                "{} {} hold, D {}, {:.1} ps on D and {:.1} ps on {}",
-                corner.name,
-                cell.name,
-                edge.adjective(),
-                slews.0 * 1e12,
-                slews.1 * 1e12,
-                cell.clock_name()
-            );
+            let name = if stimulus == Stimulus::bench() { format!("hold_{}", edge.name()) } else { format!("hold_liberty_point_{}", edge.name()) };
+            let (data, clock) = (stimulus.data_slew * 1e12, stimulus.clock_slew * 1e12);
+            let place = format!("{} {} hold, D {}, {data:.1} ps on D and {clock:.1} ps on {}", corner.name, cell.name, edge.adjective(), cell.clock_name());
             let mut count = 0;
             let hold = search::hold(&Bracket::standard(), |offset| {
                 count += 1;
                 let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("{name}_{count:02}"));
-                let deck = bench::hold_deck(cell, corner, rising, offset, slews)?;
+                let deck = bench::hold_deck(cell, corner, rising, offset, &stimulus)?;
                 let values = deck.run(&setup.models, &folder)?;
                 let (changed, held) = (bench::read_capture(&values, "a"), bench::read_capture(&values, "b"));
                 let disturbed = bench::disturbed(changed, held, corner.vdd, rising)
@@ -915,10 +960,13 @@ impl Report<'_> {
             "The kit cell's delays and transitions are compared with the kit's Liberty at both corners, at the table point nearest to the bench and simulated at exactly that point. \
              A pair of rising and falling figures agrees when each is within the tolerance of the Liberty's figure for the same edge and the sum of squared relative differences is strictly smaller for the matched pair than for the swapped pair, so a swap of the two edges fails. \
              The kit cell's hold is compared with the Liberty's `hold_rising` table at the index point nearest to the bench, found by the hold search at exactly that point. \
-             Its tolerance of {} is looser than the {} on delays, because a hold is the difference of two path delays, and it still catches a factor of 2 either way and a sign error. \
+             Its tolerance of {hold} is looser than the {delay} on delays, because a hold is the difference of two path delays, and it still catches a factor of 2 either way and a sign error. \
+             The kit cell's least `D` to `Q` is found by the same search at the index point of the Liberty's `setup_rising` table nearest to the bench, with the load of the delay point. \
+             It is compared with that setup plus {allowed:.0}% of the Liberty's clock to `Q` there, the latest that the Liberty lets `Q` follow a `D` that meets setup. \
              A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.",
-            percent(HOLD_TOLERANCE),
-            percent(DELAY_TOLERANCE)
+            hold = percent(HOLD_TOLERANCE),
+            delay = percent(DELAY_TOLERANCE),
+            allowed = (1.0 + bench::PUSHOUT) * 100.0
         ));
         lines.push(String::new());
         lines.push("| Key | Comparison | Simulated | Reference | Tolerance | Outcome |".to_string());

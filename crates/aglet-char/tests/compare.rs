@@ -359,10 +359,10 @@ fn every_deck(cell: &Cell) -> Vec<Deck> {
     let corner = corner("tt");
     vec![
         bench::delay_deck(cell, &corner, (bench::SLEW, bench::LOAD)).unwrap(),
-        bench::search_deck(cell, &corner, true, 50.0 * PS, 10.0 * PS).unwrap(),
-        bench::search_deck(cell, &corner, false, -700.0 * PS, 10.0 * PS).unwrap(),
-        bench::hold_deck(cell, &corner, true, 50.0 * PS, (bench::SLEW, bench::SLEW)).unwrap(),
-        bench::hold_deck(cell, &corner, false, -1500.0 * PS, (bench::SLEW, 50e-12)).unwrap(),
+        bench::search_deck(cell, &corner, true, 50.0 * PS, 10.0 * PS, &bench::Stimulus::bench()).unwrap(),
+        bench::search_deck(cell, &corner, false, -700.0 * PS, 10.0 * PS, &bench::Stimulus { load: 23.4e-15, ..bench::Stimulus::bench() }).unwrap(),
+        bench::hold_deck(cell, &corner, true, 50.0 * PS, &bench::Stimulus::bench()).unwrap(),
+        bench::hold_deck(cell, &corner, false, -1500.0 * PS, &bench::Stimulus { clock_slew: 50e-12, ..bench::Stimulus::bench() }).unwrap(),
         bench::energy_deck(cell, &corner, bench::PATTERNS[2].1).unwrap(),
         bench::state_deck(cell, &corner).unwrap(),
         bench::leakage_deck(cell, &corner, bench::nodesets(&text("nodes.txt")).unwrap()).unwrap(),
@@ -396,11 +396,32 @@ fn every_deck_has_one_thread_and_a_step_limit() {
 }
 
 #[test]
+fn stimulus_reaches_the_search_and_hold_decks() {
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    let stimulus = bench::Stimulus { data_slew: 60e-12, clock_slew: 30e-12, load: 23.4e-15 };
+    for deck in [
+        bench::search_deck(&cell, &corner("tt"), true, 0.0, 10.0 * PS, &stimulus).unwrap(),
+        bench::hold_deck(&cell, &corner("tt"), true, 0.0, &stimulus).unwrap(),
+    ] {
+        let text = deck.text(&models()).unwrap();
+        println!("deck: {}", deck.title);
+        assert!(text.contains("cload_a q_a 0 23.4f") && text.contains("cload_b q_b 0 23.4f"));
+
+        // a clock ramp of 50 ps and a data ramp of 100 ps, rail to rail
+        assert!(text.contains("vclk clk 0 pwl(0 0 175p 0 225p 1.2"), "{text}");
+        assert!(text.lines().any(|l| l.starts_with("vd_a") && l.contains("p 0 ") && l.contains("p 1.2") && {
+            let times: Vec<f64> = l.split_whitespace().filter_map(|w| w.strip_suffix('p')).filter_map(|w| w.parse().ok()).collect();
+            times.windows(2).any(|w| (w[1] - w[0] - 100.0).abs() < 1e-6)
+        }));
+    }
+}
+
+#[test]
 fn hold_deck_clock_slew_at_its_limit() {
     // The first clock edge sits at 200 ps, so its ramp of slew / 0.6 must start after time zero.
     let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
-    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, (bench::SLEW, 0.239e-9)).is_ok());
-    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, (bench::SLEW, 0.241e-9)).is_err());
+    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, &bench::Stimulus { clock_slew: 0.239e-9, ..bench::Stimulus::bench() }).is_ok());
+    assert!(bench::hold_deck(&cell, &corner("tt"), true, 0.0, &bench::Stimulus { clock_slew: 0.241e-9, ..bench::Stimulus::bench() }).is_err());
 }
 
 #[test]
