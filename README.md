@@ -23,17 +23,18 @@ make
 make test
 ```
 
-`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails.
+`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop into `build/char/compare/compare.md`, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails, and it leaves every tracked file unchanged.
 
 | Target | What it does |
 |---|---|
 | `make` or `make gds` | builds `aglet` and draws every cell |
 | `make lef` | copies the drawn LEF over the committed views in `lef/` |
 | `make rules` | the rule table test, `aglet rules check`, with its report in `build/rules/report.md` |
-| `make compare` | extracts `aglet_ms_dff_1`, `aglet_pulse_latch_1` and the kit's `sg13g2_dfrbpq_1` with `signoff extract`, measures them alike with `aglet compare`, and rewrites `doc/compare.md` |
+| `make compare-check` | extracts `aglet_ms_dff_1`, `aglet_pulse_latch_1` and the kit's `sg13g2_dfrbpq_1` with `signoff extract`, measures them alike with `aglet compare`, and writes `build/char/compare/compare.md` |
+| `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
-| `make test` | the Rust tests, the rule table test, the comparison, sign-off and the open items, as CI runs them |
+| `make test` | the Rust tests, the rule table test, `make compare-check`, sign-off and the open items, as CI runs them |
 
 GDS is never committed. The LEF views in `lef/` are committed, and sign-off compares them with the ones just drawn, so run `make lef` after you change a generator, the rule table or the template.
 
@@ -49,7 +50,31 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## The comparison with the kit's flip-flop
 
-`aglet compare` measures the master-slave flip-flop, the pulsed latch (driven by an ideal 150 ps `P` pulse and its complement) and the kit's `sg13g2_dfrbpq_1` (with `RESET_B` high) in the same ngspice benches, on the netlists that `signoff extract` writes, at the typical and slow corners. It writes `doc/compare.md`, a table of area, clock to `Q` delay for both edges with a 15 fF load, the least `D` to `Q` time, energy per cycle at 500 MHz at four data activities, and leakage, each with its ratio to the kit cell. Two figures are checked by a second method there: one energy against a hand calculation from the extracted capacitances, and the kit cell's delay against its own Liberty. A second method that disagrees fails the command unless `signoff/pending` lists it as `compare:KEY` with its reason.
+`aglet compare` measures the master-slave flip-flop, the pulsed latch and the kit's `sg13g2_dfrbpq_1` (with `RESET_B` high) in the same ngspice benches, on the netlists that `signoff extract` writes, at the typical and slow corners. The pulsed latch is driven by an ideal 150 ps `P` pulse and its exact complement on `PB`, because no pulse generator is drawn yet. Each figure of a project cell carries its ratio to the kit cell, except hold, which is a time of either sign from the clock's edge.
+
+| Figure | How it is measured |
+|---|---|
+| Area | from the LEF that `aglet draw` has just written in `build/lef` |
+| Clock to `Q` | `Q` rising and `Q` falling, with a 15 fF load |
+| Least `D` to `Q` | `D` rising and `D` falling, by a bracketed search over the lead of `D` on the clock's opening edge, with the lead at which it was found. The first bracket reaches 100 ps past the edge, so data that arrives while the latch is transparent is simulated. |
+| Hold | a late `D` rising and a late `D` falling, by a bracketed search over the time of the change after the opening edge. A change passes while `Q` keeps the captured value and comes no more than 10% later than with `D` held. |
+| Energy per cycle | at 500 MHz and four data activities, from `VDD`, from the clock pins and as their sum. A clock pin counts the charge that its source delivers while it sources current, as a CMOS driver would draw it from its own supply. |
+| Leakage | with `Q` low and with `Q` high |
+
+Several figures are checked by a second method, each under its own key.
+
+| Key | Second method |
+|---|---|
+| `energy_0` | energy from `VDD` of `aglet_ms_dff_1` at 0% activity against V^2 times the capacitance of its internal clock nets |
+| `latch_energy_p`, `latch_energy_pb`, `ms_dff_energy_clk` | energy from a clock pin's source against V^2 times the pin's extracted capacitance |
+| `kit_delay_pair`, `kit_transition_pair` | the kit cell's `CLK` to `Q` delays and transitions against its Liberty at the typical corner, each edge within tolerance and the matched edges closer than the swapped ones |
+| `kit_delay_pair_slow`, `kit_transition_pair_slow` | the same at the slow corner |
+| `kit_hold_rise`, `kit_hold_fall` | the kit cell's hold against the Liberty's `hold_rising` table |
+| `kit_least_d_to_q_pair` | the kit cell's least `D` to `Q` against the Liberty's setup plus 110% of its clock to `Q` |
+
+A second method that disagrees fails the command unless `signoff/pending` lists it as `compare:KEY` with its reason, and a row for one that agrees fails it too. The page itself states each bench setting, the search schedules, the hold criterion and the tolerances.
+
+`make test` runs `make compare-check`, which writes the page to `build/char/compare/compare.md`. Run `make compare` when you want to refresh the committed `doc/compare.md`. It copies the same page there once the comparison has passed.
 
 ## The rule table
 
