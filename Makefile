@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules rust-test signoff pending compare-check compare test clean
+.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare test clean
 
 all: gds
 
@@ -22,6 +22,10 @@ lef: gds
 # every rule table entry at its value and one grid step under it, through the kit's DRC
 rules: tools
 	$(AGLET) rules check
+
+# sources as rustfmt.toml lays them out
+fmt-check:
+	cargo fmt --check
 
 rust-test:
 	cargo test $(CARGO_FLAGS)
@@ -43,7 +47,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: rust-test rules gds compare-check
+test: fmt-check rust-test rules gds compare-check
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop into `build/char/compare/compare.md`, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails, and it leaves every tracked file unchanged.
+`make` builds the command line `aglet` and draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`. `make test` checks the layout of the Rust sources with `cargo fmt --check` (line width in `rustfmt.toml`), runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop into `build/char/compare/compare.md`, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails, and it leaves every tracked file unchanged.
 
 | Target | What it does |
 |---|---|
@@ -34,7 +34,7 @@ make test
 | `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
-| `make test` | the Rust tests, the rule table test, `make compare-check`, sign-off and the open items, as CI runs them |
+| `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, sign-off and the open items, as CI runs them |
 
 GDS is never committed. The LEF views in `lef/` are committed, and sign-off compares them with the ones just drawn, so run `make lef` after you change a generator, the rule table or the template.
 
