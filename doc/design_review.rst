@@ -175,7 +175,7 @@ These findings came from a routed trial block, a reading of the generators and b
      - medium
      - The comparison counted only the charge from ``VDD``, left out the latch's hold beside its least ``D`` to ``Q``, let a swap of rising and falling delays agree, and set the pulsed latch beside a reference flip-flop 1.37 times slower than the kit cell.
      - Energy is reported from ``VDD``, from the clock pins and as their sum, hold stands beside least ``D`` to ``Q`` for every storage cell, each edge pair is compared against the swapped pair too, and the reference is sized to the kit cell's ``CLK`` to ``Q``.
-     - ``aglet compare`` in ``make test``, its tests in ``crates/aglet-char/tests/compare.rs``, and ``doc/compare.md`` from ``make compare``.
+     - ``aglet compare`` in ``make test`` and ``doc/compare.md`` from ``make compare``, with energy by source, hold and least ``D`` to ``Q`` for each data edge at both corners. The second methods ``kit_delay_pair``, ``kit_transition_pair``, their slow-corner twins, ``kit_hold_rise``, ``kit_hold_fall`` and ``kit_least_d_to_q_pair``, and the tests ``swapped_pair_fails``, ``pair_that_cant_tell_a_swap_fails`` and ``hold_below_the_first_bracket`` with its neighbours. ``aglet_ms_dff_1``'s ``CLK`` to ``Q`` against the kit cell's is on the same page.
    * - R4
      - medium
      - The AGLET LEFs carry no antenna figures, so the router's antenna check passes AGLET pins without looking at them.
@@ -190,7 +190,7 @@ These findings came from a routed trial block, a reading of the generators and b
      - high
      - An ideal ``P`` or ``PB`` source takes back on its falling edge the charge it gave on the rising one, so a pin energy integrated over the cycle is near zero where a CMOS driver spends several femtojoules.
      - Each clock source's charge is counted only while it sources current, and the figure is checked once against the pin's capacitance times ``VDD``.
-     - The clock-pin energy of ``aglet compare`` and its second method against the extracted pin capacitance, in ``doc/compare.md``.
+     - The clock-pin rows of ``doc/compare.md`` and the second methods ``latch_energy_p``, ``latch_energy_pb`` and ``ms_dff_energy_clk`` against the extracted pin capacitance, with the tests ``clock_pin_energy_must_be_sourced`` and ``clock_pin_energy_by_hand``.
    * - R7
      - high
      - The kit draws mismatch per device in netlist order, so a replay deck of one latch judges another draw than the column's latch, and the wrong-bit rows ran their samples at the typical corner only.
