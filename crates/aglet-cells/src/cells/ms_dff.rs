@@ -8,49 +8,114 @@ use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
 pub const NAME: &str = "aglet_ms_dff_1";
 
 /// Width in sites.
-pub const SITES: Nm = 20;
+pub const SITES: Nm = 19;
 
-// Stick diagram, left to right, gate columns in brackets:
+// Stick diagram, left to right, gate columns in brackets, one island up to dn and the second
+// clock inverter after a break:
 //
-//          input         clock and output            second clock       master                                   slave
-//   PMOS   VDD [D] dn    cn [CLK] VDD [sb] Q    turn   VDD [cn] cp    dn [T1] m [K1] . [mb] VDD [m] mb [T2] s [K2] . [sb] VDD [s] sb
-//   NMOS   VSS [D] dn    cn [CLK] VSS [sb] Q    turn   VSS [cn] cp    dn [T1] m [K1] . [mb] VSS [m] mb [T2] s [K2] . [sb] VSS [s] sb
+//          input   first clock     output          slave inverter    slave                   master inverter  master                     second clock
+//   PMOS   dn [D] VDD [CLK] cn [CLK] VDD [sb] Q [sb] VDD [s] sb [s] VDD [sb] . [K2] s [T2] mb [m] VDD [mb] . [K1] m [T1] dn    cp [cn] VDD
+//   NMOS   dn [D] VSS [CLK] cn [CLK] VSS [sb] Q [sb] VSS [s] sb [s] VSS [sb] . [K2] s [T2] mb [m] VSS [mb] . [K1] m [T1] dn    cp [cn] VSS
 //
-// T1 is the master transmission gate (NMOS cn, PMOS cp) and K1 the clock pair of its keeper
-// (NMOS cp, PMOS cn); T2 and K2 are the slave's, with cn and cp exchanged. In each pair a poly
-// Z joins the NMOS half of T to the PMOS half of K. cn runs on Metal2 along the top of the
-// slice and cp along the bottom, so each half-gate that needs the other net reaches it
-// through first metal: T1's PMOS half by a top wire to the cp strap, K2's NMOS half by a
-// riser in the keeper gap. The cn and Q columns join their drains on Metal2, because the
-// D-to-CLK and CLK-to-Q spans have no room for a Metal1 strap beside the wires that cross
-// them. Metal2 of the slice stays right of the Q spine, except the cn column between the D
-// and CLK spines.
+// The first clock inverter, the output inverter and the slave inverter have two fingers each,
+// so the output sits under the Q spine and the slave inverter's sb drain lies between the
+// output gates and the slave keeper. T1 is the master transmission gate (NMOS cn, PMOS cp)
+// and K1 the clock pair of its keeper (NMOS cp, PMOS cn); T2 and K2 are the slave's, with cn
+// and cp exchanged. In each pair a poly Z joins the NMOS half of T to the PMOS half of K. cn
+// runs on Metal2 along the top of the slice and cp along the bottom, so each half-gate that
+// needs the other net reaches it through first metal: T1's PMOS half by a top wire from the
+// cp strap, K2's NMOS half by a riser in the keeper gap. dn and cn cross under the CLK and Q
+// spines on Metal1 and turn onto Metal2 right of the Q spine. The cn and Q columns join their
+// drains on Metal2, because those wires cross them. Metal2 of the slice stays right of the Q
+// spine, except the cn column between the D and CLK spines.
 
-// device bands (um): the left islands sit low, the master and slave leave room for the bottom contacts
-const LEFT_N: (f64, f64) = (0.48, 0.90);
-const RIGHT_N: (f64, f64) = (0.765, 1.185);
-const P_BAND: (f64, f64) = (2.31, 3.05);
+// device bands (um), chosen on the extracted netlist against the kit's flip-flop. A row
+// without top or bottom contacts may reach from 0.48 to 3.30, where its gates stand 0.30
+// from the pSD edges (pSD.j, pSD.i).
+const INPUT_N: (f64, f64) = (0.48, 0.90);
+const INPUT_P: (f64, f64) = (2.56, 3.30);
+const CLOCK_N: (f64, f64) = (0.48, 1.25);
+const CLOCK_P: (f64, f64) = (2.385, 3.30);
+const OUTPUT_N: (f64, f64) = (0.48, 1.44);
+const OUTPUT_P: (f64, f64) = (2.155, 3.30);
+const SLAVE_INVERTER_N: (f64, f64) = (0.48, 1.08);
+const SLAVE_INVERTER_P: (f64, f64) = (2.60, 3.30);
+const SLAVE_GATE_N: (f64, f64) = (0.765, 1.44);
+const SLAVE_GATE_P: (f64, f64) = (2.06, 3.05);
+const MASTER_INVERTER_N: (f64, f64) = (0.48, 1.21);
+const MASTER_INVERTER_P: (f64, f64) = (2.155, 3.30);
+const SECOND_CLOCK_N: (f64, f64) = (0.48, 1.14);
+const SECOND_CLOCK_P: (f64, f64) = (2.06, 3.30);
 
-// The first clock inverter and the output inverter have no top or bottom contacts, so their
-// island's bands reach further for stronger devices; its NMOS contacts stay in the bottom
-// row, under track 1, which crosses the island.
-const CLOCK_N: (f64, f64) = (0.48, 1.22);
-const CLOCK_P: (f64, f64) = (2.31, 3.30);
+// Keepers and the master gate stay small; their bands leave room for the top and bottom
+// contacts of the clock pairs.
+const KEEPER_N: (f64, f64) = (0.765, 1.185);
+const KEEPER_P: (f64, f64) = (2.31, 3.05);
 
-// horizontal tracks and poly rows (um); tracks 2 and 3 are one grid step more than a Metal2
-// pitch apart because signoff's extraction joined the dn and sb nets when their Via1 cuts at
-// the turn stood exactly V1.b (0.22 um) apart
-const TRACK_1: f64 = 1.13;
+// horizontal tracks and poly rows (um). Tracks 1 and 2 hold the dn and cn turns one above
+// the other, one grid step more than V1.b apart, because signoff's extraction joins Via1 cuts
+// of different nets at exactly V1.b (0.22 um).
+const TRACK_1: f64 = 1.105;
 const TRACK_2: f64 = 1.52;
 const TRACK_3: f64 = 1.935;
 const INVERTER_CONTACT: f64 = 1.43;
 const TOP: f64 = 3.27;
 const BOTTOM: f64 = 0.545;
-const Z_BOTTOM: f64 = 1.62;
+const Z_BOTTOM: f64 = 1.545;
 
-// Activ left edge of the first island and the gap before each keeper's data gate (um)
-const FIRST_ACTIV: f64 = 0.24;
+// gap before each keeper's clock gate, which leaves room for the slave's riser (um)
 const KEEPER_GAP: f64 = 0.42;
+
+/// A gate column of an island, with its NMOS and PMOS bands.
+#[derive(Debug, Clone, Copy)]
+struct Column {
+    x: Nm,
+    n: (Nm, Nm),
+    p: (Nm, Nm),
+}
+
+fn column(x: Nm, n: (f64, f64), p: (f64, f64)) -> Column {
+    Column { x, n: (um(n.0), um(n.1)), p: (um(p.0), um(p.1)) }
+}
+
+/// Where a column's Activ ends towards a neighbour: under the neighbour's gate if its band
+/// lies within the neighbour's, else Gat.d short of the neighbour's gate.
+fn activ_end(r: &Rules, band: (Nm, Nm), neighbour: Nm, neighbour_band: (Nm, Nm), towards: Nm) -> Nm {
+    if band.0 >= neighbour_band.0 && band.1 <= neighbour_band.1 {
+        neighbour
+    } else {
+        neighbour - towards * (r.gat_a / 2 + r.gat_d)
+    }
+}
+
+/// Draw the Activ of an island from its first to its last diffusion gap, each gate column
+/// in its own bands. `inset` moves the left edge of the numbered column right.
+fn island(cell: &mut Cell, r: &Rules, first: Nm, columns: &[Column], last: Nm, inset: Option<(usize, Nm)>) {
+    let edge = r.contact_to_activ_edge();
+    for (i, c) in columns.iter().enumerate() {
+        for row in [0, 1] {
+            let band = if row == 0 { c.n } else { c.p };
+            let of = |other: &Column| if row == 0 { other.n } else { other.p };
+            let mut x0 = match i.checked_sub(1).map(|j| &columns[j]) {
+                Some(left) => activ_end(r, band, left.x, of(left), -1),
+                None => first - edge,
+            };
+            if let Some((_, left_edge)) = inset.filter(|(j, _)| *j == i) {
+                x0 = x0.max(left_edge);
+            }
+            let x1 = match columns.get(i + 1) {
+                Some(right) => activ_end(r, band, right.x, of(right), 1),
+                None => last + edge,
+            };
+            cell.draw("Activ", Rect::new(x0, band.0, x1, band.1));
+        }
+    }
+}
+
+/// The poly Z of a clock pair: a bar in the gap between the rows from one gate to the other.
+fn z_crossing(cell: &mut Cell, r: &Rules, left: Nm, right: Nm, z0: Nm) {
+    cell.draw("GatPoly", Rect::new(left - r.gat_a / 2, z0, right + r.gat_a / 2, z0 + r.gat_a));
+}
 
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let mut cell = frame(NAME, SITES, t, r);
@@ -67,226 +132,281 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let clk_spine = t.spine("CLK");
     let q = t.spine("Q");
 
-    // input inverter
-    let in_vdd = um(FIRST_ACTIV) + edge;
-    let in_d = in_vdd + contact;
-    let in_dn = in_d + contact;
+    // input inverter and first clock inverter, counted back from the Q spine
+    let in_dn = q - 8 * contact;
+    let d_gate = q - 7 * contact;
+    let in_vdd = q - 6 * contact;
+    let clk_gate_left = q - 5 * contact;
+    let cn = q - 4 * contact;
+    let clk_gate_right = q - 3 * contact;
 
-    // clock inverter and output inverter, ending on the Q spine
-    let out_sb = q - contact;
+    // output inverter with Q under its spine
     let out_vdd = q - 2 * contact;
-    let clk_gate = q - 3 * contact;
-    let clk_cn = q - 4 * contact;
+    let out_gate_left = q - contact;
+    let out_gate_right = q + contact;
+    let si_vdd = q + 2 * contact;
 
-    // turn onto Metal2 right of the Q spine, and the cn riser
-    let turn = q + t.spine_width / 2 + r.m2_b + r.v1_a / 2 + r.m2_c1;
-    let riser = turn + via_long + r.m1_b + m1 / 2;
-
-    // second clock inverter
-    let ck_vdd = riser + via_long + r.m1_b + m1 / 2;
-    let ck_cn = ck_vdd + contact;
-    let ck_cp = ck_cn + contact;
-
-    // master
-    let dn = ck_cp + r.break_pitch();
-    let t1 = dn + contact;
-    let m = t1 + contact;
-    let k1 = m + contact;
-    let mb_gate = k1 + keeper;
-    let m_vdd = mb_gate + contact;
-    let m_gate = m_vdd + contact;
-    let mb = m_gate + contact;
+    // slave inverter
+    let s_gate_left = si_vdd + contact;
+    let sb = s_gate_left + contact;
+    let s_gate_right = sb + contact;
+    let k2_vdd = s_gate_right + contact;
 
     // slave
-    let t2 = mb + contact;
-    let s = t2 + contact;
-    let k2 = s + contact;
-    let sb_gate = k2 + keeper;
-    let s_vdd = sb_gate + contact;
-    let s_gate = s_vdd + contact;
-    let sb = s_gate + contact;
-    let k2_riser = s + via_short + r.m1_b + m1 / 2;
+    let sb_gate = k2_vdd + contact;
+    let k2_gate = sb_gate + keeper;
+    let s = k2_gate + contact;
+    let t2_gate = s + contact;
+    let mb = t2_gate + contact;
+
+    // master inverter
+    let m_gate = mb + contact;
+    let k1_vdd = m_gate + contact;
+
+    // master
+    let mb_gate = k1_vdd + contact;
+    let k1_gate = mb_gate + keeper;
+    let m = k1_gate + contact;
+    let t1_gate = m + contact;
+    let dn = t1_gate + contact;
+
+    // second clock inverter
+    let ck_cp = dn + r.break_pitch();
+    let cn_gate = ck_cp + contact;
+    let ck_vdd = cn_gate + contact;
+
+    // turn onto Metal2 right of the Q spine, the slave's riser and the cn drop at the second inverter
+    let turn = q + t.spine_width / 2 + r.m2_b + r.v1_a / 2 + r.m2_c1;
+    let k2_riser = s - via_short - r.m1_b - m1 / 2;
+    let cn_drop = ck_cp + m1 / 2 + r.m1_b + via_short;
 
     let width = SITES * t.site_width;
-    if sb + edge + um(FIRST_ACTIV) > width {
-        return Err(aglet_geom::Error(format!("{NAME}: the last island ends at {} nm, past the {width} nm slice", sb + edge)));
+    if ck_vdd + edge + r.act_b / 2 > width {
+        return Err(aglet_geom::Error(format!("{NAME}: the last island ends at {} nm, past the {width} nm slice", ck_vdd + edge)));
     }
     let d_margin = d_spine + t.spine_width / 2 + r.m2_b + r.v1_a / 2 + r.m2_c;
     let clk_margin = clk_spine - t.spine_width / 2 - r.m2_b - r.v1_a / 2 - r.m2_c;
-    if clk_cn < d_margin || clk_cn > clk_margin {
-        return Err(aglet_geom::Error(format!("{NAME}: the cn column at {clk_cn} nm has no Metal2 room between the D and CLK spines")));
+    if cn < d_margin || cn > clk_margin {
+        return Err(aglet_geom::Error(format!("{NAME}: the cn column at {cn} nm has no Metal2 room between the D and CLK spines")));
     }
 
-    let (ln_b, ln_t) = (um(LEFT_N.0), um(LEFT_N.1));
-    let (rn_b, rn_t) = (um(RIGHT_N.0), um(RIGHT_N.1));
-    let (p_b, p_t) = (um(P_BAND.0), um(P_BAND.1));
     let (track_1, track_2, track_3) = (um(TRACK_1), um(TRACK_2), um(TRACK_3));
     let (top, bottom) = (um(TOP), um(BOTTOM));
     let inverter_contact = um(INVERTER_CONTACT);
     let z0 = um(Z_BOTTOM);
     let z1 = z0 + r.gat_a;
+    let keeper_n = um(KEEPER_N.0);
+    let keeper_p = um(KEEPER_P.1);
+
+    // gate columns with their bands
+    let input = column(d_gate, INPUT_N, INPUT_P);
+    let clock_left = column(clk_gate_left, CLOCK_N, CLOCK_P);
+    let clock_right = column(clk_gate_right, CLOCK_N, CLOCK_P);
+    let out_left = column(out_gate_left, OUTPUT_N, OUTPUT_P);
+    let out_right = column(out_gate_right, OUTPUT_N, OUTPUT_P);
+    let si_left = column(s_gate_left, SLAVE_INVERTER_N, SLAVE_INVERTER_P);
+    let si_right = column(s_gate_right, SLAVE_INVERTER_N, SLAVE_INVERTER_P);
+    let k2_data = column(sb_gate, KEEPER_N, KEEPER_P);
+    let k2_clock = column(k2_gate, KEEPER_N, KEEPER_P);
+    let t2 = column(t2_gate, SLAVE_GATE_N, SLAVE_GATE_P);
+    let mi = column(m_gate, MASTER_INVERTER_N, MASTER_INVERTER_P);
+    let k1_data = column(mb_gate, KEEPER_N, KEEPER_P);
+    let k1_clock = column(k1_gate, KEEPER_N, KEEPER_P);
+    let t1 = column(t1_gate, KEEPER_N, KEEPER_P);
+    let second = column(cn_gate, SECOND_CLOCK_N, SECOND_CLOCK_P);
+    let first_island = [input, clock_left, clock_right, out_left, out_right, si_left, si_right, k2_data, k2_clock, t2, mi, k1_data, k1_clock, t1];
+
+    // T2's contacts stand just left of its gate, Gat.b from K2's bottom contact, and the
+    // master inverter's Activ keeps Cnt.e from them.
+    let t2_contact = k2_gate + r.cnt_a + 2 * r.cnt_d + r.gat_b;
+    let master_inverter = first_island.iter().position(|c| c.x == m_gate);
 
     // diffusion islands
-    let (cn_b, cn_t) = (um(CLOCK_N.0), um(CLOCK_N.1));
-    let (cp_b, cp_t) = (um(CLOCK_P.0), um(CLOCK_P.1));
-    for (x0, x1, n_b, n_t, top_p) in
-        [(in_vdd, in_dn, ln_b, ln_t, p_t), (clk_cn, q, cn_b, cn_t, cp_t), (ck_vdd, ck_cp, ln_b, ln_t, p_t), (dn, sb, rn_b, rn_t, p_t)]
-    {
-        cell.draw("Activ", Rect::new(x0 - edge, n_b, x1 + edge, n_t));
-        cell.draw("Activ", Rect::new(x0 - edge, p_b, x1 + edge, top_p));
-    }
+    island(&mut cell, r, in_dn, &first_island, dn, master_inverter.map(|i| (i, t2_contact + r.cnt_a / 2 + r.cnt_e)));
+    island(&mut cell, r, ck_cp, &[second], ck_vdd, None);
 
-    // diffusion contacts: one row in NMOS, two in PMOS
+    // Contacts fill each gap's common band. The left part keeps one NMOS row under track 1
+    // and its PMOS rows clear of the CLK pad on track 3, and the NMOS rows beside the clock
+    // pairs stay clear of the bottom wires.
     let pitch = r.cnt_a + r.cnt_b;
-    let left_n = (ln_b + ln_t) / 2;
-    let right_n = (rn_b + rn_t) / 2;
-    let p_first = (p_b + p_t - pitch) / 2;
-    let p_last = p_first + pitch;
-    for x in [in_vdd, in_dn, ck_vdd, ck_cp] {
-        diffusion_contacts(&mut cell, r, x, left_n, left_n);
-        diffusion_contacts(&mut cell, r, x, p_first, p_last);
+    let clk_half = r.cnt_a / 2 + r.m1_c1;
+    let top_half = r.v1_a / 2 + r.v1_c;
+    let p_floor = track_3 + clk_half + r.m1_b + r.m1_c1 + r.cnt_a / 2;
+    let n_floor = bottom + top_half + r.m1_b + r.m1_c1 + r.cnt_a / 2;
+    let row = |band: (Nm, Nm), floor: Nm, most: Nm| {
+        let first = (band.0 + r.cnt_c + r.cnt_a / 2).max(floor);
+        let ceiling = band.1 - r.cnt_c - r.cnt_a / 2;
+        let count = if first > ceiling { 0 } else { ((ceiling - first) / pitch + 1).min(most) };
+        (first, first + (count - 1) * pitch)
+    };
+    let common = |a: (Nm, Nm), b: (Nm, Nm)| (a.0.max(b.0), a.1.min(b.1));
+    let any = Nm::MAX;
+
+    // gap, gate columns either side, lowest NMOS contact, most NMOS contacts, lowest PMOS contact
+    let gaps: Vec<(Nm, (Nm, Nm), (Nm, Nm))> = [
+        (in_dn, input, input, 0, 1, p_floor),
+        (in_vdd, input, clock_left, 0, 1, p_floor),
+        (cn, clock_left, clock_right, 0, 1, p_floor),
+        (out_vdd, clock_right, out_left, 0, 1, p_floor),
+        (q, out_left, out_right, 0, 1, p_floor),
+        (si_vdd, out_right, si_left, 0, 1, p_floor),
+        (sb, si_left, si_right, 0, any, p_floor),
+        (k2_vdd, si_right, k2_data, 0, any, 0),
+        (s, k2_clock, t2, n_floor, any, 0),
+        (mb, t2, mi, n_floor, any, 0),
+        (k1_vdd, mi, k1_data, 0, any, 0),
+        (m, k1_clock, t1, n_floor, any, 0),
+        (dn, t1, t1, n_floor, any, 0),
+        (ck_cp, second, second, 0, any, 0),
+        (ck_vdd, second, second, 0, any, 0),
+    ]
+    .iter()
+    .map(|&(x, left, right, n_low, n_most, p_low)| (x, row(common(left.n, right.n), n_low, n_most), row(common(left.p, right.p), p_low, any)))
+    .collect();
+    for (x, n, p) in &gaps {
+        if n.0 > n.1 || p.0 > p.1 {
+            return Err(aglet_geom::Error(format!("{NAME}: the diffusion gap at {x} nm has no room for a contact")));
+        }
+        diffusion_contacts(&mut cell, r, *x, n.0, n.1);
+        diffusion_contacts(&mut cell, r, *x, p.0, p.1);
     }
-    let clock_p_first = (cp_b + cp_t - 2 * pitch) / 2;
-    let clock_p_last = clock_p_first + 2 * pitch;
-    let clock_p_mid = clock_p_first + pitch;
-    for x in [clk_cn, out_vdd, q] {
-        diffusion_contacts(&mut cell, r, x, left_n, left_n);
-        diffusion_contacts(&mut cell, r, x, clock_p_first, clock_p_last);
-    }
-    for x in [dn, m, m_vdd, mb, s, s_vdd, sb] {
-        diffusion_contacts(&mut cell, r, x, right_n, right_n);
-        diffusion_contacts(&mut cell, r, x, p_first, p_last);
-    }
+    let at = |x: Nm| gaps.iter().find(|g| g.0 == x).map(|g| (g.1, g.2)).expect("a diffusion gap");
 
     // rails to the sources
-    for (x, n, p) in
-        [(in_vdd, left_n, p_first), (out_vdd, left_n, clock_p_first), (ck_vdd, left_n, p_first), (m_vdd, right_n, p_first), (s_vdd, right_n, p_first)]
-    {
-        vwire(&mut cell, "Metal1", x, 0, n, m1);
-        vwire(&mut cell, "Metal1", x, p, height, m1);
+    for x in [in_vdd, out_vdd, si_vdd, k2_vdd, k1_vdd, ck_vdd] {
+        let (n, p) = at(x);
+        vwire(&mut cell, "Metal1", x, 0, n.1, m1);
+        vwire(&mut cell, "Metal1", x, p.0, height, m1);
     }
 
-    // straps joining NMOS and PMOS drains: dn, m, mb, s, sb; cp also reaches the top and bottom wires
-    vwire(&mut cell, "Metal1", in_dn, left_n, p_last, m1);
-    for x in [dn, m, mb, s, sb] {
-        vwire(&mut cell, "Metal1", x, right_n, p_last, m1);
+    // straps joining NMOS and PMOS drains, the cp strap from the bottom wire to the top wire
+    for x in [sb, s, mb, m, dn] {
+        let (n, p) = at(x);
+        vwire(&mut cell, "Metal1", x, n.0, p.1, m1);
     }
     vwire(&mut cell, "Metal1", ck_cp, bottom, top, m1);
 
+    // input dn: the strap runs right of its contacts, clear of the D pad
+    let in_dn_strap = d_spine + via_short + r.m1_b + m1 / 2;
+    let (in_dn_n, in_dn_p) = at(in_dn);
+    vwire(&mut cell, "Metal1", in_dn_strap, in_dn_n.0, in_dn_p.1, m1);
+
     // cn and Q join their drains on Metal2
     let n_pad = pad_length(r, r.v1_a + 2 * r.v1_c1);
-    for (x, side) in [(clk_cn, -1), (q, 1)] {
-        via1_vertical(&mut cell, r, x, left_n);
-        via1_vertical(&mut cell, r, x, clock_p_mid);
+    for (x, side) in [(cn, -1), (q, 1)] {
+        let (n, p) = at(x);
+        via1_vertical(&mut cell, r, x, n.0);
+        via1_vertical(&mut cell, r, x, (p.0 + p.1) / 2);
         let inner = x - side * via_short;
         let outer = inner + side * n_pad;
-        cell.draw("Metal1", Rect::new(inner.min(outer), left_n - via_long, inner.max(outer), left_n + via_long));
+        cell.draw("Metal1", Rect::new(inner.min(outer), n.0 - via_long, inner.max(outer), n.0 + via_long));
     }
-    vwire(&mut cell, "Metal2", clk_cn, left_n, clock_p_mid, r.m2_a);
+    let (cn_n, cn_p) = at(cn);
+    vwire(&mut cell, "Metal2", cn, cn_n.0, (cn_p.0 + cn_p.1) / 2, r.m2_a);
 
     // gates that both rows share
-    for x in [in_d, ck_cn] {
-        gate(&mut cell, r, x, ln_b - endcap, p_t + endcap);
-    }
-    for x in [clk_gate, out_sb] {
-        gate(&mut cell, r, x, cn_b - endcap, cp_t + endcap);
-    }
-    for x in [mb_gate, m_gate, sb_gate, s_gate] {
-        gate(&mut cell, r, x, rn_b - endcap, p_t + endcap);
+    for c in [input, clock_left, clock_right, out_left, out_right, si_left, si_right, k2_data, mi, k1_data, second] {
+        gate(&mut cell, r, c.x, c.n.0 - endcap, c.p.1 + endcap);
     }
 
     // D: gate contact left of the dn strap, via onto the D spine
-    let d_contact = in_dn - m1 / 2 - r.m1_b - r.cnt_a / 2;
+    let d_contact = in_dn_strap - m1 / 2 - r.m1_b - r.cnt_a / 2;
+    let d_pad = r.cnt_a / 2 + r.cnt_d;
+    cell.draw("GatPoly", Rect::new(d_contact - d_pad, track_2 - r.gat_a / 2, d_gate, track_2 + r.gat_a / 2));
     poly_contact_vertical(&mut cell, r, d_contact, track_2);
     via1_vertical(&mut cell, r, d_spine, track_2);
     let d_half = r.v1_a / 2 + r.v1_c1;
     let d_right = d_contact + r.cnt_a / 2;
     cell.draw("Metal1", Rect::new(d_right - pad_length(r, 2 * d_half), track_2 - d_half, d_right, track_2 + d_half));
 
-    // CLK: gate contact beside the CLK spine, with a pad that meets the Metal1 area rule
-    let clk_contact = clk_gate + offset;
+    // CLK: both fingers joined by poly, gate contact beside the CLK spine with a pad that meets the Metal1 area rule
+    cell.draw("GatPoly", Rect::new(clk_gate_left - r.gat_a / 2, track_3 - r.gat_a / 2, clk_gate_right, track_3 + r.gat_a / 2));
+    let clk_contact = clk_gate_right + offset;
     poly_contact(&mut cell, r, clk_contact, track_3);
     via1(&mut cell, r, clk_spine, track_3);
-    let clk_half = r.cnt_a / 2 + r.m1_c1;
     cell.draw("Metal1", Rect::new(clk_contact - clk_half, track_3 - clk_half, clk_spine + via_long, track_3 + clk_half));
 
-    // cn: from its column along track 1 to the riser and the second inverter's gate
-    via1(&mut cell, r, clk_cn, track_1);
-    let cn_contact = ck_cn - offset;
-    poly_contact_vertical(&mut cell, r, cn_contact, track_1);
-    hwire(&mut cell, "Metal1", clk_cn - via_long, cn_contact, track_1, m1);
-    vwire(&mut cell, "Metal1", riser, track_1 - m1 / 2, top, m1);
-    via1_oriented(&mut cell, r, riser, top, true, true);
+    // dn: along track 1 to the turn, then on Metal2 to the master
+    hwire(&mut cell, "Metal1", in_dn_strap, turn, track_1, m1);
+    via1_oriented(&mut cell, r, turn, track_1, true, true);
+    via1_oriented(&mut cell, r, dn, track_1, false, true);
+    hwire(&mut cell, "Metal2", turn, dn, track_1, r.m2_a);
 
-    // dn: along track 2 to the turn, then on Metal2 to the master
-    hwire(&mut cell, "Metal1", in_dn, turn, track_2, m1);
+    // cn: down from its column, along track 2 to the turn, up to the top track
+    via1_oriented(&mut cell, r, cn, track_2, true, false);
+    hwire(&mut cell, "Metal1", cn - via_long, turn, track_2, m1);
     via1_oriented(&mut cell, r, turn, track_2, true, true);
-    via1_oriented(&mut cell, r, dn, track_2, false, true);
-    hwire(&mut cell, "Metal2", turn, dn, track_2, r.m2_a);
+    vwire(&mut cell, "Metal2", turn, track_2, top, r.m2_a);
 
-    // sb: from the slave on Metal2 along track 3, then to the output gate
-    let sb_contact = out_sb + offset;
+    // sb: output fingers joined by poly, contacted clear of the CLK pad, along track 3 to the slave keeper
+    cell.draw("GatPoly", Rect::new(out_gate_left - r.gat_a / 2, track_3 - r.gat_a / 2, out_gate_right + r.gat_a / 2, track_3 + r.gat_a / 2));
+    let sb_contact = clk_spine + via_long + r.m1_b + r.cnt_a / 2;
     poly_contact_vertical(&mut cell, r, sb_contact, track_3);
-    hwire(&mut cell, "Metal1", sb_contact, turn, track_3, m1);
-    via1_oriented(&mut cell, r, turn, track_3, true, true);
-    via1_oriented(&mut cell, r, sb, track_3, false, true);
-    hwire(&mut cell, "Metal2", turn, sb, track_3, r.m2_a);
-
-    // master pair: the Z carries cn, contacted on top of K1
-    cell.draw("GatPoly", Rect::new(t1 - r.gat_a / 2, z0, k1 + r.gat_a / 2, z1));
-    gate(&mut cell, r, t1, rn_b - endcap, z1);
-    gate(&mut cell, r, k1, z0, top);
-    poly_contact(&mut cell, r, k1, top);
-    via1_oriented(&mut cell, r, k1, top, true, true);
-    let top_half = r.v1_a / 2 + r.v1_c;
-    cell.draw("Metal1", Rect::new(k1 - via_long, top - top_half, k1 - via_long + pad_length(r, 2 * top_half), top + top_half));
-
-    // master pair: cp on T1's PMOS half from the top wire, on K1's NMOS half from the bottom wire
-    gate(&mut cell, r, t1, z1 + r.gat_b, top);
-    poly_contact(&mut cell, r, t1, top);
-    hwire(&mut cell, "Metal1", ck_cp - m1 / 2, t1, top, m1);
-    gate(&mut cell, r, k1, bottom, z0 - r.gat_b);
-    poly_contact(&mut cell, r, k1, bottom);
-    hwire(&mut cell, "Metal1", ck_cp - m1 / 2, k1, bottom, m1);
-    via1_oriented(&mut cell, r, k1, bottom, true, true);
+    let sb_keeper_contact = sb_gate - offset;
+    poly_contact(&mut cell, r, sb_keeper_contact, track_3);
+    hwire(&mut cell, "Metal1", sb_contact, sb_keeper_contact, track_3, m1);
 
     // slave pair: the Z carries cp, contacted under T2
-    cell.draw("GatPoly", Rect::new(t2 - r.gat_a / 2, z0, k2 + r.gat_a / 2, z1));
-    gate(&mut cell, r, t2, bottom, z1);
-    poly_contact(&mut cell, r, t2, bottom);
-    via1_oriented(&mut cell, r, t2, bottom, true, true);
-    cell.draw("Metal1", Rect::new(t2 + via_long - pad_length(r, 2 * top_half), bottom - top_half, t2 + via_long, bottom + top_half));
-    gate(&mut cell, r, k2, z0, p_t + endcap);
+    z_crossing(&mut cell, r, k2_gate, t2_gate, z0);
+    gate(&mut cell, r, t2_gate, bottom, z1);
+    poly_contact(&mut cell, r, t2_contact, bottom);
+    via1_oriented(&mut cell, r, t2_contact, bottom, true, true);
+    cell.draw("Metal1", Rect::new(t2_contact - via_long, bottom - top_half, t2_contact - via_long + pad_length(r, 2 * top_half), bottom + top_half));
+    gate(&mut cell, r, k2_gate, z0, keeper_p + endcap);
 
     // slave pair: cn on T2's PMOS half from the top track, on K2's NMOS half by the riser
-    gate(&mut cell, r, t2, z1 + r.gat_b, top);
-    poly_contact(&mut cell, r, t2, top);
-    via1_oriented(&mut cell, r, t2, top, true, true);
-    gate(&mut cell, r, k2, bottom, z0 - r.gat_b);
-    poly_contact(&mut cell, r, k2, bottom);
+    gate(&mut cell, r, t2_gate, z1 + r.gat_b, top);
+    poly_contact(&mut cell, r, t2_contact, top);
+    via1_oriented(&mut cell, r, t2_contact, top, true, true);
+    gate(&mut cell, r, k2_gate, bottom, z0 - r.gat_b);
+    poly_contact(&mut cell, r, k2_gate, bottom);
     vwire(&mut cell, "Metal1", k2_riser, bottom - m1 / 2, top + m1 / 2, m1);
-    hwire(&mut cell, "Metal1", k2, k2_riser, bottom, m1);
-    hwire(&mut cell, "Metal1", t2, k2_riser, top, m1);
+    hwire(&mut cell, "Metal1", k2_riser, k2_gate, bottom, m1);
+    hwire(&mut cell, "Metal1", k2_riser, t2_contact, top, m1);
 
-    // clock tracks on Metal2: cn along the top, cp along the bottom
-    hwire(&mut cell, "Metal2", riser, t2, top, r.m2_a);
-    hwire(&mut cell, "Metal2", k1, t2, bottom, r.m2_a);
+    // master pair: the Z carries cn, contacted on top of K1
+    z_crossing(&mut cell, r, k1_gate, t1_gate, z0);
+    gate(&mut cell, r, t1_gate, keeper_n - endcap, z1);
+    gate(&mut cell, r, k1_gate, z0, top);
+    poly_contact(&mut cell, r, k1_gate, top);
+    via1_oriented(&mut cell, r, k1_gate, top, true, true);
+    cell.draw("Metal1", Rect::new(k1_gate + via_long - pad_length(r, 2 * top_half), top - top_half, k1_gate + via_long, top + top_half));
 
-    // mb and sb: keeper data gates from their inverters along track 3
-    for (gate_x, strap) in [(mb_gate, mb), (sb_gate, sb)] {
+    // master pair: cp on T1's PMOS half from the top wire, on K1's NMOS half from the bottom wire
+    gate(&mut cell, r, t1_gate, z1 + r.gat_b, top);
+    poly_contact(&mut cell, r, t1_gate, top);
+    hwire(&mut cell, "Metal1", t1_gate, ck_cp + m1 / 2, top, m1);
+    gate(&mut cell, r, k1_gate, bottom, z0 - r.gat_b);
+    poly_contact(&mut cell, r, k1_gate, bottom);
+    hwire(&mut cell, "Metal1", k1_gate, ck_cp + m1 / 2, bottom, m1);
+    via1_oriented(&mut cell, r, k1_gate, bottom, true, true);
+
+    // clock tracks on Metal2: cn along the top down to the second inverter, cp along the bottom
+    hwire(&mut cell, "Metal2", turn - r.m2_a / 2, cn_drop + r.m2_a / 2, top, r.m2_a);
+    vwire(&mut cell, "Metal2", cn_drop, track_2, top, r.m2_a);
+    hwire(&mut cell, "Metal2", t2_contact, k1_gate, bottom, r.m2_a);
+
+    // cn at the second inverter: gate contact clear of the cp strap, with a pad that meets the Metal1 area rule
+    poly_contact_vertical(&mut cell, r, cn_drop, track_2);
+    via1_vertical(&mut cell, r, cn_drop, track_2);
+    let drop_pad = pad_length(r, 2 * via_short) / 2;
+    cell.draw("Metal1", Rect::new(cn_drop - via_short, track_2 - drop_pad, cn_drop + via_short, track_2 + drop_pad));
+    cell.draw("GatPoly", Rect::new(cn_gate, track_2 - r.gat_a / 2, cn_drop, track_2 + r.gat_a / 2));
+
+    // mb: from its strap along track 3 to the master keeper's data gate
+    let mb_keeper_contact = mb_gate - offset;
+    poly_contact(&mut cell, r, mb_keeper_contact, track_3);
+    hwire(&mut cell, "Metal1", mb, mb_keeper_contact, track_3, m1);
+
+    // s and m: from their straps on Metal2 along track 2 to the inverter gates, the slave inverter's fingers joined by poly
+    cell.draw("GatPoly", Rect::new(s_gate_left - r.gat_a / 2, inverter_contact - r.gat_a / 2, s_gate_right, inverter_contact + r.gat_a / 2));
+    for (gate_x, vdd, strap) in [(s_gate_right, k2_vdd, s), (m_gate, k1_vdd, m)] {
         let x = gate_x + offset;
-        poly_contact(&mut cell, r, x, track_3);
-        hwire(&mut cell, "Metal1", x, strap, track_3, m1);
-    }
-
-    // m and s: from their straps on Metal2 along track 2 to the inverter gates
-    for (strap, vdd, gate_x) in [(m, m_vdd, m_gate), (s, s_vdd, s_gate)] {
-        let x = gate_x - offset;
         poly_contact_vertical(&mut cell, r, x, inverter_contact);
         via1_oriented(&mut cell, r, strap, track_2, false, true);
         via1_oriented(&mut cell, r, vdd, track_2, true, true);
-        hwire(&mut cell, "Metal2", strap, vdd, track_2, r.m2_a);
-        cell.draw("Metal1", Rect::new(vdd - via_long, track_2 - top_half, x + r.cnt_a / 2, track_2 + top_half));
+        hwire(&mut cell, "Metal2", vdd, strap, track_2, r.m2_a);
+        cell.draw("Metal1", Rect::new(x - r.cnt_a / 2, track_2 - top_half, vdd + via_long, track_2 + top_half));
     }
 
     // spines
@@ -328,6 +448,6 @@ mod tests {
     fn width_is_the_fit_table_width() {
         let (t, r) = committed_inputs();
         let cell = draw(&t, &r).unwrap();
-        assert_eq!(cell.width, um(9.60));
+        assert_eq!(cell.width, um(9.12));
     }
 }

@@ -8,7 +8,7 @@ The library holds these slices today:
 |---|---|---|---|---|
 | `aglet_tap_end` | substrate and NWell ties on both rails; tap, end cap and padding slice | `VDD`, `VSS` | 1 site | 1.81 um2 |
 | `aglet_pulse_latch_1` | static latch with a clocked keeper, transparent while `P` is high and `PB` is low | `D`, `P`, `PB`, `Q`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
-| `aglet_ms_dff_1` | transmission-gate master-slave D flip-flop with its own clock inverters, the reference for the pulsed bits | `D`, `CLK`, `Q`, `VDD`, `VSS` | 20 sites | 36.29 um2 |
+| `aglet_ms_dff_1` | transmission-gate master-slave D flip-flop with its own clock inverters, the reference for the pulsed bits | `D`, `CLK`, `Q`, `VDD`, `VSS` | 19 sites | 34.47 um2 |
 
 The widths and areas are those that `make` printed on the build of this commit. `P` and `PB` must switch together (`legal = "P ^ PB"` in the sign-off configuration), because every latch of a column shares one pulse generator and no latch has its own clock inverter.
 
