@@ -5,7 +5,7 @@ This page sets the project's master-slave flip-flop and pulsed latch beside the 
 
 | Cell | Clock input | Netlist | Area | Ratio to the kit cell |
 |---|---|---|---|---|
-| `aglet_ms_dff_1` | `CLK` | extracted | 36.29 um2 | 0.74 |
+| `aglet_ms_dff_1` | `CLK` | extracted | 34.47 um2 | 0.70 |
 | `aglet_pulse_latch_1` | `P` | extracted | 16.33 um2 | 0.33 |
 | `sg13g2_dfrbpq_1` | `CLK` | extracted | 48.99 um2 |  |
 
@@ -38,15 +38,15 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 240.1 (1.37) | 145.4 (0.83) | 175.7 |
-| Clock to `Q`, `Q` falling (ps) | 241.0 (1.33) | 154.9 (0.85) | 181.3 |
-| Least `D` to `Q`, worse edge (ps) | 332.3 (0.94), `D` rising | 170.8 (0.48), `D` falling | 353.7, `D` rising |
-| Energy at 0% activity (fJ per cycle) | 23.54 (1.07) | 0.01 (0.00) | 21.89 |
-| Energy at 25% activity (fJ per cycle) | 31.08 (1.01) | 5.57 (0.18) | 30.89 |
-| Energy at 50% activity (fJ per cycle) | 39.32 (0.97) | 11.33 (0.28) | 40.68 |
-| Energy at 100% activity (fJ per cycle) | 55.80 (0.93) | 22.82 (0.38) | 60.26 |
-| Leakage with `Q` low (pW) | 331 (0.78) | 192 (0.45) | 425 |
-| Leakage with `Q` high (pW) | 294 (0.61) | 147 (0.31) | 478 |
+| Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.1 (0.83) | 175.7 |
+| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.7 (0.85) | 181.3 |
+| Least `D` to `Q`, worse edge (ps) | 266.1 (0.75), `D` rising | 170.7 (0.48), `D` falling | 353.7, `D` rising |
+| Energy at 0% activity (fJ per cycle) | 28.62 (1.31) | 0.01 (0.00) | 21.89 |
+| Energy at 25% activity (fJ per cycle) | 37.84 (1.23) | 5.56 (0.18) | 30.89 |
+| Energy at 50% activity (fJ per cycle) | 47.82 (1.18) | 11.30 (0.28) | 40.68 |
+| Energy at 100% activity (fJ per cycle) | 67.74 (1.12) | 22.77 (0.38) | 60.26 |
+| Leakage with `Q` low (pW) | 559 (1.32) | 192 (0.45) | 425 |
+| Leakage with `Q` high (pW) | 493 (1.03) | 147 (0.31) | 478 |
 
 ## Results at `slow_1p08V_125C`
 
@@ -54,25 +54,25 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 384.7 (1.39) | 257.3 (0.93) | 277.7 |
-| Clock to `Q`, `Q` falling (ps) | 387.3 (1.33) | 279.5 (0.96) | 291.0 |
-| Least `D` to `Q`, worse edge (ps) | 541.1 (0.94), `D` rising | 312.1 (0.54), `D` falling | 577.3, `D` rising |
-| Energy at 0% activity (fJ per cycle) | 19.11 (1.08) | 0.01 (0.00) | 17.72 |
-| Energy at 25% activity (fJ per cycle) | 25.22 (1.01) | 4.53 (0.18) | 25.01 |
-| Energy at 50% activity (fJ per cycle) | 31.89 (0.97) | 9.20 (0.28) | 32.93 |
-| Energy at 100% activity (fJ per cycle) | 45.23 (0.93) | 18.55 (0.38) | 48.77 |
-| Leakage with `Q` low (pW) | 1896 (0.85) | 971 (0.44) | 2226 |
-| Leakage with `Q` high (pW) | 1641 (0.68) | 1098 (0.45) | 2419 |
+| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 256.8 (0.92) | 277.7 |
+| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 279.2 (0.96) | 291.0 |
+| Least `D` to `Q`, worse edge (ps) | 429.6 (0.74), `D` rising | 311.8 (0.54), `D` falling | 577.3, `D` rising |
+| Energy at 0% activity (fJ per cycle) | 23.49 (1.33) | 0.01 (0.00) | 17.72 |
+| Energy at 25% activity (fJ per cycle) | 30.90 (1.24) | 4.52 (0.18) | 25.01 |
+| Energy at 50% activity (fJ per cycle) | 38.92 (1.18) | 9.19 (0.28) | 32.93 |
+| Energy at 100% activity (fJ per cycle) | 54.93 (1.13) | 18.51 (0.38) | 48.77 |
+| Leakage with `Q` low (pW) | 3167 (1.42) | 971 (0.44) | 2226 |
+| Leakage with `Q` high (pW) | 2586 (1.07) | 1098 (0.45) | 2419 |
 
 The energy counts only the current drawn from the cell's `VDD`. The ideal sources of `CLK`, `P`, `PB` and `D` charge the input pins, so the pulsed latch's share of a pulse generator is not in its figures.
 
 ## Second methods
 
-The clock energy by hand charges each clock net that the cell drives once per cycle (`cn` 12.96 fF, `cp` 7.75 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. The delay is compared with the kit's Liberty at the table point nearest to the bench, simulated at exactly that point. A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.
+The clock energy by hand charges each clock net that the cell drives once per cycle (`cn` 15.53 fF, `cp` 8.69 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. The delay is compared with the kit's Liberty at the table point nearest to the bench, simulated at exactly that point. A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.
 
 | Key | Comparison | Simulated | Reference | Tolerance | Outcome |
 |---|---|---|---|---|---|
-| `energy_0` | `aglet_ms_dff_1` energy at 0% activity at the typical corner, against V^2 times its clock net capacitance | 23.54 fJ | 29.82 fJ | 30% | agrees |
+| `energy_0` | `aglet_ms_dff_1` energy at 0% activity at the typical corner, against V^2 times its clock net capacitance | 28.62 fJ | 34.87 fJ | 30% | agrees |
 | `kit_delay_rise` | `sg13g2_dfrbpq_1` `CLK` to `Q` with `Q` rising at 18.6 ps input slew and 23.4 fF load, against the kit's Liberty | 198.9 ps | 221.6 ps | 25% | agrees |
 | `kit_delay_fall` | `sg13g2_dfrbpq_1` `CLK` to `Q` with `Q` falling at 18.6 ps input slew and 23.4 fF load, against the kit's Liberty | 199.8 ps | 208.9 ps | 25% | agrees |
 | `kit_delay_order` | `sg13g2_dfrbpq_1` `CLK` to `Q`, slower of the two edges at 18.6 ps input slew and 23.4 fF load | falling | rising | same edge | disagrees, a listed miss |
@@ -82,4 +82,4 @@ The clock energy by hand charges each clock net that the cell drives once per cy
 
 The miss `compare:kit_delay_order` is listed in `signoff/pending` because the extracted sg13g2_dfrbpq_1 gives Q falling 0.9 ps slower than Q rising at 18.6 ps and 23.4 fF, while the kit's Liberty has Q rising 12.7 ps slower, because the extracted rising delay lies 10% under the Liberty's and so reverses the Liberty's 6% gap.
 
-Made by `aglet compare` on 2026-12-22 at commit b7091bd.
+Made by `aglet compare` on 2026-12-22 at commit 08a6630.
