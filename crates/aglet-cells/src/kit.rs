@@ -10,6 +10,7 @@ pub struct Rules {
     pub gat_a: Nm,
     pub gat_b: Nm,
     pub gat_c: Nm,
+    pub gat_d: Nm,
     pub cnt_a: Nm,
     pub cnt_b: Nm,
     pub cnt_c: Nm,
@@ -27,6 +28,9 @@ pub struct Rules {
     pub m2_b: Nm,
     pub m2_c: Nm,
     pub m2_c1: Nm,
+    pub psd_i: Nm,
+    pub psd_j: Nm,
+    pub nw_c: Nm,
     pub m1_d: Nm,
 }
 
@@ -37,6 +41,7 @@ impl Rules {
             gat_a: table.nm("Gat.a")?,
             gat_b: table.nm("Gat.b")?,
             gat_c: table.nm("Gat.c")?,
+            gat_d: table.nm("Gat.d")?,
             cnt_a: table.nm("Cnt.a")?,
             cnt_b: table.nm("Cnt.b")?,
             cnt_c: table.nm("Cnt.c")?,
@@ -54,6 +59,9 @@ impl Rules {
             m2_b: table.nm("M2.b")?,
             m2_c: table.nm("M2.c")?,
             m2_c1: table.nm("M2.c1")?,
+            psd_i: table.nm("pSD.i")?,
+            psd_j: table.nm("pSD.j")?,
+            nw_c: table.nm("NW.c")?,
             m1_d: table.nm2("M1.d")?,
         })
     }
@@ -210,4 +218,34 @@ pub(crate) fn committed_inputs() -> (crate::template::Template, Rules) {
     let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let table = RuleTable::load(&root.join("rules/sg13g2.toml"), &aglet_geom::LayerMap::kit().unwrap()).unwrap();
     (crate::template::Template::load(&root.join("template/slice.toml")).unwrap(), Rules::from_table(&table).unwrap())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn d_input_lands_on_the_spine_at_both_ends_of_its_pad() {
+        let (t, r) = committed_inputs();
+        let spine = t.spine("D");
+        let via_half = r.v1_a / 2 + r.v1_c;
+        let pad = pad_length(&r, 2 * (r.v1_a / 2 + r.v1_c1));
+        let nearest = spine + via_half - r.cnt_a / 2;
+        let farthest = spine - via_half + pad - r.cnt_a / 2;
+        let step = aglet_geom::GRID;
+        for (label, contact_x, fits) in [
+            ("pad ending at the via", nearest, true),
+            ("pad one step short of the via", nearest - step, false),
+            ("pad starting at the via", farthest, true),
+            ("pad starting one step past the via", farthest + step, false),
+        ] {
+            let mut cell = Cell::new("probe", 10_000, t.height);
+            let result = d_input(&mut cell, &r, &t, contact_x, 1_500);
+            assert_eq!(result.is_ok(), fits, "{label}");
+            if !fits {
+                assert!(result.unwrap_err().to_string().contains("D spine"), "{label}");
+                assert!(cell.shapes.is_empty(), "{label}: shapes drawn before the refusal");
+            }
+        }
+    }
 }

@@ -1,6 +1,9 @@
 //! aglet_ms_dff_1: transmission-gate master-slave flip-flop with local clock inverters
 
-use crate::kit::{diffusion_contacts, gate, hwire, pad_length, poly_contact, poly_contact_vertical, via1, via1_oriented, via1_vertical, vwire, Rules};
+use crate::kit::{
+    d_input, diffusion_contacts, gate, gate_pair_crossing, hwire, pad_length, poly_contact, poly_contact_vertical, via1, via1_oriented, via1_vertical, vwire,
+    Rules,
+};
 use crate::slice::{frame, rails, spine};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
@@ -29,38 +32,21 @@ pub const SITES: Nm = 19;
 // drains on Metal2, because those wires cross them. Metal2 of the slice stays right of the Q
 // spine, except the cn column between the D and CLK spines.
 
-// device bands (um), chosen on the extracted netlist against the kit's flip-flop. A row
-// without top or bottom contacts may reach from 0.48 to 3.30, where its gates stand 0.30
-// from the pSD edges (pSD.j, pSD.i).
-const INPUT_N: (f64, f64) = (0.48, 0.90);
-const INPUT_P: (f64, f64) = (2.56, 3.30);
-const CLOCK_N: (f64, f64) = (0.48, 1.25);
-const CLOCK_P: (f64, f64) = (2.385, 3.30);
-const OUTPUT_N: (f64, f64) = (0.48, 1.44);
-const OUTPUT_P: (f64, f64) = (2.155, 3.30);
-const SLAVE_INVERTER_N: (f64, f64) = (0.48, 1.08);
-const SLAVE_INVERTER_P: (f64, f64) = (2.60, 3.30);
-const SLAVE_GATE_N: (f64, f64) = (0.765, 1.44);
-const SLAVE_GATE_P: (f64, f64) = (2.06, 3.05);
-const MASTER_INVERTER_N: (f64, f64) = (0.48, 1.21);
-const MASTER_INVERTER_P: (f64, f64) = (2.155, 3.30);
-const SECOND_CLOCK_N: (f64, f64) = (0.48, 1.14);
-const SECOND_CLOCK_P: (f64, f64) = (2.06, 3.30);
+// Device bands are set in draw(), in um, chosen on the extracted netlist against the kit's
+// flip-flop. A row without top or bottom contacts may reach the limits that the template and
+// the rules give: NMOS Activ pSD.j from the tie strip's pSD, PMOS Activ NW.c inside the NWell
+// and pSD.i inside the PMOS band's pSD.
 
 // Keepers and the master gate stay small; their bands leave room for the top and bottom
 // contacts of the clock pairs.
 const KEEPER_N: (f64, f64) = (0.765, 1.185);
 const KEEPER_P: (f64, f64) = (2.31, 3.05);
+const SLAVE_GATE_N: (f64, f64) = (0.765, 1.44);
 
-// horizontal tracks and poly rows (um). Tracks 1 and 2 hold the dn and cn turns one above
-// the other, one grid step more than V1.b apart, because signoff's extraction joins Via1 cuts
-// of different nets at exactly V1.b (0.22 um).
-const TRACK_1: f64 = 1.105;
+// horizontal tracks and poly rows (um); track 1 lies under track 2 by the Via1 pitch between
+// nets, because the dn and cn turns stand one above the other
 const TRACK_2: f64 = 1.52;
 const TRACK_3: f64 = 1.935;
-const INVERTER_CONTACT: f64 = 1.43;
-const TOP: f64 = 3.27;
-const BOTTOM: f64 = 0.545;
 const Z_BOTTOM: f64 = 1.545;
 
 // gap before each keeper's clock gate, which leaves room for the slave's riser (um)
@@ -74,8 +60,12 @@ struct Column {
     p: (Nm, Nm),
 }
 
-fn column(x: Nm, n: (f64, f64), p: (f64, f64)) -> Column {
-    Column { x, n: (um(n.0), um(n.1)), p: (um(p.0), um(p.1)) }
+fn column(x: Nm, n: (Nm, Nm), p: (Nm, Nm)) -> Column {
+    Column { x, n, p }
+}
+
+fn band(edges: (f64, f64)) -> (Nm, Nm) {
+    (um(edges.0), um(edges.1))
 }
 
 /// Where a column's Activ ends towards a neighbour: under the neighbour's gate if its band
@@ -112,11 +102,6 @@ fn island(cell: &mut Cell, r: &Rules, first: Nm, columns: &[Column], last: Nm, i
     }
 }
 
-/// The poly Z of a clock pair: a bar in the gap between the rows from one gate to the other.
-fn z_crossing(cell: &mut Cell, r: &Rules, left: Nm, right: Nm, z0: Nm) {
-    cell.draw("GatPoly", Rect::new(left - r.gat_a / 2, z0, right + r.gat_a / 2, z0 + r.gat_a));
-}
-
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let mut cell = frame(NAME, SITES, t, r);
     let height = t.height;
@@ -124,7 +109,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let edge = r.contact_to_activ_edge();
     let m1 = r.m1_a;
     let (via_long, via_short) = r.via1_m1_half();
-    let offset = r.cnt_a / 2 + r.cnt_d - r.gat_a / 2;
+    let offset = r.gate_contact_offset();
     let endcap = r.gat_c;
     let keeper = um(KEEPER_GAP);
 
@@ -190,30 +175,37 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
         return Err(aglet_geom::Error(format!("{NAME}: the cn column at {cn} nm has no Metal2 room between the D and CLK spines")));
     }
 
-    let (track_1, track_2, track_3) = (um(TRACK_1), um(TRACK_2), um(TRACK_3));
-    let (top, bottom) = (um(TOP), um(BOTTOM));
-    let inverter_contact = um(INVERTER_CONTACT);
+    // device bands up to the limits of the template and the rules
+    let n_floor = t.psd_rail_half + r.psd_j;
+    let p_floor = t.nwell_bottom + r.nw_c;
+    let p_ceiling = t.psd_top - r.psd_i;
+    let keeper_bands = (band(KEEPER_N), band(KEEPER_P));
+    let input = column(d_gate, (n_floor, um(0.90)), (um(2.56), p_ceiling));
+    let clock_left = column(clk_gate_left, (n_floor, um(1.25)), (um(2.385), p_ceiling));
+    let clock_right = column(clk_gate_right, clock_left.n, clock_left.p);
+    let out_left = column(out_gate_left, (n_floor, um(1.44)), (um(2.155), p_ceiling));
+    let out_right = column(out_gate_right, out_left.n, out_left.p);
+    let si_left = column(s_gate_left, (n_floor, um(1.08)), (um(2.60), p_ceiling));
+    let si_right = column(s_gate_right, si_left.n, si_left.p);
+    let k2_data = column(sb_gate, keeper_bands.0, keeper_bands.1);
+    let k2_clock = column(k2_gate, keeper_bands.0, keeper_bands.1);
+    let t2 = column(t2_gate, band(SLAVE_GATE_N), (p_floor, keeper_bands.1 .1));
+    let mi = column(m_gate, (n_floor, um(1.21)), (um(2.155), p_ceiling));
+    let k1_data = column(mb_gate, keeper_bands.0, keeper_bands.1);
+    let k1_clock = column(k1_gate, keeper_bands.0, keeper_bands.1);
+    let t1 = column(t1_gate, keeper_bands.0, keeper_bands.1);
+    let second = column(cn_gate, (n_floor, um(1.14)), (p_floor, p_ceiling));
+
+    // tracks: the turns' Via1 cuts one above the other, poly contacts Cnt.e beyond the keepers and the master inverter
+    let (track_2, track_3) = (um(TRACK_2), um(TRACK_3));
+    let track_1 = track_2 - r.via1_pitch_between_nets();
+    let top = r.poly_contact_row(keeper_bands.1 .1, 1);
+    let bottom = r.poly_contact_row(keeper_bands.0 .0, -1);
+    let inverter_contact = r.poly_contact_row(mi.n.1, 1);
     let z0 = um(Z_BOTTOM);
     let z1 = z0 + r.gat_a;
-    let keeper_n = um(KEEPER_N.0);
-    let keeper_p = um(KEEPER_P.1);
-
-    // gate columns with their bands
-    let input = column(d_gate, INPUT_N, INPUT_P);
-    let clock_left = column(clk_gate_left, CLOCK_N, CLOCK_P);
-    let clock_right = column(clk_gate_right, CLOCK_N, CLOCK_P);
-    let out_left = column(out_gate_left, OUTPUT_N, OUTPUT_P);
-    let out_right = column(out_gate_right, OUTPUT_N, OUTPUT_P);
-    let si_left = column(s_gate_left, SLAVE_INVERTER_N, SLAVE_INVERTER_P);
-    let si_right = column(s_gate_right, SLAVE_INVERTER_N, SLAVE_INVERTER_P);
-    let k2_data = column(sb_gate, KEEPER_N, KEEPER_P);
-    let k2_clock = column(k2_gate, KEEPER_N, KEEPER_P);
-    let t2 = column(t2_gate, SLAVE_GATE_N, SLAVE_GATE_P);
-    let mi = column(m_gate, MASTER_INVERTER_N, MASTER_INVERTER_P);
-    let k1_data = column(mb_gate, KEEPER_N, KEEPER_P);
-    let k1_clock = column(k1_gate, KEEPER_N, KEEPER_P);
-    let t1 = column(t1_gate, KEEPER_N, KEEPER_P);
-    let second = column(cn_gate, SECOND_CLOCK_N, SECOND_CLOCK_P);
+    let keeper_n = keeper_bands.0 .0;
+    let keeper_p = keeper_bands.1 .1;
     let first_island = [input, clock_left, clock_right, out_left, out_right, si_left, si_right, k2_data, k2_clock, t2, mi, k1_data, k1_clock, t1];
 
     // T2's contacts stand just left of its gate, Gat.b from K2's bottom contact, and the
@@ -313,11 +305,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let d_contact = in_dn_strap - m1 / 2 - r.m1_b - r.cnt_a / 2;
     let d_pad = r.cnt_a / 2 + r.cnt_d;
     cell.draw("GatPoly", Rect::new(d_contact - d_pad, track_2 - r.gat_a / 2, d_gate, track_2 + r.gat_a / 2));
-    poly_contact_vertical(&mut cell, r, d_contact, track_2);
-    via1_vertical(&mut cell, r, d_spine, track_2);
-    let d_half = r.v1_a / 2 + r.v1_c1;
-    let d_right = d_contact + r.cnt_a / 2;
-    cell.draw("Metal1", Rect::new(d_right - pad_length(r, 2 * d_half), track_2 - d_half, d_right, track_2 + d_half));
+    d_input(&mut cell, r, t, d_contact, track_2)?;
 
     // CLK: both fingers joined by poly, gate contact beside the CLK spine with a pad that meets the Metal1 area rule
     cell.draw("GatPoly", Rect::new(clk_gate_left - r.gat_a / 2, track_3 - r.gat_a / 2, clk_gate_right, track_3 + r.gat_a / 2));
@@ -347,7 +335,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     hwire(&mut cell, "Metal1", sb_contact, sb_keeper_contact, track_3, m1);
 
     // slave pair: the Z carries cp, contacted under T2
-    z_crossing(&mut cell, r, k2_gate, t2_gate, z0);
+    gate_pair_crossing(&mut cell, r, k2_gate, t2_gate, z0);
     gate(&mut cell, r, t2_gate, bottom, z1);
     poly_contact(&mut cell, r, t2_contact, bottom);
     via1_oriented(&mut cell, r, t2_contact, bottom, true, true);
@@ -365,7 +353,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     hwire(&mut cell, "Metal1", k2_riser, t2_contact, top, m1);
 
     // master pair: the Z carries cn, contacted on top of K1
-    z_crossing(&mut cell, r, k1_gate, t1_gate, z0);
+    gate_pair_crossing(&mut cell, r, k1_gate, t1_gate, z0);
     gate(&mut cell, r, t1_gate, keeper_n - endcap, z1);
     gate(&mut cell, r, k1_gate, z0, top);
     poly_contact(&mut cell, r, k1_gate, top);
@@ -442,6 +430,20 @@ mod tests {
             let on_spine = ["D", "CLK", "Q"].iter().any(|name| column(name, rect));
             assert!(on_spine || between_d_and_clk(rect) || right_of_q(rect), "Metal2 at {rect:?} crosses a spine's space");
         }
+    }
+
+    #[test]
+    fn tracks_follow_the_rule_table() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        let cuts: Vec<&Rect> = cell.rects("Via1").collect();
+        let least = cuts
+            .iter()
+            .enumerate()
+            .flat_map(|(i, a)| cuts[i + 1..].iter().filter(move |b| b.x0 == a.x0).map(move |b| (b.y0 - a.y1).max(a.y0 - b.y1)))
+            .min()
+            .unwrap();
+        assert_eq!(least, r.v1_b + aglet_geom::GRID, "the dn and cn turns");
     }
 
     #[test]
