@@ -110,7 +110,7 @@ Budgets
      - medium
      - One- and two-pitch quantisation makes a master-slave bit 1.43 times the kit flip-flop's area, and a pulse generator at the kit's density does not fit one pitch.
      - Slices are any whole number of sites wide, spines sit at fixed positions, narrow rows are padded with tap slices, and per-bit area counts padding and end caps.
-     - The Rust test ``slices_are_whole_sites_with_both_rails`` and the ``abutment`` check. The master-slave flip-flop is drawn at 20 sites, 0.74 of the kit flip-flop's area (``signoff run``, area figure 36.288 um2). Per-bit area comes with the columns (pending).
+     - The Rust test ``slices_are_whole_sites_with_both_rails`` and the ``abutment`` check. The master-slave flip-flop is drawn at 19 sites, 0.70 of the kit flip-flop's area (``signoff run``, area figure 34.474 um2). Per-bit area comes with the columns (pending).
    * - B5
      - medium
      - Requiring all ten circuits to fit before any further one is drawn blocks the library.
