@@ -12,4 +12,4 @@ CI must end within 60 minutes on a two-core machine, which is 120 core-minutes a
 | `rowblock` and `demo` through OpenROAD | none yet | | | 15 |
 | `signoff run`, both configurations, faults included | `signoff` | 25.5 s | 0.9 | 40 |
 
-The rule table test runs the kit's DRC twice at once, each run with one KLayout thread. `signoff run` covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`, 10 s of the 25.5 s). The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, and 153 s at commit 9d13da8, with the rule test and the comparison. The comparison was timed as `time taskset -c 0,1 make compare` in the working tree of commit 508be17, with the cells already drawn. It made 287 ngspice runs, each with a step limit, at most two at once, and took 77.5 s of wall time and 147 s of user time. `make test` runs the same work as `make compare-check`.
+The rule table test runs the kit's DRC twice at once, each run with one KLayout thread. `signoff run` covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`, 10 s of the 25.5 s). The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and its `make test` took 249 s at commit b51267c, with the comparison's hold and clock-pin runs and the resized flip-flop. The comparison was timed as `time taskset -c 0,1 make compare` in the working tree of commit 508be17, with the cells already drawn. It made 287 ngspice runs, each with a step limit, at most two at once, and took 77.5 s of wall time and 147 s of user time. `make test` runs the same work as `make compare-check`.
