@@ -175,7 +175,9 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
         return Err(aglet_geom::Error(format!("{NAME}: the cn column at {cn} nm has no Metal2 room between the D and CLK spines")));
     }
 
-    // device bands up to the limits of the template and the rules
+    // device bands up to the limits of the template and the rules, or Cnt.e over the poly contacts on track 3
+    let (track_2, track_3) = (um(TRACK_2), um(TRACK_3));
+    let over_track_3 = track_3 + r.cnt_a / 2 + r.cnt_e;
     let n_floor = t.psd_rail_half + r.psd_j;
     let p_floor = t.nwell_bottom + r.nw_c;
     let p_ceiling = t.psd_top - r.psd_i;
@@ -183,21 +185,20 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let input = column(d_gate, (n_floor, um(0.90)), (um(2.56), p_ceiling));
     let clock_left = column(clk_gate_left, (n_floor, um(1.25)), (um(2.385), p_ceiling));
     let clock_right = column(clk_gate_right, clock_left.n, clock_left.p);
-    let out_left = column(out_gate_left, (n_floor, um(1.44)), (um(2.155), p_ceiling));
+    let out_left = column(out_gate_left, (n_floor, um(1.44)), (over_track_3, p_ceiling));
     let out_right = column(out_gate_right, out_left.n, out_left.p);
     let si_left = column(s_gate_left, (n_floor, um(1.08)), (um(2.60), p_ceiling));
     let si_right = column(s_gate_right, si_left.n, si_left.p);
     let k2_data = column(sb_gate, keeper_bands.0, keeper_bands.1);
     let k2_clock = column(k2_gate, keeper_bands.0, keeper_bands.1);
     let t2 = column(t2_gate, band(SLAVE_GATE_N), (p_floor, keeper_bands.1 .1));
-    let mi = column(m_gate, (n_floor, um(1.21)), (um(2.155), p_ceiling));
+    let mi = column(m_gate, (n_floor, um(1.21)), (over_track_3, p_ceiling));
     let k1_data = column(mb_gate, keeper_bands.0, keeper_bands.1);
     let k1_clock = column(k1_gate, keeper_bands.0, keeper_bands.1);
     let t1 = column(t1_gate, keeper_bands.0, keeper_bands.1);
     let second = column(cn_gate, (n_floor, um(1.14)), (p_floor, p_ceiling));
 
     // tracks: the turns' Via1 cuts one above the other, poly contacts Cnt.e beyond the keepers and the master inverter
-    let (track_2, track_3) = (um(TRACK_2), um(TRACK_3));
     let track_1 = track_2 - r.via1_pitch_between_nets();
     let top = r.poly_contact_row(keeper_bands.1 .1, 1);
     let bottom = r.poly_contact_row(keeper_bands.0 .0, -1);
