@@ -120,6 +120,20 @@ pub fn pair_agrees(measured: (f64, f64), reference: (f64, f64), tolerance: f64) 
     within(measured.0, reference.0, tolerance) && within(measured.1, reference.1, tolerance) && matched < swapped
 }
 
+/// A check of a (rise, fall) pair of times against its reference pair, which must also fit better than the swapped pair.
+fn pair_check(key: String, what: String, measured: (f64, f64), reference: (f64, f64)) -> Check {
+    let (matched, swapped) = pair_fit(measured, reference);
+    Check {
+        key,
+        what,
+        measured: format!("{} and {}", picoseconds(measured.0), picoseconds(measured.1)),
+        reference: format!("{} and {}", picoseconds(reference.0), picoseconds(reference.1)),
+        tolerance: format!("{} each, and matched closer than swapped", percent(DELAY_TOLERANCE)),
+        agrees: pair_agrees(measured, reference, DELAY_TOLERANCE),
+        detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
+    }
+}
+
 /// The kit's Liberty at one corner, with the index point nearest to the bench.
 struct Reference {
     corner: usize,
@@ -422,23 +436,14 @@ fn least_check(reference: &Reference, searches: &Searches, kit: usize, corner: &
         allowed[i] = setup + (1.0 + bench::PUSHOUT) * delay;
         point = stimulus;
     }
-    let (measured, allowed) = ((measured[0], measured[1]), (allowed[0], allowed[1]));
-    let (matched, swapped) = pair_fit(measured, allowed);
-    Check {
-        key: "kit_least_d_to_q_pair".to_string(),
-        what: format!(
-            "`{KIT_CELL}` least `D` to `Q`, `D` rising and falling, at {:.1} ps on `D` and `CLK` and {:.1} fF load at `{}`, against the Liberty's setup plus {:.0}% of its clock to `Q`",
-            point.data_slew * 1e12,
-            point.load * 1e15,
-            corner.name,
-            (1.0 + bench::PUSHOUT) * 100.0
-        ),
-        measured: format!("{} and {}", picoseconds(measured.0), picoseconds(measured.1)),
-        reference: format!("{} and {}", picoseconds(allowed.0), picoseconds(allowed.1)),
-        tolerance: format!("{} each, and matched closer than swapped", percent(DELAY_TOLERANCE)),
-        agrees: pair_agrees(measured, allowed, DELAY_TOLERANCE),
-        detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
-    }
+    let what = format!(
+        "`{KIT_CELL}` least `D` to `Q`, `D` rising and falling, at {:.1} ps on `D` and `CLK` and {:.1} fF load at `{}`, against the Liberty's setup plus {:.0}% of its clock to `Q`",
+        point.data_slew * 1e12,
+        point.load * 1e15,
+        corner.name,
+        (1.0 + bench::PUSHOUT) * 100.0
+    );
+    pair_check("kit_least_d_to_q_pair".to_string(), what, (measured[0], measured[1]), (allowed[0], allowed[1]))
 }
 
 fn femtojoules(energy: f64) -> String {
@@ -485,16 +490,8 @@ fn pair_checks(reference: &Reference, delay: &Delay, corner: &Corner, suffix: &s
     pairs
         .into_iter()
         .map(|(key, figure, measured, liberty)| {
-            let (matched, swapped) = pair_fit(measured, liberty);
-            Check {
-                key: format!("{key}{suffix}"),
-                what: format!("`{KIT_CELL}` {figure}, `Q` rising and falling, {at}, against the kit's Liberty"),
-                measured: format!("{} and {}", picoseconds(measured.0), picoseconds(measured.1)),
-                reference: format!("{} and {}", picoseconds(liberty.0), picoseconds(liberty.1)),
-                tolerance: format!("{} each, and matched closer than swapped", percent(DELAY_TOLERANCE)),
-                agrees: pair_agrees(measured, liberty, DELAY_TOLERANCE),
-                detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
-            }
+            let what = format!("`{KIT_CELL}` {figure}, `Q` rising and falling, {at}, against the kit's Liberty");
+            pair_check(format!("{key}{suffix}"), what, measured, liberty)
         })
         .collect()
 }
