@@ -121,15 +121,26 @@ impl Sketch {
         self.nwell_tie(1800, 0);
     }
 
-    /// A via with Metal1 and Metal2 pads that clear every enclosure rule.
-    fn via_pads(&mut self, via: Rect, metal1: bool, metal2: bool) -> Rect {
-        if metal1 {
-            self.rect("Metal1", via.grow(100));
+    /// A cut of the named via with pads on the metal below and the metal above that clear every enclosure rule.
+    fn via_pads(&mut self, cut: &str, via: Rect, below: bool, above: bool) -> Result<Rect> {
+        let (lower, upper) = via_metals(cut)?;
+        if below {
+            self.rect(lower, via.grow(100));
         }
-        if metal2 {
-            self.rect("Metal2", via.grow(105));
+        if above {
+            self.rect(upper, via.grow(105));
         }
-        self.rect("Via1", via)
+        Ok(self.rect(cut, via))
+    }
+}
+
+/// The metals below and above a via layer.
+fn via_metals(via: &str) -> Result<(&'static str, &'static str)> {
+    match via {
+        "Via1" => Ok(("Metal1", "Metal2")),
+        "Via2" => Ok(("Metal2", "Metal3")),
+        "Via3" => Ok(("Metal3", "Metal4")),
+        other => fail!("{other} is not a via between two of Metal1 to Metal4"),
     }
 }
 
@@ -169,7 +180,7 @@ pub fn structure(rule: &Rule, passing: bool) -> Result<TestStructure> {
         }
 
         // Widths
-        (K::Width, ["Activ" | "GatPoly" | "Metal1" | "Metal2"], None) => {
+        (K::Width, ["Activ" | "GatPoly" | "Metal1" | "Metal2" | "Metal3" | "Metal4"], None) => {
             let layer = layers[0];
             Probe::one(Width, layer, s.rect(layer, Rect::new(0, 0, d, 1000)))
         }
@@ -186,19 +197,20 @@ pub fn structure(rule: &Rule, passing: bool) -> Result<TestStructure> {
             s.rect("Metal1", Rect::new(30, 30, 430, 430));
             Probe::one(Width, "Cont", s.rect("Cont", Rect::new(150, 150, 150 + d, 150 + d)))
         }
-        (K::Width, ["Via1"], None) => {
-            s.rect("Metal1", Rect::new(-100, -100, 290, 290));
-            s.rect("Metal2", Rect::new(-105, -105, 295, 295));
-            Probe::one(Width, "Via1", s.rect("Via1", Rect::new(0, 0, d, d)))
+        (K::Width, [cut @ ("Via1" | "Via2" | "Via3")], None) => {
+            let (lower, upper) = via_metals(cut)?;
+            s.rect(lower, Rect::new(-100, -100, 290, 290));
+            s.rect(upper, Rect::new(-105, -105, 295, 295));
+            Probe::one(Width, cut, s.rect(cut, Rect::new(0, 0, d, d)))
         }
 
         // Spaces on one layer
-        (K::Space, ["Activ" | "GatPoly" | "Metal1" | "Metal2" | "pSD"], None | Some("wide")) => {
+        (K::Space, ["Activ" | "GatPoly" | "Metal1" | "Metal2" | "Metal3" | "Metal4" | "pSD"], None | Some("wide")) => {
             let layer = layers[0];
             let (width, length) = match (layer, form) {
                 ("Metal1", Some("wide")) => (500, 2000),
                 (_, Some(_)) => return Err(unknown()),
-                ("Activ" | "Metal2", None) => (300, 1000),
+                ("Activ" | "Metal2" | "Metal3" | "Metal4", None) => (300, 1000),
                 ("pSD", None) => (600, 1000),
                 _ => (200, 1000),
             };
@@ -214,12 +226,13 @@ pub fn structure(rule: &Rule, passing: bool) -> Result<TestStructure> {
             let b = s.rect("Cont", Rect::new(310 + d, 150, 470 + d, 310));
             Probe::two(Space, "Cont", a, "Cont", b)
         }
-        (K::Space, ["Via1"], None) => {
-            s.rect("Metal1", Rect::new(-100, -100, 480 + d, 290));
-            s.rect("Metal2", Rect::new(-105, -105, 485 + d, 295));
-            let a = s.rect("Via1", Rect::new(0, 0, 190, 190));
-            let b = s.rect("Via1", Rect::new(190 + d, 0, 380 + d, 190));
-            Probe::two(Space, "Via1", a, "Via1", b)
+        (K::Space, [cut @ ("Via1" | "Via2" | "Via3")], None) => {
+            let (lower, upper) = via_metals(cut)?;
+            s.rect(lower, Rect::new(-100, -100, 480 + d, 290));
+            s.rect(upper, Rect::new(-105, -105, 485 + d, 295));
+            let a = s.rect(cut, Rect::new(0, 0, 190, 190));
+            let b = s.rect(cut, Rect::new(190 + d, 0, 380 + d, 190));
+            Probe::two(Space, cut, a, cut, b)
         }
 
         // Spaces between layers
@@ -331,25 +344,21 @@ pub fn structure(rule: &Rule, passing: bool) -> Result<TestStructure> {
             let metal = s.rect("Metal1", Rect::new(-20, -d, 180, 700));
             Probe::two(Margin(Side::Bottom), "Metal1", metal, "Cont", cont)
         }
-        (K::Enclosure, ["Metal1", "Via1"], None) => {
-            let via = s.via_pads(Rect::new(0, 0, 190, 190), false, true);
-            let metal = s.rect("Metal1", Rect::new(-d, -100, 290, 290));
-            Probe::two(Margin(Side::Left), "Metal1", metal, "Via1", via)
-        }
-        (K::Enclosure, ["Metal1", "Via1"], Some("endcap")) => {
-            let via = s.via_pads(Rect::new(0, 0, 190, 190), false, true);
-            let metal = s.rect("Metal1", Rect::new(-20, -d, 210, 800));
-            Probe::two(Margin(Side::Bottom), "Metal1", metal, "Via1", via)
-        }
-        (K::Enclosure, ["Metal2", "Via1"], None) => {
-            let via = s.via_pads(Rect::new(0, 0, 190, 190), true, false);
-            let metal = s.rect("Metal2", Rect::new(-d, -100, 290, 500));
-            Probe::two(Margin(Side::Left), "Metal2", metal, "Via1", via)
-        }
-        (K::Enclosure, ["Metal2", "Via1"], Some("endcap")) => {
-            let via = s.via_pads(Rect::new(0, 0, 190, 190), true, false);
-            let metal = s.rect("Metal2", Rect::new(-30, -d, 220, 800));
-            Probe::two(Margin(Side::Bottom), "Metal2", metal, "Via1", via)
+        (K::Enclosure, [metal @ ("Metal1" | "Metal2" | "Metal3" | "Metal4"), cut @ ("Via1" | "Via2" | "Via3")], None | Some("endcap")) => {
+            // The metal under test is the via's lower or upper metal; the other one gets a pad that clears its rules
+            let (lower, upper) = via_metals(cut)?;
+            let below = *metal == lower;
+            if !below && *metal != upper {
+                return Err(unknown());
+            }
+            let via = s.via_pads(cut, Rect::new(0, 0, 190, 190), !below, below)?;
+            let (side, rect) = match (below, form) {
+                (true, None) => (Side::Left, Rect::new(-d, -100, 290, 500)),
+                (true, _) => (Side::Bottom, Rect::new(-20, -d, 210, 800)),
+                (false, None) => (Side::Left, Rect::new(-d, -100, 290, 500)),
+                (false, _) => (Side::Bottom, Rect::new(-30, -d, 220, 800)),
+            };
+            Probe::two(Margin(side), metal, s.rect(metal, rect), cut, via)
         }
         _ => return Err(unknown()),
     };
