@@ -1,6 +1,7 @@
 //! AGLET cell generators
 
 pub mod cells;
+pub mod column;
 pub mod draw;
 pub mod drc;
 pub mod kit;

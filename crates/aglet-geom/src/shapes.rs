@@ -187,6 +187,30 @@ impl Cell {
         self.shapes.iter().filter(move |s| s.layer == layer && s.purpose == "drawing").map(|s| &s.rect)
     }
 
+    /// Every shape and label of the cell and of the cells it places, in this cell's coordinates, with this cell's
+    /// pins and no instances. Fails on an instance of a cell that `library` does not hold.
+    pub fn flatten(&self, library: &[&Cell]) -> Result<Cell> {
+        let mut flat = Cell { instances: Vec::new(), ..self.clone() };
+        for instance in &self.instances {
+            let Some(child) = library.iter().find(|c| c.name == instance.cell) else {
+                fail!("{}: places {}, which is not in the library", self.name, instance.cell);
+            };
+            let child = child.flatten(library)?;
+            let place = |rect: &Rect| {
+                let rect = if instance.mirror { rect.mirror_y(0) } else { *rect };
+                rect.shift(instance.x, instance.y)
+            };
+            for shape in &child.shapes {
+                flat.shapes.push(Shape { rect: place(&shape.rect), ..shape.clone() });
+            }
+            for label in &child.labels {
+                let y = if instance.mirror { -label.y } else { label.y };
+                flat.labels.push(Label { x: label.x + instance.x, y: y + instance.y, ..label.clone() });
+            }
+        }
+        Ok(flat)
+    }
+
     /// Fails on the first shape off the manufacturing grid or of zero size.
     pub fn check_grid(&self) -> Result<()> {
         for shape in &self.shapes {
@@ -226,6 +250,23 @@ mod tests {
         let mut cell = Cell::new("c", 480, 3780);
         cell.draw("Metal1", Rect::new(0, 0, 160, 160));
         assert!(cell.check_grid().is_ok());
+    }
+
+    #[test]
+    fn flatten_places_and_mirrors() {
+        let mut child = Cell::new("child", 480, 3780);
+        child.draw("Metal1", Rect::new(0, 100, 200, 300));
+        child.labels.push(Label { layer: "Metal1".into(), text: "A".into(), x: 100, y: 200 });
+        let mut top = Cell::new("top", 480, 7560);
+        top.place("child", 0, 0, false);
+        top.place("child", 0, 7560, true);
+        let flat = top.flatten(&[&child]).unwrap();
+        let rects: Vec<&Rect> = flat.rects("Metal1").collect();
+        assert_eq!(rects, [&Rect::new(0, 100, 200, 300), &Rect::new(0, 7260, 200, 7460)]);
+        assert_eq!((flat.labels[1].x, flat.labels[1].y), (100, 7360));
+        assert!(flat.instances.is_empty());
+        top.place("missing", 0, 0, false);
+        assert!(top.flatten(&[&child]).unwrap_err().0.contains("missing"));
     }
 
     #[test]

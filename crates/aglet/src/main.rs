@@ -29,6 +29,19 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Stack slices into columns and write their GDS and block LEF
+    Column {
+        /// Column files; every one in the columns folder when none is named
+        files: Vec<PathBuf>,
+        #[arg(long, default_value = "columns")]
+        columns: PathBuf,
+        #[arg(long, default_value = "rules/sg13g2.toml")]
+        rules: PathBuf,
+        #[arg(long, default_value = "template/slice.toml")]
+        template: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
     /// Measure the master-slave flip-flop and the pulsed latch beside the kit's flip-flop and write the comparison page
     Compare {
         /// Project cells to measure on their schematics in cells/, all of them when none is named
@@ -70,6 +83,7 @@ fn main() -> ExitCode {
     let result = match args.command {
         Command::Rules { command: RulesCommand::Check { rules, out, pending } } => aglet_cells::ruletest::check(&rules, &out, &pending),
         Command::Draw { cells, rules, template, out } => aglet_cells::draw::draw(&cells, &rules, &template, &out),
+        Command::Column { files, columns, rules, template, out } => aglet_cells::column::column(&files, &columns, &rules, &template, &out),
         Command::Compare { schematic, limits, extracted, cells, lef, out, report, pending } => {
             let schematic_cells = match schematic {
                 Some(named) if named.is_empty() => aglet_char::compare::PROJECT_CELLS.map(String::from).to_vec(),
