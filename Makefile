@@ -11,11 +11,12 @@ all: gds
 tools:
 	cargo build $(CARGO_FLAGS)
 
-# GDS in build/gds and LEF in build/lef
+# GDS in build/gds and LEF in build/lef, cells first and then the columns that stack them
 gds: tools
 	$(AGLET) draw
+	$(AGLET) column
 
-# copy freshly drawn LEF over the committed views
+# copy freshly drawn LEF of the cells and the columns over the committed views
 lef: gds
 	cp build/lef/*.lef lef/
 
