@@ -185,19 +185,20 @@ pub struct Segment {
     pub rect: Rect,
 }
 
-/// The spine pins of a slice by track. Refuses a signal pin that lies on no spine track.
+/// The spine pins of a slice by track. Pin shapes off the spine tracks are left to the slice, but a signal pin
+/// with no shape on a track is refused, because the column could not reach it.
 pub fn segments(cell: &Cell, t: &Template) -> Result<Vec<Segment>> {
     let mut found = Vec::new();
-    for pin in &cell.pins {
+    for pin in cell.pins.iter().filter(|p| !matches!(p.use_, PinUse::Power | PinUse::Ground)) {
+        let before = found.len();
         for (layer, rect) in &pin.shapes {
-            if matches!(pin.use_, PinUse::Power | PinUse::Ground) {
-                continue;
-            }
             let track = t.spines.iter().find(|(_, x)| layer == &t.spine_layer && rect.cx() == **x && rect.width() == t.spine_width);
-            let Some((track, _)) = track else {
-                fail!("{}: pin {} on {layer} at {rect:?} lies on no spine track, so a column can't reach it", cell.name, pin.name);
-            };
-            found.push(Segment { track: track.clone(), pin: pin.name.clone(), direction: pin.direction, use_: pin.use_, rect: *rect });
+            if let Some((track, _)) = track {
+                found.push(Segment { track: track.clone(), pin: pin.name.clone(), direction: pin.direction, use_: pin.use_, rect: *rect });
+            }
+        }
+        if found.len() == before {
+            fail!("{}: pin {} lies on no spine track, so a column can't reach it", cell.name, pin.name);
         }
     }
     Ok(found)
@@ -847,6 +848,18 @@ mod tests {
             let i = self.shapes.iter().position(|(l, r)| l == layer && r == rect).unwrap();
             find(&mut self.parent, i)
         }
+    }
+
+    #[test]
+    fn pin_off_every_spine_track_is_refused() {
+        let (t, r) = committed_inputs();
+        let mut cell = stand_in("aglet_probe", 9, &t, &r, &[("P", Direction::Input)]);
+        cell.pin("P", Direction::Input, PinUse::Clock, "Metal1", Rect::new(100, 1000, 400, 1200));
+        assert_eq!(segments(&cell, &t).unwrap().len(), 1, "a second shape of P off the track is the slice's own");
+        let x = t.spine("P") + GRID;
+        cell.pin("A", Direction::Input, PinUse::Signal, "Metal2", Rect::new(x - 100, 1000, x + 100, 2000));
+        let message = segments(&cell, &t).unwrap_err().0;
+        assert!(message.contains("pin A") && message.contains("no spine track"), "{message}");
     }
 
     #[test]
