@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare test clean
+.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare window-check window test clean
 
 all: gds
 
@@ -41,6 +41,17 @@ compare-check: gds
 # the same page, copied over doc/compare.md once it has passed
 compare: compare-check
 	cp build/char/compare/compare.md doc/compare.md
+
+# pulse window of the extracted pulsed latch at three corners, into build/char/window
+window-check: gds
+	signoff extract signoff/aglet.toml aglet_pulse_latch_1
+	$(AGLET) window
+
+# the same figures, copied over char/window.toml and doc/window.md once they have passed
+window: window-check
+	mkdir -p char
+	cp build/char/window/window.toml char/window.toml
+	cp build/char/window/window.md doc/window.md
 
 pending:
 	@echo "signoff/pending:"

@@ -170,7 +170,7 @@ These findings came from a routed trial block, a reading of the generators and b
      - high
      - With ideal edges on the extracted latch, the least capture window at the slow corner is longer than the race limit with alternating data at the fast corner, so no fixed pulse width meets both, and a race test with a held value hides the worse case.
      - The pulse width tracks the latch's speed through a delay chain of the same devices and is set near the middle of the window, and the benches shift alternating data as well as runs.
-     - The window table and ``aglet_pulse_gen`` (``cell:aglet_pulse_gen`` and ``bench:pulse`` pending), and the ``capture`` and ``shift`` benches (``bench:capture`` and ``bench:shift`` pending).
+     - The window table ``doc/window.md`` and ``char/window.toml``, written by ``aglet window`` (``make window``) on the extracted latch with held and alternating data at every corner, with its Rust tests in ``crates/aglet-char/tests/window.rs`` and its width sweeps as second method. The tracking delay chain: ``aglet_pulse_gen`` (``cell:aglet_pulse_gen`` and ``bench:pulse`` pending), and the ``capture`` and ``shift`` benches (``bench:capture`` and ``bench:shift`` pending).
    * - R3
      - medium
      - The comparison counted only the charge from ``VDD``, left out the latch's hold beside its least ``D`` to ``Q``, let a swap of rising and falling delays agree, and set the pulsed latch beside a reference flip-flop 1.37 times slower than the kit cell.

@@ -519,11 +519,17 @@ pub fn judge(checks: &[Check], listed: &BTreeMap<String, String>, pending: &Path
 
 /// The `compare:KEY` rows of the pending list, with their reasons.
 pub fn listed_misses(pending: &Path) -> Result<BTreeMap<String, String>> {
+    listed_rows(pending, "compare")
+}
+
+/// The `GROUP:KEY` rows of the pending list, with their reasons.
+pub fn listed_rows(pending: &Path, group: &str) -> Result<BTreeMap<String, String>> {
+    let prefix = format!("{group}:");
     let text = std::fs::read_to_string(pending).map_err(|e| Error(format!("{}: can't read the pending list: {e}", pending.display())))?;
     let mut rows = BTreeMap::new();
     for line in text.lines() {
         let line = line.trim();
-        let Some(rest) = line.strip_prefix("compare:") else {
+        let Some(rest) = line.strip_prefix(&prefix) else {
             continue;
         };
         let (key, reason) = rest.split_once(char::is_whitespace).unwrap_or((rest, ""));
@@ -532,7 +538,7 @@ pub fn listed_misses(pending: &Path) -> Result<BTreeMap<String, String>> {
             fail!("{}: the row '{line}' needs a comparison and a reason", pending.display());
         }
         if rows.insert(key.to_string(), reason.to_string()).is_some() {
-            fail!("{}: compare:{key} is listed twice", pending.display());
+            fail!("{}: {prefix}{key} is listed twice", pending.display());
         }
     }
     Ok(rows)
@@ -707,7 +713,7 @@ pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64)> {
 }
 
 /// Commit and date of the run.
-fn provenance() -> Result<String> {
+pub fn provenance() -> Result<String> {
     let git = |arguments: &[&str]| -> Result<String> {
         let output = std::process::Command::new("git").args(arguments).output().map_err(|e| Error(format!("git can't be started: {e}")))?;
         if !output.status.success() {

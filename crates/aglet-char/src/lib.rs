@@ -8,3 +8,4 @@ pub mod liberty;
 pub mod netlist;
 pub mod search;
 pub mod spice;
+pub mod window;

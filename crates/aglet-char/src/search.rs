@@ -11,17 +11,19 @@ pub struct Bracket {
     /// Each widening moves the end of the bracket that has not bracketed out by the next entry.
     pub widenings: Vec<f64>,
     pub resolution: f64,
+    /// The low end never widens below this point.
+    pub floor: f64,
 }
 
 impl Bracket {
     pub fn standard() -> Bracket {
-        Bracket { low: 0.0, high: 100e-12, widenings: vec![100e-12, 200e-12, 400e-12, 800e-12], resolution: 2e-12 }
+        Bracket { low: 0.0, high: 100e-12, widenings: vec![100e-12, 200e-12, 400e-12, 800e-12], resolution: 2e-12, floor: f64::NEG_INFINITY }
     }
 
     /// The lowest and highest points that the widenings can reach.
     pub fn reach(&self) -> (f64, f64) {
         let total: f64 = self.widenings.iter().sum();
-        (self.low - total, self.high + total)
+        ((self.low - total).max(self.floor), self.high + total)
     }
 }
 
@@ -77,12 +79,14 @@ pub fn narrow(bracket: &Bracket, mut judge: impl FnMut(f64) -> Result<bool>) -> 
     // widen on the fixed schedule
     let mut widenings = bracket.widenings.iter();
     while !low_holds || high_holds {
-        let Some(width) = widenings.next() else {
+        let next = widenings.next();
+        let stuck = !low_holds && low <= bracket.floor;
+        let Some(width) = next.filter(|_| !stuck) else {
             return Ok(Narrowed::Open { low, high, low_holds, high_fails: !high_holds, runs });
         };
         if !low_holds {
             let inner = low;
-            low -= width;
+            low = (low - width).max(bracket.floor);
             low_holds = step(low)?;
             if low_holds && !high_holds {
                 high = inner;

@@ -50,6 +50,20 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// Measure the pulse window of the pulsed latch, its least capture width and its race limit, at every corner
+    Window {
+        #[arg(long, default_value = "signoff/aglet.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
+        #[arg(long, default_value = "build/char/window")]
+        out: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// ngspice runs at once, at least 2
+        #[arg(long, default_value_t = aglet_char::window::WORKERS)]
+        jobs: usize,
+    },
 }
 
 #[derive(Subcommand)]
@@ -79,6 +93,11 @@ fn main() -> ExitCode {
             let command = std::iter::once("aglet".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
             let options = aglet_char::compare::Options { limits, extracted, schematics: cells, schematic_cells, lef, out, report, pending, command };
             aglet_char::compare::run(&options).map_err(|e| aglet_geom::Error::new(e.to_string()))
+        }
+        Command::Window { limits, extracted, out, pending, jobs } => {
+            let command = std::iter::once("aglet".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+            let options = aglet_char::window::Options { limits, extracted, out, pending, jobs, command };
+            aglet_char::window::run(&options).map_err(|e| aglet_geom::Error::new(e.to_string()))
         }
     };
     match result {

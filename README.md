@@ -32,6 +32,8 @@ make test
 | `make rules` | the rule table test, `aglet rules check`, with its report in `build/rules/report.md` |
 | `make compare-check` | extracts `aglet_ms_dff_1`, `aglet_pulse_latch_1` and the kit's `sg13g2_dfrbpq_1` with `signoff extract`, measures them alike with `aglet compare`, and writes `build/char/compare/compare.md` |
 | `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
+| `make window-check` | extracts `aglet_pulse_latch_1` and measures its pulse window with `aglet window` into `build/char/window/` |
+| `make window` | runs `make window-check` and copies `window.toml` over `char/window.toml` and its page over `doc/window.md` |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
 | `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, sign-off and the open items, as CI runs them |
@@ -75,6 +77,18 @@ Several figures are checked by a second method, each under its own key.
 A second method that disagrees fails the command unless `signoff/pending` lists it as `compare:KEY` with its reason, and a row for one that agrees fails it too. The page itself states each bench setting, the search schedules, the hold criterion and the tolerances.
 
 `make test` runs `make compare-check`, which writes the page to `build/char/compare/compare.md`. Run `make compare` when you want to refresh the committed `doc/compare.md`. It copies the same page there once the comparison has passed.
+
+## The pulse window
+
+`aglet window` measures how wide a pulse on `P` and `PB` may be for `aglet_pulse_latch_1`, at all three corners, on the netlist that `signoff extract` writes. The least capture width is the narrowest pulse that writes the latch, with `D` rising and with `D` falling. The race limit is the widest pulse at which a second latch, whose `D` is the first latch's `Q`, still keeps the first latch's old value. It is measured with the second latch holding that old value (held data) and holding the opposite (alternating data), for both edges. Both are found by the bracketed search with ideal complementary `P` and `PB`, and every run starts from a state set on the latch's storage node.
+
+| Output | Contents |
+|---|---|
+| `build/char/window/window.toml` | every limit per corner in picoseconds, the room between them, and the widest capture limit against the narrowest race limit over all corners |
+| `build/char/window/window.md` | the same as a table, with the bench settings and the second methods |
+| `char/window.toml`, `doc/window.md` | the committed copies, written by `make window` |
+
+The second method sweeps the width in 1 ps steps at the typical corner, in long transients that set every state by real writes. Each sweep must agree with the search within 10% on both edges and fit them better than the swapped edges, or `aglet window` fails unless `signoff/pending` lists the comparison as `window:KEY` with its reason.
 
 ## The rule table
 
