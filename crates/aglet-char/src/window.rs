@@ -10,7 +10,7 @@ use crate::spice::{self, check_finished, parse_values, read_corners, seconds, tr
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Condvar, Mutex};
 
 pub const CELL: &str = "aglet_pulse_latch_1";
 pub const CORNERS: [&str; 3] = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"];
@@ -494,6 +494,32 @@ pub fn parallel<T: Sync, R: Send>(jobs: usize, items: &[T], work: impl Fn(&T) ->
     results.into_inner().expect("workers are done").into_iter().map(|r| r.expect("every item ran")).collect()
 }
 
+/// A count of ngspice runs that may go at once, shared by the searches and the sweeps.
+pub struct Permits {
+    free: Mutex<usize>,
+    freed: Condvar,
+}
+
+impl Permits {
+    pub fn new(count: usize) -> Permits {
+        Permits { free: Mutex::new(count.max(1)), freed: Condvar::new() }
+    }
+
+    /// Wait for a permit, do `work` and give the permit back.
+    pub fn run<R>(&self, work: impl FnOnce() -> R) -> R {
+        let mut free = self.free.lock().expect("no worker panics while holding the permits");
+        while *free == 0 {
+            free = self.freed.wait(free).expect("no worker panics while holding the permits");
+        }
+        *free -= 1;
+        drop(free);
+        let result = work();
+        *self.free.lock().expect("no worker panics while holding the permits") += 1;
+        self.freed.notify_one();
+        result
+    }
+}
+
 /// Search every case at every corner, the captures first and then the races from each corner's capture limit.
 /// `simulate` runs one width of one case at one corner, with the count of that search's run, and tells whether it wrote or raced.
 pub fn measure(corners: &[String], jobs: usize, simulate: impl Fn(usize, Case, f64, usize) -> Result<bool> + Sync) -> Vec<Result<Window>> {
@@ -767,9 +793,6 @@ pub fn run(options: &Options) -> Result<()> {
     let cell = latch(&netlist)?;
     let corners = read_corners(&options.limits, &CORNERS)?;
     let listed = compare::listed_rows(&options.pending, "window")?;
-    if options.jobs < 2 {
-        fail!("--jobs must be at least 2, one for the sweeps and one for the searches");
-    }
     let models = Models::from_environment()?;
     println!("window: {CELL} from {}", netlist.display());
     if options.out.exists() {
@@ -777,27 +800,26 @@ pub fn run(options: &Options) -> Result<()> {
     }
     let typical = corners.iter().position(|c| c.name == TYPICAL).expect("the corners hold the typical one");
 
-    // searches and sweeps side by side, each on its own workers
+    // searches and sweeps side by side, never more than `jobs` ngspice runs at once
+    let permits = Permits::new(options.jobs);
     let names: Vec<String> = corners.iter().map(|c| c.name.clone()).collect();
     let simulate = |corner: usize, case: Case, width: f64, count: usize| -> Result<bool> {
         let corner = &corners[corner];
         let folder = options.out.join(&corner.name).join(format!("{}_{count:02}", case.name()));
         let deck = deck(&cell, corner, case, width)?;
-        let values = deck.run(&models, &folder)?;
+        let values = permits.run(|| deck.run(&models, &folder))?;
         let found = verdict(&values, case, corner.vdd).map_err(|e| Error(format!("P of {:.2} ps: {e}", width * 1e12)))?;
         println!("window: {} {}, P {:.2} ps: {}", corner.name, case.describe(), width * 1e12, found.describe(case));
         Ok(found.wide(case))
     };
     let parts = sweep_parts();
-    let sweep_jobs = options.jobs / 2;
-    let search_jobs = options.jobs - sweep_jobs;
     let (windows, sweeps) = std::thread::scope(|scope| {
         let sweeps = scope.spawn(|| {
-            parallel(sweep_jobs, &parts, |part| -> Result<Vec<(Tail, Option<Tail>)>> {
+            parallel(options.jobs, &parts, |part| -> Result<Vec<(Tail, Option<Tail>)>> {
                 let corner = &corners[typical];
                 let folder = options.out.join(&corner.name).join(format!("sweep_{}_{:03}", part.case.name(), part.first));
                 let deck = sweep_deck(&cell, corner, part.case, &part.widths, part.first)?;
-                let values = deck.run(&models, &folder)?;
+                let values = permits.run(|| deck.run(&models, &folder))?;
                 let tails = (0..part.widths.len()).map(|k| sweep_tails(&values, part.case, part.first + k)).collect::<Result<Vec<_>>>()?;
                 println!(
                     "window: {} sweep, {}, P from {:.0} to {:.0} ps done",
@@ -809,7 +831,7 @@ pub fn run(options: &Options) -> Result<()> {
                 Ok(tails)
             })
         });
-        let windows = measure(&names, search_jobs, simulate);
+        let windows = measure(&names, options.jobs, simulate);
         (windows, sweeps.join().expect("the sweeps do not panic"))
     });
 

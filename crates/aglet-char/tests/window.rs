@@ -642,3 +642,27 @@ fn listed_disagreements_of_the_window() {
     assert!(listed_rows(&case("pending_no_reason.txt"), "window").is_err());
     assert!(listed_rows(&case("pending_listed.txt"), "compare").unwrap().is_empty());
 }
+
+// shared permits
+
+#[test]
+fn permits_hold_the_count_of_runs_at_once() {
+    use std::sync::atomic::{AtomicUsize, Ordering};
+    let permits = window::Permits::new(2);
+    let (active, most, done) = (AtomicUsize::new(0), AtomicUsize::new(0), AtomicUsize::new(0));
+    let items: Vec<usize> = (0..12).collect();
+    window::parallel(6, &items, |_| {
+        permits.run(|| {
+            let now = active.fetch_add(1, Ordering::SeqCst) + 1;
+            most.fetch_max(now, Ordering::SeqCst);
+            for _ in 0..1000 {
+                std::thread::yield_now();
+            }
+            active.fetch_sub(1, Ordering::SeqCst);
+            done.fetch_add(1, Ordering::SeqCst);
+        })
+    });
+    println!("permits: at most {} runs at once", most.load(Ordering::SeqCst));
+    assert!(most.load(Ordering::SeqCst) <= 2);
+    assert_eq!(done.load(Ordering::SeqCst), 12);
+}

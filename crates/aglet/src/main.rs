@@ -60,7 +60,7 @@ enum Command {
         out: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
-        /// ngspice runs at once, at least 2
+        /// ngspice runs at once
         #[arg(long, default_value_t = aglet_char::window::WORKERS)]
         jobs: usize,
     },
