@@ -77,6 +77,18 @@ enum Command {
         #[arg(long, default_value_t = aglet_char::window::WORKERS)]
         jobs: usize,
     },
+    /// Room between a bench's pulse width and the latch's window at the corner of a signoff run (a bench's post step)
+    WindowRoom {
+        /// Window table that `aglet window` wrote
+        #[arg(long, default_value = "char/window.toml")]
+        window: PathBuf,
+        /// Run folder holding run.log, by default SIGNOFF_DIR as signoff sets it
+        #[arg(long)]
+        dir: Option<PathBuf>,
+        /// Corner name, by default SIGNOFF_CORNER as signoff sets it
+        #[arg(long)]
+        corner: Option<String>,
+    },
 }
 
 #[derive(Subcommand)]
@@ -112,6 +124,14 @@ fn main() -> ExitCode {
             let command = std::iter::once("aglet".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
             let options = aglet_char::window::Options { limits, extracted, out, pending, jobs, command };
             aglet_char::window::run(&options).map_err(|e| aglet_geom::Error::new(e.to_string()))
+        }
+        Command::WindowRoom { window, dir, corner } => {
+            let dir = dir.or_else(|| std::env::var_os("SIGNOFF_DIR").map(PathBuf::from));
+            let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok());
+            match (dir, corner) {
+                (Some(dir), Some(corner)) => aglet_char::room::run(&window, &dir, &corner).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string())),
+                _ => Err(aglet_geom::Error::new("window-room needs --dir and --corner, or SIGNOFF_DIR and SIGNOFF_CORNER from a signoff run".to_string())),
+            }
         }
     };
     match result {
