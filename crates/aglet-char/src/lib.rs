@@ -6,6 +6,7 @@ pub mod error;
 pub mod hand;
 pub mod liberty;
 pub mod netlist;
+pub mod pulse;
 pub mod room;
 pub mod search;
 pub mod spice;

@@ -89,6 +89,8 @@ enum Command {
         #[arg(long)]
         corner: Option<String>,
     },
+    /// Pulse bench of the pulsed SIPO column: width, height and P to PB skew at its first and last bit (a signoff command bench)
+    PulseBench,
 }
 
 #[derive(Subcommand)]
@@ -132,6 +134,16 @@ fn main() -> ExitCode {
                 (Some(dir), Some(corner)) => aglet_char::room::run(&window, &dir, &corner).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string())),
                 _ => Err(aglet_geom::Error::new("window-room needs --dir and --corner, or SIGNOFF_DIR and SIGNOFF_CORNER from a signoff run".to_string())),
             }
+        }
+        Command::PulseBench => {
+            let var = |name: &str| std::env::var(name).map_err(|_| aglet_geom::Error::new(format!("pulse-bench runs under signoff, which sets {name}")));
+            let run = || -> Result<(), aglet_geom::Error> {
+                let vdd: f64 = var("SIGNOFF_VDD")?.parse().map_err(|_| aglet_geom::Error::new("SIGNOFF_VDD is not a number".to_string()))?;
+                let (header, netlist, dir) =
+                    (PathBuf::from(var("SIGNOFF_HEADER")?), PathBuf::from(var("SIGNOFF_NETLIST")?), PathBuf::from(var("SIGNOFF_DIR")?));
+                aglet_char::pulse::run(&header, &netlist, &dir, vdd).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string()))
+            };
+            run()
         }
     };
     match result {
