@@ -54,12 +54,22 @@ window: window-check
 	cp build/char/window/window.toml char/window.toml
 	cp build/char/window/window.md doc/window.md
 
+# pulse width of the generator by hand from its extracted loads, beside a simulation, into build/char/pulse/pulse_hand.md
+pulse-hand: gds
+	signoff extract signoff/aglet.toml aglet_pulse_gen aglet_pulse_latch_1 --out build/char/pulse/extract
+	$(AGLET) pulse-hand
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/# pulse width of the generator by hand from its extracted loads, beside a simulation, into build/char/pulse/pulse_hand.md
+pulse-hand: gds
+	signoff extract signoff/aglet.toml aglet_pulse_gen aglet_pulse_latch_1 --out build/char/pulse/extract
+	$(AGLET) pulse-hand
+
+pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: fmt-check rust-test rules gds compare-check
+test: fmt-check rust-test rules gds compare-check pulse-hand
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -7,6 +7,7 @@ pub mod hand;
 pub mod liberty;
 pub mod netlist;
 pub mod pulse;
+pub mod pulse_hand;
 pub mod room;
 pub mod search;
 pub mod spice;

@@ -91,6 +91,15 @@ enum Command {
     },
     /// Pulse bench of the pulsed SIPO column: width, height and P to PB skew at its first and last bit (a signoff command bench)
     PulseBench,
+    /// Pulse width of the generator into eight latches by hand from its extracted loads, beside a simulation at the typical corner
+    PulseHand {
+        #[arg(long, default_value = "signoff/aglet.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
+        #[arg(long, default_value = "build/char/pulse")]
+        out: PathBuf,
+    },
 }
 
 #[derive(Subcommand)]
@@ -134,6 +143,10 @@ fn main() -> ExitCode {
                 (Some(dir), Some(corner)) => aglet_char::room::run(&window, &dir, &corner).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string())),
                 _ => Err(aglet_geom::Error::new("window-room needs --dir and --corner, or SIGNOFF_DIR and SIGNOFF_CORNER from a signoff run".to_string())),
             }
+        }
+        Command::PulseHand { limits, extracted, out } => {
+            let options = aglet_char::pulse_hand::Options { limits, extracted, out };
+            aglet_char::pulse_hand::run(&options).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string()))
         }
         Command::PulseBench => {
             let var = |name: &str| std::env::var(name).map_err(|_| aglet_geom::Error::new(format!("pulse-bench runs under signoff, which sets {name}")));
