@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare window-check window test clean
+.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare pulse-hand window-check window test clean
 
 all: gds
 
