@@ -2,7 +2,7 @@
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::netlist::{number, subckt_ports};
+use crate::netlist::{number, subckt_ports, with_subcircuits};
 use crate::spice::{seconds, trim, Analysis, Corner, Deck, Values};
 use std::path::{Path, PathBuf};
 
@@ -46,18 +46,43 @@ pub struct Cell {
     pub name: String,
     pub drive: Drive,
     pub netlist: PathBuf,
+    /// The netlist and the files of the subcircuits below it, as a deck includes them.
+    pub netlists: Vec<PathBuf>,
     pub ports: Vec<String>,
+    /// The output that the benches measure, `Q`, or `Q0` of a column.
+    pub output: String,
+    /// Bits in the cell, 8 for an eight-bit column, by which its energy and leakage are divided.
+    pub bits: usize,
+}
+
+/// The outputs `Q0`, `Q1` and on of a column, in order, or none. A gap in the numbering fails.
+fn column_outputs(ports: &[String]) -> Result<usize> {
+    let numbered: Vec<usize> = ports.iter().filter_map(|p| p.strip_prefix('Q')).filter_map(|n| n.parse::<usize>().ok()).collect();
+    for k in 0..numbered.len() {
+        if !numbered.contains(&k) {
+            fail!("the outputs Q0 to Q{} of a column lack Q{k}", numbered.len() - 1);
+        }
+    }
+    Ok(numbered.len())
 }
 
 impl Cell {
-    /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there.
+    /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there, and a column's first output stands for `Q`.
     pub fn new(name: &str, netlist: &Path) -> Result<Cell> {
+        let place = |e: Error| Error(format!("{}: {e}", netlist.display()));
         let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
-        let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+        let ports = subckt_ports(&text, name).map_err(place)?;
         let drive = if ports.iter().any(|p| p == "P") { Drive::Pulse } else { Drive::Clock };
+        let bits = column_outputs(&ports).map_err(place)?;
+        let output = match (ports.iter().any(|p| p == "Q"), bits) {
+            (true, 0) => "Q".to_string(),
+            (false, b) if b > 1 => "Q0".to_string(),
+            (true, _) => fail!("{}: {name} has both Q and numbered outputs", netlist.display()),
+            (false, _) => fail!("{}: {name} has no port Q and no outputs Q0 and Q1", netlist.display()),
+        };
         let needed: &[&str] = match drive {
-            Drive::Clock => &["D", "CLK", "Q", "VDD", "VSS"],
-            Drive::Pulse => &["D", "P", "PB", "Q", "VDD", "VSS"],
+            Drive::Clock => &["D", "CLK", "VDD", "VSS"],
+            Drive::Pulse => &["D", "P", "PB", "VDD", "VSS"],
         };
         for port in needed {
             if !ports.iter().any(|p| p == port) {
@@ -65,7 +90,16 @@ impl Cell {
             }
         }
         let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
-        Ok(Cell { name: name.to_string(), drive, netlist, ports })
+        let netlists = with_subcircuits(&netlist, name)?;
+        Ok(Cell { name: name.to_string(), drive, netlist, netlists, ports, output, bits: bits.max(1) })
+    }
+
+    /// A load on every output of copy `tag`.
+    pub fn loads(&self, tag: &str, load: f64) -> Vec<String> {
+        let farads = trim(load * 1e15, 4);
+        let mut lines = vec![format!("cload_{tag} q_{tag} 0 {farads}f")];
+        lines.extend((1..self.bits).map(|k| format!("cload{k}_{tag} q{k}_{tag} 0 {farads}f")));
+        lines
     }
 
     /// An instance of copy `tag`, with `RESET_B` tied to its supply.
@@ -74,7 +108,8 @@ impl Cell {
         for port in &self.ports {
             words.push(match port.as_str() {
                 "D" => format!("d_{tag}"),
-                "Q" => format!("q_{tag}"),
+                port if port == self.output => format!("q_{tag}"),
+                port if port.starts_with('Q') && port[1..].parse::<usize>().is_ok() => format!("q{}_{tag}", &port[1..]),
                 "CLK" => "clk".to_string(),
                 "P" => "p".to_string(),
                 "PB" => "pb".to_string(),
@@ -182,7 +217,7 @@ pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result
     circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp)?);
     circuit.push(format!("vd_a d_a 0 {}", pwl(0.0, &[(events[1] - 0.4e-9, vdd), (events[2] - 0.4e-9, 0.0)], ramp)?));
     circuit.push(cell.instance("a")?);
-    circuit.push(format!("cload_a q_a 0 {}f", trim(load * 1e15, 4)));
+    circuit.extend(cell.loads("a", load));
 
     let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
     let after_rise = seconds(events[1] - 0.1e-9);
@@ -202,7 +237,7 @@ pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result
     Ok(Deck {
         title: format!("aglet compare delay of {}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop: events[2] + 0.8e-9, step_limit: DELAY_STEPS },
         control,
@@ -245,7 +280,7 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
         let d_time = capture - offset;
         circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], stimulus.data_slew / 0.6)?));
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
+        circuit.extend(cell.loads(tag, stimulus.load));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(FIRST_EDGE + 0.5e-9)));
         control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
         control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
@@ -253,7 +288,7 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
     Ok(Deck {
         title: format!("aglet compare D to Q of {}, D {direction} {:.1} ps before {}", cell.name, offset * 1e12, cell.clock_name()),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: SEARCH_STEPS },
         control,
@@ -297,7 +332,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimul
     let mut control = Vec::new();
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
+        circuit.extend(cell.loads(tag, stimulus.load));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {toward}=1 td={after}"));
         control.push(format!("meas tran back_{tag} when v(q_{tag})={half} {away}=1 td={after}"));
         control.push(format!("let clock_to_q_{tag} = when_{tag} - {}", number_text(capture)));
@@ -308,7 +343,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimul
     Ok(Deck {
         title: format!("aglet compare hold of {}, D {direction} {:.1} ps after {}", cell.name, offset * 1e12, cell.clock_name()),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: HOLD_STEPS },
         control,
@@ -380,7 +415,7 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
     circuit.extend(clock_sources(cell, vdd, &events, PERIOD / 2.0, ramp())?);
     circuit.push(format!("vd_a d_a 0 {}", pwl(level(sequence[0]), &edges, ramp())?));
     circuit.push(cell.instance("a")?);
-    circuit.push(format!("cload_a q_a 0 {}f", trim(LOAD * 1e15, 4)));
+    circuit.extend(cell.loads("a", LOAD));
 
     // A clock source takes back on its falling edge what it gave on its rising one, so only the current that it sources counts.
     let start = events[1] - 0.25e-9;
@@ -402,7 +437,7 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
     Ok(Deck {
         title: format!("aglet compare energy of {}, pattern {pattern}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: ENERGY_STEPS },
         control,
@@ -429,6 +464,12 @@ impl Energy {
 
     pub fn pin(&self, name: &str) -> Option<f64> {
         self.pins.iter().find(|(pin, _)| pin == name).map(|(_, energy)| *energy)
+    }
+
+    /// The share of one bit of a cell with `bits` bits.
+    pub fn per_bit(&self, bits: usize) -> Energy {
+        let share = 1.0 / bits.max(1) as f64;
+        Energy { supply: self.supply * share, pins: self.pins.iter().map(|(pin, energy)| (pin.clone(), energy * share)).collect() }
     }
 
     /// The mean of two runs, pin by pin.
@@ -485,23 +526,24 @@ pub fn activity(pattern: &str) -> Result<f64> {
     Ok(changes as f64 / bits.len() as f64)
 }
 
-/// Copy a stores a 0 and copy b a 1, each on its own supply. The deck writes every node voltage at its end for the operating point.
+/// Copy a stores a 0 and copy b a 1 in every bit, each on its own supply, a column by one capture per bit. The deck writes every node voltage at its end for the operating point.
 pub fn state_deck(cell: &Cell, corner: &Corner) -> Result<Deck> {
     let vdd = corner.vdd;
+    let events: Vec<f64> = (0..cell.bits).map(|k| FIRST_EDGE + k as f64 * 1e-9).collect();
     let mut circuit = supplies(vdd, &["a", "b"]);
-    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE], CLOCK_HIGH, ramp())?);
+    circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp())?);
     circuit.push("vd_a d_a 0 0".to_string());
     circuit.push(format!("vd_b d_b 0 {}", trim(vdd, 4)));
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        circuit.extend(cell.loads(tag, LOAD));
     }
     Ok(Deck {
         title: format!("aglet compare stored states of {}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
-        analysis: Analysis::Transient { stop: FIRST_EDGE + 1.8e-9, step_limit: STATE_STEPS },
+        analysis: Analysis::Transient { stop: events[events.len() - 1] + 1.8e-9, step_limit: STATE_STEPS * cell.bits },
         control: vec!["wrnodev nodes.txt".to_string()],
         required: vec![],
         optional: vec![],

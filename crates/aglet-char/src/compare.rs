@@ -15,13 +15,15 @@ use std::sync::Mutex;
 use std::time::{SystemTime, UNIX_EPOCH};
 
 pub const KIT_CELL: &str = "sg13g2_dfrbpq_1";
-pub const PROJECT_CELLS: [&str; 2] = ["aglet_ms_dff_1", "aglet_pulse_latch_1"];
+pub const PROJECT_CELLS: [&str; 3] = ["aglet_ms_dff_1", "aglet_pulse_latch_1", "aglet_sipo_pulsed"];
 pub const CORNERS: [&str; 2] = ["typ_1p20V_25C", "slow_1p08V_125C"];
 
 /// The cell whose clock energy is checked by hand.
 pub const HAND_CELL: &str = "aglet_ms_dff_1";
 /// The cell whose clock pins are checked by hand, besides the hand cell's `CLK`.
 pub const LATCH_CELL: &str = "aglet_pulse_latch_1";
+/// The column whose bit 0 is measured from `CLK` through its pulse generator.
+pub const COLUMN_CELL: &str = "aglet_sipo_pulsed";
 pub const ENERGY_TOLERANCE: f64 = 0.30;
 pub const DELAY_TOLERANCE: f64 = 0.25;
 /// A hold is the difference of two path delays, so it gets a looser tolerance than a delay. 40% still catches a factor of 2 either way and a sign error.
@@ -39,8 +41,10 @@ pub struct Options {
     pub schematics: PathBuf,
     /// Project cells measured on their schematics.
     pub schematic_cells: Vec<String>,
-    /// The LEF that `aglet draw` just wrote, for the project cells' areas.
+    /// The LEF that `aglet draw` and `aglet column` just wrote, for the project cells' areas.
     pub lef: PathBuf,
+    /// The committed LEF views, for a cell not drawn in this build.
+    pub committed_lef: PathBuf,
     pub out: PathBuf,
     pub report: PathBuf,
     /// The pending list, whose `compare:KEY` rows list the comparisons that disagree.
@@ -82,8 +86,9 @@ pub struct Figures {
     pub least: BTreeMap<Edge, Found>,
     /// Hold by the edge of the late D change.
     pub hold: BTreeMap<Edge, Hold>,
-    /// Energy by activity, `0` the mean of all zeros and all ones.
+    /// Energy by activity, `0` the mean of all zeros and all ones, per bit of a column.
     pub energy: BTreeMap<&'static str, Energy>,
+    /// Leakage with `Q` low and high, per bit of a column.
     pub leakage: (f64, f64),
 }
 
@@ -192,22 +197,24 @@ pub fn run(options: &Options) -> Result<()> {
     for name in PROJECT_CELLS.iter().chain([&KIT_CELL]) {
         let schematic = options.schematic_cells.iter().any(|c| c == name);
         let path = if schematic { options.schematics.join(format!("{name}.spice")) } else { options.extracted.join(format!("{name}.spice")) };
+        if !schematic && !path.is_file() {
+            fail!(
+                "the extracted netlist {} does not exist, so run `signoff extract signoff/aglet.toml {name}` (make compare-check does) or measure {name} with --schematic",
+                path.display()
+            );
+        }
         cells.push(Cell::new(name, &path)?);
         sources.push(if schematic { "schematic" } else { "extracted" });
         println!("compare: {name} from {}", path.display());
     }
 
-    // areas, a drawn cell's from the LEF just drawn
+    // areas, a drawn cell's from the LEF just drawn, or else from the committed view
     let mut areas = Vec::new();
     for (name, source) in PROJECT_CELLS.iter().zip(&sources) {
-        let path = options.lef.join(format!("{name}.lef"));
-        areas.push(match (path.is_file(), *source) {
-            (true, _) => Some(lef_area(&path, name)?),
-            (false, "schematic") => None,
-            (false, _) => fail!("{} does not exist, so the extracted {name} has no drawn area", path.display()),
-        });
+        areas.push(drawn_area(&options.lef, &options.committed_lef, name, *source == "schematic")?);
     }
-    areas.push(Some(lef_area(&stdcell.join("lef/sg13g2_stdcell.lef"), KIT_CELL)?));
+    let kit_lef = stdcell.join("lef/sg13g2_stdcell.lef");
+    areas.push(Some(Area { whole: lef_area(&kit_lef, KIT_CELL)?, lef: kit_lef }));
 
     // Liberty points nearest to the bench, at both corners
     let references = vec![reference(&stdcell, 0, &corners[0].name, true)?, reference(&stdcell, 1, &corners[1].name, false)?];
@@ -313,13 +320,16 @@ pub fn run(options: &Options) -> Result<()> {
             }
             let hold = EDGES.iter().map(|&edge| (edge, holds[&(corner, cell, edge, bench_point)].clone())).collect();
             let patterns = &energies[&key];
+            let bits = setup.cells[cell].bits;
             let energy = BTreeMap::from([
-                ("0", patterns["zeros"].mean(&patterns["ones"])?),
-                ("25", patterns["25"].clone()),
-                ("50", patterns["50"].clone()),
-                ("100", patterns["100"].clone()),
+                ("0", patterns["zeros"].mean(&patterns["ones"])?.per_bit(bits)),
+                ("25", patterns["25"].per_bit(bits)),
+                ("50", patterns["50"].per_bit(bits)),
+                ("100", patterns["100"].per_bit(bits)),
             ]);
-            figures.insert(key, Figures { delay: delays[&key], least, hold, energy, leakage: leakages[&key] });
+            let (low, high) = leakages[&key];
+            let leakage = (low / bits as f64, high / bits as f64);
+            figures.insert(key, Figures { delay: delays[&key], least, hold, energy, leakage });
         }
     }
 
@@ -347,6 +357,26 @@ pub fn run(options: &Options) -> Result<()> {
     ] {
         checks.push(pin_check(key, subckt, pin, &figures[&(0, cell)].energy["0"], vdd, &mut pins)?);
     }
+
+    // the column's clock network with data held, all eight bits and the generator
+    let column_index = index(COLUMN_CELL);
+    let column = &setup.cells[column_index];
+    let column_cell = netlist::read_flat(&column.netlists, COLUMN_CELL)?;
+    let held = energies[&(0, column_index)]["zeros"].mean(&energies[&(0, column_index)]["ones"])?;
+    let column_hand = hand::clocked_energy(&column_cell, "CLK", "VDD", "VSS", vdd)?;
+    checks.push(Check {
+        key: "column_energy_0".to_string(),
+        what: format!(
+            "`{COLUMN_CELL}` energy from `VDD` at 0% activity at the typical corner, all {} bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone",
+            column.bits
+        ),
+        measured: femtojoules(held.supply),
+        reference: femtojoules(column_hand.energy),
+        tolerance: percent(ENERGY_TOLERANCE),
+        agrees: within(held.supply, column_hand.energy, ENERGY_TOLERANCE),
+        detail: String::new(),
+    });
+    checks.push(pin_check("column_energy_clk", &column_cell, "CLK", &held, vdd, &mut pins)?);
     for reference in &references {
         let Some(delay) = liberty_delays.get(&reference.corner) else {
             fail!("the Liberty point at {} was not measured", setup.corners[reference.corner].name);
@@ -397,6 +427,7 @@ pub fn run(options: &Options) -> Result<()> {
         checks: &checks,
         listed: &listed,
         hand: &hand,
+        column_hand: &column_hand,
         pins: &pins,
         command: &options.command,
         provenance: &provenance,
@@ -677,6 +708,30 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
     }
 }
 
+/// A cell's area and the LEF that it was read from.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Area {
+    /// Square metres of the whole macro, a column's for all its bits.
+    pub whole: f64,
+    pub lef: PathBuf,
+}
+
+/// The area of a project cell from the LEF just drawn, or else from the committed view.
+/// A cell measured on its extracted netlist must have one of the two, and a schematic cell with neither is not drawn yet.
+pub fn drawn_area(built: &Path, committed: &Path, name: &str, schematic: bool) -> Result<Option<Area>> {
+    let file = format!("{name}.lef");
+    for folder in [built, committed] {
+        let lef = folder.join(&file);
+        if lef.is_file() {
+            return Ok(Some(Area { whole: lef_area(&lef, name)?, lef }));
+        }
+    }
+    if schematic {
+        return Ok(None);
+    }
+    fail!("neither {} nor {} exists, so the extracted {name} has no drawn area", built.join(&file).display(), committed.join(&file).display())
+}
+
 /// Cell area from the `SIZE` line of its macro, in square metres.
 pub fn lef_area(path: &Path, cell: &str) -> Result<f64> {
     let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
@@ -741,11 +796,12 @@ struct Report<'a> {
     corners: &'a [Corner],
     cells: &'a [Cell],
     sources: &'a [&'static str],
-    areas: &'a [Option<f64>],
+    areas: &'a [Option<Area>],
     figures: &'a BTreeMap<(usize, usize), Figures>,
     checks: &'a [Check],
     listed: &'a BTreeMap<String, String>,
     hand: &'a HandEnergy,
+    column_hand: &'a HandEnergy,
     pins: &'a [(String, ClockNet)],
     command: &'a str,
     provenance: &'a str,
@@ -779,28 +835,47 @@ impl Report<'_> {
         let kit = self.cells.len() - 1;
         let mut lines = vec!["<!-- Generated by aglet compare -->".to_string(), "# Storage cell comparison".to_string(), String::new()];
         lines.push(format!(
-            "This page sets the project's master-slave flip-flop and pulsed latch beside the kit's `{KIT_CELL}`. \
-             All three are measured in the same ngspice benches on the netlists that `signoff extract` writes, with the kit cell's `RESET_B` tied to `VDD`. \
+            "This page sets the project's master-slave flip-flop, its pulsed latch and one bit of its eight-bit pulsed SIPO column beside the kit's `{KIT_CELL}`. \
+             All four are measured in the same ngspice benches on the netlists that `signoff extract` writes, with the kit cell's `RESET_B` tied to `VDD`. \
              To refresh the page, run `make compare`, which extracts the cells again and rewrites it. \
              `make test` writes the same page to `build/char/compare/compare.md` and leaves this one alone."
         ));
         lines.push(String::new());
 
         // cells
-        lines.push("The areas of the project cells come from the LEF that `aglet draw` has just written in `build/lef`.".to_string());
+        lines.push(
+            "The areas of the project cells come from the LEF that `aglet draw` and `aglet column` have just written in `build/lef`, or from the committed view in `lef/` where this build drew none, as the table names. \
+             A bit of the column is given one eighth of the column's area, which holds its pulse generator, end caps and padding."
+                .to_string(),
+        );
         lines.push(String::new());
-        lines.push("| Cell | Clock input | Netlist | Area | Ratio to the kit cell |".to_string());
-        lines.push("|---|---|---|---|---|".to_string());
+        lines.push("| Cell | Clock input | Netlist | Area | Ratio to the kit cell | Area from |".to_string());
+        lines.push("|---|---|---|---|---|---|".to_string());
         for (i, cell) in self.cells.iter().enumerate() {
-            let netlist = match self.sources[i] {
-                "schematic" => "schematic in `cells/`, the layout is not extracted yet".to_string(),
+            let netlist = match (self.sources[i], cell.netlists.len()) {
+                ("schematic", 1) => "schematic in `cells/`, the layout is not extracted yet".to_string(),
+                ("schematic", _) => {
+                    let below: Vec<String> = cell.netlists[1..].iter().filter_map(|p| p.file_stem()).map(|n| format!("`{}`", n.to_string_lossy())).collect();
+                    format!("schematic in `cells/` with {}, the layout is not extracted yet", below.join(" and "))
+                }
                 _ => "extracted".to_string(),
             };
-            let (area, ratio) = match (self.areas[i], self.areas[kit]) {
-                (Some(area), Some(reference)) => (format!("{:.2} um2", area * 1e12), if i == kit { String::new() } else { format!("{:.2}", area / reference) }),
-                _ => ("not drawn yet".to_string(), String::new()),
+            let name = if cell.bits > 1 { format!("`{}`, bit 0 of {}", cell.name, cell.bits) } else { format!("`{}`", cell.name) };
+            let (area, ratio, from) = match (&self.areas[i], &self.areas[kit]) {
+                (Some(area), Some(reference)) => {
+                    let bit = area.whole / cell.bits as f64;
+                    let text = if cell.bits > 1 {
+                        format!("{:.2} um2 per bit ({:.2} um2 for the column)", bit * 1e12, area.whole * 1e12)
+                    } else {
+                        format!("{:.2} um2", bit * 1e12)
+                    };
+                    let ratio = if i == kit { String::new() } else { format!("{:.2}", bit / reference.whole) };
+                    let from = if i == kit { "the kit's `sg13g2_stdcell.lef`".to_string() } else { format!("`{}`", area.lef.display()) };
+                    (text, ratio, from)
+                }
+                _ => ("not drawn yet".to_string(), String::new(), String::new()),
             };
-            lines.push(format!("| `{}` | `{}` | {netlist} | {area} | {ratio} |", cell.name, cell.clock_name()));
+            lines.push(format!("| {name} | `{}` | {netlist} | {area} | {ratio} | {from} |", cell.clock_name()));
         }
         lines.push(String::new());
 
@@ -829,6 +904,18 @@ impl Report<'_> {
             "| `P` pulse | an ideal input from the bench, not from a pulse generator, with `PB` its exact complement. Its width between 50% points is {}. |",
             widths.join(" and ")
         ));
+        lines.push(format!(
+            "| Column bit | bit 0 of `{COLUMN_CELL}`, whose `D` is the column's `D` and whose `Q` is `Q0`, driven from `CLK` through the column's own pulse generator along its `P` and `PB` spines. \
+             Bit 0 is the only bit whose `D` the bench drives with the page's stimulus, as every other bit's `D` is the `Q` of the bit below. \
+             Every output `Q0` to `Q7` carries the page's load, and `Q0` also drives the `D` of bit 1. \
+             The other bits shift the same data one cycle later each, so every bit sees the same activity. |"
+        ));
+        lines.push(
+            "| Column energy and leakage | the whole column's figure divided by eight, the pulse generator included. \
+             The rows at 0% activity are the generator's share, a run with the same `CLK` and the data held, which charges the generator's own nets, the `P` and `PB` spines and every latch's clock gates. \
+             The latches' own share at an activity is the difference between its row and the row at 0%. |"
+                .to_string(),
+        );
         lines.push(format!("| Clock for energy | {:.0} MHz, one settling cycle and then 16 measured cycles |", 1e-6 / bench::PERIOD));
         lines.push("| Energy from `VDD` | VDD times the charge drawn from `VDD` in the 16 cycles, divided by 16 |".to_string());
         lines.push(
@@ -836,7 +923,10 @@ impl Report<'_> {
              The charge that a source takes back while the pin falls is not subtracted, because a CMOS driver would draw the charge from its own supply and dump it to ground. |"
                 .to_string(),
         );
-        lines.push("| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state |".to_string());
+        lines.push(
+            "| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |"
+                .to_string(),
+        );
         lines.push(
             "| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. \
              The lead is negative when `D` arrives after the edge. The first bracket reaches that far for every cell, so data that arrives while the pulsed latch is transparent is always simulated. |"
@@ -891,7 +981,8 @@ impl Report<'_> {
                 "The ratio to `{KIT_CELL}` follows each figure of a project cell in parentheses, and for energy it is given on the sum. \
                  Each least `D` to `Q` is followed by the lead of `D` at which it was found. \
                  Hold has no ratio, because it is a time of either sign from the clock's edge. \
-                 For the pulsed latch, the clock input is `P`, an ideal pulse of {:.0} ps at this corner.",
+                 For the pulsed latch, the clock input is `P`, an ideal pulse of {:.0} ps at this corner. \
+                 For the column bit, the clock input is the column's `CLK`, so its times include the pulse generator's delay, and its energy and leakage are per bit.",
                 bench::PULSE_WIDTH * 1e12
             ));
             lines.push(String::new());
@@ -934,7 +1025,7 @@ impl Report<'_> {
         }
         lines.push(
             "The charge into `D` is not counted in any energy. \
-             No pulse generator drives the pulsed latch yet, so the latch's share of one is not in its figures."
+             The pulsed latch alone is driven by an ideal pulse, so its figures hold no share of a pulse generator, while the column bit's hold one eighth of the column's."
                 .to_string(),
         );
         lines.push(String::new());
@@ -951,6 +1042,20 @@ impl Report<'_> {
              Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.",
             nets.join(", "),
             pins.join(", ")
+        ));
+        lines.push(String::new());
+        let spine = |net: &str| net.eq_ignore_ascii_case("P") || net.eq_ignore_ascii_case("PB");
+        let clocked: Vec<String> =
+            self.column_hand.nets.iter().filter(|n| spine(&n.net)).map(|n| format!("`{}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect();
+        let inner = self.column_hand.nets.iter().filter(|n| !spine(&n.net)).count();
+        let inner_total: f64 = self.column_hand.nets.iter().filter(|n| !spine(&n.net)).map(ClockNet::capacitance).sum();
+        lines.push(format!(
+            "The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. \
+             Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. \
+             In `{COLUMN_CELL}` these are {} and {inner} nets inside the pulse generator with {:.2} fF in all, {:.2} fF altogether.",
+            clocked.join(", "),
+            inner_total * 1e15,
+            self.column_hand.nets.iter().map(ClockNet::capacitance).sum::<f64>() * 1e15
         ));
         lines.push(String::new());
         lines.push(format!(

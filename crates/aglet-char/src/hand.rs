@@ -3,7 +3,7 @@
 use crate::error::Result;
 use crate::fail;
 use crate::netlist::{Subckt, Transistor};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
 const EPSILON_OXIDE: f64 = 3.9 * 8.854e-12;
 
@@ -143,4 +143,83 @@ pub fn pin_energy(cell: &Subckt, pin: &str, supply: f64) -> Result<(ClockNet, f6
     let net = net_capacitance(cell, pin)?;
     let energy = supply * supply * net.capacitance();
     Ok((net, energy))
+}
+
+/// Nets that follow the clock alone: the outputs of static gates between the rails whose every gate input is the clock or such a net.
+/// A gate is a group of transistors joined through their channels. Only a net that drives a gate or leaves the cell counts, so the inner node of a series stack, which swings only part of the way, does not.
+pub fn clocked_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<BTreeSet<String>> {
+    let rail = |net: &str| net == vdd || net == vss;
+
+    // channel-connected groups, by union of drain and source
+    let mut group: BTreeMap<String, usize> = BTreeMap::new();
+    let mut parent: Vec<usize> = Vec::new();
+    fn root(parent: &mut [usize], mut i: usize) -> usize {
+        while parent[i] != i {
+            parent[i] = parent[parent[i]];
+            i = parent[i];
+        }
+        i
+    }
+    for t in &cell.transistors {
+        let mut ends = Vec::new();
+        for net in [&t.drain, &t.source] {
+            if rail(net) || net == clock {
+                continue;
+            }
+            let next = parent.len();
+            let index = *group.entry(net.clone()).or_insert(next);
+            if index == next {
+                parent.push(next);
+            }
+            ends.push(index);
+        }
+        if let [a, b] = ends[..] {
+            let (a, b) = (root(&mut parent, a), root(&mut parent, b));
+            parent[a] = b;
+        }
+    }
+    let mut members: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+    for (net, index) in &group {
+        let r = root(&mut parent, *index);
+        members.entry(r).or_default().push(net.clone());
+    }
+
+    // grow the set of clocked nets to a fixed point
+    let gates: BTreeSet<&str> = cell.transistors.iter().map(|t| t.gate.as_str()).collect();
+    let mut clocked = BTreeSet::from([clock.to_string()]);
+    loop {
+        let mut grown = false;
+        for nets in members.values() {
+            if nets.iter().all(|n| clocked.contains(n)) {
+                continue;
+            }
+            let devices: Vec<&Transistor> = cell.transistors.iter().filter(|t| nets.contains(&t.drain) || nets.contains(&t.source)).collect();
+            let reaches = |r: &str| devices.iter().any(|t| t.drain == r || t.source == r);
+            if reaches(vdd) && reaches(vss) && devices.iter().all(|t| clocked.contains(&t.gate)) {
+                for net in nets {
+                    if gates.contains(net.as_str()) || cell.ports.contains(net) {
+                        grown |= clocked.insert(net.clone());
+                    }
+                }
+            }
+        }
+        if !grown {
+            break;
+        }
+    }
+    clocked.remove(clock);
+    if clocked.is_empty() {
+        fail!("{}: the clock input {clock} drives no gate", cell.name);
+    }
+    Ok(clocked)
+}
+
+/// V^2 times the capacitance of every net that follows the clock alone, the energy from the supply per cycle with data held.
+pub fn clocked_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: f64) -> Result<HandEnergy> {
+    let mut nets = Vec::new();
+    for net in clocked_nets(cell, clock, vdd, vss)? {
+        nets.push(net_capacitance(cell, &net)?);
+    }
+    let energy = supply * supply * nets.iter().map(ClockNet::capacitance).sum::<f64>();
+    Ok(HandEnergy { nets, energy })
 }

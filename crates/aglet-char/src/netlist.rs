@@ -3,7 +3,7 @@
 use crate::error::{Error, Result};
 use crate::fail;
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// One transistor, a subcircuit instance of the kit's `sg13_lv_nmos` or `sg13_lv_pmos`.
 #[derive(Debug, Clone, PartialEq)]
@@ -79,6 +79,149 @@ pub fn subckt_ports(text: &str, name: &str) -> Result<Vec<String>> {
         }
     }
     fail!("no subcircuit {name}")
+}
+
+/// Names of the subcircuits that subcircuit `name` instantiates, other than the kit's devices (`sg13_` and then anything).
+pub fn instantiated(text: &str, name: &str) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    let mut inside = false;
+    for line in logical_lines(text)? {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words[0].to_lowercase();
+        match (inside, first.as_str()) {
+            (false, ".subckt") => inside = words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(name)),
+            (true, ".ends") => return Ok(names),
+            (true, _) if first.starts_with('x') => {
+                let Some(model) = words.iter().rev().find(|w| !w.contains('=')).filter(|_| words.len() > 2) else {
+                    fail!("instance line '{line}' names no subcircuit");
+                };
+                if !model.to_lowercase().starts_with("sg13_") && !names.iter().any(|n: &String| n.eq_ignore_ascii_case(model)) {
+                    names.push(model.to_string());
+                }
+            }
+            _ => {}
+        }
+    }
+    if inside {
+        fail!("subcircuit {name} has no .ends");
+    }
+    fail!("no subcircuit {name}")
+}
+
+/// Whether a netlist defines subcircuit `name`.
+pub fn defines(text: &str, name: &str) -> Result<bool> {
+    Ok(logical_lines(text)?.iter().any(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words[0].eq_ignore_ascii_case(".subckt") && words.get(1).is_some_and(|w| w.eq_ignore_ascii_case(name))
+    }))
+}
+
+/// The netlist of a cell and the files of every subcircuit below it. A subcircuit that the file does not define is read from `FOLDER/NAME.spice` beside it, and one found nowhere fails.
+pub fn with_subcircuits(path: &Path, name: &str) -> Result<Vec<PathBuf>> {
+    let folder = path.parent().unwrap_or(Path::new("."));
+    let mut files = vec![path.to_path_buf()];
+    let mut todo = vec![(path.to_path_buf(), name.to_string())];
+    let mut seen = vec![name.to_lowercase()];
+    while let Some((file, cell)) = todo.pop() {
+        let text = std::fs::read_to_string(&file).map_err(|e| Error(format!("{}: {e}", file.display())))?;
+        for below in instantiated(&text, &cell).map_err(|e| Error(format!("{}: {e}", file.display())))? {
+            if seen.contains(&below.to_lowercase()) {
+                continue;
+            }
+            seen.push(below.to_lowercase());
+            if defines(&text, &below)? {
+                todo.push((file.clone(), below));
+                continue;
+            }
+            let beside = folder.join(format!("{below}.spice"));
+            let found = std::fs::read_to_string(&beside).ok().map(|t| defines(&t, &below)).transpose()?.unwrap_or(false);
+            if !found {
+                fail!("{}: {name} instantiates {below}, which the file does not define and {} does not hold", path.display(), beside.display());
+            }
+            files.push(beside.clone());
+            todo.push((beside, below));
+        }
+    }
+    Ok(files)
+}
+
+/// One subcircuit with every instance of another subcircuit expanded, read from several netlists.
+/// Nets and devices below an instance are named `INSTANCE.NAME`, and the instance's port nets replace the ports.
+pub fn read_flat(paths: &[PathBuf], name: &str) -> Result<Subckt> {
+    let mut texts = Vec::new();
+    for path in paths {
+        texts.push(std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?);
+    }
+    flatten(&texts, name).map_err(|e| Error(format!("{}: {e}", paths.first().map_or(String::new(), |p| p.display().to_string()))))
+}
+
+/// Subcircuit bodies by lower-case name, with their ports.
+type Bodies = BTreeMap<String, (Vec<String>, Vec<String>)>;
+
+pub fn flatten(texts: &[String], name: &str) -> Result<Subckt> {
+    let mut bodies = Bodies::new();
+    for text in texts {
+        let mut open: Option<(String, Vec<String>, Vec<String>)> = None;
+        for line in logical_lines(text)? {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let first = words[0].to_lowercase();
+            match (&mut open, first.as_str()) {
+                (None, ".subckt") if words.len() > 1 => open = Some((words[1].to_lowercase(), words[2..].iter().map(|w| w.to_string()).collect(), Vec::new())),
+                (Some(_), ".subckt") => fail!("a .subckt opens inside another at '{line}'"),
+                (Some(_), ".ends") => {
+                    let (cell, ports, lines) = open.take().expect("a subcircuit is open");
+                    bodies.insert(cell, (ports, lines));
+                }
+                (Some((_, _, lines)), _) => lines.push(line.clone()),
+                (None, _) => {}
+            }
+        }
+        if let Some((cell, _, _)) = open {
+            fail!("subcircuit {cell} has no .ends");
+        }
+    }
+    let Some((ports, _)) = bodies.get(&name.to_lowercase()) else {
+        fail!("no subcircuit {name}");
+    };
+    let mut flat = Subckt { name: name.to_string(), ports: ports.clone(), ..Subckt::default() };
+    let outer: BTreeMap<String, String> = ports.iter().map(|p| (p.clone(), p.clone())).collect();
+    expand(&bodies, &name.to_lowercase(), "", &outer, &mut flat, 0)?;
+    Ok(flat)
+}
+
+fn expand(bodies: &Bodies, cell: &str, prefix: &str, nets: &BTreeMap<String, String>, flat: &mut Subckt, depth: usize) -> Result<()> {
+    if depth > 16 {
+        fail!("subcircuit {cell} instantiates itself");
+    }
+    let (_, lines) = &bodies[cell];
+    let net = |n: &str| nets.get(n).cloned().unwrap_or_else(|| format!("{prefix}{n}"));
+    for line in lines {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let first = words[0].to_lowercase();
+        let model = words.iter().rev().find(|w| !w.contains('=')).map(|w| w.to_lowercase()).unwrap_or_default();
+        if first.starts_with('x') && bodies.contains_key(&model) {
+            let (ports, _) = &bodies[&model];
+            let connections: Vec<&str> = words[1..].iter().take_while(|w| !w.contains('=')).copied().collect();
+            if connections.len() != ports.len() + 1 {
+                fail!("instance line '{line}' connects {} nets to the {} ports of {model}", connections.len() - 1, ports.len());
+            }
+            let inner: BTreeMap<String, String> = ports.iter().zip(&connections).map(|(port, n)| (port.clone(), net(n))).collect();
+            expand(bodies, &model, &format!("{prefix}{}.", words[0]), &inner, flat, depth + 1)?;
+        } else if first.starts_with('x') {
+            let mut t = transistor(&words)?;
+            t.name = format!("{prefix}{}", t.name);
+            (t.drain, t.gate, t.source, t.bulk) = (net(&t.drain), net(&t.gate), net(&t.source), net(&t.bulk));
+            flat.transistors.push(t);
+        } else if first.starts_with('c') {
+            let mut c = capacitor(&words)?;
+            c.name = format!("{prefix}{}", c.name);
+            (c.a, c.b) = (net(&c.a), net(&c.b));
+            flat.capacitors.push(c);
+        } else {
+            fail!("unexpected line '{line}' in subcircuit {cell}");
+        }
+    }
+    Ok(())
 }
 
 /// Read one flat subcircuit. Any element but a transistor or a capacitor fails, because the hand calculation would miss it.

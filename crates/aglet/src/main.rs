@@ -42,7 +42,7 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
-    /// Measure the master-slave flip-flop and the pulsed latch beside the kit's flip-flop and write the comparison page
+    /// Measure the master-slave flip-flop, the pulsed latch and a bit of the pulsed SIPO column beside the kit's flip-flop and write the comparison page
     Compare {
         /// Project cells to measure on their schematics in cells/, all of them when none is named
         #[arg(long, num_args = 0.., value_delimiter = ',', value_name = "CELL")]
@@ -53,9 +53,12 @@ enum Command {
         extracted: PathBuf,
         #[arg(long, default_value = "cells")]
         cells: PathBuf,
-        /// LEF just drawn by `aglet draw`, for the project cells' areas
+        /// LEF just drawn by `aglet draw` and `aglet column`, for the project cells' areas
         #[arg(long, default_value = "build/lef")]
         lef: PathBuf,
+        /// Committed LEF views, for a cell that this build did not draw
+        #[arg(long, default_value = "lef")]
+        committed_lef: PathBuf,
         #[arg(long, default_value = "build/char/compare")]
         out: PathBuf,
         #[arg(long, default_value = "build/char/compare/compare.md")]
@@ -84,14 +87,15 @@ fn main() -> ExitCode {
         Command::Rules { command: RulesCommand::Check { rules, out, pending } } => aglet_cells::ruletest::check(&rules, &out, &pending),
         Command::Draw { cells, rules, template, out } => aglet_cells::draw::draw(&cells, &rules, &template, &out),
         Command::Column { files, columns, rules, template, out } => aglet_cells::column::column(&files, &columns, &rules, &template, &out),
-        Command::Compare { schematic, limits, extracted, cells, lef, out, report, pending } => {
+        Command::Compare { schematic, limits, extracted, cells, lef, committed_lef, out, report, pending } => {
             let schematic_cells = match schematic {
                 Some(named) if named.is_empty() => aglet_char::compare::PROJECT_CELLS.map(String::from).to_vec(),
                 Some(named) => named,
                 None => Vec::new(),
             };
             let command = std::iter::once("aglet".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
-            let options = aglet_char::compare::Options { limits, extracted, schematics: cells, schematic_cells, lef, out, report, pending, command };
+            let options =
+                aglet_char::compare::Options { limits, extracted, schematics: cells, schematic_cells, lef, committed_lef, out, report, pending, command };
             aglet_char::compare::run(&options).map_err(|e| aglet_geom::Error::new(e.to_string()))
         }
     };
