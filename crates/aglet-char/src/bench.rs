@@ -25,9 +25,18 @@ pub const HOLD_STEPS: usize = 6_000;
 pub const OPERATING_ITERATIONS: usize = 200;
 
 const FIRST_EDGE: f64 = 0.2e-9;
-const CLOCK_HIGH: f64 = 0.4e-9;
+/// `CLK` stays high this long in the delay, search, hold and state benches.
+pub const CLOCK_HIGH: f64 = 0.4e-9;
 /// The search watches Q this long after the later of D and the clock.
 const SEARCH_WINDOW: f64 = 1.5e-9;
+/// The generator alone is watched this long after `CLK` falls.
+const GENERATOR_WINDOW: f64 = 0.6e-9;
+/// Captures of the delay deck come this far apart.
+const DELAY_PERIOD: f64 = 1e-9;
+/// A replayed pulse starts this long before its `CLK` edge.
+const REPLAY_BEFORE: f64 = 0.1e-9;
+/// The file in which the generator deck records `P` and `PB`.
+pub const PULSE_RECORD: &str = "pulse.txt";
 /// The hold bench sets D up this long before the opening edge, or before its own change if that comes earlier.
 const HOLD_SETUP: f64 = 0.6e-9;
 /// A D change disturbs the capture if it delays Q by more than this share of the undisturbed clock to Q.
@@ -181,6 +190,39 @@ fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) ->
     })
 }
 
+/// `P` and `PB` sources that replay a recorded pulse at each event, its time origin on the event.
+/// Each copy keeps the record from `REPLAY_BEFORE` before its origin to one period of the delay deck after it.
+fn replayed_sources(events: &[f64], wave: &[(f64, f64, f64)]) -> Result<Vec<String>> {
+    let mut p = Vec::new();
+    let mut pb = Vec::new();
+    for &event in events {
+        for &(time, vp, vpb) in wave {
+            // A femtosecond of guard keeps a point on the window's end, shifted in floating point, off the next copy's first point.
+            if time < -REPLAY_BEFORE - 1e-15 || time >= DELAY_PERIOD - REPLAY_BEFORE - 1e-15 {
+                continue;
+            }
+            let at = event + time;
+            if p.last().is_some_and(|&(last, _)| at <= last) {
+                fail!("the recorded pulse goes back in time at {:.3} ps", time * 1e12);
+            }
+            p.push((at, vp));
+            pb.push((at, vpb));
+        }
+    }
+    let Some(&(first, _)) = p.first() else {
+        fail!("the recorded pulse holds no point");
+    };
+    if first <= 0.0 {
+        fail!("the first replayed point lies at {:.1} ps, not after time zero", first * 1e12);
+    }
+    let points = |list: &[(f64, f64)], start: f64| {
+        let mut words = vec![format!("0 {}", trim(start, 4))];
+        words.extend(list.iter().map(|&(t, v)| format!("{} {}", seconds(t), trim(v, 4))));
+        format!("pwl({})", words.join(" "))
+    };
+    Ok(vec![format!("vp p 0 {}", points(&p, p[0].1)), format!("vpb pb 0 {}", points(&pb, pb[0].1))])
+}
+
 /// Each clock pin with the name of its source.
 pub fn clock_pins(cell: &Cell) -> &'static [(&'static str, &'static str)] {
     match cell.drive {
@@ -209,12 +251,33 @@ pub struct Delay {
 
 /// Q rises on the second capture and falls on the third, each from a settled state.
 pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result<Deck> {
+    let events = delay_events();
+    let sources = clock_sources(cell, corner.vdd, &events, CLOCK_HIGH, slew_load.0 / 0.6)?;
+    delay_deck_with(cell, corner, slew_load, sources)
+}
+
+/// The delay deck of a pulsed cell whose `P` and `PB` replay a pulse recorded from a generator, so its delays run from the generator's `CLK` edge.
+pub fn replayed_delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64), wave: &[(f64, f64, f64)]) -> Result<Deck> {
+    if cell.drive != Drive::Pulse {
+        fail!("{} has no P and PB to replay a pulse on", cell.name);
+    }
+    let sources = replayed_sources(&delay_events(), wave)?;
+    let mut deck = delay_deck_with(cell, corner, slew_load, sources)?;
+    deck.title = format!("aglet compare delay of {} at a recorded pulse", cell.name);
+    Ok(deck)
+}
+
+fn delay_events() -> [f64; 3] {
+    [FIRST_EDGE, FIRST_EDGE + DELAY_PERIOD, FIRST_EDGE + 2.0 * DELAY_PERIOD]
+}
+
+fn delay_deck_with(cell: &Cell, corner: &Corner, slew_load: (f64, f64), sources: Vec<String>) -> Result<Deck> {
     let (slew, load) = slew_load;
     let vdd = corner.vdd;
-    let events = [FIRST_EDGE, FIRST_EDGE + 1e-9, FIRST_EDGE + 2e-9];
+    let events = delay_events();
     let ramp = slew / 0.6;
     let mut circuit = supplies(vdd, &["a"]);
-    circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp)?);
+    circuit.extend(sources);
     circuit.push(format!("vd_a d_a 0 {}", pwl(0.0, &[(events[1] - 0.4e-9, vdd), (events[2] - 0.4e-9, 0.0)], ramp)?));
     circuit.push(cell.instance("a")?);
     circuit.extend(cell.loads("a", load));
@@ -244,6 +307,121 @@ pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result
         required: ["clock_to_q_rise", "clock_to_q_fall", "transition_rise", "transition_fall"].map(String::from).to_vec(),
         optional: vec![],
     })
+}
+
+/// The pulse that a generator makes from one `CLK` edge, each time at 50% and each slew from 20% to 80% of its opening edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Generated {
+    /// From `CLK` rising to `P` rising.
+    pub delay: f64,
+    pub width: f64,
+    pub slew: f64,
+    /// From `CLK` rising to `PB` falling.
+    pub pb_delay: f64,
+    pub pb_width: f64,
+    pub pb_slew: f64,
+}
+
+/// A pulse generator alone (`CLK P PB VDD VSS`), its `P` and `PB` loaded by lumped capacitances, from one `CLK` edge that stays high for `clock_high`.
+pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, f64), clock_high: f64) -> Result<Deck> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let mut words = vec!["x_g".to_string()];
+    for port in &ports {
+        words.push(match port.as_str() {
+            "CLK" => "clk".to_string(),
+            "P" => "p".to_string(),
+            "PB" => "pb".to_string(),
+            "VDD" => "vdd_a".to_string(),
+            "VSS" => "vss".to_string(),
+            other => fail!("{}: no bench connection for port {other} of {name}", netlist.display()),
+        });
+    }
+    words.push(name.to_string());
+    let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let vdd = corner.vdd;
+    let mut circuit = supplies(vdd, &["a"]);
+    circuit.push(format!("vclk clk 0 {}", pwl(0.0, &[(FIRST_EDGE, vdd), (FIRST_EDGE + clock_high, 0.0)], ramp())?));
+    circuit.push(words.join(" "));
+    circuit.push(format!("cload_p p 0 {}f", trim(loads.0 * 1e15, 4)));
+    circuit.push(format!("cload_pb pb 0 {}f", trim(loads.1 * 1e15, 4)));
+    let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
+    let after = seconds(FIRST_EDGE - 0.1e-9);
+    let control = vec![
+        format!("meas tran p_rise when v(p)={half} rise=1 td={after}"),
+        format!("meas tran p_fall when v(p)={half} fall=1 td={after}"),
+        format!("meas tran p_low when v(p)={low} rise=1 td={after}"),
+        format!("meas tran p_high when v(p)={high} rise=1 td={after}"),
+        format!("meas tran pb_fall when v(pb)={half} fall=1 td={after}"),
+        format!("meas tran pb_rise when v(pb)={half} rise=1 td={after}"),
+        format!("meas tran pb_high when v(pb)={high} fall=1 td={after}"),
+        format!("meas tran pb_low when v(pb)={low} fall=1 td={after}"),
+        format!("let generator_delay = p_rise - {}", number_text(FIRST_EDGE)),
+        "let pulse_width = p_fall - p_rise".to_string(),
+        "let pulse_slew = p_high - p_low".to_string(),
+        format!("let complement_delay = pb_fall - {}", number_text(FIRST_EDGE)),
+        "let complement_width = pb_rise - pb_fall".to_string(),
+        "let complement_slew = pb_low - pb_high".to_string(),
+        "set wr_singlescale".to_string(),
+        format!("wrdata {PULSE_RECORD} v(p) v(pb)"),
+    ];
+    Ok(Deck {
+        title: format!("aglet compare pulse of {name}"),
+        corner: corner.clone(),
+        netlists: vec![netlist],
+        circuit,
+        analysis: Analysis::Transient { stop: FIRST_EDGE + clock_high + GENERATOR_WINDOW, step_limit: DELAY_STEPS },
+        control,
+        required: ["generator_delay", "pulse_width", "pulse_slew", "complement_delay", "complement_width", "complement_slew"].map(String::from).to_vec(),
+        optional: vec![],
+    })
+}
+
+/// The generated pulse on `P` and `PB`. Every time must be positive and come before the deck's end.
+pub fn read_generated(values: &Values, clock_high: f64) -> Result<Generated> {
+    let read = |name: &str| values[name];
+    let generated = Generated {
+        delay: read("generator_delay"),
+        width: read("pulse_width"),
+        slew: read("pulse_slew"),
+        pb_delay: read("complement_delay"),
+        pb_width: read("complement_width"),
+        pb_slew: read("complement_slew"),
+    };
+    let limit = clock_high + GENERATOR_WINDOW;
+    for (name, value) in [
+        ("P delay", generated.delay),
+        ("P width", generated.width),
+        ("P slew", generated.slew),
+        ("PB delay", generated.pb_delay),
+        ("PB width", generated.pb_width),
+        ("PB slew", generated.pb_slew),
+    ] {
+        if !(value > 0.0 && value < limit) {
+            fail!("{name} of {:.1} ps lies outside the run of {:.1} ps", value * 1e12, limit * 1e12);
+        }
+    }
+    Ok(generated)
+}
+
+/// The recorded pulse as time from the generator's `CLK` edge, `P` and `PB`, from the lines of time, `P` and `PB` that `wrdata` writes.
+pub fn read_pulse_record(text: &str) -> Result<Vec<(f64, f64, f64)>> {
+    let mut wave: Vec<(f64, f64, f64)> = Vec::new();
+    for line in text.lines().map(str::trim).filter(|l| !l.is_empty()) {
+        let numbers: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite()).collect();
+        if numbers.len() != 3 || line.split_whitespace().count() != 3 {
+            fail!("recorded pulse line '{line}' is garbled");
+        }
+        let time = numbers[0] - FIRST_EDGE;
+        if wave.last().is_some_and(|&(last, _, _)| time <= last) {
+            fail!("recorded pulse line '{line}' goes back in time");
+        }
+        wave.push((time, numbers[1], numbers[2]));
+    }
+    if wave.len() < 2 {
+        fail!("the recorded pulse has fewer than two points");
+    }
+    Ok(wave)
 }
 
 pub fn read_delay(values: &Values) -> Result<Delay> {

@@ -1,6 +1,6 @@
 //! Storage cell comparison
 
-use crate::bench::{self, Cell, Delay, Energy, Stimulus, PATTERNS};
+use crate::bench::{self, Cell, Delay, Energy, Generated, Stimulus, PATTERNS};
 use crate::error::{Error, Result};
 use crate::fail;
 use crate::hand::{self, ClockNet, HandEnergy};
@@ -24,6 +24,8 @@ pub const HAND_CELL: &str = "aglet_ms_dff_1";
 pub const LATCH_CELL: &str = "aglet_pulse_latch_1";
 /// The column whose bit 0 is measured from `CLK` through its pulse generator.
 pub const COLUMN_CELL: &str = "aglet_sipo_pulsed";
+/// The column's pulse generator, simulated alone from its schematic for the second method of the column's delays.
+pub const GENERATOR_CELL: &str = "aglet_pulse_gen";
 pub const ENERGY_TOLERANCE: f64 = 0.30;
 pub const DELAY_TOLERANCE: f64 = 0.25;
 /// A hold is the difference of two path delays, so it gets a looser tolerance than a delay. 40% still catches a factor of 2 either way and a sign error.
@@ -55,12 +57,40 @@ pub struct Options {
 
 #[derive(Debug, Clone, PartialEq)]
 enum Task {
-    Delay { cell: usize, corner: usize },
-    Liberty { corner: usize, slew: f64, load: f64 },
-    Search { cell: usize, corner: usize, edge: Edge, stimulus: Stimulus },
-    Hold { cell: usize, corner: usize, edge: Edge, stimulus: Stimulus },
-    Energy { cell: usize, corner: usize, pattern: usize },
-    Leakage { cell: usize, corner: usize },
+    Delay {
+        cell: usize,
+        corner: usize,
+    },
+    Liberty {
+        corner: usize,
+        slew: f64,
+        load: f64,
+    },
+    Search {
+        cell: usize,
+        corner: usize,
+        edge: Edge,
+        stimulus: Stimulus,
+    },
+    Hold {
+        cell: usize,
+        corner: usize,
+        edge: Edge,
+        stimulus: Stimulus,
+    },
+    Energy {
+        cell: usize,
+        corner: usize,
+        pattern: usize,
+    },
+    Leakage {
+        cell: usize,
+        corner: usize,
+    },
+    /// The column's generator alone, and then the latch driven by the pulse that it made.
+    Decomposed {
+        corner: usize,
+    },
 }
 
 #[derive(Debug, Clone)]
@@ -70,6 +100,7 @@ enum Outcome {
     Hold(Hold),
     Energy(Energy),
     Leakage(f64, f64),
+    Decomposed(Generated, Delay),
 }
 
 struct Setup {
@@ -77,6 +108,11 @@ struct Setup {
     corners: Vec<Corner>,
     cells: Vec<Cell>,
     out: PathBuf,
+    generator: PathBuf,
+    /// Lumped `P` and `PB` loads of the generator alone, the column's latches' pins by hand.
+    spine_loads: (f64, f64),
+    /// The latch of the column's own netlist kind, which replays the generator's pulse.
+    column_latch: Cell,
 }
 
 /// Figures of one cell at one corner.
@@ -259,7 +295,15 @@ pub fn run(options: &Options) -> Result<()> {
         tasks.push(Task::Liberty { corner: reference.corner, slew: slew * reference.units.time, load: load * reference.units.capacitance });
     }
 
-    let setup = Setup { models, corners, cells, out: options.out.clone() };
+    tasks.push(Task::Decomposed { corner: 0 });
+    let column = &cells[PROJECT_CELLS.iter().position(|c| *c == COLUMN_CELL).expect("the column is a project cell")];
+    let column_latch = column_latch(column, &cells[PROJECT_CELLS.iter().position(|c| *c == LATCH_CELL).expect("the latch is a project cell")])?;
+    let column_bits = column.bits as f64;
+    let latch_pins = netlist::read_subckt(&column_latch.netlist, LATCH_CELL)?;
+    let spine_loads =
+        (column_bits * hand::net_capacitance(&latch_pins, "P")?.capacitance(), column_bits * hand::net_capacitance(&latch_pins, "PB")?.capacitance());
+    let generator = options.schematics.join(format!("{GENERATOR_CELL}.spice"));
+    let setup = Setup { models, corners, cells, out: options.out.clone(), generator, spine_loads, column_latch };
     let outcomes = run_tasks(&setup, &tasks);
     let failures: Vec<String> = outcomes.iter().filter_map(|o| o.as_ref().err().map(|e| e.0.clone())).collect();
     if !failures.is_empty() {
@@ -277,6 +321,7 @@ pub fn run(options: &Options) -> Result<()> {
     let mut holds = BTreeMap::new();
     let mut energies: BTreeMap<(usize, usize), BTreeMap<&str, Energy>> = BTreeMap::new();
     let mut leakages = BTreeMap::new();
+    let mut decomposed = BTreeMap::new();
     for (task, outcome) in tasks.iter().zip(outcomes) {
         match (task, outcome) {
             (Task::Delay { cell, corner }, Outcome::Delay(d)) => {
@@ -296,6 +341,9 @@ pub fn run(options: &Options) -> Result<()> {
             }
             (Task::Leakage { cell, corner }, Outcome::Leakage(low, high)) => {
                 leakages.insert((*corner, *cell), (low, high));
+            }
+            (Task::Decomposed { corner }, Outcome::Decomposed(generated, delay)) => {
+                decomposed.insert(*corner, (generated, delay));
             }
             _ => fail!("a measurement returned the wrong kind of result"),
         }
@@ -404,6 +452,19 @@ pub fn run(options: &Options) -> Result<()> {
         });
     }
     checks.push(least_check(&references[0], &searches, kit, &setup.corners[0]));
+    let Some((generated, latch_delay)) = decomposed.get(&0) else {
+        fail!("the column's generator was not measured alone");
+    };
+    let column_delay = figures[&(0, column_index)].delay;
+    let what = format!(
+        "`{COLUMN_CELL}` bit 0 `CLK` to `Q`, `Q` rising and falling, at `{}`, against `{LATCH_CELL}` alone driven by the `P` and `PB` that `{GENERATOR_CELL}` alone makes into {:.1} fF and {:.1} fF ({:.1} ps from `CLK` to `P`, {:.1} ps wide)",
+        setup.corners[0].name,
+        setup.spine_loads.0 * 1e15,
+        setup.spine_loads.1 * 1e15,
+        generated.delay * 1e12,
+        generated.width * 1e12
+    );
+    checks.push(pair_check("column_delay_pair".to_string(), what, (column_delay.rise, column_delay.fall), (latch_delay.rise, latch_delay.fall)));
     let listed = listed_misses(&options.pending)?;
     for check in &checks {
         let outcome = if check.agrees {
@@ -440,6 +501,14 @@ pub fn run(options: &Options) -> Result<()> {
     println!("compare: wrote {}", options.report.display());
 
     judge(&checks, &listed, &options.pending)
+}
+
+/// The latch schematic that a column schematic includes, or else the latch that the page measures, which is extracted as the column is.
+fn column_latch(column: &Cell, latch: &Cell) -> Result<Cell> {
+    match column.netlists.iter().find(|p| p.file_stem().is_some_and(|s| s == LATCH_CELL)) {
+        Some(path) => Cell::new(LATCH_CELL, path),
+        None => Ok(latch.clone()),
+    }
 }
 
 /// Slews in whole femtoseconds and the load in whole attofarads, so that equal points compare equal.
@@ -691,6 +760,30 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             println!("compare: {} {} energy, pattern {bits}: {:.2} fJ per cycle from VDD, {}", corner.name, cell.name, energy.supply * 1e15, pins.join(", "));
             Ok(Outcome::Energy(energy))
         }
+        Task::Decomposed { corner } => {
+            let corner = &setup.corners[corner];
+            let base = setup.out.join(&corner.name).join(COLUMN_CELL);
+            let folder = base.join("generator_alone");
+            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, setup.spine_loads, bench::CLOCK_HIGH)?;
+            let place = |e: Error| Error(format!("{GENERATOR_CELL} alone at {}: {e}", corner.name));
+            let generated = bench::read_generated(&deck.run(&setup.models, &folder)?, bench::CLOCK_HIGH).map_err(place)?;
+            let record = folder.join(bench::PULSE_RECORD);
+            let text = std::fs::read_to_string(&record).map_err(|e| Error(format!("{}: {e}", record.display())))?;
+            let wave = bench::read_pulse_record(&text).map_err(|e| Error(format!("{}: {e}", record.display())))?;
+            let deck = bench::replayed_delay_deck(&setup.column_latch, corner, (bench::SLEW, bench::LOAD), &wave)?;
+            let delay = bench::read_delay(&deck.run(&setup.models, &base.join("latch_at_recorded_pulse"))?)
+                .map_err(|e| Error(format!("{LATCH_CELL} at the recorded pulse at {}: {e}", corner.name)))?;
+            println!(
+                "compare: {} {GENERATOR_CELL} alone: P {:.1} ps after CLK, {:.1} ps wide, {:.1} ps edge; {LATCH_CELL} at that pulse: Q rising {:.1} ps, Q falling {:.1} ps after CLK",
+                corner.name,
+                generated.delay * 1e12,
+                generated.width * 1e12,
+                generated.slew * 1e12,
+                delay.rise * 1e12,
+                delay.fall * 1e12
+            );
+            Ok(Outcome::Decomposed(generated, delay))
+        }
         Task::Leakage { cell, corner } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
             let base = setup.out.join(&corner.name).join(&cell.name);
@@ -913,6 +1006,7 @@ impl Report<'_> {
         lines.push(
             "| Column energy and leakage | the whole column's figure divided by eight, the pulse generator included. \
              The rows at 0% activity are the generator's share, a run with the same `CLK` and the data held, which charges the generator's own nets, the `P` and `PB` spines and every latch's clock gates. \
+             A latch whose data are held draws only leakage from `VDD` (the 0% row of `aglet_pulse_latch_1`), so that run counts no latch's own energy. \
              The latches' own share at an activity is the difference between its row and the row at 0%. |"
                 .to_string(),
         );
@@ -1056,6 +1150,13 @@ impl Report<'_> {
             clocked.join(", "),
             inner_total * 1e15,
             self.column_hand.nets.iter().map(ClockNet::capacitance).sum::<f64>() * 1e15
+        ));
+        lines.push(String::new());
+        lines.push(format!(
+            "The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. \
+             `{GENERATOR_CELL}` is simulated alone from its schematic, with `P` and `PB` loaded by eight times the pin capacitance of `{LATCH_CELL}` by hand, and its `P` and `PB` are recorded. \
+             `{LATCH_CELL}`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. \
+             The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails."
         ));
         lines.push(String::new());
         lines.push(format!(
