@@ -2,7 +2,7 @@
 
 use crate::error::{Error, Result};
 use crate::fail;
-use crate::netlist::{number, subckt_ports};
+use crate::netlist::{number, subckt_ports, with_subcircuits};
 use crate::spice::{seconds, trim, Analysis, Corner, Deck, Values};
 use std::path::{Path, PathBuf};
 
@@ -25,9 +25,18 @@ pub const HOLD_STEPS: usize = 6_000;
 pub const OPERATING_ITERATIONS: usize = 200;
 
 const FIRST_EDGE: f64 = 0.2e-9;
-const CLOCK_HIGH: f64 = 0.4e-9;
+/// `CLK` stays high this long in the delay, search, hold and state benches.
+pub const CLOCK_HIGH: f64 = 0.4e-9;
 /// The search watches Q this long after the later of D and the clock.
 const SEARCH_WINDOW: f64 = 1.5e-9;
+/// The generator alone is watched this long after `CLK` falls.
+const GENERATOR_WINDOW: f64 = 0.6e-9;
+/// Captures of the delay deck come this far apart.
+const DELAY_PERIOD: f64 = 1e-9;
+/// A replayed pulse starts this long before its `CLK` edge.
+const REPLAY_BEFORE: f64 = 0.1e-9;
+/// The file in which the generator deck records `P` and `PB`.
+pub const PULSE_RECORD: &str = "pulse.txt";
 /// The hold bench sets D up this long before the opening edge, or before its own change if that comes earlier.
 const HOLD_SETUP: f64 = 0.6e-9;
 /// A D change disturbs the capture if it delays Q by more than this share of the undisturbed clock to Q.
@@ -46,18 +55,43 @@ pub struct Cell {
     pub name: String,
     pub drive: Drive,
     pub netlist: PathBuf,
+    /// The netlist and the files of the subcircuits below it, as a deck includes them.
+    pub netlists: Vec<PathBuf>,
     pub ports: Vec<String>,
+    /// The output that the benches measure, `Q`, or `Q0` of a column.
+    pub output: String,
+    /// Bits in the cell, 8 for an eight-bit column, by which its energy and leakage are divided.
+    pub bits: usize,
+}
+
+/// The outputs `Q0`, `Q1` and on of a column, in order, or none. A gap in the numbering fails.
+fn column_outputs(ports: &[String]) -> Result<usize> {
+    let numbered: Vec<usize> = ports.iter().filter_map(|p| p.strip_prefix('Q')).filter_map(|n| n.parse::<usize>().ok()).collect();
+    for k in 0..numbered.len() {
+        if !numbered.contains(&k) {
+            fail!("the outputs Q0 to Q{} of a column lack Q{k}", numbered.len() - 1);
+        }
+    }
+    Ok(numbered.len())
 }
 
 impl Cell {
-    /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there.
+    /// A cell from the `.subckt` line of its netlist. Every port of its drive must be there, and a column's first output stands for `Q`.
     pub fn new(name: &str, netlist: &Path) -> Result<Cell> {
+        let place = |e: Error| Error(format!("{}: {e}", netlist.display()));
         let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
-        let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+        let ports = subckt_ports(&text, name).map_err(place)?;
         let drive = if ports.iter().any(|p| p == "P") { Drive::Pulse } else { Drive::Clock };
+        let bits = column_outputs(&ports).map_err(place)?;
+        let output = match (ports.iter().any(|p| p == "Q"), bits) {
+            (true, 0) => "Q".to_string(),
+            (false, b) if b > 1 => "Q0".to_string(),
+            (true, _) => fail!("{}: {name} has both Q and numbered outputs", netlist.display()),
+            (false, _) => fail!("{}: {name} has no port Q and no outputs Q0 and Q1", netlist.display()),
+        };
         let needed: &[&str] = match drive {
-            Drive::Clock => &["D", "CLK", "Q", "VDD", "VSS"],
-            Drive::Pulse => &["D", "P", "PB", "Q", "VDD", "VSS"],
+            Drive::Clock => &["D", "CLK", "VDD", "VSS"],
+            Drive::Pulse => &["D", "P", "PB", "VDD", "VSS"],
         };
         for port in needed {
             if !ports.iter().any(|p| p == port) {
@@ -65,7 +99,16 @@ impl Cell {
             }
         }
         let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
-        Ok(Cell { name: name.to_string(), drive, netlist, ports })
+        let netlists = with_subcircuits(&netlist, name)?;
+        Ok(Cell { name: name.to_string(), drive, netlist, netlists, ports, output, bits: bits.max(1) })
+    }
+
+    /// A load on every output of copy `tag`.
+    pub fn loads(&self, tag: &str, load: f64) -> Vec<String> {
+        let farads = trim(load * 1e15, 4);
+        let mut lines = vec![format!("cload_{tag} q_{tag} 0 {farads}f")];
+        lines.extend((1..self.bits).map(|k| format!("cload{k}_{tag} q{k}_{tag} 0 {farads}f")));
+        lines
     }
 
     /// An instance of copy `tag`, with `RESET_B` tied to its supply.
@@ -74,7 +117,8 @@ impl Cell {
         for port in &self.ports {
             words.push(match port.as_str() {
                 "D" => format!("d_{tag}"),
-                "Q" => format!("q_{tag}"),
+                port if port == self.output => format!("q_{tag}"),
+                port if port.starts_with('Q') && port[1..].parse::<usize>().is_ok() => format!("q{}_{tag}", &port[1..]),
                 "CLK" => "clk".to_string(),
                 "P" => "p".to_string(),
                 "PB" => "pb".to_string(),
@@ -146,6 +190,39 @@ fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) ->
     })
 }
 
+/// `P` and `PB` sources that replay a recorded pulse at each event, its time origin on the event.
+/// Each copy keeps the record from `REPLAY_BEFORE` before its origin to one period of the delay deck after it.
+fn replayed_sources(events: &[f64], wave: &[(f64, f64, f64)]) -> Result<Vec<String>> {
+    let mut p = Vec::new();
+    let mut pb = Vec::new();
+    for &event in events {
+        for &(time, vp, vpb) in wave {
+            // A femtosecond of guard keeps a point on the window's end, shifted in floating point, off the next copy's first point.
+            if time < -REPLAY_BEFORE - 1e-15 || time >= DELAY_PERIOD - REPLAY_BEFORE - 1e-15 {
+                continue;
+            }
+            let at = event + time;
+            if p.last().is_some_and(|&(last, _)| at <= last) {
+                fail!("the recorded pulse goes back in time at {:.3} ps", time * 1e12);
+            }
+            p.push((at, vp));
+            pb.push((at, vpb));
+        }
+    }
+    let Some(&(first, _)) = p.first() else {
+        fail!("the recorded pulse holds no point");
+    };
+    if first <= 0.0 {
+        fail!("the first replayed point lies at {:.1} ps, not after time zero", first * 1e12);
+    }
+    let points = |list: &[(f64, f64)], start: f64| {
+        let mut words = vec![format!("0 {}", trim(start, 4))];
+        words.extend(list.iter().map(|&(t, v)| format!("{} {}", seconds(t), trim(v, 4))));
+        format!("pwl({})", words.join(" "))
+    };
+    Ok(vec![format!("vp p 0 {}", points(&p, p[0].1)), format!("vpb pb 0 {}", points(&pb, pb[0].1))])
+}
+
 /// Each clock pin with the name of its source.
 pub fn clock_pins(cell: &Cell) -> &'static [(&'static str, &'static str)] {
     match cell.drive {
@@ -174,15 +251,36 @@ pub struct Delay {
 
 /// Q rises on the second capture and falls on the third, each from a settled state.
 pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result<Deck> {
+    let events = delay_events();
+    let sources = clock_sources(cell, corner.vdd, &events, CLOCK_HIGH, slew_load.0 / 0.6)?;
+    delay_deck_with(cell, corner, slew_load, sources)
+}
+
+/// The delay deck of a pulsed cell whose `P` and `PB` replay a pulse recorded from a generator, so its delays run from the generator's `CLK` edge.
+pub fn replayed_delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64), wave: &[(f64, f64, f64)]) -> Result<Deck> {
+    if cell.drive != Drive::Pulse {
+        fail!("{} has no P and PB to replay a pulse on", cell.name);
+    }
+    let sources = replayed_sources(&delay_events(), wave)?;
+    let mut deck = delay_deck_with(cell, corner, slew_load, sources)?;
+    deck.title = format!("aglet compare delay of {} at a recorded pulse", cell.name);
+    Ok(deck)
+}
+
+fn delay_events() -> [f64; 3] {
+    [FIRST_EDGE, FIRST_EDGE + DELAY_PERIOD, FIRST_EDGE + 2.0 * DELAY_PERIOD]
+}
+
+fn delay_deck_with(cell: &Cell, corner: &Corner, slew_load: (f64, f64), sources: Vec<String>) -> Result<Deck> {
     let (slew, load) = slew_load;
     let vdd = corner.vdd;
-    let events = [FIRST_EDGE, FIRST_EDGE + 1e-9, FIRST_EDGE + 2e-9];
+    let events = delay_events();
     let ramp = slew / 0.6;
     let mut circuit = supplies(vdd, &["a"]);
-    circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp)?);
+    circuit.extend(sources);
     circuit.push(format!("vd_a d_a 0 {}", pwl(0.0, &[(events[1] - 0.4e-9, vdd), (events[2] - 0.4e-9, 0.0)], ramp)?));
     circuit.push(cell.instance("a")?);
-    circuit.push(format!("cload_a q_a 0 {}f", trim(load * 1e15, 4)));
+    circuit.extend(cell.loads("a", load));
 
     let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
     let after_rise = seconds(events[1] - 0.1e-9);
@@ -202,13 +300,128 @@ pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result
     Ok(Deck {
         title: format!("aglet compare delay of {}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop: events[2] + 0.8e-9, step_limit: DELAY_STEPS },
         control,
         required: ["clock_to_q_rise", "clock_to_q_fall", "transition_rise", "transition_fall"].map(String::from).to_vec(),
         optional: vec![],
     })
+}
+
+/// The pulse that a generator makes from one `CLK` edge, each time at 50% and each slew from 20% to 80% of its opening edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Generated {
+    /// From `CLK` rising to `P` rising.
+    pub delay: f64,
+    pub width: f64,
+    pub slew: f64,
+    /// From `CLK` rising to `PB` falling.
+    pub pb_delay: f64,
+    pub pb_width: f64,
+    pub pb_slew: f64,
+}
+
+/// A pulse generator alone (`CLK P PB VDD VSS`), its `P` and `PB` loaded by lumped capacitances, from one `CLK` edge that stays high for `clock_high`.
+pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, f64), clock_high: f64) -> Result<Deck> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let mut words = vec!["x_g".to_string()];
+    for port in &ports {
+        words.push(match port.as_str() {
+            "CLK" => "clk".to_string(),
+            "P" => "p".to_string(),
+            "PB" => "pb".to_string(),
+            "VDD" => "vdd_a".to_string(),
+            "VSS" => "vss".to_string(),
+            other => fail!("{}: no bench connection for port {other} of {name}", netlist.display()),
+        });
+    }
+    words.push(name.to_string());
+    let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
+    let vdd = corner.vdd;
+    let mut circuit = supplies(vdd, &["a"]);
+    circuit.push(format!("vclk clk 0 {}", pwl(0.0, &[(FIRST_EDGE, vdd), (FIRST_EDGE + clock_high, 0.0)], ramp())?));
+    circuit.push(words.join(" "));
+    circuit.push(format!("cload_p p 0 {}f", trim(loads.0 * 1e15, 4)));
+    circuit.push(format!("cload_pb pb 0 {}f", trim(loads.1 * 1e15, 4)));
+    let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
+    let after = seconds(FIRST_EDGE - 0.1e-9);
+    let control = vec![
+        format!("meas tran p_rise when v(p)={half} rise=1 td={after}"),
+        format!("meas tran p_fall when v(p)={half} fall=1 td={after}"),
+        format!("meas tran p_low when v(p)={low} rise=1 td={after}"),
+        format!("meas tran p_high when v(p)={high} rise=1 td={after}"),
+        format!("meas tran pb_fall when v(pb)={half} fall=1 td={after}"),
+        format!("meas tran pb_rise when v(pb)={half} rise=1 td={after}"),
+        format!("meas tran pb_high when v(pb)={high} fall=1 td={after}"),
+        format!("meas tran pb_low when v(pb)={low} fall=1 td={after}"),
+        format!("let generator_delay = p_rise - {}", number_text(FIRST_EDGE)),
+        "let pulse_width = p_fall - p_rise".to_string(),
+        "let pulse_slew = p_high - p_low".to_string(),
+        format!("let complement_delay = pb_fall - {}", number_text(FIRST_EDGE)),
+        "let complement_width = pb_rise - pb_fall".to_string(),
+        "let complement_slew = pb_low - pb_high".to_string(),
+        "set wr_singlescale".to_string(),
+        format!("wrdata {PULSE_RECORD} v(p) v(pb)"),
+    ];
+    Ok(Deck {
+        title: format!("aglet compare pulse of {name}"),
+        corner: corner.clone(),
+        netlists: vec![netlist],
+        circuit,
+        analysis: Analysis::Transient { stop: FIRST_EDGE + clock_high + GENERATOR_WINDOW, step_limit: DELAY_STEPS },
+        control,
+        required: ["generator_delay", "pulse_width", "pulse_slew", "complement_delay", "complement_width", "complement_slew"].map(String::from).to_vec(),
+        optional: vec![],
+    })
+}
+
+/// The generated pulse on `P` and `PB`. Every time must be positive and come before the deck's end.
+pub fn read_generated(values: &Values, clock_high: f64) -> Result<Generated> {
+    let read = |name: &str| values[name];
+    let generated = Generated {
+        delay: read("generator_delay"),
+        width: read("pulse_width"),
+        slew: read("pulse_slew"),
+        pb_delay: read("complement_delay"),
+        pb_width: read("complement_width"),
+        pb_slew: read("complement_slew"),
+    };
+    let limit = clock_high + GENERATOR_WINDOW;
+    for (name, value) in [
+        ("P delay", generated.delay),
+        ("P width", generated.width),
+        ("P slew", generated.slew),
+        ("PB delay", generated.pb_delay),
+        ("PB width", generated.pb_width),
+        ("PB slew", generated.pb_slew),
+    ] {
+        if !(value > 0.0 && value < limit) {
+            fail!("{name} of {:.1} ps lies outside the run of {:.1} ps", value * 1e12, limit * 1e12);
+        }
+    }
+    Ok(generated)
+}
+
+/// The recorded pulse as time from the generator's `CLK` edge, `P` and `PB`, from the lines of time, `P` and `PB` that `wrdata` writes.
+pub fn read_pulse_record(text: &str) -> Result<Vec<(f64, f64, f64)>> {
+    let mut wave: Vec<(f64, f64, f64)> = Vec::new();
+    for line in text.lines().map(str::trim).filter(|l| !l.is_empty()) {
+        let numbers: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite()).collect();
+        if numbers.len() != 3 || line.split_whitespace().count() != 3 {
+            fail!("recorded pulse line '{line}' is garbled");
+        }
+        let time = numbers[0] - FIRST_EDGE;
+        if wave.last().is_some_and(|&(last, _, _)| time <= last) {
+            fail!("recorded pulse line '{line}' goes back in time");
+        }
+        wave.push((time, numbers[1], numbers[2]));
+    }
+    if wave.len() < 2 {
+        fail!("the recorded pulse has fewer than two points");
+    }
+    Ok(wave)
 }
 
 pub fn read_delay(values: &Values) -> Result<Delay> {
@@ -245,7 +458,7 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
         let d_time = capture - offset;
         circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], stimulus.data_slew / 0.6)?));
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
+        circuit.extend(cell.loads(tag, stimulus.load));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(FIRST_EDGE + 0.5e-9)));
         control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
         control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
@@ -253,7 +466,7 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
     Ok(Deck {
         title: format!("aglet compare D to Q of {}, D {direction} {:.1} ps before {}", cell.name, offset * 1e12, cell.clock_name()),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: SEARCH_STEPS },
         control,
@@ -297,7 +510,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimul
     let mut control = Vec::new();
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(stimulus.load * 1e15, 4)));
+        circuit.extend(cell.loads(tag, stimulus.load));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {toward}=1 td={after}"));
         control.push(format!("meas tran back_{tag} when v(q_{tag})={half} {away}=1 td={after}"));
         control.push(format!("let clock_to_q_{tag} = when_{tag} - {}", number_text(capture)));
@@ -308,7 +521,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimul
     Ok(Deck {
         title: format!("aglet compare hold of {}, D {direction} {:.1} ps after {}", cell.name, offset * 1e12, cell.clock_name()),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: HOLD_STEPS },
         control,
@@ -380,7 +593,7 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
     circuit.extend(clock_sources(cell, vdd, &events, PERIOD / 2.0, ramp())?);
     circuit.push(format!("vd_a d_a 0 {}", pwl(level(sequence[0]), &edges, ramp())?));
     circuit.push(cell.instance("a")?);
-    circuit.push(format!("cload_a q_a 0 {}f", trim(LOAD * 1e15, 4)));
+    circuit.extend(cell.loads("a", LOAD));
 
     // A clock source takes back on its falling edge what it gave on its rising one, so only the current that it sources counts.
     let start = events[1] - 0.25e-9;
@@ -402,7 +615,7 @@ pub fn energy_deck(cell: &Cell, corner: &Corner, pattern: &str) -> Result<Deck> 
     Ok(Deck {
         title: format!("aglet compare energy of {}, pattern {pattern}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
         analysis: Analysis::Transient { stop, step_limit: ENERGY_STEPS },
         control,
@@ -429,6 +642,12 @@ impl Energy {
 
     pub fn pin(&self, name: &str) -> Option<f64> {
         self.pins.iter().find(|(pin, _)| pin == name).map(|(_, energy)| *energy)
+    }
+
+    /// The share of one bit of a cell with `bits` bits.
+    pub fn per_bit(&self, bits: usize) -> Energy {
+        let share = 1.0 / bits.max(1) as f64;
+        Energy { supply: self.supply * share, pins: self.pins.iter().map(|(pin, energy)| (pin.clone(), energy * share)).collect() }
     }
 
     /// The mean of two runs, pin by pin.
@@ -485,23 +704,24 @@ pub fn activity(pattern: &str) -> Result<f64> {
     Ok(changes as f64 / bits.len() as f64)
 }
 
-/// Copy a stores a 0 and copy b a 1, each on its own supply. The deck writes every node voltage at its end for the operating point.
+/// Copy a stores a 0 and copy b a 1 in every bit, each on its own supply, a column by one capture per bit. The deck writes every node voltage at its end for the operating point.
 pub fn state_deck(cell: &Cell, corner: &Corner) -> Result<Deck> {
     let vdd = corner.vdd;
+    let events: Vec<f64> = (0..cell.bits).map(|k| FIRST_EDGE + k as f64 * 1e-9).collect();
     let mut circuit = supplies(vdd, &["a", "b"]);
-    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE], CLOCK_HIGH, ramp())?);
+    circuit.extend(clock_sources(cell, vdd, &events, CLOCK_HIGH, ramp())?);
     circuit.push("vd_a d_a 0 0".to_string());
     circuit.push(format!("vd_b d_b 0 {}", trim(vdd, 4)));
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
-        circuit.push(format!("cload_{tag} q_{tag} 0 {}f", trim(LOAD * 1e15, 4)));
+        circuit.extend(cell.loads(tag, LOAD));
     }
     Ok(Deck {
         title: format!("aglet compare stored states of {}", cell.name),
         corner: corner.clone(),
-        netlists: vec![cell.netlist.clone()],
+        netlists: cell.netlists.clone(),
         circuit,
-        analysis: Analysis::Transient { stop: FIRST_EDGE + 1.8e-9, step_limit: STATE_STEPS },
+        analysis: Analysis::Transient { stop: events[events.len() - 1] + 1.8e-9, step_limit: STATE_STEPS * cell.bits },
         control: vec!["wrnodev nodes.txt".to_string()],
         required: vec![],
         optional: vec![],
