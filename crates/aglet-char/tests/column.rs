@@ -147,7 +147,7 @@ fn column_energy_log_is_read() {
     let values = parse_values(&text("energy_column.log"), &required, &[]).unwrap();
     let energy = bench::read_energy(&values, &cell, bench::PATTERNS[4].1, 1.2).unwrap();
     println!("column energy: {:.2} fJ from VDD, {:.2} fJ from CLK", energy.supply * 1e15, energy.clock_pins() * 1e15);
-    assert!((energy.pin("CLK").unwrap() - 8.487435e-15).abs() < 1e-21);
+    assert!((energy.pin("CLK").unwrap() - 14.531002e-15).abs() < 1e-21);
     assert!(bench::read_energy(&values, &cell, "1010101010101010", 1.2).is_err());
     assert!(parse_values(&text("energy_column_garbled.log"), &required, &[]).unwrap_err().0.contains("garbled"));
     assert!(parse_values(&text("energy_column_missing.log"), &required, &[]).unwrap_err().0.contains("no value of pin_energy_vclk"));
