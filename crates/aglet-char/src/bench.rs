@@ -25,6 +25,9 @@ pub const HOLD_STEPS: usize = 6_000;
 pub const OPERATING_ITERATIONS: usize = 200;
 
 const FIRST_EDGE: f64 = 0.2e-9;
+/// Q is watched from here on, after the first edge has set the state and before D first moves; a pulsed column bit
+/// at the slow corner needs about 0.5 ns from its clock to Q.
+const WATCH_FROM: f64 = FIRST_EDGE + 0.6e-9;
 /// `CLK` stays high this long in the delay, search, hold and state benches.
 pub const CLOCK_HIGH: f64 = 0.4e-9;
 /// The search watches Q this long after the later of D and the clock.
@@ -459,7 +462,7 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
         circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], stimulus.data_slew / 0.6)?));
         circuit.push(cell.instance(tag)?);
         circuit.extend(cell.loads(tag, stimulus.load));
-        control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(FIRST_EDGE + 0.5e-9)));
+        control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(WATCH_FROM)));
         control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
         control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
     }
@@ -506,7 +509,7 @@ pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimul
     circuit.push(format!("vd_b d_b 0 {}", pwl(changed, &[(set, captured)], data_ramp)?));
     let half = trim(0.5 * vdd, 4);
     let (toward, away) = if rising { ("fall", "rise") } else { ("rise", "fall") };
-    let after = seconds(FIRST_EDGE + 0.5e-9);
+    let after = seconds(WATCH_FROM);
     let mut control = Vec::new();
     for tag in ["a", "b"] {
         circuit.push(cell.instance(tag)?);
