@@ -135,12 +135,45 @@ pub fn clock_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: f6
     Ok(HandEnergy { nets, energy })
 }
 
-/// V^2 times the capacitance of a clock pin, the energy that a driver spends on it each cycle.
+/// Nets that an always-on pass device (an NMOS with its gate on `vdd` or a PMOS with its gate on `vss`) joins to `net`,
+/// directly or through others; the driver of `net` charges them too.
+pub fn passed_nets(cell: &Subckt, net: &str, vdd: &str, vss: &str) -> BTreeSet<String> {
+    let on = |t: &Transistor| if t.is_pmos() { t.gate == vss } else { t.gate == vdd };
+    let mut found = BTreeSet::new();
+    let mut reached = vec![net.to_string()];
+    while let Some(from) = reached.pop() {
+        for t in cell.transistors.iter().filter(|t| on(t)) {
+            let other = if t.drain == from {
+                &t.source
+            } else if t.source == from {
+                &t.drain
+            } else {
+                continue;
+            };
+            if other != net && other != vdd && other != vss && found.insert(other.clone()) {
+                reached.push(other.clone());
+            }
+        }
+    }
+    found
+}
+
+/// V^2 times the capacitance of a clock pin, and of the nets that always-on pass devices join to it, the energy that a
+/// driver spends on it each cycle.
 pub fn pin_energy(cell: &Subckt, pin: &str, supply: f64) -> Result<(ClockNet, f64)> {
     if !cell.ports.iter().any(|port| port == pin) {
         fail!("{}: no pin {pin}", cell.name);
     }
-    let net = net_capacitance(cell, pin)?;
+    let mut net = net_capacitance(cell, pin)?;
+    let rails = |name: &str| cell.ports.iter().find(|p| p.eq_ignore_ascii_case(name)).cloned();
+    if let (Some(vdd), Some(vss)) = (rails("VDD"), rails("VSS")) {
+        for passed in passed_nets(cell, pin, &vdd, &vss) {
+            let extra = net_capacitance(cell, &passed)?;
+            net.gates += extra.gates;
+            net.diffusion += extra.diffusion;
+            net.wiring += extra.wiring;
+        }
+    }
     let energy = supply * supply * net.capacitance();
     Ok((net, energy))
 }
@@ -149,6 +182,10 @@ pub fn pin_energy(cell: &Subckt, pin: &str, supply: f64) -> Result<(ClockNet, f6
 /// A gate is a group of transistors joined through their channels. Only a net that drives a gate or leaves the cell counts, so the inner node of a series stack, which swings only part of the way, does not.
 pub fn clocked_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<BTreeSet<String>> {
     let rail = |net: &str| net == vdd || net == vss;
+
+    // nets behind always-on pass devices from the clock are the clock source's load, not the supply's
+    let passed = passed_nets(cell, clock, vdd, vss);
+    let inputs: BTreeSet<String> = passed.iter().cloned().chain([clock.to_string()]).collect();
 
     // channel-connected groups, by union of drain and source
     let mut group: BTreeMap<String, usize> = BTreeMap::new();
@@ -163,7 +200,7 @@ pub fn clocked_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<
     for t in &cell.transistors {
         let mut ends = Vec::new();
         for net in [&t.drain, &t.source] {
-            if rail(net) || net == clock {
+            if rail(net) || inputs.contains(net) {
                 continue;
             }
             let next = parent.len();
@@ -186,7 +223,7 @@ pub fn clocked_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<
 
     // grow the set of clocked nets to a fixed point
     let gates: BTreeSet<&str> = cell.transistors.iter().map(|t| t.gate.as_str()).collect();
-    let mut clocked = BTreeSet::from([clock.to_string()]);
+    let mut clocked: BTreeSet<String> = inputs.iter().cloned().chain([vdd.to_string(), vss.to_string()]).collect();
     loop {
         let mut grown = false;
         for nets in members.values() {
@@ -207,7 +244,7 @@ pub fn clocked_nets(cell: &Subckt, clock: &str, vdd: &str, vss: &str) -> Result<
             break;
         }
     }
-    clocked.remove(clock);
+    clocked.retain(|net| !inputs.contains(net) && !rail(net));
     if clocked.is_empty() {
         fail!("{}: the clock input {clock} drives no gate", cell.name);
     }
@@ -222,4 +259,43 @@ pub fn clocked_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: 
     }
     let energy = supply * supply * nets.iter().map(ClockNet::capacitance).sum::<f64>();
     Ok(HandEnergy { nets, energy })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse_subckt;
+
+    // CLK through an always-on transmission gate to clk_t, which drives an inverter; CLK also drives an inverter of its own
+    const PASSED: &str = ".subckt gate CLK Y Z VDD VSS
+XN1 CLK VDD clk_t VSS sg13_lv_nmos w=0.5u l=0.13u
+XP1 CLK VSS clk_t VDD sg13_lv_pmos w=0.5u l=0.13u
+XN2 Y clk_t VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2 Y clk_t VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN3 Z CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP3 Z CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+C1 clk_t VSS 2f
+C2 Y VSS 1f
+C3 Z VSS 1f
+.ends
+";
+
+    #[test]
+    fn always_on_pass_devices_join_their_far_net_to_the_pin() {
+        let cell = parse_subckt(PASSED, "gate").unwrap();
+        assert_eq!(passed_nets(&cell, "CLK", "VDD", "VSS"), BTreeSet::from(["clk_t".to_string()]));
+        let (alone, _) =
+            pin_energy(&parse_subckt(&PASSED.replace("VDD clk_t VSS", "Y clk_t VSS").replace("VSS clk_t VDD", "Y clk_t VDD"), "gate").unwrap(), "CLK", 1.2)
+                .unwrap();
+        let (joined, _) = pin_energy(&cell, "CLK", 1.2).unwrap();
+        assert!((joined.wiring - 2e-15).abs() < 1e-21 && alone.wiring == 0.0, "{joined:?} {alone:?}");
+        assert!(joined.gates > alone.gates);
+    }
+
+    #[test]
+    fn nets_behind_a_pass_gate_follow_the_clock_but_belong_to_its_source() {
+        let cell = parse_subckt(PASSED, "gate").unwrap();
+        let nets = clocked_nets(&cell, "CLK", "VDD", "VSS").unwrap();
+        assert_eq!(nets, BTreeSet::from(["Y".to_string(), "Z".to_string()]));
+    }
 }
