@@ -19,7 +19,7 @@ Ordinary operation
      - high
      - A clocked keeper holds until ``PB`` falls, so a ``PB`` that lags ``P`` by tens of picoseconds closes the capture window, while benches driven by exact complements pass.
      - ``P`` and ``PB`` come from matched paths of one pulse generator, and the skew at the first and last latch is a specification row at every corner.
-     - ``pulse_skew`` in the locked limits, on the ``pulse`` bench of the extracted column (not built yet, ``aglet:spec:pulse_skew`` pending).
+     - ``pulse_skew`` in the locked limits, measured by the ``pulse`` bench (``aglet pulse-bench``) at the first and last bit of the extracted ``aglet_sipo_pulsed`` at every corner, on both edges. The generator's own rows ``pulse_gen_skew_open`` and ``pulse_gen_skew_close`` hold it into eight extracted latches. The transmission gates in front of the generator's NAND give the ``P`` path the delay of the inverter that the ``PB`` path has in front of its NOR.
    * - O2
      - high
      - A cut in the delay chain turns ``P`` into a copy of the clock, which an ideal-pulse capture check can't see.
@@ -29,12 +29,12 @@ Ordinary operation
      - medium
      - The pulse generator's outputs are constant in every steady state, so no Liberty function fits both the logic check and a ``CLK`` to ``P`` arc.
      - The generator is signed off by its own bench with binding rows, and its Liberty and Verilog carry only the static function.
-     - The generator's ``bench`` and ``reason`` entries in ``signoff/aglet.toml``, with the cell (``cell:aglet_pulse_gen`` pending).
+     - ``aglet_pulse_gen`` in ``signoff/aglet.toml`` with ``bench = "pulse_gen"`` and its ``reason``, and the binding rows ``pulse_gen_capture_room``, ``pulse_gen_race_room``, ``pulse_gen_height``, ``pulse_gen_skew_open`` and ``pulse_gen_skew_close`` at every corner. The room rows take the corner's limits from ``char/window.toml`` through ``aglet window-room``. ``cells/aglet_pulse_gen.v`` holds only ``P = 0`` and ``PB = 1``.
    * - O4
      - medium
      - Bridging every spine through every slice joins a driver's input to its output, and pins of two stacked row cells on one track short across the row boundary.
      - Spine segments stop 0.355 um short of both edges, and the column assembler bridges a track only where both slices carry the same net.
-     - The spine gap: the Rust tests ``edge_gap_is_the_grid_pad_and_a_metal2_space``, ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: the column assembler (``column:sipo_pulsed`` pending).
+     - The spine gap: the Rust tests ``edge_gap_is_the_grid_pad_and_a_metal2_space``, ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, and the ``abutment`` check of ``signoff run`` on stacked rows. The bridging rule: ``aglet column`` bridges a spine only where both rows carry the same net and a driver breaks the spines that its column file names, with the Rust tests ``spines_bridged_only_where_both_sides_carry_one_net``, ``spine_driven_twice_stops_with_its_line`` and ``drivers_must_match_their_slices``, and ``lvs`` of ``aglet_sipo_pulsed`` against its hand-written schematic.
    * - O5
      - medium
      - The kit's power grid reaches only Metal1 and the top metals, so the columns' Metal4 pins meet none of it.
