@@ -69,7 +69,8 @@ fn body(text: &str, name: &str) -> Result<Vec<Vec<String>>> {
 }
 
 /// The P and PB nodes at bit `bit` of the column: the gates of the bit's input transmission gate in a flat
-/// netlist, or the column's own P and PB where the netlist keeps each latch as an instance.
+/// netlist, or the column's own P and PB where the netlist keeps each latch as an instance. A net that the extraction
+/// splits into pieces with wire resistance keeps its name before `__` on every piece.
 pub fn pins(text: &str, bit: usize) -> Result<Pins> {
     let lines = body(text, COLUMN)?;
     let instance = format!("xbit{bit}");
@@ -87,12 +88,10 @@ pub fn pins(text: &str, bit: usize) -> Result<Pins> {
             continue;
         }
         let model = words[5].to_lowercase();
-        let (drain, gate, source) = (words[1].to_lowercase(), &words[2], words[3].to_lowercase());
-        if drain != storage && source != storage {
-            continue;
-        }
-        let other = if drain == storage { &source } else { &drain };
-        if *other != format!("xbit{bit}_dn") {
+        let (drain, gate, source) = (&words[1], &words[2], &words[3]);
+        let input = format!("xbit{bit}_dn");
+        let between = (is_piece_of(drain, &storage) && is_piece_of(source, &input)) || (is_piece_of(source, &storage) && is_piece_of(drain, &input));
+        if !between {
             continue;
         }
         if model == "sg13_lv_nmos" && is_piece_of(gate, "p") {
@@ -308,6 +307,20 @@ X6 xbit7_x p xbit7_kp VDD sg13_lv_pmos w=0.74u l=0.13u
 R1 p p__2 12.5
 .ends
 ";
+
+    const PIECES: &str = ".subckt aglet_sipo_pulsed CLK D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
+X42 xbit0_x__a_244_1716t1 p__label10xt2 xbit0_dn__a_142_1716t0 VSS__label13xt53 sg13_lv_nmos w=0.42u l=0.13u
+X115 xbit0_x__a_244_1716t0 pb__label11xt3 xbit0_dn VDD__label12xt0 sg13_lv_pmos w=0.74u l=0.13u
+X116 xbit0_xy pb__label11xt4 xbit0_dn VDD sg13_lv_pmos w=0.74u l=0.13u
+Rw469 xbit0_x xbit0_x__a_244_1716n0 16.1521
+.ends
+";
+
+    #[test]
+    fn pieces_of_a_resistive_extraction_are_found_by_their_net() {
+        assert_eq!(pins(PIECES, 0).unwrap(), Pins { p: "p__label10xt2".into(), pb: "pb__label11xt3".into() });
+        assert!(pins(&PIECES.replace("X115", "*"), 0).is_err());
+    }
 
     #[test]
     fn flat_netlist_gives_each_bits_own_pieces() {
