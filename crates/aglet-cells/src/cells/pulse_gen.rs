@@ -1,0 +1,494 @@
+//! aglet_pulse_gen: explicit pulse generator with a NAND for P and a NOR for PB
+
+use crate::kit::{diffusion_contacts, hwire, pad_length, via1_oriented, vwire, Rules};
+use crate::slice::{frame, rails, spine};
+use crate::template::Template;
+use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
+
+pub const NAME: &str = "aglet_pulse_gen";
+
+/// Width in sites.
+pub const SITES: Nm = 19;
+
+/// Gate length of the two slow stages of the delay chain (um).
+pub const CHAIN_LENGTH: f64 = 0.25;
+
+// Stick diagram, left to right, gate columns in brackets, two islands:
+//
+//          NAND                       P driver          PB driver          first        | third           fourth            NOR                                               second
+//   PMOS   VDD [CLK] p_n [dlb] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b | dlb [dl1] VDD [dlb] delay [dlb] VDD [clk_b] a  [delay] pb_n [delay] b    [clk_b] VDD [clk_b] dl1
+//   NMOS   p_n [CLK] .   [dlb] VSS [p_n] P [p_n] VSS [pb_n] PB [pb_n] VSS [CLK] clk_b | dlb [dl1] VSS [dlb] delay [dlb] VSS [clk_b] pb_n [delay] VSS [delay] pb_n [clk_b] VSS [clk_b] dl1
+//
+// dlb is delay_b and dl1 delay_1; [dl1] and the second inverter's [clk_b] have the chain
+// length. The NAND's NMOS is one stack (p_stack, the dot) and the NOR's PMOS two stacks
+// (a and b). P sits under its spine's via column and joins its drains through the spine.
+// PB joins its drains on Metal2 and reaches its spine on first metal, as do CLK and the
+// NAND's and drivers' inputs, all in the channel between the rows. Right of the CLK spine the
+// chain, the NOR and their returns run on Metal2 in four levels over the channel.
+
+// device widths (um), as cells/aglet_pulse_gen.spice
+const FIRST_N: f64 = 0.8;
+const FIRST_P: f64 = 1.1;
+const CHAIN_N: f64 = 0.42;
+const CHAIN_P: f64 = 0.74;
+const FOURTH_N: f64 = 0.5;
+const FOURTH_P: f64 = 0.85;
+const NAND_N: f64 = 0.5;
+const NAND_P: f64 = 0.5;
+const NOR_N: f64 = 0.3;
+const NOR_P: f64 = 1.1;
+const P_DRIVER_N: f64 = 0.8;
+const P_DRIVER_P: f64 = 1.1;
+const PB_DRIVER_N: f64 = 0.9;
+const PB_DRIVER_P: f64 = 1.1;
+
+/// A gate column: centre, length and its NMOS and PMOS bands.
+#[derive(Debug, Clone, Copy)]
+struct Column {
+    x: Nm,
+    length: Nm,
+    n: (Nm, Nm),
+    p: (Nm, Nm),
+}
+
+/// Contact centre to the centre of a gate of the given length.
+fn contact_to_gate(r: &Rules, length: Nm) -> Nm {
+    r.cnt_a / 2 + r.cnt_f + length / 2
+}
+
+/// Where a column's Activ ends towards a neighbour: under the neighbour's gate if its band
+/// lies within the neighbour's, else Gat.d short of the neighbour's gate.
+fn activ_end(r: &Rules, band: (Nm, Nm), neighbour: &Column, neighbour_band: (Nm, Nm), towards: Nm) -> Nm {
+    if band.0 >= neighbour_band.0 && band.1 <= neighbour_band.1 {
+        neighbour.x
+    } else {
+        neighbour.x - towards * (neighbour.length / 2 + r.gat_d)
+    }
+}
+
+/// A column's Activ edge that a contact or poly pad beside it moves in: column, row (0 NMOS,
+/// 1 PMOS), side (-1 left, 1 right) and the farthest x that the edge may reach.
+type Clip = (usize, usize, Nm, Nm);
+
+/// The Activ of an island from its first to its last diffusion gap, each column in its own bands.
+fn island(cell: &mut Cell, r: &Rules, first: Nm, columns: &[Column], last: Nm, clips: &[Clip]) {
+    let edge = r.contact_to_activ_edge();
+    for (i, c) in columns.iter().enumerate() {
+        for row in [0, 1] {
+            let of = |other: &Column| if row == 0 { other.n } else { other.p };
+            let band = of(c);
+            let mut x0 = match i.checked_sub(1).map(|j| &columns[j]) {
+                Some(left) => activ_end(r, band, left, of(left), -1),
+                None => first - edge,
+            };
+            let mut x1 = match columns.get(i + 1) {
+                Some(right) => activ_end(r, band, right, of(right), 1),
+                None => last + edge,
+            };
+            for &(column, clip_row, side, limit) in clips {
+                if column == i && clip_row == row {
+                    if side < 0 {
+                        x0 = x0.max(limit);
+                    } else {
+                        x1 = x1.min(limit);
+                    }
+                }
+            }
+            cell.draw("Activ", Rect::new(x0, band.0, x1, band.1));
+        }
+    }
+}
+
+/// Contact rows of a gap: the common band of its neighbours, cut to [low, high] for the centres.
+fn contact_rows(r: &Rules, a: (Nm, Nm), b: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
+    let pitch = r.cnt_a + r.cnt_b;
+    let first = (a.0.max(b.0) + r.cnt_c + r.cnt_a / 2).max(low);
+    let ceiling = (a.1.min(b.1) - r.cnt_c - r.cnt_a / 2).min(high);
+    if first > ceiling {
+        return None;
+    }
+    Some((first, first + (ceiling - first) / pitch * pitch))
+}
+
+/// A poly contact at (x, y) with its Metal1 end caps along x or along y.
+fn poly_contact_at(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, along_x: bool) {
+    let h = r.cnt_a / 2;
+    let pad = h + r.cnt_d;
+    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
+    cell.draw("GatPoly", Rect::new(x - pad, y - pad, x + pad, y + pad));
+    let (ex, ey) = if along_x { (r.m1_c1, 0) } else { (0, r.m1_c1) };
+    cell.draw("Metal1", Rect::new(x - h - ex, y - h - ey, x + h + ex, y + h + ey));
+}
+
+/// A poly contact with a Via1 on it, joined by a Metal1 pad that meets the area rule.
+fn contact_via(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, pad: Rect, metal2_along_x: bool) {
+    poly_contact_at(cell, r, x, y, pad.width() > pad.height());
+    via1_oriented(cell, r, x, y, pad.width() > pad.height(), metal2_along_x);
+    cell.draw("Metal1", pad);
+}
+
+/// A poly stub along y = `y` from a gate's centre to a contact beside it.
+fn stub(cell: &mut Cell, r: &Rules, gate_x: Nm, contact_x: Nm, y: Nm) {
+    cell.draw("GatPoly", Rect::new(gate_x.min(contact_x), y - r.gat_a / 2, gate_x.max(contact_x), y - r.gat_a / 2 + r.gat_a));
+}
+
+fn band_n(floor: Nm, width: f64) -> (Nm, Nm) {
+    (floor, floor + um(width))
+}
+
+fn band_p(ceiling: Nm, width: f64) -> (Nm, Nm) {
+    (ceiling - um(width), ceiling)
+}
+
+pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
+    let mut cell = frame(NAME, SITES, t, r);
+    let height = t.height;
+    let width = SITES * t.site_width;
+    let m1 = r.m1_a;
+    let (via_long, via_short) = r.via1_m1_half();
+    let edge = r.contact_to_activ_edge();
+    let short = contact_to_gate(r, r.gat_a);
+    let chain = um(CHAIN_LENGTH);
+    let slow = contact_to_gate(r, chain);
+
+    // bands from the limits of the template and the rules
+    let n_floor = t.psd_rail_half + r.psd_j;
+    let p_ceiling = t.psd_top - r.psd_i;
+    let bands = |n: f64, p: f64| (band_n(n_floor, n), band_p(p_ceiling, p));
+
+    // spines
+    let pb_spine = t.spine("PB");
+    let p_spine = t.spine("P");
+    let clk_spine = t.spine("CLK");
+    let m2_half = r.v1_a / 2 + r.m2_c;
+
+    // first island, gaps c0 to c7: NAND, P driver, PB driver, first inverter
+    let c0 = r.act_b / 2 + edge;
+    let g_nand_clk = c0 + short;
+    let c1 = g_nand_clk + short;
+    let g_nand_dlb = c1 + short;
+    let c2 = g_nand_dlb + short;
+    let g_p_left = c2 + short;
+    let c3 = g_p_left + short;
+    let g_p_right = c3 + short;
+    let c4 = g_p_right + short;
+    let g_pb_left = c4 + short;
+    let c5 = g_pb_left + short;
+    let g_pb_right = c5 + short;
+    let c6 = g_pb_right + short;
+
+    // The first inverter stands right of the Metal2 that the channel nets turn onto: pb_n's
+    // drop beside the PB column, delay_b's drop beside it, and the first gate's contact Gat.b
+    // clear of pb_n's poly pad.
+    let poly_pad = r.cnt_a + 2 * r.cnt_d;
+    let pb_n_drop = c5 + r.m2_a / 2 + r.m2_b + m2_half;
+    let dlb_drop = pb_n_drop + r.m2_a / 2 + r.m2_b + m2_half;
+    let first_contact_x = pb_n_drop + poly_pad + r.gat_b;
+    let c7 = (dlb_drop + via_short + r.m1_b + m1 / 2).max(first_contact_x + r.cnt_a / 2 + r.m1_b + m1 / 2);
+    let g_first = c7 - short;
+
+    // second island, gaps c8 to c16: third and fourth inverters, NOR, second inverter
+    let c8 = c7 + r.break_pitch();
+    let g_third = c8 + slow;
+    let c9 = g_third + slow;
+    let g_fourth_left = c9 + short;
+    let c10 = g_fourth_left + short;
+    let g_fourth_right = c10 + short;
+    let c11 = g_fourth_right + short;
+    let g_nor_clk_left = c11 + short;
+    let c12 = g_nor_clk_left + short;
+    let g_nor_delay_left = c12 + short;
+    let c13 = g_nor_delay_left + short;
+    let g_nor_delay_right = c13 + short;
+    let c14 = g_nor_delay_right + short;
+    let g_nor_clk_right = c14 + short;
+    let c15 = g_nor_clk_right + short;
+    let g_second = c15 + slow;
+    let c16 = g_second + slow;
+
+    // spine and edge fit
+    if c16 + edge + r.act_b / 2 > width {
+        return Err(aglet_geom::Error(format!("{NAME}: the second island ends at {} nm, past the {width} nm slice", c16 + edge)));
+    }
+    let p_reach = (c3 - p_spine).abs();
+    if p_reach + via_short > m1 / 2 + r.m1_b {
+        return Err(aglet_geom::Error(format!("{NAME}: the P spine at {p_spine} nm is not over the P drains at {c3} nm")));
+    }
+    if pb_spine - m2_half < c0 + r.m2_b + m2_half || pb_spine + via_long + r.m1_b > c2 + r.cnt_a / 2 + r.m1_b + m1 / 2 + via_long {
+        return Err(aglet_geom::Error(format!("{NAME}: the PB spine at {pb_spine} nm has no via column between the NAND's gaps")));
+    }
+    if clk_spine + t.spine_width / 2 + r.m2_b > c5 - r.m2_a / 2 {
+        return Err(aglet_geom::Error(format!("{NAME}: the CLK spine at {clk_spine} nm comes within M2.b of the PB column at {c5} nm")));
+    }
+
+    // device bands
+    let (nand_n, nand_p) = bands(NAND_N, NAND_P);
+    let (p_drv_n, p_drv_p) = bands(P_DRIVER_N, P_DRIVER_P);
+    let (pb_drv_n, pb_drv_p) = bands(PB_DRIVER_N, PB_DRIVER_P);
+    let (first_n, first_p) = bands(FIRST_N, FIRST_P);
+    let (chain_n, chain_p) = bands(CHAIN_N, CHAIN_P);
+    let (fourth_n, fourth_p) = bands(FOURTH_N, FOURTH_P);
+    let (nor_n, nor_p) = bands(NOR_N, NOR_P);
+    let col = |x: Nm, length: Nm, n: (Nm, Nm), p: (Nm, Nm)| Column { x, length, n, p };
+    let left_island = [
+        col(g_nand_clk, r.gat_a, nand_n, nand_p),
+        col(g_nand_dlb, r.gat_a, nand_n, nand_p),
+        col(g_p_left, r.gat_a, p_drv_n, p_drv_p),
+        col(g_p_right, r.gat_a, p_drv_n, p_drv_p),
+        col(g_pb_left, r.gat_a, pb_drv_n, pb_drv_p),
+        col(g_pb_right, r.gat_a, pb_drv_n, pb_drv_p),
+        col(g_first, r.gat_a, first_n, first_p),
+    ];
+    let right_island = [
+        col(g_third, chain, chain_n, chain_p),
+        col(g_fourth_left, r.gat_a, fourth_n, fourth_p),
+        col(g_fourth_right, r.gat_a, fourth_n, fourth_p),
+        col(g_nor_clk_left, r.gat_a, nor_n, nor_p),
+        col(g_nor_delay_left, r.gat_a, nor_n, nor_p),
+        col(g_nor_delay_right, r.gat_a, nor_n, nor_p),
+        col(g_nor_clk_right, r.gat_a, nor_n, nor_p),
+        col(g_second, chain, chain_n, chain_p),
+    ];
+
+    // Channel levels, each from the one under it. In the first island the lowest NMOS
+    // contact row tops the rows under PB, and each level keeps first metal space from the
+    // via pads on the level below. Right of the CLK spine the Metal2 levels stand one Metal2
+    // pitch apart from the delay net's, which sits as PB's does over the NOR's one NMOS row.
+    let bottom_row = n_floor + r.cnt_c + r.cnt_a / 2;
+    let bottom_row_top = bottom_row + r.cnt_a / 2 + r.m1_c1;
+    let pb_track = bottom_row_top + r.m1_b + via_short;
+    let clk_track = pb_track + via_short + r.m1_b + m1 / 2;
+    let p_n_track = clk_track + m1 / 2 + r.m1_b + via_short;
+    let dlb_track = p_n_track + (via_short + r.m1_b + m1 / 2).max(m1 / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1);
+    let m2_pitch = r.m2_a + r.m2_b;
+    let delay_level = pb_track;
+    let pb_n_level = delay_level + m2_pitch;
+    let clk_b_level = pb_n_level + m2_pitch;
+    let dl1_level = clk_b_level + m2_pitch;
+    let dlb_level = dl1_level + m2_pitch;
+    let first_contact = first_n.1 + r.cnt_e + r.cnt_a / 2;
+
+    // contact rows: under PB one NMOS row, PMOS rows first metal space over delay_b and over the pads beside them
+    let any_low = 0;
+    let any_high = height;
+    let n_under = |track: Nm| track - m1 / 2 - r.m1_b - r.m1_c1 - r.cnt_a / 2;
+    let left_n_high = n_under(pb_track);
+    let left_p_low = dlb_track + m1 / 2 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
+    let stacked_half = pad_length(r, 2 * via_short) / 2;
+    let m2_long = r.v1_a / 2 + r.m2_c1;
+    let g8_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
+    let g8_contact_y = dl1_level.min(fourth_p.0 - r.cnt_e - r.cnt_a / 2);
+    let second_contact = c16 - m1 / 2 - r.m1_b - via_short;
+    let clk_left_contact = g_nor_clk_left;
+    let clk_right_contact = g_nor_clk_right;
+    let g8_pad = Rect::new(g8_contact - via_short, dl1_level + via_long - 2 * stacked_half, g8_contact + via_short, dl1_level + via_long);
+    let nor_pad = |x: Nm| Rect::new(x - stacked_half, clk_b_level - via_short, x + stacked_half, clk_b_level + via_short);
+    let second_pad = Rect::new(second_contact - via_short, clk_b_level + via_short - 2 * stacked_half, second_contact + via_short, clk_b_level + via_short);
+    let dlb_drop_pad = Rect::new(dlb_drop - via_short, dlb_track - via_long, dlb_drop + via_short, dlb_track + via_long);
+
+    // Lowest PMOS contact centre of a gap beside a pad in the channel, first metal space clear of the pad.
+    let p_floor_beside = |pad: Rect, gap: Nm| {
+        let dx = (gap - m1 / 2 - pad.x1).max(pad.x0 - gap - m1 / 2);
+        if dx >= r.m1_b {
+            return any_low;
+        }
+        let dy = ((r.m1_b * r.m1_b - dx.max(0) * dx.max(0)) as f64).sqrt().ceil() as Nm;
+        pad.y1 + aglet_geom::grid::snap_up(dy) + r.m1_c1 + r.cnt_a / 2
+    };
+
+    // gap, NMOS band either side, PMOS band either side, NMOS centre ceiling, PMOS centre floor
+    struct Gap {
+        x: Nm,
+        n: Option<(Nm, Nm)>,
+        p: Option<(Nm, Nm)>,
+    }
+    let mut gaps: Vec<Gap> = Vec::new();
+    let spec: Vec<(Nm, Option<((Nm, Nm), (Nm, Nm))>, Option<((Nm, Nm), (Nm, Nm))>, Nm, Nm)> = vec![
+        (c0, Some((nand_n, nand_n)), Some((nand_p, nand_p)), left_n_high, left_p_low),
+        (c1, None, Some((nand_p, nand_p)), left_n_high, left_p_low),
+        (c2, Some((nand_n, p_drv_n)), Some((nand_p, p_drv_p)), left_n_high, left_p_low),
+        (c3, Some((p_drv_n, p_drv_n)), Some((p_drv_p, p_drv_p)), left_n_high, left_p_low),
+        (c4, Some((p_drv_n, pb_drv_n)), Some((p_drv_p, pb_drv_p)), left_n_high, left_p_low),
+        (c5, Some((pb_drv_n, pb_drv_n)), Some((pb_drv_p, pb_drv_p)), left_n_high, left_p_low),
+        (c6, Some((pb_drv_n, first_n)), Some((pb_drv_p, first_p)), n_under(clk_track), left_p_low.max(p_floor_beside(dlb_drop_pad, c6))),
+        (c7, Some((first_n, first_n)), Some((first_p, first_p)), any_high, any_low),
+        (c8, Some((chain_n, chain_n)), Some((chain_p, chain_p)), any_high, any_low),
+        (c9, Some((chain_n, fourth_n)), Some((chain_p, fourth_p)), any_high, p_floor_beside(g8_pad, c9)),
+        (c10, Some((fourth_n, fourth_n)), Some((fourth_p, fourth_p)), any_high, any_low),
+        (c11, Some((fourth_n, nor_n)), Some((fourth_p, nor_p)), any_high, p_floor_beside(nor_pad(clk_left_contact), c11)),
+        (c12, Some((nor_n, nor_n)), None, any_high, any_low),
+        (c13, Some((nor_n, nor_n)), Some((nor_p, nor_p)), any_high, any_low),
+        (c14, Some((nor_n, nor_n)), None, any_high, any_low),
+        (c15, Some((nor_n, chain_n)), Some((nor_p, chain_p)), any_high, p_floor_beside(nor_pad(clk_right_contact), c15).max(p_floor_beside(second_pad, c15))),
+        (c16, Some((chain_n, chain_n)), Some((chain_p, chain_p)), any_high, any_low),
+    ];
+    for (x, n, p, n_high, p_low) in spec {
+        let n = match n {
+            Some((a, b)) => Some(
+                contact_rows(r, a, b, any_low, n_high).ok_or_else(|| aglet_geom::Error(format!("{NAME}: the NMOS gap at {x} nm has no room for a contact")))?,
+            ),
+            None => None,
+        };
+        let p = match p {
+            Some((a, b)) => Some(
+                contact_rows(r, a, b, p_low, any_high).ok_or_else(|| aglet_geom::Error(format!("{NAME}: the PMOS gap at {x} nm has no room for a contact")))?,
+            ),
+            None => None,
+        };
+        gaps.push(Gap { x, n, p });
+    }
+    let at = |x: Nm| gaps.iter().find(|g| g.x == x).map(|g| (g.n, g.p)).expect("a diffusion gap");
+    let n_of = |x: Nm| at(x).0.expect("NMOS contacts");
+    let p_of = |x: Nm| at(x).1.expect("PMOS contacts");
+
+    // diffusion islands and contacts
+    let nand_dlb_contact = g_nand_dlb + r.gat_a / 2 + r.gat_d - r.cnt_e - r.cnt_a / 2;
+    let left_clips = [(5, 0, 1, first_contact_x - r.cnt_a / 2 - r.cnt_e)];
+    let right_clips = [];
+    island(&mut cell, r, c0, &left_island, c7, &left_clips);
+    island(&mut cell, r, c8, &right_island, c16, &right_clips);
+    for g in &gaps {
+        if let Some(n) = g.n {
+            diffusion_contacts(&mut cell, r, g.x, n.0, n.1);
+        }
+        if let Some(p) = g.p {
+            diffusion_contacts(&mut cell, r, g.x, p.0, p.1);
+        }
+    }
+
+    // gates
+    let endcap = r.gat_c;
+    for c in left_island.iter().chain(right_island.iter()) {
+        let half = c.length / 2;
+        cell.draw("GatPoly", Rect::new(c.x - half, c.n.0 - endcap, c.x - half + c.length, c.p.1 + endcap));
+    }
+
+    // rails to the sources
+    for x in [c2, c4, c6, c9, c11, c13, c15] {
+        vwire(&mut cell, "Metal1", x, 0, n_of(x).1, m1);
+    }
+    for x in [c0, c2, c4, c6, c9, c11, c15] {
+        vwire(&mut cell, "Metal1", x, p_of(x).0, height, m1);
+    }
+
+    // straps joining NMOS and PMOS drains: clk_b, delay_b, delay, delay_1
+    for x in [c7, c8, c10, c16] {
+        vwire(&mut cell, "Metal1", x, n_of(x).0, p_of(x).1, m1);
+    }
+
+    // p_n: NMOS drain up the edge on Metal2 to its level, PMOS drain down to it, on to the P driver's gates
+    let c0_n = n_of(c0);
+    let c0_pad = pad_length(r, 2 * via_short) / 2;
+    via1_oriented(&mut cell, r, c0, c0_n.0, false, false);
+    cell.draw("Metal1", Rect::new(c0 - via_short, c0_n.0 - via_long, c0 + via_short, c0_n.0 - via_long + 2 * c0_pad));
+    via1_oriented(&mut cell, r, c0, p_n_track, true, false);
+    let c1_p = p_of(c1);
+    let p_n_turn = pb_spine - t.spine_width / 2 - r.m2_b - m2_half;
+    vwire(&mut cell, "Metal2", c0, c0_n.0, c1_p.0 + r.m2_a / 2, r.m2_a);
+    hwire(&mut cell, "Metal2", c0 - r.m2_a / 2, p_n_turn, c1_p.0, r.m2_a);
+    via1_oriented(&mut cell, r, p_n_turn, c1_p.0, false, false);
+    cell.draw("Metal1", Rect::new(p_n_turn - via_short, c1_p.0 - via_long, (c1 + m1 / 2).max(p_n_turn + via_short), c1_p.0 - via_long + 2 * stacked_half));
+    hwire(&mut cell, "Metal1", c0 - via_long, c3, p_n_track, m1);
+    cell.draw("GatPoly", Rect::new(g_p_left - r.gat_a / 2, p_n_track - poly_pad / 2, g_p_right + r.gat_a / 2, p_n_track + poly_pad / 2));
+    poly_contact_at(&mut cell, r, c3, p_n_track, true);
+
+    // CLK: NAND gate contact, along its track past the spine's via to the first inverter's gate contact
+    poly_contact_at(&mut cell, r, g_nand_clk, clk_track, true);
+    via1_oriented(&mut cell, r, clk_spine, clk_track, true, false);
+    stub(&mut cell, r, g_first, first_contact_x, first_contact);
+    poly_contact_at(&mut cell, r, first_contact_x, first_contact, false);
+    hwire(&mut cell, "Metal1", g_nand_clk, first_contact_x + r.cnt_a / 2, clk_track, m1);
+
+    // delay_b: NAND gate contact clear of the p_n strap, along its track to its drop onto Metal2
+    stub(&mut cell, r, g_nand_dlb, nand_dlb_contact, dlb_track);
+    poly_contact_at(&mut cell, r, nand_dlb_contact, dlb_track, false);
+    hwire(&mut cell, "Metal1", nand_dlb_contact, dlb_drop + via_short, dlb_track, m1);
+    via1_oriented(&mut cell, r, dlb_drop, dlb_track, false, false);
+    vwire(&mut cell, "Metal2", dlb_drop, dlb_track, dlb_level, r.m2_a);
+    hwire(&mut cell, "Metal2", dlb_drop - r.m2_a / 2, c8, dlb_level, r.m2_a);
+    via1_oriented(&mut cell, r, c8, dlb_level, false, true);
+
+    // P: both drains onto the spine, with pads that meet the Metal1 area rule
+    let p_drain_n = n_of(c3);
+    let p_drain_p = p_of(c3);
+    let p_pad_low = t.rail_width / 2 + r.m1_b;
+    via1_oriented(&mut cell, r, p_spine, p_drain_n.0, false, false);
+    let (px0, px1) = (p_spine.min(c3) - via_short, p_spine.max(c3) + via_short);
+    cell.draw("Metal1", Rect::new(px0, p_pad_low, px1, p_drain_n.1 + r.cnt_a / 2 + r.m1_c1));
+    let p_upper = (p_drain_p.0 + p_drain_p.1) / 2;
+    via1_oriented(&mut cell, r, p_spine, p_upper, false, false);
+    cell.draw("Metal1", Rect::new(px0, p_upper - via_long, px1, p_upper + via_long));
+
+    // PB: NMOS drain up to its track, PMOS drain down on Metal2, the track along to the spine
+    let pb_drain_p = p_of(c5);
+    let pb_upper = (pb_drain_p.0 + pb_drain_p.1) / 2;
+    vwire(&mut cell, "Metal1", c5, n_of(c5).0, pb_track, m1);
+    via1_oriented(&mut cell, r, c5, pb_track, true, false);
+    via1_oriented(&mut cell, r, c5, pb_upper, false, false);
+    vwire(&mut cell, "Metal2", c5, pb_track, pb_upper, r.m2_a);
+    hwire(&mut cell, "Metal1", pb_spine, c5, pb_track, m1);
+    via1_oriented(&mut cell, r, pb_spine, pb_track, true, false);
+
+    // pb_n into the PB driver: both gates joined by poly over the channel, contact beside the PB column
+    cell.draw("GatPoly", Rect::new(g_pb_left - r.gat_a / 2, p_n_track - r.gat_a / 2, pb_n_drop, p_n_track - r.gat_a / 2 + r.gat_a));
+    contact_via(
+        &mut cell,
+        r,
+        pb_n_drop,
+        p_n_track,
+        Rect::new(pb_n_drop + via_short - 2 * stacked_half, p_n_track - via_short, pb_n_drop + via_short, p_n_track + via_short),
+        false,
+    );
+    vwire(&mut cell, "Metal2", pb_n_drop, pb_n_level - r.m2_a / 2, p_n_track, r.m2_a);
+    hwire(&mut cell, "Metal2", pb_n_drop - r.m2_a / 2, c12, pb_n_level, r.m2_a);
+
+    // clk_b: from the first inverter's strap on Metal2 to the NOR's and the second inverter's gates
+    let clk_b_turn = dlb_drop + m2_half + r.m2_b + m2_long;
+    via1_oriented(&mut cell, r, clk_b_turn, clk_b_level, false, true);
+    cell.draw("Metal1", Rect::new(c7 - m1 / 2, clk_b_level - via_long, clk_b_turn + via_short, clk_b_level + via_long));
+    hwire(&mut cell, "Metal2", clk_b_turn, second_contact, clk_b_level, r.m2_a);
+    for x in [clk_left_contact, clk_right_contact] {
+        contact_via(&mut cell, r, x, clk_b_level, nor_pad(x), true);
+    }
+    stub(&mut cell, r, g_second, second_contact, clk_b_level);
+    poly_contact_at(&mut cell, r, second_contact, clk_b_level, false);
+    via1_oriented(&mut cell, r, second_contact, clk_b_level, false, true);
+    cell.draw("Metal1", second_pad);
+
+    // delay_b into the fourth inverter: fingers joined by poly under the delay strap, contact left of it
+    let fourth_contact = c10 - m1 / 2 - r.m1_b - r.cnt_a / 2;
+    cell.draw("GatPoly", Rect::new(fourth_contact, clk_track - r.gat_a / 2, g_fourth_right + r.gat_a / 2, clk_track - r.gat_a / 2 + r.gat_a));
+    poly_contact_at(&mut cell, r, fourth_contact, clk_track, false);
+    hwire(&mut cell, "Metal1", c8, fourth_contact, clk_track, m1);
+
+    // delay_1: second inverter's strap on Metal2 back to the third inverter's gate
+    stub(&mut cell, r, g_third, g8_contact, g8_contact_y);
+    poly_contact_at(&mut cell, r, g8_contact, g8_contact_y, false);
+    via1_oriented(&mut cell, r, g8_contact, dl1_level, false, true);
+    cell.draw("Metal1", g8_pad);
+    hwire(&mut cell, "Metal2", g8_contact, c16, dl1_level, r.m2_a);
+    via1_oriented(&mut cell, r, c16, dl1_level, true, true);
+
+    // NOR: pb_n joins its NMOS drains and PMOS drain on the level of its Metal2
+    for x in [c12, c14] {
+        vwire(&mut cell, "Metal1", x, n_of(x).0, pb_n_level + m1 / 2, m1);
+    }
+    vwire(&mut cell, "Metal1", c13, pb_n_level, p_of(c13).1, m1);
+    hwire(&mut cell, "Metal1", c12 - m1 / 2, c14 + m1 / 2, pb_n_level, m1);
+    via1_oriented(&mut cell, r, c12, pb_n_level, true, true);
+
+    // NOR: delay on a poly bar under the pb_n level, contacted at the VSS gap, fed on Metal2 from the fourth inverter
+    cell.draw("GatPoly", Rect::new(g_nor_delay_left - r.gat_a / 2, delay_level - poly_pad / 2, g_nor_delay_right + r.gat_a / 2, delay_level + poly_pad / 2));
+    contact_via(&mut cell, r, c13, delay_level, nor_pad(c13).shift(0, delay_level - clk_b_level), true);
+    let delay_turn = c10 + via_short - m1 / 2;
+    via1_oriented(&mut cell, r, delay_turn, delay_level, false, true);
+    cell.draw("Metal1", Rect::new(c10 - m1 / 2, delay_level - via_long, delay_turn + via_short, delay_level + via_long));
+    hwire(&mut cell, "Metal2", delay_turn, c13, delay_level, r.m2_a);
+
+    // spines
+    spine(&mut cell, t, r, "CLK", Direction::Input, PinUse::Clock);
+    spine(&mut cell, t, r, "P", Direction::Output, PinUse::Clock);
+    spine(&mut cell, t, r, "PB", Direction::Output, PinUse::Clock);
+    rails(&mut cell, t);
+    Ok(cell)
+}
