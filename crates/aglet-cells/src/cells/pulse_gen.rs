@@ -13,18 +13,21 @@ pub const SITES: Nm = 19;
 /// Gate length of the two slow stages of the delay chain (um).
 pub const CHAIN_LENGTH: f64 = 0.25;
 
-// Stick diagram, left to right, gate columns in brackets, two islands:
+// Stick diagram, left to right, gate columns in brackets; dlb is delay_b and dl1 delay_1.
 //
-//          NAND                       P driver          PB driver          first        | third           fourth            NOR                                               second
-//   PMOS   VDD [CLK] p_n [dlb] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b | dlb [dl1] VDD [dlb] delay [dlb] VDD [clk_b] a  [delay] pb_n [delay] b    [clk_b] VDD [clk_b] dl1
-//   NMOS   p_n [CLK] .   [dlb] VSS [p_n] P [p_n] VSS [pb_n] PB [pb_n] VSS [CLK] clk_b | dlb [dl1] VSS [dlb] delay [dlb] VSS [clk_b] pb_n [delay] VSS [delay] pb_n [clk_b] VSS [clk_b] dl1
+// First island: NAND, P driver, PB driver, first inverter
+//   PMOS   VDD [CLK] p_n [dlb] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b
+//   NMOS   p_n [CLK]  .  [dlb] VSS [p_n] P [p_n] VSS [pb_n] PB [pb_n] VSS [CLK] clk_b
 //
-// dlb is delay_b and dl1 delay_1; [dl1] and the second inverter's [clk_b] have the chain
-// length. The NAND's NMOS is one stack (p_stack, the dot) and the NOR's PMOS two stacks
-// (a and b). P sits under its spine's via column and joins its drains through the spine.
-// PB joins its drains on Metal2 and reaches its spine on first metal, as do CLK and the
-// NAND's and drivers' inputs, all in the channel between the rows. Right of the CLK spine the
-// chain, the NOR and their returns run on Metal2 in four levels over the channel.
+// Second island: third inverter, fourth inverter, NOR, second inverter
+//   PMOS   dlb [dl1] VDD [dlb] delay [dlb] VDD [clk_b] a    [delay] pb_n [delay] b    [clk_b] VDD [clk_b] dl1
+//   NMOS   dlb [dl1] VSS [dlb] delay [dlb] VSS [clk_b] pb_n [delay] VSS  [delay] pb_n [clk_b] VSS [clk_b] dl1
+//
+// The third and second inverters' gates have the chain length. The NAND's NMOS is one stack
+// (p_stack, the dot) and the NOR's PMOS two (a and b). P's drains sit beside the P spine and
+// join through it. PB's drains join on Metal2, and PB reaches its spine on first metal in the
+// channel between the rows, as CLK, p_n and the NAND's delay_b do. Right of the CLK spine the
+// returns of the chain and the NOR turn onto Metal2 over the channel, one level per net.
 
 // device widths (um), as cells/aglet_pulse_gen.spice
 const FIRST_N: f64 = 0.8;
@@ -210,12 +213,13 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     if c16 + edge + r.act_b / 2 > width {
         return Err(aglet_geom::Error(format!("{NAME}: the second island ends at {} nm, past the {width} nm slice", c16 + edge)));
     }
-    let p_reach = (c3 - p_spine).abs();
-    if p_reach + via_short > m1 / 2 + r.m1_b {
+    let (p_pad_left, p_pad_right) = (p_spine.min(c3) - via_short, p_spine.max(c3) + via_short);
+    if (c3 - p_spine).abs() > via_short + m1 / 2 || p_pad_left < c2 + m1 / 2 + r.m1_b || p_pad_right > c4 - m1 / 2 - r.m1_b {
         return Err(aglet_geom::Error(format!("{NAME}: the P spine at {p_spine} nm is not over the P drains at {c3} nm")));
     }
-    if pb_spine - m2_half < c0 + r.m2_b + m2_half || pb_spine + via_long + r.m1_b > c2 + r.cnt_a / 2 + r.m1_b + m1 / 2 + via_long {
-        return Err(aglet_geom::Error(format!("{NAME}: the PB spine at {pb_spine} nm has no via column between the NAND's gaps")));
+    let p_n_turn = pb_spine - t.spine_width / 2 - r.m2_b - m2_half;
+    if p_n_turn < (c0 + r.m2_a / 2 + r.m2_b + m2_half).max(c0 + m1 / 2 + r.m1_b + via_short) {
+        return Err(aglet_geom::Error(format!("{NAME}: the PB spine at {pb_spine} nm leaves no Metal2 room for p_n beside the NAND")));
     }
     if clk_spine + t.spine_width / 2 + r.m2_b > c5 - r.m2_a / 2 {
         return Err(aglet_geom::Error(format!("{NAME}: the CLK spine at {clk_spine} nm comes within M2.b of the PB column at {c5} nm")));
@@ -250,10 +254,10 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
         col(g_second, chain, chain_n, chain_p),
     ];
 
-    // Channel levels, each from the one under it. In the first island the lowest NMOS
-    // contact row tops the rows under PB, and each level keeps first metal space from the
-    // via pads on the level below. Right of the CLK spine the Metal2 levels stand one Metal2
-    // pitch apart from the delay net's, which sits as PB's does over the NOR's one NMOS row.
+    // Channel levels, each from the one under it. In the first island one NMOS contact row
+    // stays under PB's track, and each track keeps M1.b from the via or contact pads on the
+    // track below. Right of the CLK spine the Metal2 levels stand one Metal2 pitch apart,
+    // from the delay net's, which sits as PB's track does over the NOR's one NMOS row.
     let bottom_row = n_floor + r.cnt_c + r.cnt_a / 2;
     let bottom_row_top = bottom_row + r.cnt_a / 2 + r.m1_c1;
     let pb_track = bottom_row_top + r.m1_b + via_short;
@@ -266,7 +270,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let clk_b_level = pb_n_level + m2_pitch;
     let dl1_level = clk_b_level + m2_pitch;
     let dlb_level = dl1_level + m2_pitch;
-    let first_contact = first_n.1 + r.cnt_e + r.cnt_a / 2;
+    let first_contact_y = first_n.1 + r.cnt_e + r.cnt_a / 2;
 
     // contact rows: under PB one NMOS row, PMOS rows first metal space over delay_b and over the pads beside them
     let any_low = 0;
@@ -296,13 +300,14 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
         pad.y1 + aglet_geom::grid::snap_up(dy) + r.m1_c1 + r.cnt_a / 2
     };
 
-    // gap, NMOS band either side, PMOS band either side, NMOS centre ceiling, PMOS centre floor
     struct Gap {
         x: Nm,
         n: Option<(Nm, Nm)>,
         p: Option<(Nm, Nm)>,
     }
     let mut gaps: Vec<Gap> = Vec::new();
+
+    // gap, NMOS bands either side, PMOS bands either side, highest NMOS and lowest PMOS contact centre
     let spec: Vec<(Nm, Option<((Nm, Nm), (Nm, Nm))>, Option<((Nm, Nm), (Nm, Nm))>, Nm, Nm)> = vec![
         (c0, Some((nand_n, nand_n)), Some((nand_p, nand_p)), left_n_high, left_p_low),
         (c1, None, Some((nand_p, nand_p)), left_n_high, left_p_low),
@@ -383,7 +388,6 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     cell.draw("Metal1", Rect::new(c0 - via_short, c0_n.0 - via_long, c0 + via_short, c0_n.0 - via_long + 2 * c0_pad));
     via1_oriented(&mut cell, r, c0, p_n_track, true, false);
     let c1_p = p_of(c1);
-    let p_n_turn = pb_spine - t.spine_width / 2 - r.m2_b - m2_half;
     vwire(&mut cell, "Metal2", c0, c0_n.0, c1_p.0 + r.m2_a / 2, r.m2_a);
     hwire(&mut cell, "Metal2", c0 - r.m2_a / 2, p_n_turn, c1_p.0, r.m2_a);
     via1_oriented(&mut cell, r, p_n_turn, c1_p.0, false, false);
@@ -395,8 +399,8 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     // CLK: NAND gate contact, along its track past the spine's via to the first inverter's gate contact
     poly_contact_at(&mut cell, r, g_nand_clk, clk_track, true);
     via1_oriented(&mut cell, r, clk_spine, clk_track, true, false);
-    stub(&mut cell, r, g_first, first_contact_x, first_contact);
-    poly_contact_at(&mut cell, r, first_contact_x, first_contact, false);
+    stub(&mut cell, r, g_first, first_contact_x, first_contact_y);
+    poly_contact_at(&mut cell, r, first_contact_x, first_contact_y, false);
     hwire(&mut cell, "Metal1", g_nand_clk, first_contact_x + r.cnt_a / 2, clk_track, m1);
 
     // delay_b: NAND gate contact clear of the p_n strap, along its track to its drop onto Metal2
@@ -413,11 +417,10 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let p_drain_p = p_of(c3);
     let p_pad_low = t.rail_width / 2 + r.m1_b;
     via1_oriented(&mut cell, r, p_spine, p_drain_n.0, false, false);
-    let (px0, px1) = (p_spine.min(c3) - via_short, p_spine.max(c3) + via_short);
-    cell.draw("Metal1", Rect::new(px0, p_pad_low, px1, p_drain_n.1 + r.cnt_a / 2 + r.m1_c1));
+    cell.draw("Metal1", Rect::new(p_pad_left, p_pad_low, p_pad_right, p_drain_n.1 + r.cnt_a / 2 + r.m1_c1));
     let p_upper = (p_drain_p.0 + p_drain_p.1) / 2;
     via1_oriented(&mut cell, r, p_spine, p_upper, false, false);
-    cell.draw("Metal1", Rect::new(px0, p_upper - via_long, px1, p_upper + via_long));
+    cell.draw("Metal1", Rect::new(p_pad_left, p_upper - via_long, p_pad_right, p_upper + via_long));
 
     // PB: NMOS drain up to its track, PMOS drain down on Metal2, the track along to the spine
     let pb_drain_p = p_of(c5);
@@ -491,4 +494,89 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     spine(&mut cell, t, r, "PB", Direction::Output, PinUse::Clock);
     rails(&mut cell, t);
     Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::committed_inputs;
+
+    #[test]
+    fn p_spine_off_its_drains_is_refused() {
+        let (mut t, r) = committed_inputs();
+        t.spines.insert("P".into(), t.spine("P") - um(0.03));
+        let error = draw(&t, &r).unwrap_err().to_string();
+        assert!(error.contains("P spine"), "{error}");
+    }
+
+    #[test]
+    fn pb_spine_without_room_for_p_n_is_refused() {
+        let (mut t, r) = committed_inputs();
+        t.spines.insert("PB".into(), t.spine("PB") - um(0.10));
+        let error = draw(&t, &r).unwrap_err().to_string();
+        assert!(error.contains("PB spine"), "{error}");
+    }
+
+    #[test]
+    fn clk_spine_over_the_pb_column_is_refused() {
+        let (mut t, r) = committed_inputs();
+        t.spines.insert("CLK".into(), t.spine("CLK") + um(0.20));
+        let error = draw(&t, &r).unwrap_err().to_string();
+        assert!(error.contains("CLK spine"), "{error}");
+    }
+
+    #[test]
+    fn metal2_levels_stand_one_pitch_apart() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        let right_of_clk = t.spine("CLK") + t.spine_width / 2;
+        let mut levels: Vec<Nm> =
+            cell.rects("Metal2").filter(|rect| rect.x0 > right_of_clk && rect.height() == r.m2_a && rect.width() > r.m2_a).map(|rect| rect.cy()).collect();
+        levels.sort();
+        levels.dedup();
+        assert_eq!(levels.len(), 5, "delay, pb_n, clk_b, delay_1 and delay_b: {levels:?}");
+        for pair in levels.windows(2) {
+            assert_eq!(pair[1] - pair[0], r.m2_a + r.m2_b, "{levels:?}");
+        }
+    }
+
+    #[test]
+    fn channel_tracks_keep_m1_b_from_the_pads_below() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        let (_, via_short) = r.via1_m1_half();
+        let least = r.m1_a / 2 + r.m1_b + via_short;
+        let contact_pad = r.m1_a / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1;
+        let mut tracks: Vec<Nm> = cell
+            .rects("Metal1")
+            .filter(|rect| rect.x0 < t.spine("CLK") && rect.height() == r.m1_a && rect.width() > t.spine_width)
+            .map(|rect| rect.cy())
+            .collect();
+        tracks.sort();
+        tracks.dedup();
+        assert_eq!(tracks.len(), 4, "PB, CLK, p_n and delay_b: {tracks:?}");
+        let bottom_row_top = t.psd_rail_half + r.psd_j + r.cnt_c + r.cnt_a + r.m1_c1;
+        assert_eq!(tracks[0], bottom_row_top + r.m1_b + via_short, "PB over the one NMOS contact row");
+        assert_eq!(tracks[1] - tracks[0], least, "CLK over PB's via pads");
+        assert_eq!(tracks[2] - tracks[1], least, "p_n's via pad over CLK");
+        assert_eq!(tracks[3] - tracks[2], least.max(contact_pad), "delay_b's contact pad over p_n");
+    }
+
+    #[test]
+    fn chain_stages_have_the_chain_length() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        let tall = t.psd_top - t.psd_rail_half;
+        let gates: Vec<&Rect> = cell.rects("GatPoly").filter(|rect| rect.height() > tall / 2).collect();
+        assert_eq!(gates.len(), 15, "one gate column per NMOS and PMOS pair");
+        assert_eq!(gates.iter().filter(|rect| rect.width() == um(CHAIN_LENGTH)).count(), 2);
+        assert!(gates.iter().all(|rect| rect.width() == um(CHAIN_LENGTH) || rect.width() == r.gat_a));
+    }
+
+    #[test]
+    fn width_is_nineteen_sites() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        assert_eq!(cell.width, 19 * t.site_width);
+    }
 }
