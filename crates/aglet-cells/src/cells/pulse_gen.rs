@@ -7,9 +7,6 @@ use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
 
 pub const NAME: &str = "aglet_pulse_gen";
 
-/// Width in sites.
-pub const SITES: Nm = 19;
-
 /// Gate length of the two slow stages of the delay chain (um).
 pub const CHAIN_LENGTH: f64 = 0.25;
 
@@ -132,6 +129,9 @@ fn contact_via(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, pad: Rect, metal2_along
 
 /// A poly stub along y = `y` from a gate's centre to a contact beside it.
 fn stub(cell: &mut Cell, r: &Rules, gate_x: Nm, contact_x: Nm, y: Nm) {
+    if gate_x == contact_x {
+        return;
+    }
     cell.draw("GatPoly", Rect::new(gate_x.min(contact_x), y - r.gat_a / 2, gate_x.max(contact_x), y - r.gat_a / 2 + r.gat_a));
 }
 
@@ -144,14 +144,16 @@ fn band_p(ceiling: Nm, width: f64) -> (Nm, Nm) {
 }
 
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
-    let mut cell = frame(NAME, SITES, t, r);
+    draw_with_chain(t, r, um(CHAIN_LENGTH))
+}
+
+/// The cell with the slow chain stages at the given gate length.
+fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let height = t.height;
-    let width = SITES * t.site_width;
     let m1 = r.m1_a;
     let (via_long, via_short) = r.via1_m1_half();
     let edge = r.contact_to_activ_edge();
     let short = contact_to_gate(r, r.gat_a);
-    let chain = um(CHAIN_LENGTH);
     let slow = contact_to_gate(r, chain);
 
     // bands from the limits of the template and the rules
@@ -192,8 +194,16 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
 
     // second island, gaps c8 to c16: third and fourth inverters, NOR, second inverter
     let c8 = c7 + r.break_pitch();
+    // The third gate's contact turns delay_1 off Metal2 one Metal2 space right of delay_b's
+    // arrival on the c8 strap, and the fourth inverter keeps Gat.b from its poly pad. The
+    // second gate's contact keeps the Via1 pitch and M1.b from the NOR's clk_b pad. Both hold
+    // at the rule pitch for the chain length of this release and longer ones, and shorter
+    // ones widen these two gaps.
+    let m2_long = r.v1_a / 2 + r.m2_c1;
+    let stacked_half = pad_length(r, 2 * via_short) / 2;
     let g_third = c8 + slow;
-    let c9 = g_third + slow;
+    let g8_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
+    let c9 = (g_third + slow).max(g8_contact + poly_pad / 2 + r.gat_b + r.gat_a / 2 - short);
     let g_fourth_left = c9 + short;
     let c10 = g_fourth_left + short;
     let g_fourth_right = c10 + short;
@@ -206,13 +216,16 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let c14 = g_nor_delay_right + short;
     let g_nor_clk_right = c14 + short;
     let c15 = g_nor_clk_right + short;
-    let g_second = c15 + slow;
+    let second_reach = (stacked_half + r.m1_b + via_short).max(r.via1_pitch_between_nets());
+    let g_second = (c15 + slow).max(g_nor_clk_right + second_reach + m1 / 2 + r.m1_b + via_short - slow);
     let c16 = g_second + slow;
 
-    // spine and edge fit
-    if c16 + edge + r.act_b / 2 > width {
-        return Err(aglet_geom::Error(format!("{NAME}: the second island ends at {} nm, past the {width} nm slice", c16 + edge)));
-    }
+    // The slice is as many whole sites as the second island needs, so a change of the chain
+    // length moves its right edge by whole sites.
+    let sites = (c16 + edge + r.act_b / 2 + t.site_width - 1) / t.site_width;
+    let mut cell = frame(NAME, sites, t, r);
+
+    // spine fit
     let (p_pad_left, p_pad_right) = (p_spine.min(c3) - via_short, p_spine.max(c3) + via_short);
     if (c3 - p_spine).abs() > via_short + m1 / 2 || p_pad_left < c2 + m1 / 2 + r.m1_b || p_pad_right > c4 - m1 / 2 - r.m1_b {
         return Err(aglet_geom::Error(format!("{NAME}: the P spine at {p_spine} nm is not over the P drains at {c3} nm")));
@@ -278,9 +291,6 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     let n_under = |track: Nm| track - m1 / 2 - r.m1_b - r.m1_c1 - r.cnt_a / 2;
     let left_n_high = n_under(pb_track);
     let left_p_low = dlb_track + m1 / 2 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
-    let stacked_half = pad_length(r, 2 * via_short) / 2;
-    let m2_long = r.v1_a / 2 + r.m2_c1;
-    let g8_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
     let g8_contact_y = dl1_level.min(fourth_p.0 - r.cnt_e - r.cnt_a / 2);
     let second_contact = c16 - m1 / 2 - r.m1_b - via_short;
     let clk_left_contact = g_nor_clk_left;
@@ -574,9 +584,28 @@ mod tests {
     }
 
     #[test]
-    fn width_is_nineteen_sites() {
+    fn chain_lengths_from_the_gate_width_up_draw() {
+        let (t, r) = committed_inputs();
+        let mut widths = Vec::new();
+        for length in [0.13, 0.18, 0.25, 0.35, 0.5] {
+            println!("chain length {length} um");
+            let cell = draw_with_chain(&t, &r, um(length)).unwrap();
+            cell.check_grid().unwrap();
+            crate::slice::check_edge_gap(&cell, &t, &r).unwrap();
+            crate::slice::check_via1_space(&cell, &r).unwrap();
+            assert_eq!(cell.width % t.site_width, 0, "{length}");
+            widths.push(cell.width);
+        }
+        assert!(widths.windows(2).all(|pair| pair[0] <= pair[1]), "{widths:?}");
+    }
+
+    #[test]
+    fn width_is_the_least_whole_sites_over_the_islands() {
         let (t, r) = committed_inputs();
         let cell = draw(&t, &r).unwrap();
         assert_eq!(cell.width, 19 * t.site_width);
+        let right = cell.rects("Activ").filter(|rect| rect.y0 > t.psd_rail_half && rect.y1 < t.psd_top).map(|rect| rect.x1).max().unwrap();
+        assert!(right + r.act_b / 2 <= cell.width, "Act.b halves at the right edge");
+        assert!(right + r.act_b / 2 > cell.width - t.site_width, "a whole site to spare");
     }
 }
