@@ -10,7 +10,8 @@ pub const NAME: &str = "aglet_pulse_gen";
 /// Gate length of the two slow stages of the delay chain (um).
 pub const CHAIN_LENGTH: f64 = 0.25;
 
-// Stick diagram, left to right, gate columns in brackets; dlb is delay_b and dl1 delay_1.
+// Stick diagram, left to right, gate columns in brackets; dlb is delay_b and dl1 delay_1. The
+// generator names the diffusion gaps c0 to c7 in the first island and c8 to c16 in the second.
 //
 // First island: NAND, P driver, PB driver, first inverter
 //   PMOS   VDD [CLK] p_n [dlb] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b
@@ -171,8 +172,8 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let c0 = r.act_b / 2 + edge;
     let g_nand_clk = c0 + short;
     let c1 = g_nand_clk + short;
-    let g_nand_dlb = c1 + short;
-    let c2 = g_nand_dlb + short;
+    let g_nand_delay_b = c1 + short;
+    let c2 = g_nand_delay_b + short;
     let g_p_left = c2 + short;
     let c3 = g_p_left + short;
     let g_p_right = c3 + short;
@@ -187,9 +188,9 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     // clear of pb_n's poly pad.
     let poly_pad = r.cnt_a + 2 * r.cnt_d;
     let pb_n_drop = c5 + r.m2_a / 2 + r.m2_b + m2_half;
-    let dlb_drop = pb_n_drop + r.m2_a / 2 + r.m2_b + m2_half;
+    let delay_b_drop = pb_n_drop + r.m2_a / 2 + r.m2_b + m2_half;
     let first_contact_x = pb_n_drop + poly_pad + r.gat_b;
-    let c7 = (dlb_drop + via_short + r.m1_b + m1 / 2).max(first_contact_x + r.cnt_a / 2 + r.m1_b + m1 / 2);
+    let c7 = (delay_b_drop + via_short + r.m1_b + m1 / 2).max(first_contact_x + r.cnt_a / 2 + r.m1_b + m1 / 2);
     let g_first = c7 - short;
 
     // second island, gaps c8 to c16: third and fourth inverters, NOR, second inverter
@@ -202,8 +203,8 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let m2_long = r.v1_a / 2 + r.m2_c1;
     let stacked_half = pad_length(r, 2 * via_short) / 2;
     let g_third = c8 + slow;
-    let g8_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
-    let c9 = (g_third + slow).max(g8_contact + poly_pad / 2 + r.gat_b + r.gat_a / 2 - short);
+    let third_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
+    let c9 = (g_third + slow).max(third_contact + poly_pad / 2 + r.gat_b + r.gat_a / 2 - short);
     let g_fourth_left = c9 + short;
     let c10 = g_fourth_left + short;
     let g_fourth_right = c10 + short;
@@ -240,8 +241,8 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
 
     // device bands
     let (nand_n, nand_p) = bands(NAND_N, NAND_P);
-    let (p_drv_n, p_drv_p) = bands(P_DRIVER_N, P_DRIVER_P);
-    let (pb_drv_n, pb_drv_p) = bands(PB_DRIVER_N, PB_DRIVER_P);
+    let (p_driver_n, p_driver_p) = bands(P_DRIVER_N, P_DRIVER_P);
+    let (pb_driver_n, pb_driver_p) = bands(PB_DRIVER_N, PB_DRIVER_P);
     let (first_n, first_p) = bands(FIRST_N, FIRST_P);
     let (chain_n, chain_p) = bands(CHAIN_N, CHAIN_P);
     let (fourth_n, fourth_p) = bands(FOURTH_N, FOURTH_P);
@@ -249,11 +250,11 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let col = |x: Nm, length: Nm, n: (Nm, Nm), p: (Nm, Nm)| Column { x, length, n, p };
     let left_island = [
         col(g_nand_clk, r.gat_a, nand_n, nand_p),
-        col(g_nand_dlb, r.gat_a, nand_n, nand_p),
-        col(g_p_left, r.gat_a, p_drv_n, p_drv_p),
-        col(g_p_right, r.gat_a, p_drv_n, p_drv_p),
-        col(g_pb_left, r.gat_a, pb_drv_n, pb_drv_p),
-        col(g_pb_right, r.gat_a, pb_drv_n, pb_drv_p),
+        col(g_nand_delay_b, r.gat_a, nand_n, nand_p),
+        col(g_p_left, r.gat_a, p_driver_n, p_driver_p),
+        col(g_p_right, r.gat_a, p_driver_n, p_driver_p),
+        col(g_pb_left, r.gat_a, pb_driver_n, pb_driver_p),
+        col(g_pb_right, r.gat_a, pb_driver_n, pb_driver_p),
         col(g_first, r.gat_a, first_n, first_p),
     ];
     let right_island = [
@@ -276,13 +277,13 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let pb_track = bottom_row_top + r.m1_b + via_short;
     let clk_track = pb_track + via_short + r.m1_b + m1 / 2;
     let p_n_track = clk_track + m1 / 2 + r.m1_b + via_short;
-    let dlb_track = p_n_track + (via_short + r.m1_b + m1 / 2).max(m1 / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1);
+    let delay_b_track = p_n_track + (via_short + r.m1_b + m1 / 2).max(m1 / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1);
     let m2_pitch = r.m2_a + r.m2_b;
     let delay_level = pb_track;
     let pb_n_level = delay_level + m2_pitch;
     let clk_b_level = pb_n_level + m2_pitch;
-    let dl1_level = clk_b_level + m2_pitch;
-    let dlb_level = dl1_level + m2_pitch;
+    let delay_1_level = clk_b_level + m2_pitch;
+    let delay_b_level = delay_1_level + m2_pitch;
     let first_contact_y = first_n.1 + r.cnt_e + r.cnt_a / 2;
 
     // contact rows: under PB one NMOS row, PMOS rows first metal space over delay_b and over the pads beside them
@@ -290,15 +291,15 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let any_high = height;
     let n_under = |track: Nm| track - m1 / 2 - r.m1_b - r.m1_c1 - r.cnt_a / 2;
     let left_n_high = n_under(pb_track);
-    let left_p_low = dlb_track + m1 / 2 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
-    let g8_contact_y = dl1_level.min(fourth_p.0 - r.cnt_e - r.cnt_a / 2);
+    let left_p_low = delay_b_track + m1 / 2 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
+    let third_contact_y = delay_1_level.min(fourth_p.0 - r.cnt_e - r.cnt_a / 2);
     let second_contact = c16 - m1 / 2 - r.m1_b - via_short;
     let clk_left_contact = g_nor_clk_left;
     let clk_right_contact = g_nor_clk_right;
-    let g8_pad = Rect::new(g8_contact - via_short, dl1_level + via_long - 2 * stacked_half, g8_contact + via_short, dl1_level + via_long);
+    let third_pad = Rect::new(third_contact - via_short, delay_1_level + via_long - 2 * stacked_half, third_contact + via_short, delay_1_level + via_long);
     let nor_pad = |x: Nm| Rect::new(x - stacked_half, clk_b_level - via_short, x + stacked_half, clk_b_level + via_short);
     let second_pad = Rect::new(second_contact - via_short, clk_b_level + via_short - 2 * stacked_half, second_contact + via_short, clk_b_level + via_short);
-    let dlb_drop_pad = Rect::new(dlb_drop - via_short, dlb_track - via_long, dlb_drop + via_short, dlb_track + via_long);
+    let delay_b_drop_pad = Rect::new(delay_b_drop - via_short, delay_b_track - via_long, delay_b_drop + via_short, delay_b_track + via_long);
 
     // Lowest PMOS contact centre of a gap beside a pad in the channel, first metal space clear of the pad.
     let p_floor_beside = |pad: Rect, gap: Nm| {
@@ -321,14 +322,14 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let spec: Vec<(Nm, Option<((Nm, Nm), (Nm, Nm))>, Option<((Nm, Nm), (Nm, Nm))>, Nm, Nm)> = vec![
         (c0, Some((nand_n, nand_n)), Some((nand_p, nand_p)), left_n_high, left_p_low),
         (c1, None, Some((nand_p, nand_p)), left_n_high, left_p_low),
-        (c2, Some((nand_n, p_drv_n)), Some((nand_p, p_drv_p)), left_n_high, left_p_low),
-        (c3, Some((p_drv_n, p_drv_n)), Some((p_drv_p, p_drv_p)), left_n_high, left_p_low),
-        (c4, Some((p_drv_n, pb_drv_n)), Some((p_drv_p, pb_drv_p)), left_n_high, left_p_low),
-        (c5, Some((pb_drv_n, pb_drv_n)), Some((pb_drv_p, pb_drv_p)), left_n_high, left_p_low),
-        (c6, Some((pb_drv_n, first_n)), Some((pb_drv_p, first_p)), n_under(clk_track), left_p_low.max(p_floor_beside(dlb_drop_pad, c6))),
+        (c2, Some((nand_n, p_driver_n)), Some((nand_p, p_driver_p)), left_n_high, left_p_low),
+        (c3, Some((p_driver_n, p_driver_n)), Some((p_driver_p, p_driver_p)), left_n_high, left_p_low),
+        (c4, Some((p_driver_n, pb_driver_n)), Some((p_driver_p, pb_driver_p)), left_n_high, left_p_low),
+        (c5, Some((pb_driver_n, pb_driver_n)), Some((pb_driver_p, pb_driver_p)), left_n_high, left_p_low),
+        (c6, Some((pb_driver_n, first_n)), Some((pb_driver_p, first_p)), n_under(clk_track), left_p_low.max(p_floor_beside(delay_b_drop_pad, c6))),
         (c7, Some((first_n, first_n)), Some((first_p, first_p)), any_high, any_low),
         (c8, Some((chain_n, chain_n)), Some((chain_p, chain_p)), any_high, any_low),
-        (c9, Some((chain_n, fourth_n)), Some((chain_p, fourth_p)), any_high, p_floor_beside(g8_pad, c9)),
+        (c9, Some((chain_n, fourth_n)), Some((chain_p, fourth_p)), any_high, p_floor_beside(third_pad, c9)),
         (c10, Some((fourth_n, fourth_n)), Some((fourth_p, fourth_p)), any_high, any_low),
         (c11, Some((fourth_n, nor_n)), Some((fourth_p, nor_p)), any_high, p_floor_beside(nor_pad(clk_left_contact), c11)),
         (c12, Some((nor_n, nor_n)), None, any_high, any_low),
@@ -357,11 +358,10 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let p_of = |x: Nm| at(x).1.expect("PMOS contacts");
 
     // diffusion islands and contacts
-    let nand_dlb_contact = g_nand_dlb + r.gat_a / 2 + r.gat_d - r.cnt_e - r.cnt_a / 2;
+    let nand_delay_b_contact = g_nand_delay_b + r.gat_a / 2 + r.gat_d - r.cnt_e - r.cnt_a / 2;
     let left_clips = [(5, 0, 1, first_contact_x - r.cnt_a / 2 - r.cnt_e)];
-    let right_clips = [];
     island(&mut cell, r, c0, &left_island, c7, &left_clips);
-    island(&mut cell, r, c8, &right_island, c16, &right_clips);
+    island(&mut cell, r, c8, &right_island, c16, &[]);
     for g in &gaps {
         if let Some(n) = g.n {
             diffusion_contacts(&mut cell, r, g.x, n.0, n.1);
@@ -391,7 +391,7 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         vwire(&mut cell, "Metal1", x, n_of(x).0, p_of(x).1, m1);
     }
 
-    // p_n: NMOS drain up the edge on Metal2 to its level, PMOS drain down to it, on to the P driver's gates
+    // p_n: NMOS drain on Metal2 up the cell's edge and over to the PMOS drain, down onto its track to the P driver's gates
     let c0_n = n_of(c0);
     let c0_pad = pad_length(r, 2 * via_short) / 2;
     via1_oriented(&mut cell, r, c0, c0_n.0, false, false);
@@ -413,14 +413,14 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     poly_contact_at(&mut cell, r, first_contact_x, first_contact_y, false);
     hwire(&mut cell, "Metal1", g_nand_clk, first_contact_x + r.cnt_a / 2, clk_track, m1);
 
-    // delay_b: NAND gate contact clear of the p_n strap, along its track to its drop onto Metal2
-    stub(&mut cell, r, g_nand_dlb, nand_dlb_contact, dlb_track);
-    poly_contact_at(&mut cell, r, nand_dlb_contact, dlb_track, false);
-    hwire(&mut cell, "Metal1", nand_dlb_contact, dlb_drop + via_short, dlb_track, m1);
-    via1_oriented(&mut cell, r, dlb_drop, dlb_track, false, false);
-    vwire(&mut cell, "Metal2", dlb_drop, dlb_track, dlb_level, r.m2_a);
-    hwire(&mut cell, "Metal2", dlb_drop - r.m2_a / 2, c8, dlb_level, r.m2_a);
-    via1_oriented(&mut cell, r, c8, dlb_level, false, true);
+    // delay_b: NAND gate contact Cnt.e clear of the P driver's PMOS, along its track to its drop onto Metal2
+    stub(&mut cell, r, g_nand_delay_b, nand_delay_b_contact, delay_b_track);
+    poly_contact_at(&mut cell, r, nand_delay_b_contact, delay_b_track, false);
+    hwire(&mut cell, "Metal1", nand_delay_b_contact, delay_b_drop + via_short, delay_b_track, m1);
+    via1_oriented(&mut cell, r, delay_b_drop, delay_b_track, false, false);
+    vwire(&mut cell, "Metal2", delay_b_drop, delay_b_track, delay_b_level, r.m2_a);
+    hwire(&mut cell, "Metal2", delay_b_drop - r.m2_a / 2, c8, delay_b_level, r.m2_a);
+    via1_oriented(&mut cell, r, c8, delay_b_level, false, true);
 
     // P: both drains onto the spine, with pads that meet the Metal1 area rule
     let p_drain_n = n_of(c3);
@@ -456,7 +456,7 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     hwire(&mut cell, "Metal2", pb_n_drop - r.m2_a / 2, c12, pb_n_level, r.m2_a);
 
     // clk_b: from the first inverter's strap on Metal2 to the NOR's and the second inverter's gates
-    let clk_b_turn = dlb_drop + m2_half + r.m2_b + m2_long;
+    let clk_b_turn = delay_b_drop + m2_half + r.m2_b + m2_long;
     via1_oriented(&mut cell, r, clk_b_turn, clk_b_level, false, true);
     cell.draw("Metal1", Rect::new(c7 - m1 / 2, clk_b_level - via_long, clk_b_turn + via_short, clk_b_level + via_long));
     hwire(&mut cell, "Metal2", clk_b_turn, second_contact, clk_b_level, r.m2_a);
@@ -475,12 +475,12 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     hwire(&mut cell, "Metal1", c8, fourth_contact, clk_track, m1);
 
     // delay_1: second inverter's strap on Metal2 back to the third inverter's gate
-    stub(&mut cell, r, g_third, g8_contact, g8_contact_y);
-    poly_contact_at(&mut cell, r, g8_contact, g8_contact_y, false);
-    via1_oriented(&mut cell, r, g8_contact, dl1_level, false, true);
-    cell.draw("Metal1", g8_pad);
-    hwire(&mut cell, "Metal2", g8_contact, c16, dl1_level, r.m2_a);
-    via1_oriented(&mut cell, r, c16, dl1_level, true, true);
+    stub(&mut cell, r, g_third, third_contact, third_contact_y);
+    poly_contact_at(&mut cell, r, third_contact, third_contact_y, false);
+    via1_oriented(&mut cell, r, third_contact, delay_1_level, false, true);
+    cell.draw("Metal1", third_pad);
+    hwire(&mut cell, "Metal2", third_contact, c16, delay_1_level, r.m2_a);
+    via1_oriented(&mut cell, r, c16, delay_1_level, true, true);
 
     // NOR: pb_n joins its NMOS drains and PMOS drain on the level of its Metal2
     for x in [c12, c14] {
