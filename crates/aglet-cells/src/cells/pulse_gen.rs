@@ -7,25 +7,35 @@ use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
 
 pub const NAME: &str = "aglet_pulse_gen";
 
-/// Gate length of the two slow stages of the delay chain (um).
-pub const CHAIN_LENGTH: f64 = 0.25;
+/// Gate length of the two middle stages of the delay chain (um).
+pub const CHAIN_LENGTH: f64 = 0.15;
 
-// Stick diagram, left to right, gate columns in brackets; dlb is delay_b and dl1 delay_1. The
-// generator names the diffusion gaps c0 to c7 in the first island and c8 to c16 in the second.
+// Stick diagram, left to right, gate columns in brackets; dlb is delay_b, dl1 delay_1, clt clk_t
+// and dlt delay_t. The generator names the diffusion gaps c0 to c7 in the first island and c8 to
+// c16 in the last; the transmission gates stand between them.
 //
 // First island: NAND, P driver, PB driver, first inverter
-//   PMOS   VDD [CLK] p_n [dlb] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b
-//   NMOS   p_n [CLK]  .  [dlb] VSS [p_n] P [p_n] VSS [pb_n] PB [pb_n] VSS [CLK] clk_b
+//   PMOS   VDD [clt] p_n [dlt] VDD [p_n] P [p_n] VDD [pb_n] PB [pb_n] VDD [CLK] clk_b
+//   NMOS   p_n [clt]  .  [dlt] VSS [p_n] P [p_n] VSS [pb_n] PB [pb_n] VSS [CLK] clk_b
 //
-// Second island: third inverter, fourth inverter, NOR, second inverter
+// Transmission gates: CLK to clk_t alone, delay_b to delay_t sharing the third inverter's drain
+//   PMOS   CLK [VSS] clt | VDD VSS | dlt [VSS] dlb ...
+//   NMOS   CLK [VDD] clt | VDD VSS | dlt [VDD] dlb ...
+//
+// Last island: third inverter, fourth inverter, NOR, second inverter
 //   PMOS   dlb [dl1] VDD [dlb] delay [dlb] VDD [clk_b] a    [delay] pb_n [delay] b    [clk_b] VDD [clk_b] dl1
 //   NMOS   dlb [dl1] VSS [dlb] delay [dlb] VSS [clk_b] pb_n [delay] VSS  [delay] pb_n [clk_b] VSS [clk_b] dl1
 //
 // The third and second inverters' gates have the chain length. The NAND's NMOS is one stack
 // (p_stack, the dot) and the NOR's PMOS two (a and b). P's drains sit beside the P spine and
 // join through it. PB's drains join on Metal2, and PB reaches its spine on first metal in the
-// channel between the rows, as CLK, p_n and the NAND's delay_b do. Right of the CLK spine the
-// returns of the chain and the NOR turn onto Metal2 over the channel, one level per net.
+// channel between the rows, as p_n, clk_t and delay_t do. Right of the CLK spine the returns of
+// the chain and the NOR and the two transmission gates' outputs turn onto Metal2 over the
+// channel, one level per net.
+//
+// The transmission gates' gates are split at the channel. Two poly bars join both NMOS halves
+// and both PMOS halves, and pass under the Metal1 of the break between them to a VDD wire from
+// the top rail and a VSS wire from the bottom one.
 
 // device widths (um), as cells/aglet_pulse_gen.spice
 const FIRST_N: f64 = 0.8;
@@ -34,11 +44,13 @@ const CHAIN_N: f64 = 0.42;
 const CHAIN_P: f64 = 0.74;
 const FOURTH_N: f64 = 0.5;
 const FOURTH_P: f64 = 0.85;
-const NAND_N: f64 = 0.5;
-const NAND_P: f64 = 0.5;
+const TRANSMISSION_N: f64 = 0.5;
+const TRANSMISSION_P: f64 = 0.5;
+const NAND_N: f64 = 0.95;
+const NAND_P: f64 = 0.95;
 const NOR_N: f64 = 0.3;
-const NOR_P: f64 = 1.1;
-const P_DRIVER_N: f64 = 0.8;
+const NOR_P: f64 = 1.24;
+const P_DRIVER_N: f64 = 0.96;
 const P_DRIVER_P: f64 = 1.1;
 const PB_DRIVER_N: f64 = 0.9;
 const PB_DRIVER_P: f64 = 1.1;
@@ -148,7 +160,7 @@ pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     draw_with_chain(t, r, um(CHAIN_LENGTH))
 }
 
-/// The cell with the slow chain stages at the given gate length.
+/// The cell with the middle chain stages at the given gate length.
 fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let height = t.height;
     let m1 = r.m1_a;
@@ -156,24 +168,58 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let edge = r.contact_to_activ_edge();
     let short = contact_to_gate(r, r.gat_a);
     let slow = contact_to_gate(r, chain);
+    let poly_pad = r.cnt_a + 2 * r.cnt_d;
 
     // bands from the limits of the template and the rules
     let n_floor = t.psd_rail_half + r.psd_j;
     let p_ceiling = t.psd_top - r.psd_i;
     let bands = |n: f64, p: f64| (band_n(n_floor, n), band_p(p_ceiling, p));
+    let (nand_n, nand_p) = bands(NAND_N, NAND_P);
+    let (p_driver_n, p_driver_p) = bands(P_DRIVER_N, P_DRIVER_P);
+    let (pb_driver_n, pb_driver_p) = bands(PB_DRIVER_N, PB_DRIVER_P);
+    let (first_n, first_p) = bands(FIRST_N, FIRST_P);
+    let (transmission_n, transmission_p) = bands(TRANSMISSION_N, TRANSMISSION_P);
+    let (chain_n, chain_p) = bands(CHAIN_N, CHAIN_P);
+    let (fourth_n, fourth_p) = bands(FOURTH_N, FOURTH_P);
+    let (nor_n, nor_p) = bands(NOR_N, NOR_P);
 
     // spines
     let pb_spine = t.spine("PB");
     let p_spine = t.spine("P");
     let clk_spine = t.spine("CLK");
     let m2_half = r.v1_a / 2 + r.m2_c;
+    let m2_long = r.v1_a / 2 + r.m2_c1;
+
+    // Channel tracks, each from the one under it. In the first island one NMOS contact row
+    // stays under PB's track. Left of the CLK spine p_n runs on the second track and rises to
+    // the P driver's gates, and right of it CLK takes that track. pb_n's gate contact keeps a
+    // via pad's M1.b from the tracks either side, and clk_t runs a via pad over delay_t.
+    let bottom_row = n_floor + r.cnt_c + r.cnt_a / 2;
+    let bottom_row_top = bottom_row + r.cnt_a / 2 + r.m1_c1;
+    let pb_track = bottom_row_top + r.m1_b + via_short;
+    let clk_track = pb_track + via_short + r.m1_b + m1 / 2;
+    let pb_n_y = clk_track + m1 / 2 + r.m1_b + via_short;
+    let delay_t_track = pb_n_y + via_short + r.m1_b + m1 / 2;
+    let clk_t_track = delay_t_track + m1 / 2 + r.m1_b + via_short;
+    let p_n_y = p_driver_n.1 + r.cnt_e + r.cnt_a / 2;
+    let nand_contact_y = delay_t_track.min(nand_p.0 - r.cnt_e - r.cnt_a / 2);
+    let first_contact_y = first_n.1 + r.cnt_e + r.cnt_a / 2;
+
+    // Metal2 levels right of the CLK spine, one Metal2 pitch apart from the delay net's
+    let m2_pitch = r.m2_a + r.m2_b;
+    let delay_level = pb_track;
+    let pb_n_level = delay_level + m2_pitch;
+    let clk_b_level = pb_n_level + m2_pitch;
+    let delay_1_level = clk_b_level + m2_pitch;
+    let delay_t_level = delay_1_level + m2_pitch;
+    let clk_t_level = delay_t_level + m2_pitch;
 
     // first island, gaps c0 to c7: NAND, P driver, PB driver, first inverter
     let c0 = r.act_b / 2 + edge;
-    let g_nand_clk = c0 + short;
-    let c1 = g_nand_clk + short;
-    let g_nand_delay_b = c1 + short;
-    let c2 = g_nand_delay_b + short;
+    let g_nand_clk_t = c0 + short;
+    let c1 = g_nand_clk_t + short;
+    let g_nand_delay_t = c1 + short;
+    let c2 = g_nand_delay_t + short;
     let g_p_left = c2 + short;
     let c3 = g_p_left + short;
     let g_p_right = c3 + short;
@@ -183,27 +229,38 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let g_pb_right = c5 + short;
     let c6 = g_pb_right + short;
 
-    // The first inverter stands right of the Metal2 that the channel nets turn onto: pb_n's
-    // drop beside the PB column, delay_b's drop beside it, and the first gate's contact Gat.b
-    // clear of pb_n's poly pad.
-    let poly_pad = r.cnt_a + 2 * r.cnt_d;
-    let pb_n_drop = c5 + r.m2_a / 2 + r.m2_b + m2_half;
-    let delay_b_drop = pb_n_drop + r.m2_a / 2 + r.m2_b + m2_half;
-    let first_contact_x = pb_n_drop + poly_pad + r.gat_b;
-    let c7 = (delay_b_drop + via_short + r.m1_b + m1 / 2).max(first_contact_x + r.cnt_a / 2 + r.m1_b + m1 / 2);
+    // The nets of the channel turn onto Metal2 right of PB's drains: pb_n and clk_t at one x,
+    // delay_t a Metal2 pitch on. The first inverter's gate contact keeps M1.b from pb_n's via pad.
+    let pb_n_drop = (c5 + r.m2_a / 2 + r.m2_b + m2_half).max(c5 + r.via1_pitch_between_nets());
+    let clk_t_drop = pb_n_drop;
+    let delay_t_drop = clk_t_drop + r.m2_a / 2 + r.m2_b + m2_half;
+    let first_contact_x = pb_n_drop + via_long + r.m1_b + r.cnt_a / 2;
+    let c7 = (delay_t_drop + via_short + r.m1_b + m1 / 2).max(first_contact_x + r.cnt_a / 2 + r.m1_b + m1 / 2);
     let g_first = c7 - short;
 
-    // second island, gaps c8 to c16: third and fourth inverters, NOR, second inverter
-    let c8 = c7 + r.break_pitch();
-    // The third gate's contact turns delay_1 off Metal2 one Metal2 space right of delay_b's
-    // arrival on the c8 strap, and the fourth inverter keeps Gat.b from its poly pad. The
-    // second gate's contact keeps the Via1 pitch and M1.b from the NOR's clk_b pad. Both hold
-    // at the rule pitch for the chain length of this release and longer ones, and shorter
-    // ones widen these two gaps.
-    let m2_long = r.v1_a / 2 + r.m2_c1;
+    // The transmission gates stand a diffusion break on. Between them a VDD wire keeps M1.b
+    // from clk_t's via pad and a VSS wire from the VDD wire and from delay_t's strap. The NMOS
+    // halves' bar stands Cnt.e over their Activ, CLK's gate contact Gat.b over it and the PMOS
+    // halves' bar Gat.b over that.
+    let clk_gap = c7 + r.break_pitch();
+    let g_clk = clk_gap + short;
+    let clk_t_gap = g_clk + short;
+    let vdd_tie = clk_t_gap + via_short + r.m1_b + m1 / 2;
+    let vss_tie = vdd_tie + m1 + r.m1_b;
+    let delay_t_gap = vss_tie + m1 + r.m1_b;
+    let g_delay_b = delay_t_gap + short;
+    let tie_n_y = transmission_n.1 + r.cnt_e + r.cnt_a / 2;
+    let clk_contact_y = tie_n_y + r.gat_a / 2 + r.gat_b + poly_pad / 2;
+    let tie_p_y = clk_contact_y + poly_pad / 2 + r.gat_b + r.gat_a / 2;
+
+    // last island, gaps c8 to c16: third and fourth inverters, NOR, second inverter
+    let c8 = g_delay_b + short;
+    // The third gate's contact keeps its pad M1.b from the c8 strap, and the fourth inverter
+    // keeps Gat.b from its poly pad. The second gate's contact keeps the Via1 pitch and M1.b
+    // from the NOR's clk_b pad. Longer chain stages move the gates and not the contacts.
     let stacked_half = pad_length(r, 2 * via_short) / 2;
     let g_third = c8 + slow;
-    let third_contact = c8 + (m2_half + r.m2_b + m2_long).max(r.via1_pitch_between_nets());
+    let third_contact = c8 + m1 / 2 + r.m1_b + via_short;
     let c9 = (g_third + slow).max(third_contact + poly_pad / 2 + r.gat_b + r.gat_a / 2 - short);
     let g_fourth_left = c9 + short;
     let c10 = g_fourth_left + short;
@@ -221,7 +278,7 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let g_second = (c15 + slow).max(g_nor_clk_right + second_reach + m1 / 2 + r.m1_b + via_short - slow);
     let c16 = g_second + slow;
 
-    // The slice is as many whole sites as the second island needs, so a change of the chain
+    // The slice is as many whole sites as the last island needs, so a change of the chain
     // length moves its right edge by whole sites.
     let sites = (c16 + edge + r.act_b / 2 + t.site_width - 1) / t.site_width;
     let mut cell = frame(NAME, sites, t, r);
@@ -239,25 +296,20 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         return Err(aglet_geom::Error(format!("{NAME}: the CLK spine at {clk_spine} nm comes within M2.b of the PB column at {c5} nm")));
     }
 
-    // device bands
-    let (nand_n, nand_p) = bands(NAND_N, NAND_P);
-    let (p_driver_n, p_driver_p) = bands(P_DRIVER_N, P_DRIVER_P);
-    let (pb_driver_n, pb_driver_p) = bands(PB_DRIVER_N, PB_DRIVER_P);
-    let (first_n, first_p) = bands(FIRST_N, FIRST_P);
-    let (chain_n, chain_p) = bands(CHAIN_N, CHAIN_P);
-    let (fourth_n, fourth_p) = bands(FOURTH_N, FOURTH_P);
-    let (nor_n, nor_p) = bands(NOR_N, NOR_P);
+    // gate columns
     let col = |x: Nm, length: Nm, n: (Nm, Nm), p: (Nm, Nm)| Column { x, length, n, p };
     let left_island = [
-        col(g_nand_clk, r.gat_a, nand_n, nand_p),
-        col(g_nand_delay_b, r.gat_a, nand_n, nand_p),
+        col(g_nand_clk_t, r.gat_a, nand_n, nand_p),
+        col(g_nand_delay_t, r.gat_a, nand_n, nand_p),
         col(g_p_left, r.gat_a, p_driver_n, p_driver_p),
         col(g_p_right, r.gat_a, p_driver_n, p_driver_p),
         col(g_pb_left, r.gat_a, pb_driver_n, pb_driver_p),
         col(g_pb_right, r.gat_a, pb_driver_n, pb_driver_p),
         col(g_first, r.gat_a, first_n, first_p),
     ];
+    let clk_island = [col(g_clk, r.gat_a, transmission_n, transmission_p)];
     let right_island = [
+        col(g_delay_b, r.gat_a, transmission_n, transmission_p),
         col(g_third, chain, chain_n, chain_p),
         col(g_fourth_left, r.gat_a, fourth_n, fourth_p),
         col(g_fourth_right, r.gat_a, fourth_n, fourth_p),
@@ -268,38 +320,22 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         col(g_second, chain, chain_n, chain_p),
     ];
 
-    // Channel levels, each from the one under it. In the first island one NMOS contact row
-    // stays under PB's track, and each track keeps M1.b from the via or contact pads on the
-    // track below. Right of the CLK spine the Metal2 levels stand one Metal2 pitch apart,
-    // from the delay net's, which sits as PB's track does over the NOR's one NMOS row.
-    let bottom_row = n_floor + r.cnt_c + r.cnt_a / 2;
-    let bottom_row_top = bottom_row + r.cnt_a / 2 + r.m1_c1;
-    let pb_track = bottom_row_top + r.m1_b + via_short;
-    let clk_track = pb_track + via_short + r.m1_b + m1 / 2;
-    let p_n_track = clk_track + m1 / 2 + r.m1_b + via_short;
-    let delay_b_track = p_n_track + (via_short + r.m1_b + m1 / 2).max(m1 / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1);
-    let m2_pitch = r.m2_a + r.m2_b;
-    let delay_level = pb_track;
-    let pb_n_level = delay_level + m2_pitch;
-    let clk_b_level = pb_n_level + m2_pitch;
-    let delay_1_level = clk_b_level + m2_pitch;
-    let delay_b_level = delay_1_level + m2_pitch;
-    let first_contact_y = first_n.1 + r.cnt_e + r.cnt_a / 2;
-
-    // contact rows: under PB one NMOS row, PMOS rows first metal space over delay_b and over the pads beside them
+    // pads that the contact rows keep clear of
     let any_low = 0;
     let any_high = height;
     let n_under = |track: Nm| track - m1 / 2 - r.m1_b - r.m1_c1 - r.cnt_a / 2;
     let left_n_high = n_under(pb_track);
-    let left_p_low = delay_b_track + m1 / 2 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
+    let left_p_low = clk_t_track + m1 / 2 + r.m1_b + via_long;
     let third_contact_y = delay_1_level.min(fourth_p.0 - r.cnt_e - r.cnt_a / 2);
+    let nor_contact_y = clk_b_level.min(nor_p.0 - r.cnt_e - r.cnt_a / 2);
     let second_contact = c16 - m1 / 2 - r.m1_b - via_short;
     let clk_left_contact = g_nor_clk_left;
     let clk_right_contact = g_nor_clk_right;
     let third_pad = Rect::new(third_contact - via_short, delay_1_level + via_long - 2 * stacked_half, third_contact + via_short, delay_1_level + via_long);
     let nor_pad = |x: Nm| Rect::new(x - stacked_half, clk_b_level - via_short, x + stacked_half, clk_b_level + via_short);
     let second_pad = Rect::new(second_contact - via_short, clk_b_level + via_short - 2 * stacked_half, second_contact + via_short, clk_b_level + via_short);
-    let delay_b_drop_pad = Rect::new(delay_b_drop - via_short, delay_b_track - via_long, delay_b_drop + via_short, delay_b_track + via_long);
+    let clk_t_drop_pad = Rect::new(clk_t_drop - via_long, clk_t_track - via_short, clk_t_drop + via_long, clk_t_track + via_short);
+    let delay_t_drop_pad = Rect::new(delay_t_drop - via_short, delay_t_track - via_long, delay_t_drop + via_short, delay_t_track + via_long);
 
     // Lowest PMOS contact centre of a gap beside a pad in the channel, first metal space clear of the pad.
     let p_floor_beside = |pad: Rect, gap: Nm| {
@@ -319,6 +355,8 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let mut gaps: Vec<Gap> = Vec::new();
 
     // gap, NMOS bands either side, PMOS bands either side, highest NMOS and lowest PMOS contact centre
+    let c6_p_low = left_p_low.max(p_floor_beside(clk_t_drop_pad, c6)).max(p_floor_beside(delay_t_drop_pad, c6));
+    let gate_bands = (Some((transmission_n, transmission_n)), Some((transmission_p, transmission_p)));
     let spec: Vec<(Nm, Option<((Nm, Nm), (Nm, Nm))>, Option<((Nm, Nm), (Nm, Nm))>, Nm, Nm)> = vec![
         (c0, Some((nand_n, nand_n)), Some((nand_p, nand_p)), left_n_high, left_p_low),
         (c1, None, Some((nand_p, nand_p)), left_n_high, left_p_low),
@@ -326,9 +364,12 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         (c3, Some((p_driver_n, p_driver_n)), Some((p_driver_p, p_driver_p)), left_n_high, left_p_low),
         (c4, Some((p_driver_n, pb_driver_n)), Some((p_driver_p, pb_driver_p)), left_n_high, left_p_low),
         (c5, Some((pb_driver_n, pb_driver_n)), Some((pb_driver_p, pb_driver_p)), left_n_high, left_p_low),
-        (c6, Some((pb_driver_n, first_n)), Some((pb_driver_p, first_p)), n_under(clk_track), left_p_low.max(p_floor_beside(delay_b_drop_pad, c6))),
+        (c6, Some((pb_driver_n, first_n)), Some((pb_driver_p, first_p)), n_under(clk_track), c6_p_low),
         (c7, Some((first_n, first_n)), Some((first_p, first_p)), any_high, any_low),
-        (c8, Some((chain_n, chain_n)), Some((chain_p, chain_p)), any_high, any_low),
+        (clk_gap, gate_bands.0, gate_bands.1, any_high, any_low),
+        (clk_t_gap, gate_bands.0, gate_bands.1, any_high, any_low),
+        (delay_t_gap, gate_bands.0, gate_bands.1, any_high, any_low),
+        (c8, Some((transmission_n, chain_n)), Some((transmission_p, chain_p)), any_high, any_low),
         (c9, Some((chain_n, fourth_n)), Some((chain_p, fourth_p)), any_high, p_floor_beside(third_pad, c9)),
         (c10, Some((fourth_n, fourth_n)), Some((fourth_p, fourth_p)), any_high, any_low),
         (c11, Some((fourth_n, nor_n)), Some((fourth_p, nor_p)), any_high, p_floor_beside(nor_pad(clk_left_contact), c11)),
@@ -358,10 +399,12 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     let p_of = |x: Nm| at(x).1.expect("PMOS contacts");
 
     // diffusion islands and contacts
-    let nand_delay_b_contact = g_nand_delay_b + r.gat_a / 2 + r.gat_d - r.cnt_e - r.cnt_a / 2;
+    let nand_delay_t_contact = g_nand_delay_t + r.gat_a / 2 + r.gat_d - r.cnt_e - r.cnt_a / 2;
+    let nand_clk_t_contact = nand_delay_t_contact - poly_pad - r.gat_b;
     let left_clips = [(5, 0, 1, first_contact_x - r.cnt_a / 2 - r.cnt_e)];
     island(&mut cell, r, c0, &left_island, c7, &left_clips);
-    island(&mut cell, r, c8, &right_island, c16, &[]);
+    island(&mut cell, r, clk_gap, &clk_island, clk_t_gap, &[]);
+    island(&mut cell, r, delay_t_gap, &right_island, c16, &[]);
     for g in &gaps {
         if let Some(n) = g.n {
             diffusion_contacts(&mut cell, r, g.x, n.0, n.1);
@@ -371,11 +414,15 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         }
     }
 
-    // gates
+    // gates, the transmission gates' split at the channel
     let endcap = r.gat_c;
-    for c in left_island.iter().chain(right_island.iter()) {
+    for c in left_island.iter().chain(right_island[1..].iter()) {
         let half = c.length / 2;
         cell.draw("GatPoly", Rect::new(c.x - half, c.n.0 - endcap, c.x - half + c.length, c.p.1 + endcap));
+    }
+    for x in [g_clk, g_delay_b] {
+        vwire(&mut cell, "GatPoly", x, transmission_n.0 - endcap, tie_n_y + r.gat_a / 2, r.gat_a);
+        vwire(&mut cell, "GatPoly", x, tie_p_y - r.gat_a / 2, transmission_p.1 + endcap, r.gat_a);
     }
 
     // rails to the sources
@@ -386,41 +433,61 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
         vwire(&mut cell, "Metal1", x, p_of(x).0, height, m1);
     }
 
-    // straps joining NMOS and PMOS drains: clk_b, delay_b, delay, delay_1
-    for x in [c7, c8, c10, c16] {
+    // straps joining NMOS and PMOS drains: clk_b, CLK, clk_t, delay_t, delay_b, delay, delay_1
+    for x in [c7, clk_gap, clk_t_gap, delay_t_gap, c8, c10, c16] {
         vwire(&mut cell, "Metal1", x, n_of(x).0, p_of(x).1, m1);
     }
+
+    // transmission gates: NMOS halves on a bar to the VDD wire, PMOS halves on a bar to the VSS wire
+    hwire(&mut cell, "GatPoly", g_clk - r.gat_a / 2, g_delay_b + r.gat_a / 2, tie_n_y, r.gat_a);
+    hwire(&mut cell, "GatPoly", g_clk - r.gat_a / 2, g_delay_b + r.gat_a / 2, tie_p_y, r.gat_a);
+    poly_contact_at(&mut cell, r, vdd_tie, tie_n_y, false);
+    vwire(&mut cell, "Metal1", vdd_tie, tie_n_y, height, m1);
+    poly_contact_at(&mut cell, r, vss_tie, tie_p_y, false);
+    vwire(&mut cell, "Metal1", vss_tie, 0, tie_p_y, m1);
 
     // p_n: NMOS drain on Metal2 up the cell's edge and over to the PMOS drain, down onto its track to the P driver's gates
     let c0_n = n_of(c0);
     let c0_pad = pad_length(r, 2 * via_short) / 2;
     via1_oriented(&mut cell, r, c0, c0_n.0, false, false);
     cell.draw("Metal1", Rect::new(c0 - via_short, c0_n.0 - via_long, c0 + via_short, c0_n.0 - via_long + 2 * c0_pad));
-    via1_oriented(&mut cell, r, c0, p_n_track, true, false);
+    via1_oriented(&mut cell, r, c0, clk_track, true, false);
     let c1_p = p_of(c1);
     vwire(&mut cell, "Metal2", c0, c0_n.0, c1_p.0 + r.m2_a / 2, r.m2_a);
     hwire(&mut cell, "Metal2", c0 - r.m2_a / 2, p_n_turn, c1_p.0, r.m2_a);
     via1_oriented(&mut cell, r, p_n_turn, c1_p.0, false, false);
     cell.draw("Metal1", Rect::new(p_n_turn - via_short, c1_p.0 - via_long, (c1 + m1 / 2).max(p_n_turn + via_short), c1_p.0 - via_long + 2 * stacked_half));
-    hwire(&mut cell, "Metal1", c0 - via_long, c3, p_n_track, m1);
-    cell.draw("GatPoly", Rect::new(g_p_left - r.gat_a / 2, p_n_track - poly_pad / 2, g_p_right + r.gat_a / 2, p_n_track + poly_pad / 2));
-    poly_contact_at(&mut cell, r, c3, p_n_track, true);
+    hwire(&mut cell, "Metal1", c0 - via_long, c3 + m1 / 2, clk_track, m1);
+    vwire(&mut cell, "Metal1", c3, clk_track, p_n_y, m1);
+    cell.draw("GatPoly", Rect::new(g_p_left - r.gat_a / 2, p_n_y - poly_pad / 2, g_p_right + r.gat_a / 2, p_n_y + poly_pad / 2));
+    poly_contact_at(&mut cell, r, c3, p_n_y, false);
 
-    // CLK: NAND gate contact, along its track past the spine's via to the first inverter's gate contact
-    poly_contact_at(&mut cell, r, g_nand_clk, clk_track, true);
+    // CLK: from the spine along its track to the first inverter's gate contact, on poly under clk_b's strap to its transmission gate
     via1_oriented(&mut cell, r, clk_spine, clk_track, true, false);
+    hwire(&mut cell, "Metal1", clk_spine, first_contact_x + r.cnt_a / 2, clk_track, m1);
     stub(&mut cell, r, g_first, first_contact_x, first_contact_y);
     poly_contact_at(&mut cell, r, first_contact_x, first_contact_y, false);
-    hwire(&mut cell, "Metal1", g_nand_clk, first_contact_x + r.cnt_a / 2, clk_track, m1);
+    hwire(&mut cell, "GatPoly", g_first, clk_gap, clk_contact_y, r.gat_a);
+    poly_contact_at(&mut cell, r, clk_gap, clk_contact_y, false);
 
-    // delay_b: NAND gate contact Cnt.e clear of the P driver's PMOS, along its track to its drop onto Metal2
-    stub(&mut cell, r, g_nand_delay_b, nand_delay_b_contact, delay_b_track);
-    poly_contact_at(&mut cell, r, nand_delay_b_contact, delay_b_track, false);
-    hwire(&mut cell, "Metal1", nand_delay_b_contact, delay_b_drop + via_short, delay_b_track, m1);
-    via1_oriented(&mut cell, r, delay_b_drop, delay_b_track, false, false);
-    vwire(&mut cell, "Metal2", delay_b_drop, delay_b_track, delay_b_level, r.m2_a);
-    hwire(&mut cell, "Metal2", delay_b_drop - r.m2_a / 2, c8, delay_b_level, r.m2_a);
-    via1_oriented(&mut cell, r, c8, delay_b_level, false, true);
+    // clk_t: NAND gate contact up to its track, onto Metal2 right of PB, over to its transmission gate
+    stub(&mut cell, r, g_nand_clk_t, nand_clk_t_contact, nand_contact_y);
+    poly_contact_at(&mut cell, r, nand_clk_t_contact, nand_contact_y, false);
+    vwire(&mut cell, "Metal1", nand_clk_t_contact, nand_contact_y, clk_t_track, m1);
+    hwire(&mut cell, "Metal1", nand_clk_t_contact - m1 / 2, clk_t_drop + via_long, clk_t_track, m1);
+    via1_oriented(&mut cell, r, clk_t_drop, clk_t_track, true, false);
+    vwire(&mut cell, "Metal2", clk_t_drop, clk_t_track, clk_t_level, r.m2_a);
+    hwire(&mut cell, "Metal2", clk_t_drop - r.m2_a / 2, clk_t_gap, clk_t_level, r.m2_a);
+    via1_oriented(&mut cell, r, clk_t_gap, clk_t_level, false, true);
+
+    // delay_t: NAND gate contact Cnt.e clear of the P driver's PMOS, along its track, onto Metal2 over to its transmission gate
+    stub(&mut cell, r, g_nand_delay_t, nand_delay_t_contact, nand_contact_y);
+    poly_contact_at(&mut cell, r, nand_delay_t_contact, nand_contact_y, true);
+    hwire(&mut cell, "Metal1", nand_delay_t_contact, delay_t_drop + via_short, delay_t_track, m1);
+    via1_oriented(&mut cell, r, delay_t_drop, delay_t_track, false, false);
+    vwire(&mut cell, "Metal2", delay_t_drop, delay_t_track, delay_t_level, r.m2_a);
+    hwire(&mut cell, "Metal2", delay_t_drop - r.m2_a / 2, delay_t_gap, delay_t_level, r.m2_a);
+    via1_oriented(&mut cell, r, delay_t_gap, delay_t_level, false, true);
 
     // P: both drains onto the spine, with pads that meet the Metal1 area rule
     let p_drain_n = n_of(c3);
@@ -438,33 +505,31 @@ fn draw_with_chain(t: &Template, r: &Rules, chain: Nm) -> Result<Cell> {
     vwire(&mut cell, "Metal1", c5, n_of(c5).0, pb_track, m1);
     via1_oriented(&mut cell, r, c5, pb_track, true, false);
     via1_oriented(&mut cell, r, c5, pb_upper, false, false);
+    cell.draw("Metal1", Rect::new(c5 - via_short, pb_upper - via_long, c5 + via_short, pb_upper - via_long + 2 * stacked_half));
     vwire(&mut cell, "Metal2", c5, pb_track, pb_upper, r.m2_a);
     hwire(&mut cell, "Metal1", pb_spine, c5, pb_track, m1);
     via1_oriented(&mut cell, r, pb_spine, pb_track, true, false);
 
-    // pb_n into the PB driver: both gates joined by poly over the channel, contact beside the PB column
-    cell.draw("GatPoly", Rect::new(g_pb_left - r.gat_a / 2, p_n_track - r.gat_a / 2, pb_n_drop, p_n_track - r.gat_a / 2 + r.gat_a));
-    contact_via(
-        &mut cell,
-        r,
-        pb_n_drop,
-        p_n_track,
-        Rect::new(pb_n_drop + via_short - 2 * stacked_half, p_n_track - via_short, pb_n_drop + via_short, p_n_track + via_short),
-        false,
-    );
-    vwire(&mut cell, "Metal2", pb_n_drop, pb_n_level - r.m2_a / 2, p_n_track, r.m2_a);
+    // pb_n into the PB driver: both gates on a poly bar contacted between them, first metal along to its drop
+    cell.draw("GatPoly", Rect::new(g_pb_left - r.gat_a / 2, pb_n_y - poly_pad / 2, g_pb_right + r.gat_a / 2, pb_n_y + poly_pad / 2));
+    poly_contact_at(&mut cell, r, c5, pb_n_y, true);
+    hwire(&mut cell, "Metal1", c5, pb_n_drop + via_long, pb_n_y, m1);
+    via1_oriented(&mut cell, r, pb_n_drop, pb_n_y, true, false);
+    vwire(&mut cell, "Metal2", pb_n_drop, pb_n_level - r.m2_a / 2, pb_n_y, r.m2_a);
     hwire(&mut cell, "Metal2", pb_n_drop - r.m2_a / 2, c12, pb_n_level, r.m2_a);
 
     // clk_b: from the first inverter's strap on Metal2 to the NOR's and the second inverter's gates
-    let clk_b_turn = delay_b_drop + m2_half + r.m2_b + m2_long;
+    let clk_b_turn = delay_t_drop + m2_half + r.m2_b + m2_long;
     via1_oriented(&mut cell, r, clk_b_turn, clk_b_level, false, true);
     cell.draw("Metal1", Rect::new(c7 - m1 / 2, clk_b_level - via_long, clk_b_turn + via_short, clk_b_level + via_long));
     hwire(&mut cell, "Metal2", clk_b_turn, second_contact, clk_b_level, r.m2_a);
     for x in [clk_left_contact, clk_right_contact] {
-        contact_via(&mut cell, r, x, clk_b_level, nor_pad(x), true);
+        poly_contact_at(&mut cell, r, x, nor_contact_y, true);
+        via1_oriented(&mut cell, r, x, clk_b_level, true, true);
+        cell.draw("Metal1", nor_pad(x));
     }
-    stub(&mut cell, r, g_second, second_contact, clk_b_level);
-    poly_contact_at(&mut cell, r, second_contact, clk_b_level, false);
+    stub(&mut cell, r, g_second, second_contact, nor_contact_y);
+    poly_contact_at(&mut cell, r, second_contact, nor_contact_y, false);
     via1_oriented(&mut cell, r, second_contact, clk_b_level, false, true);
     cell.draw("Metal1", second_pad);
 
@@ -544,7 +609,7 @@ mod tests {
             cell.rects("Metal2").filter(|rect| rect.x0 > right_of_clk && rect.height() == r.m2_a && rect.width() > r.m2_a).map(|rect| rect.cy()).collect();
         levels.sort();
         levels.dedup();
-        assert_eq!(levels.len(), 5, "delay, pb_n, clk_b, delay_1 and delay_b: {levels:?}");
+        assert_eq!(levels.len(), 6, "delay, pb_n, clk_b, delay_1, delay_t and clk_t: {levels:?}");
         for pair in levels.windows(2) {
             assert_eq!(pair[1] - pair[0], r.m2_a + r.m2_b, "{levels:?}");
         }
@@ -556,20 +621,19 @@ mod tests {
         let cell = draw(&t, &r).unwrap();
         let (_, via_short) = r.via1_m1_half();
         let least = r.m1_a / 2 + r.m1_b + via_short;
-        let contact_pad = r.m1_a / 2 + r.m1_b + r.cnt_a / 2 + r.m1_c1;
         let mut tracks: Vec<Nm> = cell
             .rects("Metal1")
-            .filter(|rect| rect.x0 < t.spine("CLK") && rect.height() == r.m1_a && rect.width() > t.spine_width)
+            .filter(|rect| rect.x0 < t.spine("CLK") && rect.height() == r.m1_a && rect.width() > r.cnt_a + 2 * r.m1_c1)
             .map(|rect| rect.cy())
             .collect();
         tracks.sort();
         tracks.dedup();
-        assert_eq!(tracks.len(), 4, "PB, CLK, p_n and delay_b: {tracks:?}");
+        assert_eq!(tracks.len(), 4, "PB, p_n, delay_t and clk_t: {tracks:?}");
         let bottom_row_top = t.psd_rail_half + r.psd_j + r.cnt_c + r.cnt_a + r.m1_c1;
         assert_eq!(tracks[0], bottom_row_top + r.m1_b + via_short, "PB over the one NMOS contact row");
-        assert_eq!(tracks[1] - tracks[0], least, "CLK over PB's via pads");
-        assert_eq!(tracks[2] - tracks[1], least, "p_n's via pad over CLK");
-        assert_eq!(tracks[3] - tracks[2], least.max(contact_pad), "delay_b's contact pad over p_n");
+        assert_eq!(tracks[1] - tracks[0], least, "p_n over PB's via pads");
+        assert_eq!(tracks[2] - tracks[1], 2 * least, "delay_t over pb_n's via pad, which stands over p_n and CLK");
+        assert_eq!(tracks[3] - tracks[2], least, "clk_t's via pad over delay_t");
     }
 
     #[test]
@@ -584,10 +648,28 @@ mod tests {
     }
 
     #[test]
+    fn transmission_gates_are_split_at_the_channel() {
+        let (t, r) = committed_inputs();
+        let cell = draw(&t, &r).unwrap();
+        let middle = t.height / 2;
+        let tall = t.psd_top - t.psd_rail_half;
+        let least = um(TRANSMISSION_N).min(um(TRANSMISSION_P)) + 2 * r.gat_c;
+        let halves: Vec<&Rect> = cell.rects("GatPoly").filter(|rect| rect.width() == r.gat_a && rect.height() >= least && rect.height() < tall / 2).collect();
+        println!("gate halves: {halves:?}");
+        assert_eq!(halves.iter().filter(|rect| rect.y1 < middle).count(), 2, "NMOS halves");
+        assert_eq!(halves.iter().filter(|rect| rect.y0 > middle).count(), 2, "PMOS halves");
+        let ties: Vec<&Rect> =
+            cell.rects("Metal1").filter(|rect| rect.width() == r.m1_a && (rect.y0 == 0 || rect.y1 == t.height) && rect.height() > middle / 2).collect();
+        println!("tie wires: {ties:?}");
+        assert!(ties.iter().any(|rect| rect.y1 == t.height && rect.y0 < middle), "a VDD wire into the channel");
+        assert!(ties.iter().any(|rect| rect.y0 == 0 && rect.y1 > middle), "a VSS wire into the channel");
+    }
+
+    #[test]
     fn chain_lengths_from_the_gate_width_up_draw() {
         let (t, r) = committed_inputs();
         let mut widths = Vec::new();
-        for length in [0.13, 0.18, 0.25, 0.35, 0.5] {
+        for length in [0.13, 0.15, 0.18, 0.25, 0.35, 0.5] {
             println!("chain length {length} um");
             let cell = draw_with_chain(&t, &r, um(length)).unwrap();
             cell.check_grid().unwrap();
@@ -603,7 +685,7 @@ mod tests {
     fn width_is_the_least_whole_sites_over_the_islands() {
         let (t, r) = committed_inputs();
         let cell = draw(&t, &r).unwrap();
-        assert_eq!(cell.width, 19 * t.site_width);
+        assert_eq!(cell.width, 23 * t.site_width);
         let right = cell.rects("Activ").filter(|rect| rect.y0 > t.psd_rail_half && rect.y1 < t.psd_top).map(|rect| rect.x1).max().unwrap();
         assert!(right + r.act_b / 2 <= cell.width, "Act.b halves at the right edge");
         assert!(right + r.act_b / 2 > cell.width - t.site_width, "a whole site to spare");

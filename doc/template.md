@@ -39,7 +39,7 @@ Widths marked drawn are those of the generators in this release, as `aglet draw`
 |---|---|---|---|---|
 | `aglet_tap_end` | 0 | 0.48 um | 1 | drawn |
 | `aglet_pulse_latch_1` | 12 | 4.32 um | 9 | drawn |
-| `aglet_pulse_gen` | 30 (four-inverter delay chain, NAND2 for `P`, NOR2 with two PMOS stacks for `PB`, two-finger drivers) | 9.12 um | 19 | drawn |
+| `aglet_pulse_gen` | 34 (four-inverter delay chain, two always-on transmission gates before the NAND2 for `P`, NOR2 with two PMOS stacks for `PB`, two-finger drivers) | 11.04 um | 23 | drawn |
 | `aglet_ms_dff_1` | 24 (two local clock inverters, input inverter, two latches with transmission gates and clocked keepers, output inverter), drawn as 30 because three inverters have two fingers | 9.12 um | 19 | drawn |
 | `aglet_ipdco_1` | 23 (boost body-driven paper, Table 1) | 8.28 to 10.35 um | 18 to 22 | estimated |
 | `aglet_cpe_ff_1` | 19 (same table) | 6.84 to 8.55 um | 15 to 18 | estimated |
