@@ -5,10 +5,10 @@
 * delay chain: clk_b is CLK inverted, delay_b and delay are CLK delayed by three and four stages; the middle two set the pulse width
 XN0 clk_b CLK VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XP0 clk_b CLK VDD VDD sg13_lv_pmos w=1.1u l=0.13u ng=1
-XN1 delay_1 clk_b VSS VSS sg13_lv_nmos w=0.42u l=0.15u ng=1
-XP1 delay_1 clk_b VDD VDD sg13_lv_pmos w=0.74u l=0.15u ng=1
-XN2 delay_b delay_1 VSS VSS sg13_lv_nmos w=0.42u l=0.15u ng=1
-XP2 delay_b delay_1 VDD VDD sg13_lv_pmos w=0.74u l=0.15u ng=1
+XN1 delay_1 clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP1 delay_1 clk_b VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XN2 delay_b delay_1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP2 delay_b delay_1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 XN3A delay delay_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XN3B delay delay_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP3A delay delay_b VDD VDD sg13_lv_pmos w=0.85u l=0.13u ng=1

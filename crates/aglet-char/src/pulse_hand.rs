@@ -182,8 +182,10 @@ pub struct Options {
 pub fn run(options: &Options) -> Result<(HandWidth, f64)> {
     let corner = read_corners(&options.limits, &[CORNER])?.remove(0);
     let models = Models::from_environment()?;
-    let generator_path = options.extracted.join(format!("{GENERATOR}.spice"));
-    let latch_path = options.extracted.join(format!("{LATCH}.spice"));
+    // decks run in their own folders, so the netlists are named by absolute paths
+    let absolute = |path: PathBuf| std::fs::canonicalize(&path).map_err(|e| Error(format!("{}: {e}", path.display())));
+    let generator_path = absolute(options.extracted.join(format!("{GENERATOR}.spice")))?;
+    let latch_path = absolute(options.extracted.join(format!("{LATCH}.spice")))?;
     let generator = read_subckt(&generator_path, GENERATOR)?;
     let latch = read_subckt(&latch_path, LATCH)?;
 

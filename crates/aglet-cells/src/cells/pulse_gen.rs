@@ -8,7 +8,7 @@ use aglet_geom::{um, Cell, Direction, Nm, PinUse, Rect, Result};
 pub const NAME: &str = "aglet_pulse_gen";
 
 /// Gate length of the two middle stages of the delay chain (um).
-pub const CHAIN_LENGTH: f64 = 0.15;
+pub const CHAIN_LENGTH: f64 = 0.13;
 
 // Stick diagram, left to right, gate columns in brackets; dlb is delay_b, dl1 delay_1, clt clk_t
 // and dlt delay_t. The generator names the diffusion gaps c0 to c7 in the first island and c8 to
@@ -40,8 +40,8 @@ pub const CHAIN_LENGTH: f64 = 0.15;
 // device widths (um), as cells/aglet_pulse_gen.spice
 const FIRST_N: f64 = 0.8;
 const FIRST_P: f64 = 1.1;
-const CHAIN_N: f64 = 0.42;
-const CHAIN_P: f64 = 0.74;
+const CHAIN_N: f64 = 0.5;
+const CHAIN_P: f64 = 0.8;
 const FOURTH_N: f64 = 0.5;
 const FOURTH_P: f64 = 0.85;
 const TRANSMISSION_N: f64 = 0.5;
@@ -639,12 +639,16 @@ mod tests {
     #[test]
     fn chain_stages_have_the_chain_length() {
         let (t, r) = committed_inputs();
-        let cell = draw(&t, &r).unwrap();
         let tall = t.psd_top - t.psd_rail_half;
+        let cell = draw(&t, &r).unwrap();
         let gates: Vec<&Rect> = cell.rects("GatPoly").filter(|rect| rect.height() > tall / 2).collect();
         assert_eq!(gates.len(), 15, "one gate column per NMOS and PMOS pair");
-        assert_eq!(gates.iter().filter(|rect| rect.width() == um(CHAIN_LENGTH)).count(), 2);
         assert!(gates.iter().all(|rect| rect.width() == um(CHAIN_LENGTH) || rect.width() == r.gat_a));
+
+        // a longer chain shows which two columns take the chain length
+        let longer = draw_with_chain(&t, &r, um(0.15)).unwrap();
+        let gates: Vec<&Rect> = longer.rects("GatPoly").filter(|rect| rect.height() > tall / 2).collect();
+        assert_eq!(gates.iter().filter(|rect| rect.width() == um(0.15)).count(), 2);
     }
 
     #[test]
