@@ -9,10 +9,11 @@ The library holds these slices today:
 | `aglet_tap_end` | substrate and NWell ties on both rails; tap, end cap and padding slice | `VDD`, `VSS` | 1 site | 1.81 um2 |
 | `aglet_pulse_latch_1` | static latch with a clocked keeper, transparent while `P` is high and `PB` is low | `D`, `P`, `PB`, `Q`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
 | `aglet_ms_dff_1` | transmission-gate master-slave D flip-flop with its own clock inverters, the reference for the pulsed bits | `D`, `CLK`, `Q`, `VDD`, `VSS` | 19 sites | 34.47 um2 |
+| `aglet_pulse_gen` | pulse generator of a column: a three-stage delay chain, a NAND and a NOR, and two-finger drivers of `P` and `PB` | `CLK`, `P`, `PB`, `VDD`, `VSS` | 23 sites | 41.73 um2 |
 
 The widths and areas are those that `make` printed on the build of this commit. `P` and `PB` must switch together (`legal = "P ^ PB"` in the sign-off configuration), because every latch of a column shares one pulse generator and no latch has its own clock inverter.
 
-`aglet column` stacks these slices into the datapath columns listed in `columns/`, each a block with its own GDS and LEF, as `doc/column.md` describes. The first is `aglet_sipo_pulsed`, eight pulsed latches in a shift path under one pulse generator, which is assembled once `aglet_pulse_gen` is drawn.
+`aglet column` stacks these slices into the datapath columns listed in `columns/`, each a block with its own GDS and LEF, as `doc/column.md` describes. The first is `aglet_sipo_pulsed`, eight pulsed latches in a shift path under one pulse generator, 11.04 um by 41.58 um (459.04 um2, 57.38 um2 a bit with the generator, the end caps and the padding, against 48.99 um2 for the kit's `sg13g2_dfrbpq_1`). The generator sets the column's width, so every latch row carries 14 sites of tap padding. `doc/pulse_gen.md` describes the generator, how its pulse was fitted to the latch's window, and its figures.
 
 The cells of the plan that are not drawn yet, and every check that can't pass until they are, are listed in `signoff/pending`.
 
@@ -25,7 +26,7 @@ make
 make test
 ```
 
-`make` builds the command line `aglet`, draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`, and assembles every column of `columns/` into `build/gds/COLUMN.gds` and `build/lef/COLUMN.lef`. `make test` checks the layout of the Rust sources with `cargo fmt --check` (line width in `rustfmt.toml`), runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop into `build/char/compare/compare.md`, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails, and it leaves every tracked file unchanged.
+`make` builds the command line `aglet`, draws every cell into `build/gds/CELL.gds` and `build/lef/CELL.lef`, and assembles every column of `columns/` into `build/gds/COLUMN.gds` and `build/lef/COLUMN.lef`. `make test` checks the layout of the Rust sources with `cargo fmt --check` (line width in `rustfmt.toml`), runs the Rust tests and the rule table test, measures the storage cells beside the kit's flip-flop into `build/char/compare/compare.md`, compares the pulse width by hand with a simulation, runs `signoff run signoff/aglet.toml` on the freshly drawn cells, and prints `signoff/pending`. It fails when any of them fails, and it leaves every tracked file unchanged.
 
 | Target | What it does |
 |---|---|
@@ -36,9 +37,10 @@ make test
 | `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
 | `make window-check` | extracts `aglet_pulse_latch_1` and measures its pulse window with `aglet window` into `build/char/window/` |
 | `make window` | runs `make window-check` and copies `window.toml` over `char/window.toml` and its page over `doc/window.md` |
+| `make pulse-hand` | extracts `aglet_pulse_gen` and `aglet_pulse_latch_1` and compares the pulse width by hand with a simulation at the typical corner, into `build/char/pulse/pulse_hand.md` |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
-| `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, sign-off and the open items, as CI runs them |
+| `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, `make pulse-hand`, sign-off and the open items, as CI runs them |
 
 GDS is never committed. The LEF views in `lef/` are committed, and sign-off compares them with the ones just drawn, so run `make lef` after you change a generator, the rule table or the template.
 
@@ -51,6 +53,13 @@ The project needs the `signoff` command, which judges what the project has built
 | `typ_1p20V_25C` | tt | 1.20 V | 25 C |
 | `slow_1p08V_125C` | ss | 1.08 V | 125 C |
 | `fast_1p32V_m40C` | ff | 1.32 V | -40 C |
+
+The configuration runs two benches of the project's own at every corner.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| `pulse_gen` | `benches/pulse_gen.sp`, the extracted generator into eight extracted latches, then `aglet window-room`, which reads the corner's window from `char/window.toml` | `pulse_gen_capture_room`, `pulse_gen_race_room`, `pulse_gen_height`, `pulse_gen_skew_open`, `pulse_gen_skew_close`, which stand in for the generator's logic and arcs |
+| `pulse` | `aglet pulse-bench`, the extracted `aglet_sipo_pulsed` with wire resistance under a 500 MHz clock, with `P` and `PB` probed at the gates of its first and last bit | the locked `pulse_skew` and the stretch row `pulse_height` |
 
 ## The comparison with the kit's flip-flop
 
