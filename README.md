@@ -19,7 +19,7 @@ The cells of the plan that are not drawn yet, and every check that can't pass un
 
 ## Setting up and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, a Rust toolchain, KLayout with `$PYTHON_EXE` pointing at a Python that has the `klayout` module, Magic, Netgen, ngspice, and the `signoff` command on the `PATH`. On a fresh machine two commands do all the set-up:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its `ihp-sg13g2` platform under `$FLOW_HOME` (the column's pins sit on that platform's routing tracks), a Rust toolchain, KLayout with `$PYTHON_EXE` pointing at a Python that has the `klayout` module, Magic, Netgen, ngspice, and the `signoff` command on the `PATH`. On a fresh machine two commands do all the set-up:
 
 ```
 make
