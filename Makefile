@@ -36,7 +36,7 @@ signoff: gds
 
 # storage cells and a bit of the pulsed SIPO column beside the kit's flip-flop, extracted and measured alike, into build/char/compare/compare.md
 compare-check: gds
-	signoff extract signoff/aglet.toml aglet_ms_dff_1 aglet_pulse_latch_1 aglet_sipo_pulsed sg13g2_dfrbpq_1 --out build/char/compare/extract
+	signoff extract signoff/aglet.toml aglet_ms_dff_1 aglet_pulse_latch_1 aglet_pulse_gen aglet_sipo_pulsed sg13g2_dfrbpq_1 --out build/char/compare/extract
 	$(AGLET) compare --lef build/lef --report build/char/compare/compare.md
 
 # the same page, copied over doc/compare.md once it has passed

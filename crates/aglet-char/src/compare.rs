@@ -302,7 +302,7 @@ pub fn run(options: &Options) -> Result<()> {
     let latch_pins = netlist::read_subckt(&column_latch.netlist, LATCH_CELL)?;
     let spine_loads =
         (column_bits * hand::net_capacitance(&latch_pins, "P")?.capacitance(), column_bits * hand::net_capacitance(&latch_pins, "PB")?.capacitance());
-    let generator = options.schematics.join(format!("{GENERATOR_CELL}.spice"));
+    let generator = column_generator(column, &options.extracted)?;
     let setup = Setup { models, corners, cells, out: options.out.clone(), generator, spine_loads, column_latch };
     let outcomes = run_tasks(&setup, &tasks);
     let failures: Vec<String> = outcomes.iter().filter_map(|o| o.as_ref().err().map(|e| e.0.clone())).collect();
@@ -504,6 +504,18 @@ pub fn run(options: &Options) -> Result<()> {
 }
 
 /// The latch schematic that a column schematic includes, or else the latch that the page measures, which is extracted as the column is.
+/// The generator's netlist of the same kind as the column's: its schematic beside a hierarchical column, else the extracted one.
+fn column_generator(column: &Cell, extracted: &Path) -> Result<PathBuf> {
+    if let Some(path) = column.netlists.iter().find(|p| p.file_stem().is_some_and(|s| s == GENERATOR_CELL)) {
+        return Ok(path.clone());
+    }
+    let path = extracted.join(format!("{GENERATOR_CELL}.spice"));
+    if !path.is_file() {
+        fail!("{}: no extracted {GENERATOR_CELL}; run signoff extract signoff/aglet.toml {GENERATOR_CELL}", path.display());
+    }
+    std::fs::canonicalize(&path).map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
 fn column_latch(column: &Cell, latch: &Cell) -> Result<Cell> {
     match column.netlists.iter().find(|p| p.file_stem().is_some_and(|s| s == LATCH_CELL)) {
         Some(path) => Cell::new(LATCH_CELL, path),

@@ -33,7 +33,7 @@ make test
 | `make` or `make gds` | builds `aglet`, draws every cell and assembles every column |
 | `make lef` | copies the drawn LEF of the cells and columns over the committed views in `lef/` |
 | `make rules` | the rule table test, `aglet rules check`, with its report in `build/rules/report.md` |
-| `make compare-check` | extracts `aglet_ms_dff_1`, `aglet_pulse_latch_1`, `aglet_sipo_pulsed` and the kit's `sg13g2_dfrbpq_1` with `signoff extract`, measures them alike with `aglet compare`, and writes `build/char/compare/compare.md` |
+| `make compare-check` | extracts `aglet_ms_dff_1`, `aglet_pulse_latch_1`, `aglet_pulse_gen`, `aglet_sipo_pulsed` and the kit's `sg13g2_dfrbpq_1` with `signoff extract`, measures them alike with `aglet compare`, and writes `build/char/compare/compare.md` |
 | `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
 | `make window-check` | extracts `aglet_pulse_latch_1` and measures its pulse window with `aglet window` into `build/char/window/` |
 | `make window` | runs `make window-check` and copies `window.toml` over `char/window.toml` and its page over `doc/window.md` |
