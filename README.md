@@ -65,7 +65,7 @@ The configuration runs two benches of the project's own at every corner.
 
 `aglet compare` measures the master-slave flip-flop, the pulsed latch, bit 0 of the eight-bit pulsed SIPO column `aglet_sipo_pulsed` and the kit's `sg13g2_dfrbpq_1` (with `RESET_B` high) in the same ngspice benches, on the netlists that `signoff extract` writes, at the typical and slow corners. The pulsed latch alone is driven by an ideal 150 ps `P` pulse and its exact complement on `PB`. The column bit is driven from the column's `CLK` through its own pulse generator, as the kit cell is from its `CLK`, and its energy, leakage and area are the column's divided by eight. Each figure of a project cell carries its ratio to the kit cell, except hold, which is a time of either sign from the clock's edge.
 
-A deck includes a cell's netlist and the netlist of every subcircuit that it instantiates and does not define, read from `NAME.spice` in the same folder, so the column's schematic brings in `cells/aglet_pulse_gen.spice` and `cells/aglet_pulse_latch_1.spice`. A cell measured on its extracted netlist must find it in `build/extracted`, and `aglet compare` stops with the `signoff extract` command to run when it is missing. Until the column's layout exists, measure it on its schematic with `aglet compare --schematic` (all project cells) or `--schematic aglet_sipo_pulsed`.
+A deck includes a cell's netlist and the netlist of every subcircuit that it instantiates and does not define, read from `NAME.spice` in the same folder, so the column's schematic brings in `cells/aglet_pulse_gen.spice` and `cells/aglet_pulse_latch_1.spice`. A cell measured on its extracted netlist must find it in `build/extracted`, and `aglet compare` stops with the `signoff extract` command to run when it is missing. To measure a cell on its schematic instead, name it with `aglet compare --schematic` (all project cells when none is named).
 
 | Figure | How it is measured |
 |---|---|
