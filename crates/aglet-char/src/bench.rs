@@ -326,7 +326,15 @@ pub struct Generated {
 }
 
 /// A pulse generator alone (`CLK P PB VDD VSS`), its `P` and `PB` loaded by lumped capacitances, from one `CLK` edge that stays high for `clock_high`.
-pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, f64), clock_high: f64) -> Result<Deck> {
+/// Latches that load a generator alone: a netlist, its subcircuit's name and how many copies hang on `P` and `PB`.
+#[derive(Debug, Clone)]
+pub struct LatchLoad {
+    pub netlist: PathBuf,
+    pub name: String,
+    pub count: usize,
+}
+
+pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, f64), latches: Option<&LatchLoad>, clock_high: f64) -> Result<Deck> {
     let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
     let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
     let mut words = vec!["x_g".to_string()];
@@ -348,6 +356,29 @@ pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, 
     circuit.push(words.join(" "));
     circuit.push(format!("cload_p p 0 {}f", trim(loads.0 * 1e15, 4)));
     circuit.push(format!("cload_pb pb 0 {}f", trim(loads.1 * 1e15, 4)));
+    let mut netlists = vec![netlist];
+
+    // latches holding their D low, each with its P and PB pins on the generator's spines
+    if let Some(load) = latches {
+        let text = std::fs::read_to_string(&load.netlist).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
+        let latch_ports = subckt_ports(&text, &load.name).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
+        for copy in 0..load.count {
+            let mut words = vec![format!("x_l{copy}")];
+            for port in &latch_ports {
+                words.push(match port.as_str() {
+                    "D" | "VSS" => "vss".to_string(),
+                    "P" => "p".to_string(),
+                    "PB" => "pb".to_string(),
+                    "Q" => format!("q_l{copy}"),
+                    "VDD" => "vdd_a".to_string(),
+                    other => fail!("{}: no bench connection for port {other} of {}", load.netlist.display(), load.name),
+                });
+            }
+            words.push(load.name.clone());
+            circuit.push(words.join(" "));
+        }
+        netlists.push(load.netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?);
+    }
     let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
     let after = seconds(FIRST_EDGE - 0.1e-9);
     let control = vec![
@@ -371,7 +402,7 @@ pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, 
     Ok(Deck {
         title: format!("aglet compare pulse of {name}"),
         corner: corner.clone(),
-        netlists: vec![netlist],
+        netlists,
         circuit,
         analysis: Analysis::Transient { stop: FIRST_EDGE + clock_high + GENERATOR_WINDOW, step_limit: DELAY_STEPS },
         control,

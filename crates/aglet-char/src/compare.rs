@@ -109,8 +109,8 @@ struct Setup {
     cells: Vec<Cell>,
     out: PathBuf,
     generator: PathBuf,
-    /// Lumped `P` and `PB` loads of the generator alone, the column's latches' pins by hand.
-    spine_loads: (f64, f64),
+    /// Latches of the column, which load the generator alone.
+    bits: usize,
     /// The latch of the column's own netlist kind, which replays the generator's pulse.
     column_latch: Cell,
 }
@@ -298,12 +298,9 @@ pub fn run(options: &Options) -> Result<()> {
     tasks.push(Task::Decomposed { corner: 0 });
     let column = &cells[PROJECT_CELLS.iter().position(|c| *c == COLUMN_CELL).expect("the column is a project cell")];
     let column_latch = column_latch(column, &cells[PROJECT_CELLS.iter().position(|c| *c == LATCH_CELL).expect("the latch is a project cell")])?;
-    let column_bits = column.bits as f64;
-    let latch_pins = netlist::read_subckt(&column_latch.netlist, LATCH_CELL)?;
-    let spine_loads =
-        (column_bits * hand::net_capacitance(&latch_pins, "P")?.capacitance(), column_bits * hand::net_capacitance(&latch_pins, "PB")?.capacitance());
+    let bits = column.bits;
     let generator = column_generator(column, &options.extracted)?;
-    let setup = Setup { models, corners, cells, out: options.out.clone(), generator, spine_loads, column_latch };
+    let setup = Setup { models, corners, cells, out: options.out.clone(), generator, bits, column_latch };
     let outcomes = run_tasks(&setup, &tasks);
     let failures: Vec<String> = outcomes.iter().filter_map(|o| o.as_ref().err().map(|e| e.0.clone())).collect();
     if !failures.is_empty() {
@@ -457,10 +454,9 @@ pub fn run(options: &Options) -> Result<()> {
     };
     let column_delay = figures[&(0, column_index)].delay;
     let what = format!(
-        "`{COLUMN_CELL}` bit 0 `CLK` to `Q`, `Q` rising and falling, at `{}`, against `{LATCH_CELL}` alone driven by the `P` and `PB` that `{GENERATOR_CELL}` alone makes into {:.1} fF and {:.1} fF ({:.1} ps from `CLK` to `P`, {:.1} ps wide)",
+        "`{COLUMN_CELL}` bit 0 `CLK` to `Q`, `Q` rising and falling, at `{}`, against `{LATCH_CELL}` alone driven by the `P` and `PB` that `{GENERATOR_CELL}` alone makes into {} latches ({:.1} ps from `CLK` to `P`, {:.1} ps wide)",
         setup.corners[0].name,
-        setup.spine_loads.0 * 1e15,
-        setup.spine_loads.1 * 1e15,
+        setup.bits,
         generated.delay * 1e12,
         generated.width * 1e12
     );
@@ -782,7 +778,8 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let corner = &setup.corners[corner];
             let base = setup.out.join(&corner.name).join(COLUMN_CELL);
             let folder = base.join("generator_alone");
-            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, setup.spine_loads, bench::CLOCK_HIGH)?;
+            let load = bench::LatchLoad { netlist: setup.column_latch.netlists[0].clone(), name: LATCH_CELL.to_string(), count: setup.bits };
+            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, (0.0, 0.0), Some(&load), bench::CLOCK_HIGH)?;
             let place = |e: Error| Error(format!("{GENERATOR_CELL} alone at {}: {e}", corner.name));
             let generated = bench::read_generated(&deck.run(&setup.models, &folder)?, bench::CLOCK_HIGH).map_err(place)?;
             let record = folder.join(bench::PULSE_RECORD);
@@ -1172,7 +1169,7 @@ impl Report<'_> {
         lines.push(String::new());
         lines.push(format!(
             "The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. \
-             `{GENERATOR_CELL}` is simulated alone from its schematic, with `P` and `PB` loaded by eight times the pin capacitance of `{LATCH_CELL}` by hand, and its `P` and `PB` are recorded. \
+             `{GENERATOR_CELL}` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `{LATCH_CELL}` holding their `D` low, and its `P` and `PB` are recorded. \
              `{LATCH_CELL}`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. \
              The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails."
         ));
