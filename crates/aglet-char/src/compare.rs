@@ -606,16 +606,21 @@ fn pair_checks(reference: &Reference, delay: &Delay, corner: &Corner, suffix: &s
 
 /// Fail on a disagreement that the pending list does not name, and on a row that names no disagreement.
 pub fn judge(checks: &[Check], listed: &BTreeMap<String, String>, pending: &Path) -> Result<()> {
+    judge_group("compare", checks, listed, pending)
+}
+
+/// The same for the pending rows of one group, `GROUP:KEY`.
+pub fn judge_group(group: &str, checks: &[Check], listed: &BTreeMap<String, String>, pending: &Path) -> Result<()> {
     let mut problems = Vec::new();
     for check in checks {
         if !check.agrees && !listed.contains_key(&check.key) {
-            problems.push(format!("the second method disagrees for {} (compare:{} is not in {})", check.what, check.key, pending.display()));
+            problems.push(format!("the second method disagrees for {} ({group}:{} is not in {})", check.what, check.key, pending.display()));
         }
     }
     for key in listed.keys() {
         match checks.iter().find(|c| c.key == *key) {
-            None => problems.push(format!("{} lists compare:{key}, which is no comparison", pending.display())),
-            Some(check) if check.agrees => problems.push(format!("{} lists compare:{key}, which now agrees, so its row must go", pending.display())),
+            None => problems.push(format!("{} lists {group}:{key}, which is no comparison", pending.display())),
+            Some(check) if check.agrees => problems.push(format!("{} lists {group}:{key}, which now agrees, so its row must go", pending.display())),
             Some(_) => {}
         }
     }

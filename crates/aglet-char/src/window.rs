@@ -733,23 +733,7 @@ pub fn sweep_check(key: &str, what: String, swept: (f64, f64), searched: (f64, f
 
 /// Fail on a disagreement that the pending list does not name as `window:KEY`, and on a row that names no disagreement.
 pub fn judge(checks: &[Check], listed: &BTreeMap<String, String>, pending: &Path) -> Result<()> {
-    let mut problems = Vec::new();
-    for check in checks {
-        if !check.agrees && !listed.contains_key(&check.key) {
-            problems.push(format!("the second method disagrees for {} (window:{} is not in {})", check.what, check.key, pending.display()));
-        }
-    }
-    for key in listed.keys() {
-        match checks.iter().find(|c| c.key == *key) {
-            None => problems.push(format!("{} lists window:{key}, which is no comparison", pending.display())),
-            Some(check) if check.agrees => problems.push(format!("{} lists window:{key}, which now agrees, so its row must go", pending.display())),
-            Some(_) => {}
-        }
-    }
-    if !problems.is_empty() {
-        fail!("{}", problems.join("; "));
-    }
-    Ok(())
+    compare::judge_group("window", checks, listed, pending)
 }
 
 // command
