@@ -224,7 +224,8 @@ fn expand(bodies: &Bodies, cell: &str, prefix: &str, nets: &BTreeMap<String, Str
     Ok(())
 }
 
-/// Read one flat subcircuit. Any element but a transistor or a capacitor fails, because the hand calculation would miss it.
+/// Read one flat subcircuit, each node taken as its net. Any element but a transistor, a capacitor or a wire resistor within
+/// one net fails, because the hand calculation would miss it.
 pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
     let lines = logical_lines(text)?;
 
@@ -239,7 +240,13 @@ pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
             (None, _) => {}
             (Some(found), ".ends") => return Ok(found.clone()),
             (Some(found), _) if first.starts_with('x') => found.transistors.push(transistor(&words)?),
-            (Some(found), _) if first.starts_with('c') => found.capacitors.push(capacitor(&words)?),
+            (Some(found), _) if first.starts_with('c') => {
+                let capacitor = capacitor(&words)?;
+                if capacitor.a != capacitor.b {
+                    found.capacitors.push(capacitor);
+                }
+            }
+            (Some(_), _) if first.starts_with('r') => wire_piece(&words)?,
             (Some(_), _) => fail!("unexpected line '{line}' in subcircuit {name}"),
         }
     }
@@ -247,6 +254,26 @@ pub fn parse_subckt(text: &str, name: &str) -> Result<Subckt> {
         Some(_) => fail!("subcircuit {name} has no .ends"),
         None => fail!("no subcircuit {name}"),
     }
+}
+
+/// The net that a node belongs to. A resistive extraction splits a net into pieces named `NET__*`.
+pub fn net_of(node: &str) -> String {
+    match node.split_once("__") {
+        Some((net, _)) if !net.is_empty() => net.to_string(),
+        _ => node.to_string(),
+    }
+}
+
+/// A wire resistor between two pieces of one net, which the hand calculations treat as a short. Any other resistor fails.
+fn wire_piece(words: &[&str]) -> Result<()> {
+    let line = words.join(" ");
+    if words.len() != 4 || number(words[3]).is_none() {
+        fail!("resistor line '{line}' does not have two nodes and a value");
+    }
+    if net_of(words[1]) != net_of(words[2]) {
+        fail!("resistor line '{line}' joins two nets");
+    }
+    Ok(())
 }
 
 fn transistor(words: &[&str]) -> Result<Transistor> {
@@ -272,10 +299,10 @@ fn transistor(words: &[&str]) -> Result<Transistor> {
     }
     Ok(Transistor {
         name: words[0].to_string(),
-        drain: words[1].to_string(),
-        gate: words[2].to_string(),
-        source: words[3].to_string(),
-        bulk: words[4].to_string(),
+        drain: net_of(words[1]),
+        gate: net_of(words[2]),
+        source: net_of(words[3]),
+        bulk: net_of(words[4]),
         model,
         parameters,
     })
@@ -289,7 +316,7 @@ fn capacitor(words: &[&str]) -> Result<Capacitor> {
     let Some(value) = number(words[3]).filter(|v| *v >= 0.0) else {
         fail!("capacitor line '{line}' has a garbled value");
     };
-    Ok(Capacitor { name: words[0].to_string(), a: words[1].to_string(), b: words[2].to_string(), value })
+    Ok(Capacitor { name: words[0].to_string(), a: net_of(words[1]), b: net_of(words[2]), value })
 }
 
 /// A SPICE number with an optional scale suffix and unit letters.
@@ -329,6 +356,32 @@ pub fn number(text: &str) -> Option<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const PIECES: &str = ".subckt col CLK P VDD VSS
+X1 P__t1 CLK__label0xt2 VSS__x VSS sg13_lv_nmos w=0.42u l=0.13u
+Rw0 CLK CLK__label0xt2 35.1984
+Rw1 P P__t1 12.5
+C1 P__t1 VSS 1f
+C2 P P__t1 0.5f
+.ends
+";
+
+    #[test]
+    fn pieces_of_a_resistive_extraction_are_read_as_their_nets() {
+        let cell = parse_subckt(PIECES, "col").unwrap();
+        let t = &cell.transistors[0];
+        assert_eq!((t.drain.as_str(), t.gate.as_str(), t.source.as_str()), ("P", "CLK", "VSS"));
+        assert_eq!(cell.capacitors.len(), 1, "the capacitor within P is no load");
+        assert_eq!((cell.capacitors[0].a.as_str(), cell.capacitors[0].b.as_str()), ("P", "VSS"));
+        assert_eq!(net_of("xbit0_x__a_244_1716n0"), "xbit0_x");
+        assert_eq!(net_of("xbit0_x"), "xbit0_x");
+    }
+
+    #[test]
+    fn resistor_between_two_nets_or_garbled_fails() {
+        assert!(parse_subckt(&PIECES.replace("Rw1 P P__t1 12.5", "Rw1 P CLK 12.5"), "col").unwrap_err().to_string().contains("joins two nets"));
+        assert!(parse_subckt(&PIECES.replace("Rw1 P P__t1 12.5", "Rw1 P P__t1"), "col").is_err());
+    }
 
     fn close(text: &str, value: f64) -> bool {
         number(text).is_some_and(|v| (v - value).abs() <= 1e-12 * value.abs())
