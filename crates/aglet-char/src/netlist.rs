@@ -216,7 +216,11 @@ fn expand(bodies: &Bodies, cell: &str, prefix: &str, nets: &BTreeMap<String, Str
             let mut c = capacitor(&words)?;
             c.name = format!("{prefix}{}", c.name);
             (c.a, c.b) = (net(&c.a), net(&c.b));
-            flat.capacitors.push(c);
+            if c.a != c.b {
+                flat.capacitors.push(c);
+            }
+        } else if first.starts_with('r') {
+            wire_piece(&words)?;
         } else {
             fail!("unexpected line '{line}' in subcircuit {cell}");
         }
@@ -375,6 +379,14 @@ C2 P P__t1 0.5f
         assert_eq!((cell.capacitors[0].a.as_str(), cell.capacitors[0].b.as_str()), ("P", "VSS"));
         assert_eq!(net_of("xbit0_x__a_244_1716n0"), "xbit0_x");
         assert_eq!(net_of("xbit0_x"), "xbit0_x");
+    }
+
+    #[test]
+    fn flattening_reads_pieces_as_their_nets_too() {
+        let flat = flatten(&[PIECES.to_string()], "col").unwrap();
+        assert_eq!(flat.transistors[0].gate, "CLK");
+        assert_eq!(flat.capacitors.len(), 1);
+        assert!(flatten(&[PIECES.replace("Rw1 P P__t1 12.5", "Rw1 P CLK 12.5")], "col").is_err());
     }
 
     #[test]
