@@ -1,15 +1,25 @@
 # CI budget
 
-CI must end within 60 minutes on a two-core machine, which is 120 core-minutes at best. Each stage has a cap in core-minutes. The times below were measured on a clean clone of commit 06408cf with an empty `HOME` (so the crates were downloaded), each stage run alone as `taskset -c 0,1 make TARGET`. A stage's use is given as its wall time and as twice that in core-minutes, which is its most on two cores.
+CI must end within 60 minutes on a two-core machine, which is 120 core-minutes at best. Each stage has a cap in core-minutes. A stage's use is given as its wall time and as twice that in core-minutes, which is its most on two cores.
 
 | Stage | Make target | Wall time | Use (core-minutes, at most) | Cap (core-minutes) |
 |---|---|---|---|---|
-| install, Rust build and tests, rule table test | `tools`, `rust-test`, `rules` | 58.0 s + 10.5 s + 22.9 s | 3.0 | 12 |
-| drawing, extraction | `gds` | 0.1 s | 0.0 | 3 |
-| comparison of the storage cells, two corners | `compare-check`, `compare` | 77.5 s | 2.6 | 10 |
+| install, Rust build and tests, rule table test | `tools`, `rust-test`, `rules` | 58.0 s + 10.5 s + 24.4 s | 3.1 | 12 |
+| drawing, column assembly | `gds` | 0.1 s | 0.0 | 3 |
+| comparison of the storage cells and the column bit, two corners | `compare-check`, `compare` | 469 s | 15.6 | 10 |
+| pulse width by hand | `pulse-hand` | 2.9 s | 0.1 | 1 |
 | characterisation, three corners | none yet | | | 30 |
 | upset study | none yet | | | 8 |
 | `rowblock` and `demo` through OpenROAD | none yet | | | 15 |
-| `signoff run`, both configurations, faults included | `signoff` | 25.5 s | 0.9 | 40 |
+| `signoff run`, both configurations, faults included | `signoff` | 88.3 s | 2.9 | 40 |
 
-The rule table test runs the kit's DRC twice at once, each run with one KLayout thread. `signoff run` covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`, 10 s of the 25.5 s). The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and its `make test` took 249 s at commit b51267c, with the comparison's hold and clock-pin runs and the resized flip-flop. The comparison was timed as `time taskset -c 0,1 make compare` in the working tree of commit 508be17, with the cells already drawn. It made 287 ngspice runs, each with a step limit, at most two at once, and took 77.5 s of wall time and 147 s of user time. `make test` runs the same work as `make compare-check`.
+The comparison is over its cap. Its runs of the eight-bit column, with wire resistance in the extracted netlist and two copies in each deck, take most of its time, and no run was dropped to meet the cap. The whole of `make test` still fits the hour, but the comparison now uses 5.6 core-minutes that the plan gave to other stages.
+
+The install and Rust build times are those of the clean clone of commit 06408cf with an empty `HOME` (so the crates were downloaded). The others were timed at commit 77aee4e in a working tree with the cells already drawn, each as `time taskset -c A,B make TARGET` on two cores of their own, while other work ran on other cores:
+
+- `make rules` took 24.4 s. It runs the kit's DRC twice at once, each with one KLayout thread, over 57 entries.
+- `make compare-check` took 469 s of wall time and 926 s of user time, at most two ngspice runs at once. The run of commit 77aee4e, which stopped on a second method that was not yet listed, is the one timed. The same work runs in `make test`.
+- `make pulse-hand` took 2.9 s with its extractions already made.
+- `signoff run signoff/aglet.toml` took 88.3 s. It covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`), and its benches `pulse_gen` and `pulse` run at three corners each.
+
+The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and 219 s at commit 8d0f1f1, before the pulse generator and the column.
