@@ -9,7 +9,7 @@ The areas of the project cells come from the LEF that `aglet draw` and `aglet co
 |---|---|---|---|---|---|
 | `aglet_ms_dff_1` | `CLK` | extracted | 34.47 um2 | 0.70 | `build/lef/aglet_ms_dff_1.lef` |
 | `aglet_pulse_latch_1` | `P` | extracted | 16.33 um2 | 0.33 | `build/lef/aglet_pulse_latch_1.lef` |
-| `aglet_sipo_pulsed`, bit 0 of 8 | `CLK` | schematic in `cells/` with `aglet_pulse_gen` and `aglet_pulse_latch_1`, the layout is not extracted yet | not drawn yet |  |  |
+| `aglet_sipo_pulsed`, bit 0 of 8 | `CLK` | extracted | 57.38 um2 per bit (459.04 um2 for the column) | 1.17 | `build/lef/aglet_sipo_pulsed.lef` |
 | `sg13g2_dfrbpq_1` | `CLK` | extracted | 48.99 um2 |  | the kit's `sg13g2_stdcell.lef` |
 
 ## Conditions
@@ -48,26 +48,26 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.2 (0.83) | 295.4 (1.68) | 175.7 |
-| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.8 (0.85) | 307.8 (1.70) | 181.3 |
-| Least `D` to `Q`, `D` rising (ps) | 266.1 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 367.4 (1.04) at 0.0 ps lead | 353.6 at 150.6 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 257.5 (0.75) at 85.0 ps lead | 170.5 (0.50) at 3.7 ps lead | 222.1 (0.65) at -112.5 ps lead | 344.2 at 147.5 ps lead |
-| Hold, late `D` rising (ps) | -45.3 | 120.3 | 250.0 | -35.9 |
-| Hold, late `D` falling (ps) | -17.2 | 115.6 | 245.3 | -40.6 |
-| Energy at 0% activity from `VDD` (fJ per cycle) | 28.62 | 0.01 | 18.05 | 21.89 |
-| Energy at 0% activity from the clock pins (fJ per cycle) | 9.97 | 8.48 | 1.06 | 4.71 |
-| Energy at 0% activity in all (fJ per cycle) | 38.59 (1.45) | 8.49 (0.32) | 19.11 (0.72) | 26.61 |
-| Energy at 25% activity from `VDD` (fJ per cycle) | 37.84 | 5.56 | 22.88 | 30.89 |
-| Energy at 25% activity from the clock pins (fJ per cycle) | 10.07 | 8.75 | 1.06 | 4.73 |
-| Energy at 25% activity in all (fJ per cycle) | 47.91 (1.35) | 14.31 (0.40) | 23.94 (0.67) | 35.62 |
-| Energy at 50% activity from `VDD` (fJ per cycle) | 47.82 | 11.30 | 27.65 | 40.68 |
-| Energy at 50% activity from the clock pins (fJ per cycle) | 10.18 | 9.04 | 1.06 | 4.75 |
-| Energy at 50% activity in all (fJ per cycle) | 58.00 (1.28) | 20.34 (0.45) | 28.72 (0.63) | 45.43 |
-| Energy at 100% activity from `VDD` (fJ per cycle) | 67.74 | 22.77 | 37.04 | 60.26 |
-| Energy at 100% activity from the clock pins (fJ per cycle) | 10.40 | 9.62 | 1.06 | 4.79 |
-| Energy at 100% activity in all (fJ per cycle) | 78.14 (1.20) | 32.38 (0.50) | 38.10 (0.59) | 65.05 |
-| Leakage with `Q` low (pW) | 559 (1.32) | 192 (0.45) | 285 (0.67) | 425 |
-| Leakage with `Q` high (pW) | 493 (1.03) | 147 (0.31) | 261 (0.55) | 478 |
+| Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.2 (0.83) | 386.2 (2.20) | 175.7 |
+| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.8 (0.85) | 385.5 (2.13) | 181.3 |
+| Least `D` to `Q`, `D` rising (ps) | 266.1 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 414.6 (1.17) at 0.0 ps lead | 353.6 at 150.6 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 257.5 (0.75) at 85.0 ps lead | 170.5 (0.50) at 3.7 ps lead | 271.5 (0.79) at -131.2 ps lead | 344.2 at 147.5 ps lead |
+| Hold, late `D` rising (ps) | -45.3 | 120.3 | 253.1 | -35.9 |
+| Hold, late `D` falling (ps) | -17.2 | 115.6 | 253.1 | -40.6 |
+| Energy at 0% activity from `VDD` (fJ per cycle) | 28.62 | 0.01 | 21.92 | 21.89 |
+| Energy at 0% activity from the clock pins (fJ per cycle) | 9.97 | 8.48 | 2.45 | 4.71 |
+| Energy at 0% activity in all (fJ per cycle) | 38.59 (1.45) | 8.49 (0.32) | 24.36 (0.92) | 26.61 |
+| Energy at 25% activity from `VDD` (fJ per cycle) | 37.84 | 5.56 | 26.78 | 30.89 |
+| Energy at 25% activity from the clock pins (fJ per cycle) | 10.07 | 8.75 | 2.45 | 4.73 |
+| Energy at 25% activity in all (fJ per cycle) | 47.91 (1.35) | 14.31 (0.40) | 29.23 (0.82) | 35.62 |
+| Energy at 50% activity from `VDD` (fJ per cycle) | 47.82 | 11.30 | 31.60 | 40.68 |
+| Energy at 50% activity from the clock pins (fJ per cycle) | 10.18 | 9.04 | 2.45 | 4.75 |
+| Energy at 50% activity in all (fJ per cycle) | 58.00 (1.28) | 20.34 (0.45) | 34.05 (0.75) | 45.43 |
+| Energy at 100% activity from `VDD` (fJ per cycle) | 67.74 | 22.77 | 41.37 | 60.26 |
+| Energy at 100% activity from the clock pins (fJ per cycle) | 10.40 | 9.62 | 2.45 | 4.79 |
+| Energy at 100% activity in all (fJ per cycle) | 78.14 (1.20) | 32.38 (0.50) | 43.82 (0.67) | 65.05 |
+| Leakage with `Q` low (pW) | 559 (1.32) | 192 (0.45) | 279 (0.66) | 425 |
+| Leakage with `Q` high (pW) | 493 (1.03) | 147 (0.31) | 256 (0.53) | 478 |
 
 ## Results at `slow_1p08V_125C`
 
@@ -75,36 +75,36 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 256.9 (0.93) | 465.2 (1.67) | 277.7 |
-| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 279.4 (0.96) | 481.7 (1.65) | 291.0 |
-| Least `D` to `Q`, `D` rising (ps) | 429.6 (0.74) at 147.5 ps lead | 290.0 (0.50) at 28.7 ps lead | 653.7 (1.13) at 150.0 ps lead | 577.1 at 256.9 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 409.8 (0.73) at 137.5 ps lead | 312.9 (0.56) at 33.4 ps lead | 595.7 (1.06) at 100.0 ps lead | 559.9 at 247.5 ps lead |
-| Hold, late `D` rising (ps) | -75.0 | 125.0 | 387.5 | -42.2 |
-| Hold, late `D` falling (ps) | -23.4 | 123.4 | 385.9 | -54.7 |
-| Energy at 0% activity from `VDD` (fJ per cycle) | 23.49 | 0.01 | 12.78 | 17.72 |
-| Energy at 0% activity from the clock pins (fJ per cycle) | 7.91 | 6.78 | 0.82 | 3.71 |
-| Energy at 0% activity in all (fJ per cycle) | 31.40 (1.47) | 6.79 (0.32) | 13.60 (0.63) | 21.42 |
-| Energy at 25% activity from `VDD` (fJ per cycle) | 30.90 | 4.52 | 16.66 | 25.01 |
-| Energy at 25% activity from the clock pins (fJ per cycle) | 7.99 | 7.02 | 0.82 | 3.72 |
-| Energy at 25% activity in all (fJ per cycle) | 38.89 (1.35) | 11.54 (0.40) | 17.48 (0.61) | 28.72 |
-| Energy at 50% activity from `VDD` (fJ per cycle) | 38.92 | 9.19 | 20.49 | 32.93 |
-| Energy at 50% activity from the clock pins (fJ per cycle) | 8.08 | 7.29 | 0.82 | 3.73 |
-| Energy at 50% activity in all (fJ per cycle) | 47.00 (1.28) | 16.48 (0.45) | 21.31 (0.58) | 36.66 |
-| Energy at 100% activity from `VDD` (fJ per cycle) | 54.93 | 18.51 | 28.03 | 48.77 |
-| Energy at 100% activity from the clock pins (fJ per cycle) | 8.26 | 7.82 | 0.82 | 3.76 |
-| Energy at 100% activity in all (fJ per cycle) | 63.19 (1.20) | 26.33 (0.50) | 28.85 (0.55) | 52.53 |
-| Leakage with `Q` low (pW) | 3167 (1.42) | 971 (0.44) | 1496 (0.67) | 2226 |
-| Leakage with `Q` high (pW) | 2586 (1.07) | 1098 (0.45) | 1627 (0.67) | 2419 |
+| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 256.9 (0.93) | 616.8 (2.22) | 277.7 |
+| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 279.4 (0.96) | 594.0 (2.04) | 291.0 |
+| Least `D` to `Q`, `D` rising (ps) | 429.6 (0.74) at 147.5 ps lead | 290.0 (0.50) at 28.7 ps lead | 912.5 (1.58) at 100.0 ps lead | 577.1 at 256.9 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 409.8 (0.73) at 137.5 ps lead | 312.9 (0.56) at 33.4 ps lead | 708.1 (1.26) at 100.0 ps lead | 559.9 at 247.5 ps lead |
+| Hold, late `D` rising (ps) | -75.0 | 125.0 | 396.9 | -42.2 |
+| Hold, late `D` falling (ps) | -23.4 | 123.4 | 401.6 | -54.7 |
+| Energy at 0% activity from `VDD` (fJ per cycle) | 23.49 | 0.01 | 17.74 | 17.72 |
+| Energy at 0% activity from the clock pins (fJ per cycle) | 7.91 | 6.78 | 1.96 | 3.71 |
+| Energy at 0% activity in all (fJ per cycle) | 31.40 (1.47) | 6.79 (0.32) | 19.70 (0.92) | 21.42 |
+| Energy at 25% activity from `VDD` (fJ per cycle) | 30.90 | 4.52 | 21.65 | 25.01 |
+| Energy at 25% activity from the clock pins (fJ per cycle) | 7.99 | 7.02 | 1.96 | 3.72 |
+| Energy at 25% activity in all (fJ per cycle) | 38.89 (1.35) | 11.54 (0.40) | 23.61 (0.82) | 28.72 |
+| Energy at 50% activity from `VDD` (fJ per cycle) | 38.92 | 9.19 | 25.53 | 32.93 |
+| Energy at 50% activity from the clock pins (fJ per cycle) | 8.08 | 7.29 | 1.96 | 3.73 |
+| Energy at 50% activity in all (fJ per cycle) | 47.00 (1.28) | 16.48 (0.45) | 27.49 (0.75) | 36.66 |
+| Energy at 100% activity from `VDD` (fJ per cycle) | 54.93 | 18.51 | 33.39 | 48.77 |
+| Energy at 100% activity from the clock pins (fJ per cycle) | 8.26 | 7.82 | 1.96 | 3.76 |
+| Energy at 100% activity in all (fJ per cycle) | 63.19 (1.20) | 26.33 (0.50) | 35.35 (0.67) | 52.53 |
+| Leakage with `Q` low (pW) | 3167 (1.42) | 971 (0.44) | 1500 (0.67) | 2226 |
+| Leakage with `Q` high (pW) | 2586 (1.07) | 1098 (0.45) | 1631 (0.67) | 2419 |
 
 The charge into `D` is not counted in any energy. The pulsed latch alone is driven by an ideal pulse, so its figures hold no share of a pulse generator, while the column bit's hold one eighth of the column's.
 
 ## Second methods
 
-The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives once per cycle (`cn` 15.53 fF, `cp` 8.69 fF). A clock pin's energy by hand charges the pin's own net once per cycle (`P` of `aglet_pulse_latch_1` 3.72 fF, `PB` of `aglet_pulse_latch_1` 4.02 fF, `CLK` of `aglet_ms_dff_1` 8.81 fF, `CLK` of `aglet_sipo_pulsed` 6.25 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.
+The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives once per cycle (`cn` 15.53 fF, `cp` 8.69 fF). A clock pin's energy by hand charges the pin's own net once per cycle (`P` of `aglet_pulse_latch_1` 3.72 fF, `PB` of `aglet_pulse_latch_1` 4.02 fF, `CLK` of `aglet_ms_dff_1` 8.81 fF, `CLK` of `aglet_sipo_pulsed` 14.70 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.
 
-The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `P` 21.80 fF, `PB` 21.89 fF and 6 nets inside the pulse generator with 52.04 fF in all, 95.73 fF altogether.
+The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `p` 33.51 fF, `pb` 36.82 fF and 7 nets inside the pulse generator with 68.62 fF in all, 138.95 fF altogether.
 
-The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. `aglet_pulse_gen` is simulated alone from its schematic, with `P` and `PB` loaded by eight times the pin capacitance of `aglet_pulse_latch_1` by hand, and its `P` and `PB` are recorded. `aglet_pulse_latch_1`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails.
+The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. `aglet_pulse_gen` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `aglet_pulse_latch_1` holding their `D` low, and its `P` and `PB` are recorded. `aglet_pulse_latch_1`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails.
 
 The kit cell's delays and transitions are compared with the kit's Liberty at both corners, at the table point nearest to the bench and simulated at exactly that point. A pair of rising and falling figures agrees when each is within the tolerance of the Liberty's figure for the same edge and the sum of squared relative differences is strictly smaller for the matched pair than for the swapped pair, so a swap of the two edges fails. The kit cell's hold is compared with the Liberty's `hold_rising` table at the index point nearest to the bench, found by the hold search at exactly that point. Its tolerance of 40% is looser than the 25% on delays, because a hold is the difference of two path delays, and it still catches a factor of 2 either way and a sign error. The kit cell's least `D` to `Q` is found by the same search at the index point of the Liberty's `setup_rising` table nearest to the bench, with the load of the delay point. It is compared with that setup plus 110% of the Liberty's clock to `Q` there, the latest that the Liberty lets `Q` follow a `D` that meets setup. A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.
 
@@ -114,8 +114,8 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `latch_energy_p` | `aglet_pulse_latch_1` energy from its `P` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 4.02 fJ | 5.36 fJ | 30% | agrees |
 | `latch_energy_pb` | `aglet_pulse_latch_1` energy from its `PB` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 4.46 fJ | 5.78 fJ | 30% | agrees |
 | `ms_dff_energy_clk` | `aglet_ms_dff_1` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 9.97 fJ | 12.69 fJ | 30% | agrees |
-| `column_energy_0` | `aglet_sipo_pulsed` energy from `VDD` at 0% activity at the typical corner, all 8 bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone | 144.40 fJ | 137.85 fJ | 30% | agrees |
-| `column_energy_clk` | `aglet_sipo_pulsed` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 8.49 fJ | 9.00 fJ | 30% | agrees |
+| `column_energy_0` | `aglet_sipo_pulsed` energy from `VDD` at 0% activity at the typical corner, all 8 bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone | 175.34 fJ | 200.09 fJ | 30% | agrees |
+| `column_energy_clk` | `aglet_sipo_pulsed` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 19.58 fJ | 21.17 fJ | 30% | agrees |
 | `kit_delay_pair` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 198.9 ps and 199.8 ps | 221.6 ps and 208.9 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0124, swapped 0.0120) |
 | `kit_transition_pair` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 103.4 ps and 78.6 ps | 103.1 ps and 78.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.1544) |
 | `kit_delay_pair_slow` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 314.2 ps and 322.2 ps | 344.0 ps and 330.8 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0082, swapped 0.0065) |
@@ -123,10 +123,12 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `kit_hold_rise` | `sg13g2_dfrbpq_1` hold with the late `D` rising at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -35.9 ps | -58.7 ps | 40% | agrees |
 | `kit_hold_fall` | `sg13g2_dfrbpq_1` hold with the late `D` falling at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -40.6 ps | -34.2 ps | 40% | agrees |
 | `kit_least_d_to_q_pair` | `sg13g2_dfrbpq_1` least `D` to `Q`, `D` rising and falling, at 18.6 ps on `D` and `CLK` and 23.4 fF load at `typ_1p20V_25C`, against the Liberty's setup plus 110% of its clock to `Q` | 376.9 ps and 362.8 ps | 356.3 ps and 342.3 ps | 25% each, and matched closer than swapped | agrees (matched 0.0070, swapped 0.0106) |
-| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 20.2 fF and 20.2 fF (130.0 ps from `CLK` to `P`, 169.0 ps wide) | 295.4 ps and 307.8 ps | 318.3 ps and 325.2 ps | 25% each, and matched closer than swapped | agrees (matched 0.0081, swapped 0.0095) |
+| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 8 latches (140.5 ps from `CLK` to `P`, 129.7 ps wide) | 386.2 ps and 385.5 ps | 326.9 ps and 364.1 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0363, swapped 0.0358) |
 
 The miss `compare:kit_delay_pair` is listed in `signoff/pending` because the extracted sg13g2_dfrbpq_1 gives CLK to Q of 198.9 ps with Q rising and 199.8 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 221.6 ps and 208.9 ps, so each edge lies within 25% but the swapped pair fits a little better than the matched one (0.0120 against 0.0124) and the pair can't tell a swap.
 
 The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at slow_1p08V_125C the extracted sg13g2_dfrbpq_1 gives CLK to Q of 314.2 ps with Q rising and 322.2 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 344.0 ps and 330.8 ps, so each edge lies within 25% but the two edges are ordered the other way round and the swapped pair fits better (0.0065 against 0.0082).
 
-Made by `aglet compare --schematic aglet_sipo_pulsed --lef build/lef --report build/char/compare/compare.md` on 2026-12-22 at commit 03cbdc7.
+The miss `compare:column_delay_pair` is listed in `signoff/pending` because bit 0 of the extracted aglet_sipo_pulsed gives CLK to Q of 386.2 ps with Q rising and 385.5 ps with Q falling at typ_1p20V_25C, while aglet_pulse_latch_1 alone, driven by the P and PB that the extracted aglet_pulse_gen makes into eight latches, gives 326.9 ps and 364.1 ps, so each edge lies within 25% but the column's two edges differ by 0.7 ps and the swapped pair fits a little better (0.0358 against 0.0363), so the pair can't tell a swap.
+
+Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit f3f0766.
