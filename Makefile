@@ -3,7 +3,7 @@
 AGLET := target/release/aglet
 CARGO_FLAGS := --release --locked
 
-.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare pulse-hand window-check window test clean
+.PHONY: all tools gds lef rules fmt-check rust-test signoff pending compare-check compare pulse-hand window-check window-current window test clean
 
 all: gds
 
@@ -45,8 +45,15 @@ compare: compare-check
 
 # pulse window of the extracted pulsed latch at three corners, into build/char/window
 window-check: gds
-	signoff extract signoff/aglet.toml aglet_pulse_latch_1
+	signoff extract signoff/aglet.toml aglet_pulse_latch_1 --out build/char/window/extract
 	$(AGLET) window
+
+# the committed window, which the generator's room rows read, must be the one just measured
+window-current: window-check
+	@grep -v '^#' char/window.toml > build/char/window/committed.toml
+	@grep -v '^#' build/char/window/window.toml > build/char/window/measured.toml
+	@diff build/char/window/committed.toml build/char/window/measured.toml || { echo "char/window.toml differs from the window just measured: run make window"; exit 1; }
+	@echo "char/window.toml holds the window just measured"
 
 # the same figures, copied over char/window.toml and doc/window.md once they have passed
 window: window-check
@@ -69,7 +76,7 @@ pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
-test: fmt-check rust-test rules gds compare-check pulse-hand
+test: fmt-check rust-test rules gds compare-check pulse-hand window-current
 	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -37,10 +37,11 @@ make test
 | `make compare` | runs `make compare-check` and copies its page over `doc/compare.md` once it has passed |
 | `make window-check` | extracts `aglet_pulse_latch_1` and measures its pulse window with `aglet window` into `build/char/window/` |
 | `make window` | runs `make window-check` and copies `window.toml` over `char/window.toml` and its page over `doc/window.md` |
+| `make window-current` | runs `make window-check` and fails when `char/window.toml` differs from the window just measured, apart from its comment lines |
 | `make pulse-hand` | extracts `aglet_pulse_gen` and `aglet_pulse_latch_1` and compares the pulse width by hand with a simulation at the typical corner, into `build/char/pulse/pulse_hand.md` |
 | `make signoff` | runs `signoff run signoff/aglet.toml` |
 | `make pending` | prints the open items |
-| `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, `make pulse-hand`, sign-off and the open items, as CI runs them |
+| `make test` | `cargo fmt --check`, the Rust tests, the rule table test, `make compare-check`, `make pulse-hand`, `make window-current`, sign-off and the open items, as CI runs them |
 
 GDS is never committed. The LEF views in `lef/` are committed, and sign-off compares them with the ones just drawn, so run `make lef` after you change a generator, the rule table or the template.
 

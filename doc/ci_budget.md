@@ -8,6 +8,7 @@ CI must end within 60 minutes on a two-core machine, which is 120 core-minutes a
 | drawing, column assembly | `gds` | 0.1 s | 0.0 | 3 |
 | comparison of the storage cells and the column bit, two corners | `compare-check`, `compare` | 469 s | 15.6 | 10 |
 | pulse width by hand | `pulse-hand` | 2.9 s | 0.1 | 1 |
+| pulse window of the latch, against the committed table | `window-current` | 47.2 s | 1.6 | 2 |
 | characterisation, three corners | none yet | | | 30 |
 | upset study | none yet | | | 8 |
 | `rowblock` and `demo` through OpenROAD | none yet | | | 15 |
@@ -20,6 +21,7 @@ The install and Rust build times are those of the clean clone of commit 06408cf 
 - `make rules` took 24.4 s. It runs the kit's DRC twice at once, each with one KLayout thread, over 57 entries.
 - `make compare-check` took 469 s of wall time and 926 s of user time, at most two ngspice runs at once. The run of commit 77aee4e, which stopped on a second method that was not yet listed, is the one timed. The same work runs in `make test`.
 - `make pulse-hand` took 2.9 s with its extractions already made.
+- `make window-current` took 47.2 s at the commit after 8565f61, with 152 search runs and 26 sweep decks, at most two at once.
 - `signoff run signoff/aglet.toml` took 88.3 s. It covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`), and its benches `pulse_gen` and `pulse` run at three corners each.
 
 The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and 219 s at commit 8d0f1f1, before the pulse generator and the column.

@@ -62,4 +62,4 @@ At commit bbe1354 the estimate is 97.1 ps against a simulated 124.2 ps at `typ_1
 | `pulse_gen_skew_open`, `pulse_gen_skew_close` | at most 20% of the width at each edge |
 | `[[bench]] pulse` | `aglet pulse-bench` on the extracted column, for the locked rows `pulse_skew` and `pulse_height` |
 
-After a change to the latch, run `make window` to measure its window again, because the room rows read the committed `char/window.toml`.
+The room rows read the committed `char/window.toml`, so `make test` measures the window again (`make window-current`) and fails when the committed table differs. After a change to the latch, run `make window` and commit the table.
