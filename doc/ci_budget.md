@@ -21,7 +21,7 @@ The install and Rust build times are those of the clean clone of commit 06408cf 
 - `make rules` took 24.4 s. It runs the kit's DRC twice at once, each with one KLayout thread, over 57 entries.
 - `make compare-check` took 469 s of wall time and 926 s of user time, at most two ngspice runs at once. The run of commit 77aee4e, which stopped on a second method that was not yet listed, is the one timed. The same work runs in `make test`.
 - `make pulse-hand` took 2.9 s with its extractions already made.
-- `make window-current` took 47.2 s at the commit after 8565f61, with 152 search runs and 26 sweep decks, at most two at once.
+- `make window-current` took 47.2 s in the working tree that became commit 19d97df, with 152 search runs and 26 sweep decks, at most two at once.
 - `signoff run signoff/aglet.toml` took 88.3 s. It covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`), and its benches `pulse_gen` and `pulse` run at three corners each.
 
 The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and 219 s at commit 8d0f1f1, before the pulse generator and the column.
