@@ -67,17 +67,12 @@ pulse-hand: gds
 	$(AGLET) pulse-hand
 
 pending:
-	@echo "signoff/# pulse width of the generator by hand from its extracted loads, beside a simulation, into build/char/pulse/pulse_hand.md
-pulse-hand: gds
-	signoff extract signoff/aglet.toml aglet_pulse_gen aglet_pulse_latch_1 --out build/char/pulse/extract
-	$(AGLET) pulse-hand
-
-pending:"
+	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 
 # The pending list is printed even when sign-off fails, and the failure is kept.
 test: fmt-check rust-test rules gds compare-check pulse-hand window-current
-	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; signoff run signoff/aglet.toml || status=$$?; $(MAKE) --no-print-directory pending || status=1; exit $$status
 
 clean:
 	rm -rf build
