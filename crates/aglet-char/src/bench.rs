@@ -334,7 +334,7 @@ pub struct LatchLoad {
     pub count: usize,
 }
 
-pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, f64), latches: Option<&LatchLoad>, clock_high: f64) -> Result<Deck> {
+pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, load: &LatchLoad, clock_high: f64) -> Result<Deck> {
     let text = std::fs::read_to_string(netlist).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
     let ports = subckt_ports(&text, name).map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
     let mut words = vec!["x_g".to_string()];
@@ -354,30 +354,25 @@ pub fn generator_deck(netlist: &Path, name: &str, corner: &Corner, loads: (f64, 
     let mut circuit = supplies(vdd, &["a"]);
     circuit.push(format!("vclk clk 0 {}", pwl(0.0, &[(FIRST_EDGE, vdd), (FIRST_EDGE + clock_high, 0.0)], ramp())?));
     circuit.push(words.join(" "));
-    circuit.push(format!("cload_p p 0 {}f", trim(loads.0 * 1e15, 4)));
-    circuit.push(format!("cload_pb pb 0 {}f", trim(loads.1 * 1e15, 4)));
-    let mut netlists = vec![netlist];
+    let netlists = vec![netlist, load.netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?];
 
     // latches holding their D low, each with its P and PB pins on the generator's spines
-    if let Some(load) = latches {
-        let text = std::fs::read_to_string(&load.netlist).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
-        let latch_ports = subckt_ports(&text, &load.name).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
-        for copy in 0..load.count {
-            let mut words = vec![format!("x_l{copy}")];
-            for port in &latch_ports {
-                words.push(match port.as_str() {
-                    "D" | "VSS" => "vss".to_string(),
-                    "P" => "p".to_string(),
-                    "PB" => "pb".to_string(),
-                    "Q" => format!("q_l{copy}"),
-                    "VDD" => "vdd_a".to_string(),
-                    other => fail!("{}: no bench connection for port {other} of {}", load.netlist.display(), load.name),
-                });
-            }
-            words.push(load.name.clone());
-            circuit.push(words.join(" "));
+    let text = std::fs::read_to_string(&load.netlist).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
+    let latch_ports = subckt_ports(&text, &load.name).map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?;
+    for copy in 0..load.count {
+        let mut words = vec![format!("x_l{copy}")];
+        for port in &latch_ports {
+            words.push(match port.as_str() {
+                "D" | "VSS" => "vss".to_string(),
+                "P" => "p".to_string(),
+                "PB" => "pb".to_string(),
+                "Q" => format!("q_l{copy}"),
+                "VDD" => "vdd_a".to_string(),
+                other => fail!("{}: no bench connection for port {other} of {}", load.netlist.display(), load.name),
+            });
         }
-        netlists.push(load.netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", load.netlist.display())))?);
+        words.push(load.name.clone());
+        circuit.push(words.join(" "));
     }
     let [half, low, high] = [0.5 * vdd, 0.2 * vdd, 0.8 * vdd].map(|v| trim(v, 4));
     let after = seconds(FIRST_EDGE - 0.1e-9);

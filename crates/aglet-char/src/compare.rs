@@ -784,7 +784,7 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let base = setup.out.join(&corner.name).join(COLUMN_CELL);
             let folder = base.join("generator_alone");
             let load = bench::LatchLoad { netlist: setup.column_latch.netlists[0].clone(), name: LATCH_CELL.to_string(), count: setup.bits };
-            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, (0.0, 0.0), Some(&load), bench::CLOCK_HIGH)?;
+            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, &load, bench::CLOCK_HIGH)?;
             let place = |e: Error| Error(format!("{GENERATOR_CELL} alone at {}: {e}", corner.name));
             let generated = bench::read_generated(&deck.run(&setup.models, &folder)?, bench::CLOCK_HIGH).map_err(place)?;
             let record = folder.join(bench::PULSE_RECORD);

@@ -307,26 +307,27 @@ fn generated_pulse_at_its_limits() {
 
 #[test]
 fn generator_deck_loads_and_records_both_spines() {
-    let deck = bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), (20e-15, 21.5e-15), None, bench::CLOCK_HIGH).unwrap();
+    let load = bench::LatchLoad { netlist: case("latch_cell.spice"), name: "latch_cell".to_string(), count: 8 };
+    let deck = bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), &load, bench::CLOCK_HIGH).unwrap();
     let text = deck.text(&aglet_char::spice::Models { library: PathBuf::from("/kit/lib"), sections: names(&["mos_tt"]), osdi: vec![] }).unwrap();
     println!("generator deck: {}", deck.title);
     assert!(text.contains("x_g clk p pb vdd_a vss gen_cell"));
-    assert!(text.contains("cload_p p 0 20f") && text.contains("cload_pb pb 0 21.5f"));
+    assert!(text.contains("x_l0 vss p pb q_l0 vdd_a vss latch_cell"));
     assert!(text.contains(&format!("wrdata {} v(p) v(pb)", bench::PULSE_RECORD)));
     assert!(text.lines().any(|l| l == "set num_threads=1") && text.contains("stop after"));
-    assert!(bench::generator_deck(&case("latch_cell.spice"), "latch_cell", &corner(), (20e-15, 21.5e-15), None, bench::CLOCK_HIGH).is_err());
+    assert!(bench::generator_deck(&case("latch_cell.spice"), "latch_cell", &corner(), &load, bench::CLOCK_HIGH).is_err());
 }
 
 #[test]
 fn generator_deck_loads_its_spines_with_latches() {
     let load = bench::LatchLoad { netlist: case("latch_cell.spice"), name: "latch_cell".to_string(), count: 8 };
-    let deck = bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), (0.0, 0.0), Some(&load), bench::CLOCK_HIGH).unwrap();
+    let deck = bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), &load, bench::CLOCK_HIGH).unwrap();
     let latches: Vec<&String> = deck.circuit.iter().filter(|l| l.starts_with("x_l")).collect();
     println!("latch loads: {latches:?}");
     assert_eq!(latches.len(), 8);
     assert_eq!(deck.netlists.len(), 2);
     let wrong = bench::LatchLoad { netlist: case("gen_cell.spice"), name: "gen_cell".to_string(), count: 8 };
-    assert!(bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), (0.0, 0.0), Some(&wrong), bench::CLOCK_HIGH).is_err());
+    assert!(bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), &wrong, bench::CLOCK_HIGH).is_err());
     let missing = bench::LatchLoad { netlist: case("no_such_latch.spice"), name: "latch_cell".to_string(), count: 8 };
-    assert!(bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), (0.0, 0.0), Some(&missing), bench::CLOCK_HIGH).is_err());
+    assert!(bench::generator_deck(&case("gen_cell.spice"), "gen_cell", &corner(), &missing, bench::CLOCK_HIGH).is_err());
 }
