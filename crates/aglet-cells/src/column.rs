@@ -29,8 +29,9 @@ pub const PADDING: &str = crate::cells::tap_end::NAME;
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ColumnToml {
-    name: Spanned<String>,
-    slices: Spanned<Vec<Spanned<String>>>,
+    // Optional only here, so that a missing one is named rather than reported at a line that does not hold it.
+    name: Option<Spanned<String>>,
+    slices: Option<Spanned<Vec<Spanned<String>>>>,
     #[serde(default)]
     drives: BTreeMap<Spanned<String>, Vec<Spanned<String>>>,
     shift: Option<Spanned<String>>,
@@ -78,20 +79,34 @@ impl ColumnFile {
         let file = path.display();
         let at = |span: Range<usize>| format!("{file}:{}", line_of(text, span.start));
         let raw: ColumnToml = toml::from_str(text).map_err(|e| {
-            let line = e.span().map(|span| line_of(text, span.start)).unwrap_or(1);
-            Error(format!("{file}:{line}: not a valid column file: {}", e.message().trim_end()))
+            let place = match e.span() {
+                Some(span) => format!("{file}:{}", line_of(text, span.start)),
+                None => file.to_string(),
+            };
+            Error(format!("{place}: not a valid column file: {}", e.message().trim_end()))
         })?;
 
+        // required keys, named where missing, for no line holds them
+        let (Some(name), Some(slices)) = (&raw.name, &raw.slices) else {
+            let missing: Vec<String> = [("name", raw.name.is_none()), ("slices", raw.slices.is_none())]
+                .into_iter()
+                .filter(|(_, absent)| *absent)
+                .map(|(key, _)| format!("'{key}'"))
+                .collect();
+            let (keys, are) = if missing.len() == 1 { ("key", "is") } else { ("keys", "are") };
+            fail!("{file}: not a valid column file: the required {keys} {} {are} missing", missing.join(" and "));
+        };
+
         // name
-        let name = raw.name.get_ref();
+        let (name_span, name) = (name.span(), name.get_ref());
         let tail = name.strip_prefix("aglet_").unwrap_or("");
         if tail.is_empty() || !tail.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            fail!("{}: the column name '{name}' is not aglet_ followed by letters, digits and underscores", at(raw.name.span()));
+            fail!("{}: the column name '{name}' is not aglet_ followed by letters, digits and underscores", at(name_span));
         }
 
         // slices, each as NAME or NAME x COUNT
         let mut entries = Vec::new();
-        for item in raw.slices.get_ref() {
+        for item in slices.get_ref() {
             let line = line_of(text, item.span().start);
             let words: Vec<&str> = item.get_ref().split_whitespace().collect();
             let (slice, count) = match words[..] {
@@ -105,7 +120,7 @@ impl ColumnFile {
             entries.push(Entry { slice: slice.to_string(), count, line });
         }
         if entries.is_empty() {
-            fail!("{}: the column lists no slice", at(raw.slices.span()));
+            fail!("{}: the column lists no slice", at(slices.span()));
         }
 
         // drivers, in file order, each spine driven once
@@ -299,6 +314,26 @@ impl Sizes {
     }
 }
 
+/// Padding slices, `padding_width` wide, that fill a row `row_width` wide out to a column `column_width` wide. A
+/// row is padded by whole padding slices only, so a width that they don't fill exactly is refused.
+pub fn padding_count(row_width: Nm, column_width: Nm, padding_width: Nm) -> Result<usize> {
+    if padding_width <= 0 {
+        fail!("the padding slice is {padding_width} nm wide, so it can't fill a row");
+    }
+    let room = column_width - row_width;
+    if room < 0 {
+        fail!("the row is {row_width} nm wide, wider than the {column_width} nm column");
+    }
+    if room % padding_width != 0 {
+        fail!(
+            "the row is {row_width} nm wide in a {column_width} nm column, and the {room} nm between is not a whole number of {padding_width} nm padding slices ({} and {} nm over)",
+            room / padding_width,
+            room % padding_width
+        );
+    }
+    Ok((room / padding_width) as usize)
+}
+
 /// Slice coordinates to column coordinates for a row.
 fn place(rect: &Rect, row: &Row, height: Nm) -> Rect {
     if row.mirror {
@@ -345,6 +380,8 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
     let mut rows = Vec::new();
     for entry in &file.entries {
         let cell = &slices[&entry.slice].0;
+        let count = padding_count(cell.width, width, padding.width)
+            .map_err(|e| Error(format!("{}: {}, padded with {PADDING}: {e}", file.at(entry.line), cell.name)))?;
         for _ in 0..entry.count {
             let index = rows.len() as Nm;
             rows.push(Row {
@@ -354,7 +391,7 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
                 y: index * height,
                 mirror: index % 2 == 1,
                 width: cell.width,
-                padding: ((width - cell.width) / padding.width) as usize,
+                padding: count,
             });
         }
     }
@@ -915,17 +952,81 @@ mod tests {
         let (t, _) = committed_inputs();
         for path in [case("padded.toml"), root().join("columns/sipo_pulsed.toml")] {
             let column = build(&path).unwrap();
+            let pitch = column.slices.iter().find(|c| c.name == PADDING).unwrap().width;
+            assert_eq!(pitch, t.site_width, "{PADDING} is one site wide");
             for row in &column.rows {
-                assert_eq!(row.width + row.padding as Nm * t.site_width, column.top.width, "{}", row.cell);
+                assert_eq!(row.width + row.padding as Nm * pitch, column.top.width, "{}", row.cell);
                 let y = if row.mirror { row.y + t.height } else { row.y };
                 let placed = |i: &&aglet_geom::Instance| i.y == y && i.mirror == row.mirror && i.x >= row.width;
                 let taps: Vec<Nm> = column.top.instances.iter().filter(placed).map(|i| i.x).collect();
-                let expected: Vec<Nm> = (0..row.padding as Nm).map(|k| row.width + k * t.site_width).collect();
+                let expected: Vec<Nm> = (0..row.padding as Nm).map(|k| row.width + k * pitch).collect();
                 assert_eq!(taps, expected, "{} at {}", row.cell, row.y);
                 assert!(column.top.instances.iter().filter(placed).all(|i| i.cell == PADDING));
             }
             assert!(column.rows.iter().any(|row| row.padding > 0));
         }
+    }
+
+    #[test]
+    fn padding_count_takes_whole_padding_slices_only() {
+        let (t, _) = committed_inputs();
+        let site = t.site_width;
+        let pair = 2 * site;
+        let row = 9 * site;
+
+        // exact: none, one site at a time, and two sites at a time
+        assert_eq!(padding_count(row, row, pair).unwrap(), 0);
+        assert_eq!(padding_count(row, 14 * site, site).unwrap(), 5);
+        assert_eq!(padding_count(row, 19 * site, pair).unwrap(), 5);
+
+        // an odd number of sites under a two-site padding slice
+        let message = padding_count(row, 14 * site, pair).unwrap_err().0;
+        assert!(message.contains(&format!("{row} nm wide in a {} nm column", 14 * site)), "{message}");
+        assert!(message.contains(&format!("{} nm between", 5 * site)) && message.contains(&format!("{pair} nm padding")), "{message}");
+        assert!(message.contains(&format!("2 and {site} nm over")), "{message}");
+
+        // one grid step short of and over a whole number of slices, for either width
+        for width in [site, pair] {
+            let exact = row + 3 * width;
+            assert_eq!(padding_count(row, exact, width).unwrap(), 3);
+            for column in [exact - GRID, exact + GRID] {
+                let message = padding_count(row, column, width).unwrap_err().0;
+                assert!(message.contains("not a whole number") && message.contains(&format!("{width} nm padding")), "{column}: {message}");
+            }
+        }
+
+        // no slice wide enough to pad with, and a row wider than its column
+        assert!(padding_count(row, row + site, 0).unwrap_err().0.contains("0 nm wide"));
+        assert!(padding_count(row, row - site, site).unwrap_err().0.contains("wider than"));
+    }
+
+    #[test]
+    fn two_site_padding_fills_an_even_gap_and_refuses_an_odd_one() {
+        let (t, r) = committed_inputs();
+        let mut library = library(&t, &r);
+        let tap = stand_in(PADDING, 2, &t, &r, &[]);
+        library.insert(tap.name.clone(), tap);
+        let pitch = 2 * t.site_width;
+
+        // a flip-flop of 19 sites over latches of 9: five two-site slices right of each latch
+        let file =
+            ColumnFile::parse("name = \"aglet_even\"\nslices = [\"ms_dff_1\", \"pulse_latch_1 x 2\"]\nshift = \"Q->D\"\n", Path::new("even.toml")).unwrap();
+        let column = assemble(&file, &t, &r, &library).unwrap();
+        assert_eq!(column.rows.iter().map(|row| row.padding).collect::<Vec<_>>(), [0, 5, 5]);
+        for row in &column.rows {
+            let y = if row.mirror { row.y + t.height } else { row.y };
+            let taps: Vec<Nm> = column.top.instances.iter().filter(|i| i.y == y && i.mirror == row.mirror && i.cell == PADDING).map(|i| i.x).collect();
+            assert_eq!(taps, (0..row.padding as Nm).map(|k| row.width + k * pitch).collect::<Vec<_>>(), "{}", row.cell);
+        }
+
+        // the 14-site generator over latches of 9 leaves five sites, which two-site slices can't fill
+        let text = "name = \"aglet_odd\"\nslices = [\"pulse_gen\", \"pulse_latch_1 x 2\"]\n\n[drives]\npulse_gen = [\"P\", \"PB\"]\n";
+        let file = ColumnFile::parse(text, Path::new("odd.toml")).unwrap();
+        let message = assemble(&file, &t, &r, &library).unwrap_err().0;
+        println!("{message}");
+        assert!(message.starts_with("odd.toml:2: aglet_pulse_latch_1, padded with aglet_tap_end:"), "{message}");
+        assert!(message.contains(&format!("{} nm wide in a {} nm column", 9 * t.site_width, 14 * t.site_width)), "{message}");
+        assert!(message.contains(&format!("{pitch} nm padding slices (2 and {} nm over)", t.site_width)), "{message}");
     }
 
     #[test]
@@ -1105,6 +1206,23 @@ mod tests {
         assert!(message.contains("c.toml:1:") && message.contains("aglet_"), "{message}");
         let message = ColumnFile::parse("name = \"aglet_c\"\nslices = [\"tap_end\"]\nrows = 3\n", Path::new("c.toml")).unwrap_err().0;
         assert!(message.contains("c.toml:3:"), "{message}");
+        let message = ColumnFile::parse("name = \"aglet_c\"\nslices = [\"tap_end\"]\n\n[drives]\ntap_end = 3\n", Path::new("c.toml")).unwrap_err().0;
+        assert!(message.contains("c.toml:5:") && message.contains("not a valid column file"), "{message}");
+    }
+
+    #[test]
+    fn missing_key_is_named_not_given_a_line() {
+        let cases = [
+            ("# no name\nslices = [\"tap_end\"]\nshift = \"Q->D\"\n", "the required key 'name' is missing"),
+            ("# no slices\nname = \"aglet_c\"\nshift = \"Q->D\"\n", "the required key 'slices' is missing"),
+            ("name = \"aglet_c\"\n\n[drives]\ntap_end = [\"P\"]\n", "the required key 'slices' is missing"),
+            ("", "the required keys 'name' and 'slices' are missing"),
+        ];
+        for (text, expected) in cases {
+            let message = ColumnFile::parse(text, Path::new("columns/c.toml")).unwrap_err().0;
+            assert_eq!(message, format!("columns/c.toml: not a valid column file: {expected}"), "{text:?}");
+            assert!(!message.contains("c.toml:1") && !message.contains("line"), "{message}");
+        }
     }
 
     #[test]
