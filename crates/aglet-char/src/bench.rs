@@ -24,24 +24,26 @@ pub const STATE_STEPS: usize = 3_000;
 pub const HOLD_STEPS: usize = 6_000;
 pub const OPERATING_ITERATIONS: usize = 200;
 
-const FIRST_EDGE: f64 = 0.2e-9;
+pub const FIRST_EDGE: f64 = 0.2e-9;
 /// Q is watched from here on, after the first edge has set the state and before D first moves; a pulsed column bit
 /// at the slow corner needs about 0.5 ns from its clock to Q.
 const WATCH_FROM: f64 = FIRST_EDGE + 0.6e-9;
-/// `CLK` stays high this long in the delay, search, hold and state benches.
+/// `CLK` stays high this long in the state bench.
 pub const CLOCK_HIGH: f64 = 0.4e-9;
+/// `CLK` is low this long before every edge under test, a half period at 500 MHz. A pulse generator whose `CLK` was low
+/// for less than its delay chain needs to recover makes a shorter and lower pulse.
+pub const CLOCK_LOW: f64 = PERIOD / 2.0;
+/// The edge under test of the search and hold benches, at one time for every offset. The searches' widest reach of
+/// 1.6 ns before it and the hold search's of 1.5 ns still leave D's first move after `WATCH_FROM`.
+pub const CAPTURE_EDGE: f64 = 2.5e-9;
 /// The search watches Q this long after the later of D and the clock.
 const SEARCH_WINDOW: f64 = 1.5e-9;
 /// The generator alone is watched this long after `CLK` falls.
 const GENERATOR_WINDOW: f64 = 0.6e-9;
-/// Captures of the delay deck come this far apart.
-const DELAY_PERIOD: f64 = 1e-9;
 /// A replayed pulse starts this long before its `CLK` edge.
 const REPLAY_BEFORE: f64 = 0.1e-9;
 /// The file in which the generator deck records `P` and `PB`.
 pub const PULSE_RECORD: &str = "pulse.txt";
-/// The hold bench sets D up this long before the opening edge, or before its own change if that comes earlier.
-const HOLD_SETUP: f64 = 0.6e-9;
 /// A D change disturbs the capture if it delays Q by more than this share of the undisturbed clock to Q.
 pub const PUSHOUT: f64 = 0.10;
 
@@ -65,6 +67,9 @@ pub struct Cell {
     pub output: String,
     /// Bits in the cell, 8 for an eight-bit column, by which its energy and leakage are divided.
     pub bits: usize,
+    /// The node inside the cell at which the latch's window opens, `P` at the gates of a column's first bit, where that
+    /// is not the clock input itself.
+    pub opening: Option<String>,
 }
 
 /// The outputs `Q0`, `Q1` and on of a column, in order, or none. A gap in the numbering fails.
@@ -103,7 +108,7 @@ impl Cell {
         }
         let netlist = netlist.canonicalize().map_err(|e| Error(format!("{}: {e}", netlist.display())))?;
         let netlists = with_subcircuits(&netlist, name)?;
-        Ok(Cell { name: name.to_string(), drive, netlist, netlists, ports, output, bits: bits.max(1) })
+        Ok(Cell { name: name.to_string(), drive, netlist, netlists, ports, output, bits: bits.max(1), opening: None })
     }
 
     /// A load on every output of copy `tag`.
@@ -194,14 +199,14 @@ fn clock_sources(cell: &Cell, vdd: f64, events: &[f64], high: f64, ramp: f64) ->
 }
 
 /// `P` and `PB` sources that replay a recorded pulse at each event, its time origin on the event.
-/// Each copy keeps the record from `REPLAY_BEFORE` before its origin to one period of the delay deck after it.
+/// Each copy keeps the record from `REPLAY_BEFORE` before its origin to one clock period after it.
 fn replayed_sources(events: &[f64], wave: &[(f64, f64, f64)]) -> Result<Vec<String>> {
     let mut p = Vec::new();
     let mut pb = Vec::new();
     for &event in events {
         for &(time, vp, vpb) in wave {
             // A femtosecond of guard keeps a point on the window's end, shifted in floating point, off the next copy's first point.
-            if time < -REPLAY_BEFORE - 1e-15 || time >= DELAY_PERIOD - REPLAY_BEFORE - 1e-15 {
+            if time < -REPLAY_BEFORE - 1e-15 || time >= PERIOD - REPLAY_BEFORE - 1e-15 {
                 continue;
             }
             let at = event + time;
@@ -255,7 +260,7 @@ pub struct Delay {
 /// Q rises on the second capture and falls on the third, each from a settled state.
 pub fn delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64)) -> Result<Deck> {
     let events = delay_events();
-    let sources = clock_sources(cell, corner.vdd, &events, CLOCK_HIGH, slew_load.0 / 0.6)?;
+    let sources = clock_sources(cell, corner.vdd, &events, PERIOD - CLOCK_LOW, slew_load.0 / 0.6)?;
     delay_deck_with(cell, corner, slew_load, sources)
 }
 
@@ -270,8 +275,9 @@ pub fn replayed_delay_deck(cell: &Cell, corner: &Corner, slew_load: (f64, f64), 
     Ok(deck)
 }
 
+/// Three edges of a 500 MHz clock.
 fn delay_events() -> [f64; 3] {
-    [FIRST_EDGE, FIRST_EDGE + DELAY_PERIOD, FIRST_EDGE + 2.0 * DELAY_PERIOD]
+    [FIRST_EDGE, FIRST_EDGE + PERIOD, FIRST_EDGE + 2.0 * PERIOD]
 }
 
 fn delay_deck_with(cell: &Cell, corner: &Corner, slew_load: (f64, f64), sources: Vec<String>) -> Result<Deck> {
@@ -468,29 +474,47 @@ pub fn read_delay(values: &Values) -> Result<Delay> {
     Ok(delay)
 }
 
-/// Two copies, D at `offset` and at `offset + probe` before the clock, each from the opposite settled state.
+/// Two copies, D at `offset` and at `offset + probe` before the clock edge under test, each from the opposite settled state.
+/// The edge stays at `CAPTURE_EDGE` for every offset and only D moves. The deck also times the opening of the window at
+/// the latch, `P` at the gates of a column's first bit, where the cell names that node.
 pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, probe: f64, stimulus: &Stimulus) -> Result<Deck> {
     let vdd = corner.vdd;
     let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
     let offsets = [offset, offset + probe];
-    let earliest = offsets.iter().cloned().fold(0.0, f64::max);
+    let data_ramp = stimulus.data_slew / 0.6;
+    let capture = CAPTURE_EDGE;
+    let earliest = offsets.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
     let latest = offsets.iter().cloned().fold(0.0, f64::min);
-    let capture = FIRST_EDGE + 0.6e-9 + earliest;
+    if capture - earliest - data_ramp / 2.0 < WATCH_FROM {
+        fail!(
+            "D {:.1} ps before the edge at {:.1} ps would move before the first capture has settled at {:.1} ps",
+            earliest * 1e12,
+            capture * 1e12,
+            WATCH_FROM * 1e12
+        );
+    }
     let stop = capture - latest + SEARCH_WINDOW;
 
     let mut circuit = supplies(vdd, &["a", "b"]);
-    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, stimulus.clock_slew / 0.6)?);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], capture - CLOCK_LOW - FIRST_EDGE, stimulus.clock_slew / 0.6)?);
     let half = trim(0.5 * vdd, 4);
     let direction = if rising { "rise" } else { "fall" };
     let mut control = Vec::new();
     for (tag, offset) in ["a", "b"].iter().zip(offsets) {
         let d_time = capture - offset;
-        circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], stimulus.data_slew / 0.6)?));
+        circuit.push(format!("vd_{tag} d_{tag} 0 {}", pwl(from, &[(d_time, to)], data_ramp)?));
         circuit.push(cell.instance(tag)?);
         circuit.extend(cell.loads(tag, stimulus.load));
         control.push(format!("meas tran when_{tag} when v(q_{tag})={half} {direction}=1 td={}", seconds(WATCH_FROM)));
         control.push(format!("let d_to_q_{tag} = when_{tag} - {}", number_text(d_time)));
         control.push(format!("let q_end_{tag} = v(q_{tag})[length(time) - 1]"));
+    }
+    let mut required = vec!["q_end_a".to_string(), "q_end_b".to_string()];
+    if let Some(node) = &cell.opening {
+        let before = seconds(capture - 0.05e-9);
+        control.push(format!("meas tran opened when v(x_a.{})={half} rise=1 td={before}", node.to_lowercase()));
+        control.push(format!("let opening = opened - {}", number_text(capture)));
+        required.push("opening".to_string());
     }
     Ok(Deck {
         title: format!("aglet compare D to Q of {}, D {direction} {:.1} ps before {}", cell.name, offset * 1e12, cell.clock_name()),
@@ -499,9 +523,25 @@ pub fn search_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, prob
         circuit,
         analysis: Analysis::Transient { stop, step_limit: SEARCH_STEPS },
         control,
-        required: vec!["q_end_a".to_string(), "q_end_b".to_string()],
+        required,
         optional: vec!["d_to_q_a".to_string(), "d_to_q_b".to_string()],
     })
+}
+
+/// The time from the edge under test to the opening of the window at the latch: zero where the bench drives the latch's
+/// own clock input, and the measured time where the cell names the node. A window that opens before the edge, or more
+/// than a half period after it, fails.
+pub fn read_opening(values: &Values, cell: &Cell) -> Result<f64> {
+    let Some(node) = &cell.opening else {
+        return Ok(0.0);
+    };
+    let Some(&opening) = values.get("opening") else {
+        fail!("{}: no opening of the window at {node}", cell.name);
+    };
+    if !(opening > 0.0 && opening < CLOCK_LOW) {
+        fail!("{}: the window opens at {node} {:.1} ps after the clock edge, outside the half period", cell.name, opening * 1e12);
+    }
+    Ok(opening)
 }
 
 /// D to Q of one copy, or `None` where Q stayed. Q left between the two 10% bands is undecided and fails.
@@ -519,18 +559,22 @@ pub fn flip(q_end: f64, d_to_q: Option<f64>, vdd: f64, rising: bool) -> Result<O
     }
 }
 
-/// Copy a captures, then D changes away from the captured value `offset` after the opening edge. Copy b keeps D, so its clock to Q is the undisturbed one.
+/// Copy a captures at the edge under test, then D changes away from the captured value `offset` after it. Copy b keeps D, so its clock to Q is the undisturbed one.
+/// The edge stays at `CAPTURE_EDGE` for every offset and only D moves.
 /// `rising` names the edge of the late change, so with D rising the captured value is 0.
 pub fn hold_deck(cell: &Cell, corner: &Corner, rising: bool, offset: f64, stimulus: &Stimulus) -> Result<Deck> {
     let vdd = corner.vdd;
     let (captured, changed) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
     let (data_ramp, clock_ramp) = (stimulus.data_slew / 0.6, stimulus.clock_slew / 0.6);
-    let set = FIRST_EDGE + 0.6e-9;
-    let capture = set + HOLD_SETUP + (-offset).max(0.0);
+    let set = WATCH_FROM;
+    let capture = CAPTURE_EDGE;
+    if capture + offset - data_ramp < set {
+        fail!("D changing {:.1} ps after the edge at {:.1} ps would move before D is set up at {:.1} ps", offset * 1e12, capture * 1e12, set * 1e12);
+    }
     let stop = capture + offset.max(0.0) + SEARCH_WINDOW;
 
     let mut circuit = supplies(vdd, &["a", "b"]);
-    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], CLOCK_HIGH, clock_ramp)?);
+    circuit.extend(clock_sources(cell, vdd, &[FIRST_EDGE, capture], capture - CLOCK_LOW - FIRST_EDGE, clock_ramp)?);
     circuit.push(format!("vd_a d_a 0 {}", pwl(changed, &[(set, captured), (capture + offset, changed)], data_ramp)?));
     circuit.push(format!("vd_b d_b 0 {}", pwl(changed, &[(set, captured)], data_ramp)?));
     let half = trim(0.5 * vdd, 4);

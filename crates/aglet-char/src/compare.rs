@@ -31,6 +31,15 @@ pub const DELAY_TOLERANCE: f64 = 0.25;
 /// A hold is the difference of two path delays, so it gets a looser tolerance than a delay. 40% still catches a factor of 2 either way and a sign error.
 pub const HOLD_TOLERANCE: f64 = 0.40;
 
+// lead sweep of the column bit
+/// The sweep starts at this lead of `D` and steps toward later `D`, each run giving two points one step apart.
+pub const SWEEP_FROM: f64 = 100e-12;
+pub const SWEEP_STEP: f64 = 10e-12;
+/// The sweep goes on until `D` comes this long after the window has opened at the latch.
+pub const SWEEP_PAST_OPENING: f64 = 150e-12;
+/// The sweep's least `D` to `Q` must lie this close to the search's on each edge.
+pub const SWEEP_TOLERANCE: f64 = 10e-12;
+
 /// ngspice runs at once.
 pub const WORKERS: usize = 2;
 
@@ -91,6 +100,12 @@ enum Task {
     Decomposed {
         corner: usize,
     },
+    /// The lead of `D` swept in even steps, the second method of the least `D` to `Q`.
+    Sweep {
+        cell: usize,
+        corner: usize,
+        edge: Edge,
+    },
 }
 
 #[derive(Debug, Clone)]
@@ -101,6 +116,8 @@ enum Outcome {
     Energy(Energy),
     Leakage(f64, f64),
     Decomposed(Generated, Delay),
+    /// The least `D` to `Q` of a sweep and its offset.
+    Sweep((f64, f64)),
 }
 
 struct Setup {
@@ -263,7 +280,12 @@ pub fn run(options: &Options) -> Result<()> {
             std::fs::remove_dir_all(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
         }
     }
+    let column_index = PROJECT_CELLS.iter().position(|c| *c == COLUMN_CELL).expect("the column is a project cell");
+    cells[column_index].opening = Some(column_opening(&cells[column_index])?);
     let mut tasks = Vec::new();
+    for edge in EDGES {
+        tasks.push(Task::Sweep { cell: column_index, corner: 0, edge });
+    }
     for corner in 0..corners.len() {
         for cell in 0..cells.len() {
             for edge in EDGES {
@@ -296,7 +318,7 @@ pub fn run(options: &Options) -> Result<()> {
     }
 
     tasks.push(Task::Decomposed { corner: 0 });
-    let column = &cells[PROJECT_CELLS.iter().position(|c| *c == COLUMN_CELL).expect("the column is a project cell")];
+    let column = &cells[column_index];
     let column_latch = column_latch(column, &cells[PROJECT_CELLS.iter().position(|c| *c == LATCH_CELL).expect("the latch is a project cell")])?;
     let bits = column.bits;
     let generator = column_generator(column, &options.extracted)?;
@@ -319,6 +341,7 @@ pub fn run(options: &Options) -> Result<()> {
     let mut energies: BTreeMap<(usize, usize), BTreeMap<&str, Energy>> = BTreeMap::new();
     let mut leakages = BTreeMap::new();
     let mut decomposed = BTreeMap::new();
+    let mut sweeps = BTreeMap::new();
     for (task, outcome) in tasks.iter().zip(outcomes) {
         match (task, outcome) {
             (Task::Delay { cell, corner }, Outcome::Delay(d)) => {
@@ -342,6 +365,9 @@ pub fn run(options: &Options) -> Result<()> {
             (Task::Decomposed { corner }, Outcome::Decomposed(generated, delay)) => {
                 decomposed.insert(*corner, (generated, delay));
             }
+            (Task::Sweep { edge, .. }, Outcome::Sweep(sweep)) => {
+                sweeps.insert(*edge, sweep);
+            }
             _ => fail!("a measurement returned the wrong kind of result"),
         }
     }
@@ -351,18 +377,6 @@ pub fn run(options: &Options) -> Result<()> {
         for cell in 0..setup.cells.len() {
             let key = (corner, cell);
             let least: BTreeMap<Edge, Found> = EDGES.iter().map(|&edge| (edge, searches[&(corner, cell, edge, bench_point)].clone())).collect();
-            if setup.cells[cell].drive == bench::Drive::Pulse {
-                for (edge, found) in &least {
-                    if found.latest >= 0.0 {
-                        fail!(
-                            "the {} search of {} at {} never had D arrive after P rose",
-                            edge.adjective(),
-                            setup.cells[cell].name,
-                            setup.corners[corner].name
-                        );
-                    }
-                }
-            }
             let hold = EDGES.iter().map(|&edge| (edge, holds[&(corner, cell, edge, bench_point)].clone())).collect();
             let patterns = &energies[&key];
             let bits = setup.cells[cell].bits;
@@ -461,6 +475,11 @@ pub fn run(options: &Options) -> Result<()> {
         generated.width * 1e12
     );
     checks.push(pair_check("column_delay_pair".to_string(), what, (column_delay.rise, column_delay.fall), (latch_delay.rise, latch_delay.fall)));
+    let searched = &figures[&(0, column_index)].least;
+    let (Some(rise), Some(fall)) = (sweeps.get(&Edge::Rise), sweeps.get(&Edge::Fall)) else {
+        fail!("the lead of the column bit was not swept on both edges");
+    };
+    checks.push(sweep_check(&setup.corners[0], (rise.0, fall.0), (searched[&Edge::Rise].d_to_q, searched[&Edge::Fall].d_to_q)));
     let listed = listed_misses(&options.pending)?;
     for check in &checks {
         let outcome = if check.agrees {
@@ -657,6 +676,86 @@ pub fn listed_rows(pending: &Path, group: &str) -> Result<BTreeMap<String, Strin
     Ok(rows)
 }
 
+/// The `P` node at the gates of the column's first bit, where its window opens.
+fn column_opening(column: &Cell) -> Result<String> {
+    let text = std::fs::read_to_string(&column.netlist).map_err(|e| Error(format!("{}: {e}", column.netlist.display())))?;
+    let pins = crate::pulse::pins(&text, 0).map_err(|e| Error(format!("{}: {e}", column.netlist.display())))?;
+    Ok(pins.p)
+}
+
+/// The least `D` to `Q` over a sweep's points and its offset. Every point must come from a run, a sweep with no capture
+/// fails, and so does a least that lies next to a point without a capture while `D` to `Q` still falls toward it.
+pub fn least_of_sweep(points: &[(f64, Option<f64>)]) -> Result<(f64, f64)> {
+    let mut sorted = points.to_vec();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let Some(best) = (0..sorted.len()).filter(|&k| sorted[k].1.is_some()).min_by(|&a, &b| sorted[a].1.unwrap().total_cmp(&sorted[b].1.unwrap())) else {
+        fail!("no point of the sweep captured");
+    };
+    let (offset, value) = (sorted[best].0, sorted[best].1.expect("a captured point"));
+    let later_missed = best > 0 && sorted[best - 1].1.is_none();
+    let still_falling = sorted.get(best + 1).is_none_or(|&(_, earlier)| earlier.is_none_or(|v| v - value > SWEEP_STEP / 10.0));
+    if later_missed && still_falling {
+        fail!(
+            "the least D to Q of {:.1} ps at offset {:.1} ps lies next to offset {:.1} ps, where the cell did not capture",
+            value * 1e12,
+            offset * 1e12,
+            sorted[best - 1].0 * 1e12
+        );
+    }
+    Ok((value, offset))
+}
+
+/// The sweep's least `D` to `Q` on each edge against the search's, within `SWEEP_TOLERANCE` each and matched closer than swapped.
+pub fn sweep_check(corner: &Corner, swept: (f64, f64), searched: (f64, f64)) -> Check {
+    let (matched, swapped) = pair_fit(swept, searched);
+    let close = |a: f64, b: f64| (a - b).abs() <= SWEEP_TOLERANCE;
+    Check {
+        key: "column_least_sweep".to_string(),
+        what: format!(
+            "`{COLUMN_CELL}` bit 0 least `D` to `Q`, `D` rising and falling, at `{}`, from a sweep of the lead of `D` in {:.0} ps steps against the search",
+            corner.name,
+            SWEEP_STEP * 1e12
+        ),
+        measured: format!("{} and {}", picoseconds(swept.0), picoseconds(swept.1)),
+        reference: format!("{} and {}", picoseconds(searched.0), picoseconds(searched.1)),
+        tolerance: format!("{:.0} ps each, and matched closer than swapped", SWEEP_TOLERANCE * 1e12),
+        agrees: close(swept.0, searched.0) && close(swept.1, searched.1) && matched < swapped,
+        detail: format!("(matched {matched:.4}, swapped {swapped:.4})"),
+    }
+}
+
+/// One run of the search bench, both copies, read as a pair with the opening of the window.
+struct SearchPoint<'a> {
+    setup: &'a Setup,
+    cell: &'a Cell,
+    corner: &'a Corner,
+    rising: bool,
+    stimulus: Stimulus,
+    name: &'a str,
+    place: &'a str,
+}
+
+impl SearchPoint<'_> {
+    fn run(&self, offset: f64, probe: f64, count: usize) -> Result<Pair> {
+        let folder = self.setup.out.join(&self.corner.name).join(&self.cell.name).join(format!("{}_{count:02}", self.name));
+        let deck = bench::search_deck(self.cell, self.corner, self.rising, offset, probe, &self.stimulus)?;
+        let values = deck.run(&self.setup.models, &folder)?;
+        let read = |tag: &str| bench::flip(values[&format!("q_end_{tag}")], values.get(&format!("d_to_q_{tag}")).copied(), self.corner.vdd, self.rising);
+        let pair = Pair { at: read("a")?, earlier: read("b")?, opening: bench::read_opening(&values, self.cell)? };
+        let show = |v: Option<f64>| v.map_or("no flip".to_string(), |t| format!("{:.1} ps", t * 1e12));
+        println!(
+            "compare: {}, offset {:.1} ps: D to Q {} and {} with D {:.0} ps earlier, window open {:.1} ps after the edge",
+            self.place,
+            offset * 1e12,
+            show(pair.at),
+            show(pair.earlier),
+            probe * 1e12,
+            pair.opening * 1e12
+        );
+        Ok(pair)
+    }
+}
+
 fn run_tasks(setup: &Setup, tasks: &[Task]) -> Vec<Result<Outcome>> {
     let next = AtomicUsize::new(0);
     let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new(vec![None; tasks.len()]);
@@ -713,30 +812,62 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
         Task::Search { cell, corner, edge, stimulus } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
             let rising = edge == Edge::Rise;
-            let plan = Plan::standard();
-            let mut count = 0;
             let name = if stimulus == Stimulus::bench() { format!("search_{}", edge.name()) } else { format!("search_liberty_point_{}", edge.name()) };
             let place = format!("{} {} D {}, {:.1} fF", corner.name, cell.name, edge.adjective(), stimulus.load * 1e15);
-            let found = search::least_d_to_q(&plan, |offset| {
+            let point = SearchPoint { setup, cell, corner, rising, stimulus, name: &name, place: &place };
+            let mut count = 0;
+
+            // Time the window's opening at the latch first where it lies inside the cell, so the first bracket reaches past it.
+            let standard = Plan::standard();
+            let mut first = None;
+            let plan = if cell.opening.is_some() {
                 count += 1;
-                let folder = setup.out.join(&corner.name).join(&cell.name).join(format!("{name}_{count:02}"));
-                let deck = bench::search_deck(cell, corner, rising, offset, plan.probe, &stimulus)?;
-                let values = deck.run(&setup.models, &folder)?;
-                let read = |tag: &str| bench::flip(values[&format!("q_end_{tag}")], values.get(&format!("d_to_q_{tag}")).copied(), corner.vdd, rising);
-                let pair = Pair { at: read("a")?, earlier: read("b")? };
-                let show = |v: Option<f64>| v.map_or("no flip".to_string(), |t| format!("{:.1} ps", t * 1e12));
-                println!(
-                    "compare: {place}, offset {:.1} ps: D to Q {} and {} with D {:.0} ps earlier",
-                    offset * 1e12,
-                    show(pair.at),
-                    show(pair.earlier),
-                    plan.probe * 1e12
-                );
-                Ok(pair)
+                let pair = point.run(standard.bracket.high, standard.probe, count).map_err(|e| Error(format!("{place}: {e}")))?;
+                first = Some((standard.bracket.high, pair));
+                Plan::reaching(pair.opening).map_err(|e| Error(format!("{place}: {e}")))?
+            } else {
+                standard
+            };
+            let found = search::least_d_to_q(&plan, |offset| {
+                if let Some((at, pair)) = first.filter(|(at, _)| *at == offset) {
+                    println!("compare: {place}, offset {:.1} ps: the run that timed the opening", at * 1e12);
+                    return Ok(pair);
+                }
+                count += 1;
+                point.run(offset, plan.probe, count)
             })
             .map_err(|e| Error(format!("{place}: {e}")))?;
-            println!("compare: {place}: least D to Q {:.1} ps at offset {:.1} ps after {} runs", found.d_to_q * 1e12, found.offset * 1e12, found.runs);
+            println!(
+                "compare: {place}: least D to Q {:.1} ps at offset {:.1} ps after {} runs, the latest D {:.1} ps after the window opened",
+                found.d_to_q * 1e12,
+                found.offset * 1e12,
+                found.runs,
+                found.after_opening * 1e12
+            );
             Ok(Outcome::Search(found))
+        }
+        Task::Sweep { cell, corner, edge } => {
+            let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
+            let rising = edge == Edge::Rise;
+            let name = format!("sweep_{}", edge.name());
+            let place = format!("{} {} lead sweep, D {}", corner.name, cell.name, edge.adjective());
+            let point = SearchPoint { setup, cell, corner, rising, stimulus: Stimulus::bench(), name: &name, place: &place };
+            let place = |e: Error| Error(format!("{place}: {e}"));
+            let mut count = 0;
+            let mut points = Vec::new();
+            let mut offset = SWEEP_FROM;
+            let mut opening = f64::INFINITY;
+            while offset >= -(opening + SWEEP_PAST_OPENING) - 1e-15 {
+                count += 1;
+                let pair = point.run(offset, SWEEP_STEP, count).map_err(place)?;
+                opening = opening.min(pair.opening);
+                points.push((offset + SWEEP_STEP, pair.earlier));
+                points.push((offset, pair.at));
+                offset -= 2.0 * SWEEP_STEP;
+            }
+            let sweep = least_of_sweep(&points).map_err(place)?;
+            println!("compare: {}: least D to Q {:.1} ps at offset {:.1} ps over {} points", point.place, sweep.0 * 1e12, sweep.1 * 1e12, points.len());
+            Ok(Outcome::Sweep(sweep))
         }
         Task::Hold { cell, corner, edge, stimulus } => {
             let (cell, corner) = (&setup.cells[cell], &setup.corners[corner]);
@@ -784,9 +915,11 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let base = setup.out.join(&corner.name).join(COLUMN_CELL);
             let folder = base.join("generator_alone");
             let load = bench::LatchLoad { netlist: setup.column_latch.netlists[0].clone(), name: LATCH_CELL.to_string(), count: setup.bits };
-            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, &load, bench::CLOCK_HIGH)?;
+            // CLK stays high for the half period of the delay deck, as it does in the column
+            let high = bench::PERIOD - bench::CLOCK_LOW;
+            let deck = bench::generator_deck(&setup.generator, GENERATOR_CELL, corner, &load, high)?;
             let place = |e: Error| Error(format!("{GENERATOR_CELL} alone at {}: {e}", corner.name));
-            let generated = bench::read_generated(&deck.run(&setup.models, &folder)?, bench::CLOCK_HIGH).map_err(place)?;
+            let generated = bench::read_generated(&deck.run(&setup.models, &folder)?, high).map_err(place)?;
             let record = folder.join(bench::PULSE_RECORD);
             let text = std::fs::read_to_string(&record).map_err(|e| Error(format!("{}: {e}", record.display())))?;
             let wave = bench::read_pulse_record(&text).map_err(|e| Error(format!("{}: {e}", record.display())))?;
@@ -1041,12 +1174,29 @@ impl Report<'_> {
             "| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |"
                 .to_string(),
         );
+        lines.push(format!(
+            "| Clock of the delay, search and hold benches | a first edge at {:.0} ps sets the stored state. \
+             Every edge under test comes after the clock has been low for {:.0} ps, a half period at 500 MHz, and the search and hold benches keep that edge at {:.0} ps for every point, so only `D` moves. \
+             A pulse generator whose `CLK` was low for less than its delay chain needs to recover makes a shorter and lower pulse. |",
+            bench::FIRST_EDGE * 1e12,
+            bench::CLOCK_LOW * 1e12,
+            bench::CAPTURE_EDGE * 1e12
+        ));
         lines.push(
             "| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. \
-             The lead is negative when `D` arrives after the edge. The first bracket reaches that far for every cell, so data that arrives while the pulsed latch is transparent is always simulated. |"
+             The lead is negative when `D` arrives after the edge. \
+             The window opens at the latch when `CLK` rises for a flip-flop, when `P` rises for the pulsed latch, and when `P` rises at the gates of bit 0 for the column bit, which each search run times. \
+             Every search must simulate `D` arriving after that opening, so data that arrive while a pulsed latch is transparent are simulated for every cell on this page, and a search that did not fails. \
+             A search also fails when its least value lies next to a lead at which the cell did not capture while `D` to `Q` still falls toward it, because that value is set by the failed capture. |"
                 .to_string(),
         );
-        lines.push(format!("| First bracket | {:.0} to {:.0} ps of lead, both ends simulated first |", bracket.low * 1e12, bracket.high * 1e12));
+        lines.push(format!(
+            "| First bracket | {:.0} to {:.0} ps of lead, both ends simulated first. For the column bit the low end reaches {:.0} ps past the opening at bit 0, timed by a first run at {:.0} ps of lead. |",
+            bracket.low * 1e12,
+            bracket.high * 1e12,
+            search::PAST_OPENING * 1e12,
+            bracket.high * 1e12
+        ));
         lines.push(format!("| Widenings | {widenings}, in that order, at the end that has not bracketed |"));
         lines.push(format!("| Bisection | down to a bracket of {:.0} ps |", bracket.resolution * 1e12));
         lines.push(format!(
@@ -1177,6 +1327,16 @@ impl Report<'_> {
              `{GENERATOR_CELL}` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `{LATCH_CELL}` holding their `D` low, and its `P` and `PB` are recorded. \
              `{LATCH_CELL}`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. \
              The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails."
+        ));
+        lines.push(String::new());
+        lines.push(format!(
+            "The column bit's least `D` to `Q` is checked at the typical corner by a sweep of the lead of `D` from {:.0} ps in {:.0} ps steps toward later `D`, until `D` comes {:.0} ps after the window opens at bit 0. \
+             Each point comes from the same search bench, and the sweep's least on each edge must lie within {:.0} ps of the search's and fit it better than the swapped edges. \
+             A sweep whose least lies next to a point without a capture fails as the search does.",
+            SWEEP_FROM * 1e12,
+            SWEEP_STEP * 1e12,
+            SWEEP_PAST_OPENING * 1e12,
+            SWEEP_TOLERANCE * 1e12
         ));
         lines.push(String::new());
         lines.push(format!(

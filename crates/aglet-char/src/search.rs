@@ -37,10 +37,25 @@ pub struct Plan {
     pub flat: f64,
 }
 
+/// How far the first bracket reaches past the time at which the window opens at the latch.
+pub const PAST_OPENING: f64 = 100e-12;
+
 impl Plan {
     /// The first bracket reaches 100 ps past the opening edge, so data that arrives during a pulse is always simulated.
     pub fn standard() -> Plan {
-        Plan { bracket: Bracket { low: -100e-12, ..Bracket::standard() }, probe: 10e-12, flat: 1e-12 }
+        Plan { bracket: Bracket { low: -PAST_OPENING, ..Bracket::standard() }, probe: 10e-12, flat: 1e-12 }
+    }
+
+    /// The standard plan for a cell whose window opens `opening` after its clock edge, its first bracket reaching 100 ps past that,
+    /// rounded out to a whole picosecond.
+    pub fn reaching(opening: f64) -> Result<Plan> {
+        if !opening.is_finite() || opening < 0.0 {
+            fail!("a window that opens {:.1} ps after the clock edge gives no bracket", opening * 1e12);
+        }
+        let mut plan = Plan::standard();
+        let low = -((opening + PAST_OPENING) * 1e12).ceil() * 1e-12;
+        plan.bracket.low = plan.bracket.low.min(low);
+        Ok(plan)
     }
 }
 
@@ -114,11 +129,13 @@ pub fn narrow(bracket: &Bracket, mut judge: impl FnMut(f64) -> Result<bool>) -> 
     Ok(Narrowed::Bracket { low, high, runs })
 }
 
-/// D to Q of the two copies at one offset, `None` where Q never flipped.
+/// D to Q of the two copies at one offset, `None` where Q never flipped, and the time from the clock edge to the opening
+/// of the window at the latch, in the same run.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Pair {
     pub at: Option<f64>,
     pub earlier: Option<f64>,
+    pub opening: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -128,6 +145,8 @@ pub struct Found {
     pub offset: f64,
     /// The lowest offset simulated, where D came latest.
     pub latest: f64,
+    /// The longest time by which D came after the window opened at the latch, over the runs.
+    pub after_opening: f64,
     pub bracket: (f64, f64),
     pub runs: usize,
 }
@@ -143,26 +162,27 @@ pub fn late(offset: f64, pair: Pair, plan: &Plan) -> Result<bool> {
 }
 
 /// Search the offset for the least D to Q. `simulate` runs both copies at one offset.
+/// The search fails if no run had D arrive after the window opened at the latch, and if its least value lies next to an
+/// offset at which the cell did not capture while D to Q still falls toward it, because then the least is set by the failed
+/// capture and not by the cell.
 pub fn least_d_to_q(plan: &Plan, mut simulate: impl FnMut(f64) -> Result<Pair>) -> Result<Found> {
-    let mut best: Option<(f64, f64)> = None;
-    let mut latest = f64::INFINITY;
+    let mut points: Vec<(f64, Option<f64>)> = Vec::new();
+    let mut after_opening = f64::NEG_INFINITY;
     let narrowed = narrow(&plan.bracket, |offset| {
         let pair = simulate(offset)?;
-        latest = latest.min(offset);
-        for (value, at) in [(pair.at, offset), (pair.earlier, offset + plan.probe)] {
-            if let Some(value) = value {
-                if best.is_none_or(|(least, _)| value < least) {
-                    best = Some((value, at));
-                }
-            }
-        }
+        after_opening = after_opening.max(-offset - pair.opening);
+        points.push((offset, pair.at));
+        points.push((offset + plan.probe, pair.earlier));
         late(offset, pair, plan)
     })?;
+    let ps = |t: f64| format!("{:.1} ps", t * 1e12);
+    let latest = points.iter().map(|&(offset, _)| offset).fold(f64::INFINITY, f64::min);
+    let best = points.iter().filter_map(|&(offset, value)| value.map(|v| (v, offset))).min_by(|a, b| a.0.total_cmp(&b.0));
 
     let (bracket, runs) = match narrowed {
         Narrowed::Bracket { low, high, runs } => ((low, high), runs),
         Narrowed::Open { low, high, low_holds, .. } => {
-            let reach = format!("{:.1} to {:.1} ps", low * 1e12, high * 1e12);
+            let reach = format!("{} to {}", ps(low), ps(high));
             if best.is_none() {
                 fail!("never brackets, the cell never flips at offsets from {reach}");
             }
@@ -175,7 +195,28 @@ pub fn least_d_to_q(plan: &Plan, mut simulate: impl FnMut(f64) -> Result<Pair>) 
     let Some((d_to_q, offset)) = best else {
         fail!("the cell flipped nowhere inside the bracket");
     };
-    Ok(Found { d_to_q, offset, latest, bracket, runs })
+    if after_opening <= 0.0 {
+        fail!("no run had D arrive after the window opened at the latch, the latest D came {} before it", ps(-after_opening));
+    }
+
+    // the neighbours of the least, on the later and the earlier side of D
+    let later = points.iter().filter(|&&(o, _)| o < offset).max_by(|a, b| a.0.total_cmp(&b.0));
+    let earlier = points.iter().filter(|&&(o, _)| o > offset).min_by(|a, b| a.0.total_cmp(&b.0));
+    if let Some(&(missed, None)) = later {
+        let falling = match earlier {
+            Some(&(_, Some(value))) => value - d_to_q > plan.flat,
+            _ => true,
+        };
+        if falling {
+            fail!(
+                "the least D to Q of {} at offset {} lies next to offset {}, where the cell did not capture, and D to Q still falls toward it",
+                ps(d_to_q),
+                ps(offset),
+                ps(missed)
+            );
+        }
+    }
+    Ok(Found { d_to_q, offset, latest, after_opening, bracket, runs })
 }
 
 #[derive(Debug, Clone, PartialEq)]

@@ -253,14 +253,14 @@ fn replayed_pulse_sits_on_every_capture() {
     let source = deck.circuit.iter().find(|l| l.starts_with("vp ")).unwrap();
     println!("replay: {source}");
 
-    // the record keeps 100 ps before its edge and stops one period after, so 899 ps after the edge is kept and 900 ps is not
-    for time in ["100p 0", "300p 1.2", "450p 0", "1100p 0", "1300p 1.2", "2300p 1.2", "3099p 0"] {
+    // captures come a 500 MHz period apart, and the whole record of 900 ps after its edge is kept
+    for time in ["100p 0", "300p 1.2", "450p 0", "1100p 0", "2100p 0", "2300p 1.2", "4300p 1.2", "5100p 0"] {
         assert!(source.contains(time), "{time} missing from {source}");
     }
     assert!(source.starts_with("vp p 0 pwl(0 0 100p 0 "));
     assert!(!source.contains("0p 0 -"));
     let complement = deck.circuit.iter().find(|l| l.starts_with("vpb ")).unwrap();
-    assert!(complement.contains("1300p 0") && complement.starts_with("vpb pb 0 pwl(0 1.2 "));
+    assert!(complement.contains("2300p 0") && complement.starts_with("vpb pb 0 pwl(0 1.2 "));
     assert!(bench::replayed_delay_deck(&column(), &corner(), (bench::SLEW, bench::LOAD), &wave).is_err());
 }
 
@@ -272,9 +272,10 @@ fn replay_window_at_its_limit() {
         deck.circuit.iter().find(|l| l.starts_with("vp ")).unwrap().clone()
     };
     let wave = |last: f64| vec![(-100e-12, 0.0, 1.2), (0.0, 1.2, 0.0), (last, 0.0, 1.2)];
-    assert!(source(&wave(899.9e-12)).contains("1099.9p 0"));
-    assert!(!source(&wave(900.0e-12)).contains("1100p 0 1100p"));
-    assert_eq!(source(&wave(900.0e-12)).matches(" 1.2").count(), 3);
+    // the record keeps 100 ps before its edge and stops one period after, so 1899.9 ps after the edge is kept and 1900 ps is not
+    assert!(source(&wave(1899.9e-12)).contains("2099.9p 0"));
+    assert!(!source(&wave(1900.0e-12)).contains("2100p 0 2100p"));
+    assert_eq!(source(&wave(1900.0e-12)).matches(" 1.2").count(), 3);
 
     // a record with no point inside the window fails
     assert!(bench::replayed_delay_deck(&cell, &corner(), (bench::SLEW, bench::LOAD), &[(-300e-12, 0.0, 1.2)]).is_err());

@@ -1,7 +1,7 @@
 //! Comparison bench tests
 
 use aglet_char::bench::{self, Cell, Drive};
-use aglet_char::compare::{civil_date, judge, lef_size, listed_misses, pair_agrees, pair_fit, within, Check};
+use aglet_char::compare::{civil_date, judge, least_of_sweep, lef_size, listed_misses, pair_agrees, pair_fit, sweep_check, within, Check};
 use aglet_char::hand;
 use aglet_char::liberty;
 use aglet_char::netlist::{read_subckt, Subckt};
@@ -31,7 +31,7 @@ fn fake(edge: f64, spread: f64) -> impl Fn(f64) -> Option<f64> {
 }
 
 fn pair(d_to_q: &impl Fn(f64) -> Option<f64>, offset: f64, plan: &Plan) -> Pair {
-    Pair { at: d_to_q(offset), earlier: d_to_q(offset + plan.probe) }
+    Pair { at: d_to_q(offset), earlier: d_to_q(offset + plan.probe), opening: 0.0 }
 }
 
 /// The true least D to Q of the fake cell, by a fine scan.
@@ -82,7 +82,7 @@ fn search_value_at_the_edge_of_its_reach() {
 #[test]
 fn search_fails_on_a_cell_that_never_flips() {
     let plan = Plan::standard();
-    let error = least_d_to_q(&plan, |_| Ok(Pair { at: None, earlier: None })).unwrap_err();
+    let error = least_d_to_q(&plan, |_| Ok(Pair { at: None, earlier: None, opening: 0.0 })).unwrap_err();
     assert!(error.0.contains("never flips"), "{error}");
 }
 
@@ -97,7 +97,7 @@ fn search_fails_on_a_cell_that_always_flips() {
 #[test]
 fn search_fails_when_an_earlier_d_stops_the_flip() {
     let plan = Plan::standard();
-    let error = least_d_to_q(&plan, |_| Ok(Pair { at: Some(300.0 * PS), earlier: None })).unwrap_err();
+    let error = least_d_to_q(&plan, |_| Ok(Pair { at: Some(300.0 * PS), earlier: None, opening: 0.0 })).unwrap_err();
     assert!(error.0.contains("but not at"), "{error}");
 }
 
@@ -124,12 +124,12 @@ fn search_simulates_both_ends_first() {
 #[test]
 fn flat_slope_at_its_limit() {
     let plan = Plan::standard();
-    let pair = |at: f64, earlier: f64| Pair { at: Some(at * PS), earlier: Some(earlier * PS) };
+    let pair = |at: f64, earlier: f64| Pair { at: Some(at * PS), earlier: Some(earlier * PS), opening: 0.0 };
     assert!(!late(0.0, pair(2.0, 1.0), &plan).unwrap());
     assert!(late(0.0, pair(2.01, 1.0), &plan).unwrap());
     assert!(!late(0.0, pair(1.0, 2.01), &plan).unwrap());
-    assert!(late(0.0, Pair { at: None, earlier: Some(PS) }, &plan).unwrap());
-    assert!(late(0.0, Pair { at: Some(PS), earlier: None }, &plan).is_err());
+    assert!(late(0.0, Pair { at: None, earlier: Some(PS), opening: 0.0 }, &plan).unwrap());
+    assert!(late(0.0, Pair { at: Some(PS), earlier: None, opening: 0.0 }, &plan).is_err());
 }
 
 /// D to Q of a pulsed latch at 160 ps while it is transparent, with simulator noise of 0.4 ps, and no flip once D comes 60 ps after P.
@@ -154,6 +154,197 @@ fn search_fails_on_a_cell_that_is_always_flat() {
     let cell = |_: f64| Some(160.0 * PS);
     let error = least_d_to_q(&plan, |offset| Ok(pair(&cell, offset, &plan))).unwrap_err();
     assert!(error.0.contains("always flips"), "{error}");
+}
+
+/// A cell whose D to Q falls as D comes later, as a flip-flop's does before its setup, and that stops capturing at once
+/// when D comes after the clock, as bit 0 of the column did beside a pulse cut short by its bench.
+fn stops_capturing(offset: f64) -> Option<f64> {
+    (offset >= 0.0).then(|| offset + 414.6 * PS)
+}
+
+#[test]
+fn search_fails_beside_a_failed_capture() {
+    let plan = Plan::standard();
+    let error = least_d_to_q(&plan, |offset| Ok(pair(&stops_capturing, offset, &plan))).unwrap_err();
+    println!("search: {error}");
+    assert!(error.0.contains("did not capture"), "{error}");
+    assert!(error.0.contains("at offset 0.0 ps") && error.0.contains("next to offset -"), "{error}");
+}
+
+/// D to Q of a latch whose window opens 150 ps after the clock edge and closes 120 ps later, with a D to Q of 160 ps
+/// while it is transparent that rises by a two-hundredth of D's delay toward the close.
+fn behind_a_generator(offset: f64) -> Option<f64> {
+    let arrival = -offset;
+    (arrival < 270.0 * PS).then(|| (150.0 * PS - arrival).max(0.0) + 160.0 * PS + 0.005 * (arrival - 150.0 * PS).max(0.0))
+}
+
+fn opening_pair(offset: f64, plan: &Plan, opening: f64) -> Pair {
+    Pair { opening, ..pair(&behind_a_generator, offset, plan) }
+}
+
+#[test]
+fn search_fails_when_no_d_comes_after_the_window_opens() {
+    // a cell that stops capturing once D comes after the clock edge never sees D after a window that opens 150 ps later
+    let plan = Plan::standard();
+    let error = least_d_to_q(&plan, |offset| Ok(Pair { opening: 150.0 * PS, ..pair(&stops_capturing, offset, &plan) })).unwrap_err();
+    println!("search: {error}");
+    assert!(error.0.contains("after the window opened"), "{error}");
+
+    // a plan reaching past the opening simulates such data and finds the transparent D to Q
+    let plan = Plan::reaching(150.0 * PS).unwrap();
+    let found = least_d_to_q(&plan, |offset| Ok(opening_pair(offset, &plan, 150.0 * PS))).unwrap();
+    println!("search: least {:.2} ps at {:.1} ps, {:.1} ps after the opening", found.d_to_q / PS, found.offset / PS, found.after_opening / PS);
+    assert!(found.after_opening > 0.0);
+    assert!((found.d_to_q - 160.0 * PS).abs() < 1.0 * PS, "{}", found.d_to_q / PS);
+}
+
+#[test]
+fn search_passes_a_flat_least_beside_the_closing_window() {
+    // D to Q stays within the flat limit right up to the close, so the least beside it is the cell's own
+    let plan = Plan::reaching(150.0 * PS).unwrap();
+    let flat = |offset: f64| (offset > -270.0 * PS).then(|| 160.0 * PS + 0.01 * (offset + 270.0 * PS));
+    let found = least_d_to_q(&plan, |offset| Ok(Pair { opening: 150.0 * PS, ..pair(&flat, offset, &plan) })).unwrap();
+    assert!(found.offset < -260.0 * PS, "{}", found.offset / PS);
+}
+
+#[test]
+fn first_bracket_reaches_past_the_opening() {
+    let standard = Plan::standard();
+    assert_eq!(Plan::reaching(0.0).unwrap(), standard);
+    let plan = Plan::reaching(145.3 * PS).unwrap();
+    assert!((plan.bracket.low + 246.0 * PS).abs() < 1e-6 * PS, "{}", plan.bracket.low / PS);
+    assert_eq!((plan.bracket.high, plan.probe, plan.flat), (standard.bracket.high, standard.probe, standard.flat));
+    assert!(Plan::reaching(-1.0 * PS).is_err());
+    assert!(Plan::reaching(f64::NAN).is_err());
+}
+
+// the clock of the search, hold and delay benches
+
+/// The points of a `pwl` source line, in seconds and volts.
+fn pwl_points(line: &str) -> Vec<(f64, f64)> {
+    let inner = &line[line.find("pwl(").unwrap() + 4..line.rfind(')').unwrap()];
+    let words: Vec<&str> = inner.split_whitespace().collect();
+    let time = |w: &str| if w == "0" { 0.0 } else { w.strip_suffix('p').unwrap().parse::<f64>().unwrap() * PS };
+    words.chunks(2).map(|c| (time(c[0]), c[1].parse().unwrap())).collect()
+}
+
+/// Each rising edge's 50% time with the time that the clock was low before it.
+fn rising_edges(line: &str) -> Vec<(f64, f64)> {
+    let points = pwl_points(line);
+    let mut edges = Vec::new();
+    let mut low_since = 0.0;
+    for pair in points.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        let middle = 0.5 * (t0 + t1);
+        if v0 < v1 {
+            edges.push((middle, middle - low_since));
+        }
+        if v0 > v1 {
+            low_since = middle;
+        }
+    }
+    edges
+}
+
+fn clock_line(deck: &Deck) -> String {
+    deck.circuit.iter().find(|l| l.starts_with("vclk ")).unwrap().clone()
+}
+
+#[test]
+fn clock_edge_under_test_stays_at_one_time() {
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    let stimulus = bench::Stimulus::bench();
+    let corner = corner("tt");
+    let searched: Vec<String> = [-1600.0, -700.0, -100.0, 0.0, 50.0, 100.0, 400.0, 1600.0]
+        .iter()
+        .map(|&o| clock_line(&bench::search_deck(&cell, &corner, true, o * PS, 10.0 * PS, &stimulus).unwrap()))
+        .collect();
+    let held: Vec<String> =
+        [-1500.0, -100.0, 0.0, 100.0, 1600.0].iter().map(|&o| clock_line(&bench::hold_deck(&cell, &corner, false, o * PS, &stimulus).unwrap())).collect();
+    for lines in [&searched, &held] {
+        println!("clock: {}", lines[0]);
+        assert!(lines.iter().all(|l| *l == lines[0]), "{lines:?}");
+        let edges = rising_edges(&lines[0]);
+        assert_eq!(edges.len(), 2);
+        assert!((edges[1].0 - bench::CAPTURE_EDGE).abs() < 1e-3 * PS);
+        assert!(edges[1].1 >= bench::CLOCK_LOW - 1e-3 * PS, "low {:.1} ps before the edge", edges[1].1 / PS);
+    }
+
+    // every capture of the delay bench comes after a half period low
+    let delay = clock_line(&bench::delay_deck(&cell, &corner, (bench::SLEW, bench::LOAD)).unwrap());
+    let edges = rising_edges(&delay);
+    assert_eq!(edges.len(), 3);
+    assert!(edges[1..].iter().all(|&(_, low)| low >= bench::CLOCK_LOW - 1e-3 * PS), "{delay}");
+}
+
+#[test]
+fn data_stays_inside_the_reach_of_the_fixed_edge() {
+    let cell = Cell::new("chain_cell", &case("clock_chain.spice")).unwrap();
+    let (stimulus, corner) = (bench::Stimulus::bench(), corner("tt"));
+    // D's ramp of 31 ps must start after Q is first watched, 800 ps, and the hold bench's change after D is set there
+    assert!(bench::search_deck(&cell, &corner, true, 1674.0 * PS, 10.0 * PS, &stimulus).is_ok());
+    assert!(bench::search_deck(&cell, &corner, true, 1675.0 * PS, 10.0 * PS, &stimulus).unwrap_err().0.contains("before the first capture"));
+    assert!(bench::hold_deck(&cell, &corner, true, -1660.0 * PS, &stimulus).is_ok());
+    assert!(bench::hold_deck(&cell, &corner, true, -1670.0 * PS, &stimulus).unwrap_err().0.contains("before D is set up"));
+}
+
+#[test]
+fn window_opening_is_read_or_fails() {
+    let mut cell = Cell::new("pulse_cell", &case("pulse_cell.spice")).unwrap();
+    let values = |opening: Option<f64>| {
+        let mut values = aglet_char::spice::Values::new();
+        if let Some(opening) = opening {
+            values.insert("opening".to_string(), opening);
+        }
+        values
+    };
+    assert_eq!(bench::read_opening(&values(None), &cell).unwrap(), 0.0);
+    cell.opening = Some("xbit0_p".to_string());
+    let deck = bench::search_deck(&cell, &corner("tt"), true, 0.0, 10.0 * PS, &bench::Stimulus::bench()).unwrap();
+    assert!(deck.control.iter().any(|l| l.contains("v(x_a.xbit0_p)")) && deck.required.contains(&"opening".to_string()));
+    assert!((bench::read_opening(&values(Some(145.0 * PS)), &cell).unwrap() - 145.0 * PS).abs() < 1e-6 * PS);
+    assert!(bench::read_opening(&values(None), &cell).unwrap_err().0.contains("no opening"));
+    for outside in [0.0, -5.0 * PS, bench::CLOCK_LOW, f64::NAN] {
+        assert!(bench::read_opening(&values(Some(outside)), &cell).is_err(), "{outside}");
+    }
+}
+
+// lead sweep of the column bit
+
+#[test]
+fn sweep_least_in_either_order() {
+    let points = [(-20.0 * PS, Some(300.0 * PS)), (-10.0 * PS, Some(290.0 * PS)), (0.0, Some(295.0 * PS)), (10.0 * PS, Some(305.0 * PS))];
+    let mut reversed = points;
+    reversed.reverse();
+    for list in [&points[..], &reversed[..]] {
+        let (least, offset) = least_of_sweep(list).unwrap();
+        assert_eq!((least, offset), (290.0 * PS, -10.0 * PS));
+    }
+    assert!(least_of_sweep(&[(0.0, None), (10.0 * PS, None)]).unwrap_err().0.contains("no point"));
+    assert!(least_of_sweep(&[]).is_err());
+}
+
+#[test]
+fn sweep_least_beside_a_failed_capture() {
+    // D to Q that rises by 1 ps or less one step earlier is flat, and just over that still falls toward the miss
+    let sweep = |rise: f64| [(-20.0 * PS, None), (-10.0 * PS, Some(290.0 * PS)), (0.0, Some((290.0 + rise) * PS))];
+    assert!(least_of_sweep(&sweep(1.0)).is_ok());
+    let error = least_of_sweep(&sweep(1.01)).unwrap_err();
+    println!("sweep: {error}");
+    assert!(error.0.contains("next to offset -20.0 ps"), "{error}");
+    assert!(least_of_sweep(&[(-20.0 * PS, None), (-10.0 * PS, Some(290.0 * PS))]).is_err());
+}
+
+#[test]
+fn sweep_check_at_its_limits() {
+    let corner = corner("tt");
+    let searched = (300.0 * PS, 250.0 * PS);
+    assert!(sweep_check(&corner, (309.9 * PS, 240.1 * PS), searched).agrees);
+    assert!(!sweep_check(&corner, (310.1 * PS, 250.0 * PS), searched).agrees);
+    assert!(!sweep_check(&corner, (300.0 * PS, 239.9 * PS), searched).agrees);
+    // a sweep that swaps the edges disagrees, and so does one whose edges lie too close to tell a swap
+    assert!(!sweep_check(&corner, (250.0 * PS, 300.0 * PS), searched).agrees);
+    assert!(!sweep_check(&corner, (275.0 * PS, 275.0 * PS), (276.0 * PS, 276.0 * PS)).agrees);
 }
 
 // hold search

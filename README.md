@@ -66,13 +66,15 @@ The configuration runs two benches of the project's own at every corner.
 
 `aglet compare` measures the master-slave flip-flop, the pulsed latch, bit 0 of the eight-bit pulsed SIPO column `aglet_sipo_pulsed` and the kit's `sg13g2_dfrbpq_1` (with `RESET_B` high) in the same ngspice benches, on the netlists that `signoff extract` writes, at the typical and slow corners. The pulsed latch alone is driven by an ideal 150 ps `P` pulse and its exact complement on `PB`. The column bit is driven from the column's `CLK` through its own pulse generator, as the kit cell is from its `CLK`, and its energy, leakage and area are the column's divided by eight. Each figure of a project cell carries its ratio to the kit cell, except hold, which is a time of either sign from the clock's edge.
 
+Every clock edge under test in the delay, least `D` to `Q` and hold benches comes after `CLK` has been low for a half period at 500 MHz (1 ns), and the search and hold benches keep that edge at one time for every point and move only `D`. A pulse generator whose `CLK` was low for less time makes a shorter and lower pulse, and an earlier bench that moved the edge with `D` read the column bit's least `D` to `Q` beside failed captures.
+
 A deck includes a cell's netlist and the netlist of every subcircuit that it instantiates and does not define, read from `NAME.spice` in the same folder, so the column's schematic brings in `cells/aglet_pulse_gen.spice` and `cells/aglet_pulse_latch_1.spice`. A cell measured on its extracted netlist must find it in `build/extracted`, and `aglet compare` stops with the `signoff extract` command to run when it is missing. To measure a cell on its schematic instead, name it with `aglet compare --schematic` (all project cells when none is named).
 
 | Figure | How it is measured |
 |---|---|
 | Area | from the LEF that `aglet draw` or `aglet column` has just written in `build/lef`, else from the committed view in `lef/`, and a cell measured on its extracted netlist with neither stops the command |
 | Clock to `Q` | `Q` rising and `Q` falling, with a 15 fF load |
-| Least `D` to `Q` | `D` rising and `D` falling, by a bracketed search over the lead of `D` on the clock's opening edge, with the lead at which it was found. The first bracket reaches 100 ps past the edge, so data that arrives while the latch is transparent is simulated. |
+| Least `D` to `Q` | `D` rising and `D` falling, by a bracketed search over the lead of `D` on the clock's opening edge, with the lead at which it was found. The first bracket reaches 100 ps past the time at which the window opens at the latch (`P` at the gates of bit 0 for the column bit, which each run times), so data that arrive while the latch is transparent are simulated, and a search that never simulated such data fails. A search whose least value lies next to a lead at which the cell did not capture, while `D` to `Q` still falls toward it, fails too. |
 | Hold | a late `D` rising and a late `D` falling, by a bracketed search over the time of the change after the opening edge. A change passes while `Q` keeps the captured value and comes no more than 10% later than with `D` held. |
 | Energy per cycle | at 500 MHz and four data activities, from `VDD`, from the clock pins and as their sum. A clock pin counts the charge that its source delivers while it sources current, as a CMOS driver would draw it from its own supply. The column bit's rows at 0% activity are the pulse generator's share, the column's energy with the data held divided by eight. |
 | Leakage | with `Q` low and with `Q` high |
@@ -85,7 +87,8 @@ Several figures are checked by a second method, each under its own key.
 | `latch_energy_p`, `latch_energy_pb`, `ms_dff_energy_clk` | energy from a clock pin's source against V^2 times the pin's extracted capacitance |
 | `column_energy_0` | energy from `VDD` of `aglet_sipo_pulsed` at 0% activity against V^2 times the capacitance of every net that follows `CLK` alone (the generator's nets and the `P` and `PB` spines) |
 | `column_energy_clk` | energy from the column's `CLK` source against V^2 times the pin's capacitance |
-| `column_delay_pair` | the column bit's `CLK` to `Q` against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone records into eight copies of the column's latch, at the typical corner |
+| `column_delay_pair` | the column bit's `CLK` to `Q` against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone records into eight copies of the column's latch, at the typical corner, with `CLK` high for the same half period as in the column |
+| `column_least_sweep` | the column bit's least `D` to `Q` against a sweep of the lead of `D` in 10 ps steps from the same bench at the typical corner, within 10 ps on each edge and closer than the swapped edges |
 | `kit_delay_pair`, `kit_transition_pair` | the kit cell's `CLK` to `Q` delays and transitions against its Liberty at the typical corner, each edge within tolerance and the matched edges closer than the swapped ones |
 | `kit_delay_pair_slow`, `kit_transition_pair_slow` | the same at the slow corner |
 | `kit_hold_rise`, `kit_hold_fall` | the kit cell's hold against the Liberty's `hold_rising` table |
