@@ -264,24 +264,41 @@ pub fn written(tail: Tail, levels: Levels, vdd: f64) -> Result<Verdict> {
     })
 }
 
-/// Whether the second latch took the first latch's new value in the same pulse. Both latches must hold their old values before the pulse, and the first must settle at its new one.
-pub fn raced(first: Tail, second: Tail, levels: Levels, vdd: f64) -> Result<Verdict> {
-    if !near(first.before, levels.old, vdd) {
-        fail!("the first latch's Q was at {} before the pulse, not at its old value {}", volts(first.before), volts(levels.old));
-    }
+/// What a race run showed of the pair.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Pair {
+    /// The first latch kept its old value, so the pulse is under its capture limit and the second latch is not judged.
+    Unwritten,
+    /// The first latch took its new value, and the second latch did this.
+    Written(Verdict),
+}
+
+/// What a race run showed. Both latches must hold their old values before the pulse, and the first must settle at a rail after it.
+pub fn pair(first: Tail, second: Tail, levels: Levels, vdd: f64) -> Result<Pair> {
     if !near(second.before, levels.second, vdd) {
         fail!("the second latch's Q was at {} before the pulse, not at its old value {}", volts(second.before), volts(levels.second));
     }
+    if !near(first.before, levels.old, vdd) {
+        fail!("the first latch's Q was at {} before the pulse, not at its old value {}", volts(first.before), volts(levels.old));
+    }
     match rail(first, vdd) {
         Some(level) if level == levels.new => {}
-        Some(_) => fail!("the first latch kept its old value, so the pulse is under its capture limit"),
+        Some(_) => return Ok(Pair::Unwritten),
         None => fail!("the first latch's Q lay between {} and {} after the pulse, unsettled", volts(first.low), volts(first.high)),
     }
-    Ok(match rail(second, vdd) {
+    Ok(Pair::Written(match rail(second, vdd) {
         Some(level) if level == levels.new => Verdict::Wide,
         Some(_) => Verdict::Narrow,
         None => Verdict::Unsettled,
-    })
+    }))
+}
+
+/// Whether the second latch took the first latch's new value in the same pulse. The first latch must take its new value too.
+pub fn raced(first: Tail, second: Tail, levels: Levels, vdd: f64) -> Result<Verdict> {
+    match pair(first, second, levels, vdd)? {
+        Pair::Written(verdict) => Ok(verdict),
+        Pair::Unwritten => fail!("the first latch kept its old value, so the pulse is under its capture limit"),
+    }
 }
 
 fn supplies(vdd: f64) -> Vec<String> {
@@ -668,10 +685,23 @@ pub fn sweep_tails(values: &Values, case: Case, index: usize) -> Result<(Tail, O
     Ok((first, second))
 }
 
+/// What race sweep cycle `index` showed. Under the capture limit an alternating cycle's set-up write, made with the width under test, leaves the first latch at its reset value, the new one, so such a cycle was not written either.
+fn sweep_pair(case: Case, index: usize, first: Tail, second: Option<Tail>, levels: Levels, vdd: f64) -> Result<Pair> {
+    let Some(second) = second else {
+        fail!("sweep cycle {index} has no second latch");
+    };
+    let alternating = matches!(case, Case::Race(Data::Alternating, _));
+    if alternating && near(first.before, levels.new, vdd) && rail(first, vdd) == Some(levels.new) && near(second.before, levels.second, vdd) {
+        return Ok(Pair::Unwritten);
+    }
+    pair(first, second, levels, vdd)
+}
+
 /// The limit that a sweep shows, from the tails of its cycles in order of width.
 /// A capture sweep gives the least width from which every wider one writes, and needs a width that does not write below it.
 /// A race sweep gives the widest width of the first run of widths that do not race, and needs a race above it.
-/// Cycles before that run are not judged, because under the capture limit the first latch is not written and the set-up write of alternating data fails.
+/// Below that run only cycles in which the first latch was not written are passed over, because their widths lie under its capture limit.
+/// A race below the run, a cycle that can't be read and a first latch not written within the run each fail the sweep, naming the width.
 pub fn sweep_limit(case: Case, widths: &[f64], tails: &[(Tail, Option<Tail>)], vdd: f64) -> Result<f64> {
     if widths.len() != tails.len() || widths.is_empty() {
         fail!("a sweep of {} widths gave {} cycles", widths.len(), tails.len());
@@ -696,22 +726,23 @@ pub fn sweep_limit(case: Case, widths: &[f64], tails: &[(Tail, Option<Tail>)], v
         Case::Race(..) => {
             let mut safe_seen = false;
             for (k, (width, (first, second))) in widths.iter().zip(tails).enumerate() {
-                let Some(second) = second else {
-                    fail!("sweep cycle {k} has no second latch");
-                };
-                let wide = raced(*first, *second, levels, vdd).map(|v| v.wide(case));
-                match (safe_seen, wide) {
-                    (false, Ok(false)) => safe_seen = true,
-                    (false, _) => {}
-                    (true, Ok(false)) => {}
-                    (true, Ok(true)) => return Ok(widths[k - 1]),
-                    (true, Err(e)) => fail!("sweep at {}: {e}", ps(*width)),
+                let found = sweep_pair(case, k, *first, *second, levels, vdd).map_err(|e| Error(format!("sweep at {}: {e}", ps(*width))))?;
+                match (safe_seen, found) {
+                    (false, Pair::Unwritten) => {}
+                    (_, Pair::Written(verdict)) if !verdict.wide(case) => safe_seen = true,
+                    (false, Pair::Written(verdict)) => fail!("sweep at {}: {} below the first width that does not race", ps(*width), verdict.describe(case)),
+                    (true, Pair::Written(_)) => return Ok(widths[k - 1]),
+                    (true, Pair::Unwritten) => fail!("sweep at {}: the first latch kept its old value above a width that wrote it", ps(*width)),
                 }
             }
             if safe_seen {
                 fail!("no width of the sweep up to {} races", ps(widths[widths.len() - 1]));
             }
-            fail!("no width of the sweep from {} to {} keeps the first latch's old value in the second", ps(widths[0]), ps(widths[widths.len() - 1]))
+            fail!(
+                "the first latch is written at no width of the sweep from {} to {}, so none keeps the first latch's old value in the second",
+                ps(widths[0]),
+                ps(widths[widths.len() - 1])
+            )
         }
     }
 }

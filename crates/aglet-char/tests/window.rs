@@ -587,6 +587,120 @@ fn race_sweep_limit() {
     assert!(sweep_limit(case, &widths, &tails, VDD).unwrap_err().0.contains("sweep at 140.0 ps"));
 }
 
+/// Tails of a held race sweep: the first latch not written under `safe_from`, safe up to `race_from`, raced from there.
+fn held_tails(edge: Edge, safe_from: f64, race_from: f64, widths: &[f64]) -> Vec<(Tail, Option<Tail>)> {
+    let l = levels(Case::Race(Data::Held, edge), VDD);
+    widths
+        .iter()
+        .map(|&w| {
+            if w < safe_from {
+                (tail(l.old, l.old, l.old), Some(tail(l.second, l.old, l.old)))
+            } else if w < race_from {
+                (tail(l.old, l.new, l.new), Some(tail(l.second, l.old, l.old)))
+            } else {
+                (tail(l.old, l.new, l.new), Some(tail(l.second, l.new, l.new)))
+            }
+        })
+        .collect()
+}
+
+#[test]
+fn race_sweep_passes_over_unwritten_first_latches_only() {
+    let case = Case::Race(Data::Alternating, Edge::Rise);
+    let l = levels(case, VDD);
+    let widths = sweep_widths((100.0 * PS, 220.0 * PS));
+    let at = |tails: &[(Tail, Option<Tail>)]| sweep_limit(case, &widths, tails, VDD).map(|found| found / PS);
+
+    // no early cycles, then ten whose set-up write missed, then ten whose write under test missed as well
+    let plain = at(&race_tails(100.0 * PS, 155.0 * PS, &widths)).unwrap();
+    println!("race sweep: {plain:.1} ps with every cycle written");
+    assert!((plain - 154.0).abs() < 1e-6);
+    assert!((at(&race_tails(110.0 * PS, 155.0 * PS, &widths)).unwrap() - plain).abs() < 1e-6);
+    let mut tails = race_tails(120.0 * PS, 155.0 * PS, &widths);
+    for cycle in &mut tails[10..20] {
+        *cycle = (tail(l.old, l.old, l.old), Some(tail(l.second, l.old, l.old)));
+    }
+    assert!((at(&tails).unwrap() - plain).abs() < 1e-6);
+
+    // held data, whose reset write always sets the first latch, in both edges
+    for edge in [Edge::Rise, Edge::Fall] {
+        let held = Case::Race(Data::Held, edge);
+        let widths = sweep_widths((140.0 * PS, 260.0 * PS));
+        let found = sweep_limit(held, &widths, &held_tails(edge, 150.0 * PS, 192.0 * PS, &widths), VDD).unwrap();
+        println!("race sweep: held data, first D {}, {:.1} ps", edge.adjective(), found / PS);
+        assert!((found - 191.0 * PS).abs() < 1e-6 * PS);
+    }
+
+    // a held cycle with the first latch at its new value before the pulse is a failed reset, not a missed write
+    let held = Case::Race(Data::Held, Edge::Rise);
+    let widths = sweep_widths((140.0 * PS, 260.0 * PS));
+    let mut tails = held_tails(Edge::Rise, 150.0 * PS, 192.0 * PS, &widths);
+    let h = levels(held, VDD);
+    tails[3].0 = tail(h.new, h.new, h.new);
+    let error = sweep_limit(held, &widths, &tails, VDD).unwrap_err();
+    println!("race sweep: {error}");
+    assert!(error.0.contains("sweep at 143.0 ps: the first latch's Q was at 1.200 V before the pulse"), "{error}");
+}
+
+#[test]
+fn race_sweep_fails_on_an_unreadable_early_cycle() {
+    let case = Case::Race(Data::Alternating, Edge::Rise);
+    let l = levels(case, VDD);
+    let widths = sweep_widths((100.0 * PS, 220.0 * PS));
+    let unwritten = (tail(l.new, l.new, l.new), tail(l.second, l.new, l.new));
+    for (what, first, second, message) in [
+        ("the first latch between the rails before the pulse", tail(0.6, l.new, l.new), unwritten.1, "the first latch's Q was at 0.600 V before the pulse"),
+        ("the first latch unsettled after the pulse", tail(l.old, 0.3, 0.9), unwritten.1, "the first latch's Q lay between 0.300 V and 0.900 V"),
+        (
+            "the second latch at the wrong value before the pulse",
+            unwritten.0,
+            tail(l.old, l.new, l.new),
+            "the second latch's Q was at 0.000 V before the pulse",
+        ),
+        ("both latches far off the rails", tail(-3.0, 5.0, 7.0), tail(9.0, 9.0, 9.0), "the second latch's Q was at 9.000 V before the pulse"),
+    ] {
+        let mut tails = race_tails(110.0 * PS, 155.0 * PS, &widths);
+        tails[5] = (first, Some(second));
+        let error = sweep_limit(case, &widths, &tails, VDD).unwrap_err();
+        println!("race sweep, {what}: {error}");
+        assert!(error.0.contains(&format!("sweep at 105.0 ps: {message}")), "{error}");
+    }
+
+    // a cycle with no second latch
+    let mut tails = race_tails(110.0 * PS, 155.0 * PS, &widths);
+    tails[2].1 = None;
+    assert!(sweep_limit(case, &widths, &tails, VDD).unwrap_err().0.contains("sweep at 102.0 ps: sweep cycle 2 has no second latch"));
+}
+
+#[test]
+fn race_sweep_fails_on_a_race_below_the_first_safe_width() {
+    let case = Case::Race(Data::Alternating, Edge::Rise);
+    let l = levels(case, VDD);
+    let widths = sweep_widths((100.0 * PS, 220.0 * PS));
+    let written = tail(l.old, l.new, l.new);
+
+    // a race among the unwritten cycles, one just under the safe run and one at the first width with no unwritten cycle before it
+    for (safe_from, index, second, message) in [
+        (110.0, 5, tail(l.second, l.new, l.new), "sweep at 105.0 ps: raced below the first width that does not race"),
+        (110.0, 9, tail(l.second, 0.4, 0.8), "sweep at 109.0 ps: unsettled, counted as a race below the first width that does not race"),
+        (100.0, 0, tail(l.second, l.new, l.new), "sweep at 100.0 ps: raced below the first width that does not race"),
+    ] {
+        let mut tails = race_tails(safe_from * PS, 155.0 * PS, &widths);
+        tails[index] = (written, Some(second));
+        let error = sweep_limit(case, &widths, &tails, VDD).unwrap_err();
+        println!("race sweep: {error}");
+        assert!(error.0.contains(message), "{error}");
+    }
+
+    // the same for held data
+    let held = Case::Race(Data::Held, Edge::Fall);
+    let h = levels(held, VDD);
+    let widths = sweep_widths((140.0 * PS, 260.0 * PS));
+    let mut tails = held_tails(Edge::Fall, 150.0 * PS, 204.0 * PS, &widths);
+    tails[4] = (tail(h.old, h.new, h.new), Some(tail(h.second, h.new, h.new)));
+    assert!(sweep_limit(held, &widths, &tails, VDD).unwrap_err().0.contains("sweep at 144.0 ps: raced below"));
+}
+
 // second methods
 
 #[test]

@@ -105,7 +105,7 @@ A second method that disagrees fails the command unless `signoff/pending` lists 
 | `build/char/window/window.md` | the same as a table, with the bench settings and the second methods |
 | `char/window.toml`, `doc/window.md` | the committed copies, written by `make window` |
 
-The second method sweeps the width in 1 ps steps at the typical corner, in long transients that set every state by real writes. Each sweep must agree with the search within 10% on both edges and fit them better than the swapped edges, or `aglet window` fails unless `signoff/pending` lists the comparison as `window:KEY` with its reason.
+The second method sweeps the width in 1 ps steps at the typical corner, in long transients that set every state by real writes. A race sweep passes over only the widths at which the first latch is not written, and it fails on a race below its first width that does not race and on a cycle whose outputs can't be read. Each sweep must agree with the search within 10% on both edges and fit them better than the swapped edges, or `aglet window` fails unless `signoff/pending` lists the comparison as `window:KEY` with its reason.
 
 ## The rule table
 
