@@ -3,6 +3,7 @@
 use aglet_char::bench::Cell;
 use aglet_char::compare::listed_rows;
 use aglet_char::error::Error;
+use aglet_char::room;
 use aglet_char::search::{Bracket, Edge};
 use aglet_char::spice::{Analysis, Corner, Models};
 use aglet_char::window::{
@@ -105,6 +106,30 @@ fn across_corners_in_both_orders() {
     assert_eq!(across.capture, (2, 123.7 * PS));
     assert_eq!(across.race, (0, 105.0 * PS));
     assert!(Across::new(&[]).is_err());
+}
+
+#[test]
+fn written_table_is_read_back_at_every_corner() {
+    let corner = |name: &str, process: &str, vdd: f64, temp: f64| Corner { name: name.to_string(), process: process.to_string(), vdd, temp };
+    let corners = [corner("typ_1p20V_25C", "tt", 1.2, 25.0), corner("slow_1p08V_125C", "ss", 1.08, 125.0), corner("fast_1p32V_m40C", "ff", 1.32, -40.0)];
+
+    // figures between printed tenths, the wider capture edge both ways round, the narrowest race at each kind of data and a negative room
+    let windows = [
+        window_of([72.46, 80.04], [191.23, 203.7, 153.76, 178.7]),
+        window_of([124.0, 116.2], [257.0, 322.2, 312.2, 278.44]),
+        window_of([52.5, 155.0], [128.8, 132.5, 113.7, 105.04]),
+    ];
+    let across = Across::new(&windows).unwrap();
+    let listed = BTreeMap::new();
+    let report =
+        window::Report { corners: &corners, windows: &windows, across, checks: &[], listed: &listed, command: "aglet window", provenance: "in a test" };
+    let text = report.toml();
+    let tenth = |time: f64| format!("{:.1}", time / PS).parse::<f64>().unwrap();
+    for (corner, written) in corners.iter().zip(&windows) {
+        let read = room::read_window(&text, "window.toml", room::LATCH, &corner.name).unwrap();
+        println!("written table, {}: {read:?}", corner.name);
+        assert_eq!(read, room::Window { capture_ps: tenth(written.capture_limit().1), race_ps: tenth(written.race_limit().1) });
+    }
 }
 
 #[test]

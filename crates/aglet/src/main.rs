@@ -144,7 +144,9 @@ fn main() -> ExitCode {
             let dir = dir.or_else(|| std::env::var_os("SIGNOFF_DIR").map(PathBuf::from));
             let corner = corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok());
             match (dir, corner) {
-                (Some(dir), Some(corner)) => aglet_char::room::run(&window, &dir, &corner).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string())),
+                (Some(dir), Some(corner)) => {
+                    aglet_char::room::run(&window, &dir, aglet_char::room::LATCH, &corner).map(|_| ()).map_err(|e| aglet_geom::Error::new(e.to_string()))
+                }
                 _ => Err(aglet_geom::Error::new("window-room needs --dir and --corner, or SIGNOFF_DIR and SIGNOFF_CORNER from a signoff run".to_string())),
             }
         }

@@ -62,4 +62,4 @@ At commit bbe1354 the estimate is 97.1 ps against a simulated 124.2 ps at `typ_1
 | `pulse_gen_skew_open`, `pulse_gen_skew_close` | at most 20% of the width at each edge |
 | `[[bench]] pulse` | `aglet pulse-bench` on the extracted column, for the locked rows `pulse_skew` and `pulse_height` |
 
-The room rows read the committed `char/window.toml`, so `make test` measures the window again (`make window-current`) and fails when the committed table differs. After a change to the latch, run `make window` and commit the table.
+`aglet window-room` refuses a table whose `cell` is not `aglet_pulse_latch_1`, the latch that the bench drives, and a corner whose capture limit, race limits or room do not follow from its rows for each edge to the printed 0.1 ps. The room rows read the committed `char/window.toml`, so `make test` measures the window again (`make window-current`) and fails when the committed table differs. After a change to the latch, run `make window` and commit the table.
