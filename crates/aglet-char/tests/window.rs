@@ -575,12 +575,18 @@ fn capture_sweep_limit() {
 
 /// Tails of an alternating race sweep: no capture under `safe_from`, safe up to `race_from`, raced from there.
 fn race_tails(safe_from: f64, race_from: f64, widths: &[f64]) -> Vec<(Tail, Option<Tail>)> {
-    let l = levels(Case::Race(Data::Alternating, Edge::Rise), VDD);
+    pair_tails(Case::Race(Data::Alternating, Edge::Rise), safe_from, race_from, widths)
+}
+
+/// Tails of a race sweep of `case` like `race_tails`. Under the capture limit an alternating cycle's set-up write misses and leaves the first latch at its reset value, and a held cycle's write under test misses.
+fn pair_tails(case: Case, safe_from: f64, race_from: f64, widths: &[f64]) -> Vec<(Tail, Option<Tail>)> {
+    let l = levels(case, VDD);
+    let missed = if let Case::Race(Data::Alternating, _) = case { l.new } else { l.old };
     widths
         .iter()
         .map(|&w| {
             if w < safe_from {
-                (tail(l.new, l.new, l.new), Some(tail(l.new, l.new, l.new)))
+                (tail(missed, missed, missed), Some(tail(l.second, l.second, l.second)))
             } else if w < race_from {
                 (tail(l.old, l.new, l.new), Some(tail(l.second, l.old, l.old)))
             } else {
@@ -612,23 +618,6 @@ fn race_sweep_limit() {
     assert!(sweep_limit(case, &widths, &tails, VDD).unwrap_err().0.contains("sweep at 140.0 ps"));
 }
 
-/// Tails of a held race sweep: the first latch not written under `safe_from`, safe up to `race_from`, raced from there.
-fn held_tails(edge: Edge, safe_from: f64, race_from: f64, widths: &[f64]) -> Vec<(Tail, Option<Tail>)> {
-    let l = levels(Case::Race(Data::Held, edge), VDD);
-    widths
-        .iter()
-        .map(|&w| {
-            if w < safe_from {
-                (tail(l.old, l.old, l.old), Some(tail(l.second, l.old, l.old)))
-            } else if w < race_from {
-                (tail(l.old, l.new, l.new), Some(tail(l.second, l.old, l.old)))
-            } else {
-                (tail(l.old, l.new, l.new), Some(tail(l.second, l.new, l.new)))
-            }
-        })
-        .collect()
-}
-
 #[test]
 fn race_sweep_passes_over_unwritten_first_latches_only() {
     let case = Case::Race(Data::Alternating, Edge::Rise);
@@ -636,7 +625,7 @@ fn race_sweep_passes_over_unwritten_first_latches_only() {
     let widths = sweep_widths((100.0 * PS, 220.0 * PS));
     let at = |tails: &[(Tail, Option<Tail>)]| sweep_limit(case, &widths, tails, VDD).map(|found| found / PS);
 
-    // no early cycles, then ten whose set-up write missed, then ten whose write under test missed as well
+    // every cycle written, ten early cycles whose set-up write missed, and ten such followed by ten whose write under test missed
     let plain = at(&race_tails(100.0 * PS, 155.0 * PS, &widths)).unwrap();
     println!("race sweep: {plain:.1} ps with every cycle written");
     assert!((plain - 154.0).abs() < 1e-6);
@@ -647,11 +636,11 @@ fn race_sweep_passes_over_unwritten_first_latches_only() {
     }
     assert!((at(&tails).unwrap() - plain).abs() < 1e-6);
 
-    // held data, whose reset write always sets the first latch, in both edges
+    // held data, whose wide reset write always sets the first latch, for both edges
     for edge in [Edge::Rise, Edge::Fall] {
         let held = Case::Race(Data::Held, edge);
         let widths = sweep_widths((140.0 * PS, 260.0 * PS));
-        let found = sweep_limit(held, &widths, &held_tails(edge, 150.0 * PS, 192.0 * PS, &widths), VDD).unwrap();
+        let found = sweep_limit(held, &widths, &pair_tails(held, 150.0 * PS, 192.0 * PS, &widths), VDD).unwrap();
         println!("race sweep: held data, first D {}, {:.1} ps", edge.adjective(), found / PS);
         assert!((found - 191.0 * PS).abs() < 1e-6 * PS);
     }
@@ -659,7 +648,7 @@ fn race_sweep_passes_over_unwritten_first_latches_only() {
     // a held cycle with the first latch at its new value before the pulse is a failed reset, not a missed write
     let held = Case::Race(Data::Held, Edge::Rise);
     let widths = sweep_widths((140.0 * PS, 260.0 * PS));
-    let mut tails = held_tails(Edge::Rise, 150.0 * PS, 192.0 * PS, &widths);
+    let mut tails = pair_tails(held, 150.0 * PS, 192.0 * PS, &widths);
     let h = levels(held, VDD);
     tails[3].0 = tail(h.new, h.new, h.new);
     let error = sweep_limit(held, &widths, &tails, VDD).unwrap_err();
@@ -721,7 +710,7 @@ fn race_sweep_fails_on_a_race_below_the_first_safe_width() {
     let held = Case::Race(Data::Held, Edge::Fall);
     let h = levels(held, VDD);
     let widths = sweep_widths((140.0 * PS, 260.0 * PS));
-    let mut tails = held_tails(Edge::Fall, 150.0 * PS, 204.0 * PS, &widths);
+    let mut tails = pair_tails(held, 150.0 * PS, 204.0 * PS, &widths);
     tails[4] = (tail(h.old, h.new, h.new), Some(tail(h.second, h.new, h.new)));
     assert!(sweep_limit(held, &widths, &tails, VDD).unwrap_err().0.contains("sweep at 144.0 ps: raced below"));
 }
