@@ -171,11 +171,16 @@ pub fn pair_fit(measured: (f64, f64), reference: (f64, f64)) -> (f64, f64) {
     (matched, swapped)
 }
 
+/// Two times closer than this are equal as far as ngspice resolves a `Q` edge, its truncation tolerance of trtol times
+/// reltol of VDD on an 85 ps edge.
+pub const RESOLVED: f64 = 1e-12;
+
 /// A pair agrees if each edge is within tolerance of its own reference and the matched pair fits strictly better than the swapped one.
-/// Two equal values on either side can't tell a swap, so they do not agree.
+/// Two values on either side that lie within `RESOLVED` of each other can't tell a swap, so they do not agree.
 pub fn pair_agrees(measured: (f64, f64), reference: (f64, f64), tolerance: f64) -> bool {
     let (matched, swapped) = pair_fit(measured, reference);
-    within(measured.0, reference.0, tolerance) && within(measured.1, reference.1, tolerance) && matched < swapped
+    let apart = |pair: (f64, f64)| (pair.0 - pair.1).abs() > RESOLVED;
+    within(measured.0, reference.0, tolerance) && within(measured.1, reference.1, tolerance) && apart(measured) && apart(reference) && matched < swapped
 }
 
 /// A check of a (rise, fall) pair of times against its reference pair, which must also fit better than the swapped pair.
@@ -1326,7 +1331,10 @@ impl Report<'_> {
             "The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. \
              `{GENERATOR_CELL}` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `{LATCH_CELL}` holding their `D` low, and its `P` and `PB` are recorded. \
              `{LATCH_CELL}`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. \
-             The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails."
+             `CLK` stays high for the same half period as in the column's delay bench. \
+             The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails, but two edges that lie within {:.0} ps of each other can't tell a swap and do not agree. \
+             Note that the generator alone has none of the column's spine wiring, so its pulse reaches the latch earlier and higher than `P` at the gates of bit 0 does.",
+            RESOLVED * 1e12
         ));
         lines.push(String::new());
         lines.push(format!(

@@ -841,6 +841,17 @@ fn pair_that_cant_tell_a_swap_fails() {
 }
 
 #[test]
+fn pair_edges_within_the_resolution_cant_tell_a_swap() {
+    // bit 0 of the column at the typical corner against the latch at the generator's recorded pulse
+    let reference = (326.9 * PS, 364.3 * PS);
+    assert!(!pair_agrees((386.2 * PS, 386.3 * PS), reference, 0.25));
+    assert!(!pair_agrees((386.2 * PS, 387.19 * PS), reference, 0.25));
+    assert!(pair_agrees((386.2 * PS, 387.21 * PS), reference, 0.25));
+    assert!(!pair_agrees(reference, (386.2 * PS, 387.19 * PS), 0.25));
+    assert!(!pair_agrees((387.19 * PS, 386.2 * PS), reference, 0.25));
+}
+
+#[test]
 fn pair_tolerance_at_its_limits() {
     assert!(pair_agrees((124.9, 80.0), (100.0, 80.0), 0.25));
     assert!(!pair_agrees((125.1, 80.0), (100.0, 80.0), 0.25));

@@ -722,7 +722,10 @@ fn sweep_check_at_its_tolerance() {
     assert_eq!(SWEEP_TOLERANCE, 0.10);
     let searched = (72.5 * PS, 80.0 * PS);
     assert!(sweep_check("capture_sweep", String::new(), (73.0 * PS, 80.0 * PS), searched).agrees);
-    assert!(sweep_check("capture_sweep", String::new(), (79.7 * PS, 80.0 * PS), searched).agrees);
+    assert!(sweep_check("capture_sweep", String::new(), (78.9 * PS, 80.0 * PS), searched).agrees);
+    // edges within a picosecond of each other can't tell a swap, however well they fit
+    assert!(!sweep_check("capture_sweep", String::new(), (79.01 * PS, 80.0 * PS), searched).agrees);
+    assert!(!sweep_check("capture_sweep", String::new(), (79.7 * PS, 80.0 * PS), searched).agrees);
     assert!(!sweep_check("capture_sweep", String::new(), (79.8 * PS, 80.0 * PS), searched).agrees);
     assert!(!sweep_check("capture_sweep", String::new(), (72.5 * PS, 71.9 * PS), searched).agrees);
 
