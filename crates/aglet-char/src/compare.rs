@@ -422,6 +422,7 @@ pub fn run(options: &Options) -> Result<()> {
         detail: String::new(),
     });
     checks.push(pin_check("column_energy_clk", &column_cell, "CLK", &held, vdd, &mut pins)?);
+    checks.extend(latch_energy_checks(&latch_cell, &figures[&(0, latch_index)].energy, vdd)?);
     for reference in &references {
         let Some(delay) = liberty_delays.get(&reference.corner) else {
             fail!("the Liberty point at {} was not measured", setup.corners[reference.corner].name);
@@ -582,6 +583,45 @@ fn pin_check(key: &str, cell: &Subckt, pin: &str, energy: &Energy, vdd: f64, pin
         agrees: within(simulated, by_hand, ENERGY_TOLERANCE),
         detail: String::new(),
     })
+}
+
+/// The latch's energy from `VDD` at each data activity, less its 0% figure, against the activity times half of V^2 times the
+/// capacitance of its data nets and its load. The 0% figure is leakage and comes at every activity, so it is taken off.
+pub fn latch_energy_checks(cell: &Subckt, energy: &BTreeMap<&str, Energy>, vdd: f64) -> Result<Vec<Check>> {
+    let by_hand = hand::data_energy(cell, "D", "Q", "VDD", "VSS", bench::LOAD, vdd)?;
+    let nets: Vec<String> = by_hand.nets.iter().map(|n| format!("`{}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect();
+    let Some(held) = energy.get("0") else {
+        fail!("{}: no simulated energy at 0% activity", cell.name);
+    };
+
+    // three places, because the 0% figure is a few attojoules
+    let fine = |value: f64| format!("{:.3} fJ", value * 1e15);
+    let mut checks = Vec::new();
+    for key in ["25", "50", "100"] {
+        let Some((_, pattern)) = PATTERNS.iter().find(|(label, _)| *label == key) else {
+            fail!("no energy pattern {key}");
+        };
+        let Some(switched) = energy.get(key) else {
+            fail!("{}: no simulated energy at {key}% activity", cell.name);
+        };
+        let simulated = switched.supply - held.supply;
+        let reference = by_hand.at(bench::activity(pattern)?);
+        checks.push(Check {
+            key: format!("latch_energy_{key}"),
+            what: format!(
+                "`{}` energy from `VDD` at {key}% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets ({}) and the {:.0} fF load on `Q`",
+                cell.name,
+                nets.join(", "),
+                by_hand.load * 1e15
+            ),
+            measured: format!("{} ({} less {})", fine(simulated), fine(switched.supply), fine(held.supply)),
+            reference: fine(reference),
+            tolerance: percent(ENERGY_TOLERANCE),
+            agrees: within(simulated, reference, ENERGY_TOLERANCE),
+            detail: String::new(),
+        });
+    }
+    Ok(checks)
 }
 
 /// The kit cell's delay pair and transition pair against the Liberty at one corner, each against the matched and the swapped edges.
@@ -1170,6 +1210,17 @@ impl Report<'_> {
             clocked.join(", "),
             inner_total * 1e15,
             self.column_hand.nets.iter().map(ClockNet::capacitance).sum::<f64>() * 1e15
+        ));
+        lines.push(String::new());
+        lines.push(format!(
+            "The energy of `{LATCH_CELL}` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. \
+             Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. \
+             The clock pins and the keeper's inner nodes, which one clocked device each joins to the storage node, are left out, and so is `D`, which its source charges. \
+             A capacitance between two such nets counts on both. \
+             Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, \
+             so the hand figure is the activity times half of V^2 times their capacitance. \
+             It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. \
+             Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure."
         ));
         lines.push(String::new());
         lines.push(format!(

@@ -1,4 +1,4 @@
-//! Clock energy by hand
+//! Clock and data energy by hand
 
 use crate::error::Result;
 use crate::fail;
@@ -259,6 +259,91 @@ pub fn clocked_energy(cell: &Subckt, clock: &str, vdd: &str, vss: &str, supply: 
     }
     let energy = supply * supply * nets.iter().map(ClockNet::capacitance).sum::<f64>();
     Ok(HandEnergy { nets, energy })
+}
+
+/// Nets that follow the data input: the outputs of static inverters whose input is the data input or such a net, and the
+/// far side of every transmission gate (an NMOS and a PMOS joining the same two nets) on such a net. A keeper's series
+/// stack joins its inner nodes to the storage node through one device each, so they do not count.
+pub fn data_nets(cell: &Subckt, data: &str, vdd: &str, vss: &str) -> Result<BTreeSet<String>> {
+    if !cell.ports.iter().any(|port| port == data) {
+        fail!("{}: no data input {data}", cell.name);
+    }
+    let rail = |net: &str| net == vdd || net == vss;
+    let mut nets = BTreeSet::new();
+    let mut inputs = vec![data.to_string()];
+    while let Some(input) = inputs.pop() {
+        let pull_up = outputs(cell, &input, vdd, true);
+        let mut followers: Vec<String> = outputs(cell, &input, vss, false).into_iter().filter(|output| pull_up.contains(output)).collect();
+        followers.extend(passed_by_gates(cell, &input));
+        for net in followers {
+            if net != data && !rail(&net) && nets.insert(net.clone()) {
+                inputs.push(net);
+            }
+        }
+    }
+    if nets.is_empty() {
+        fail!("{}: the data input {data} drives no inverter", cell.name);
+    }
+    Ok(nets)
+}
+
+/// Nets that a transmission gate joins to `net`.
+fn passed_by_gates(cell: &Subckt, net: &str) -> Vec<String> {
+    let far = |t: &Transistor| match (t.drain == net, t.source == net) {
+        (true, false) => Some(t.source.clone()),
+        (false, true) => Some(t.drain.clone()),
+        _ => None,
+    };
+    let mut found = Vec::new();
+    for nmos in cell.transistors.iter().filter(|t| !t.is_pmos()) {
+        let Some(other) = far(nmos) else {
+            continue;
+        };
+        if cell.transistors.iter().any(|t| t.is_pmos() && far(t).as_ref() == Some(&other)) && !found.contains(&other) {
+            found.push(other);
+        }
+    }
+    found
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DataEnergy {
+    pub nets: Vec<ClockNet>,
+    /// The bench's load on the output.
+    pub load: f64,
+    /// Energy from VDD per change of the data, half of V^2 times the switched capacitance.
+    pub per_change: f64,
+}
+
+impl DataEnergy {
+    pub fn capacitance(&self) -> f64 {
+        self.nets.iter().map(ClockNet::capacitance).sum::<f64>() + self.load
+    }
+
+    /// Energy from VDD per cycle at an activity, the share of cycles in which the data change.
+    pub fn at(&self, activity: f64) -> f64 {
+        activity * self.per_change
+    }
+}
+
+/// The energy from VDD that data changes draw: every net that follows the data moves once per change, and half of the
+/// moves rise and draw C V^2 each. A capacitance between two such nets counts on both. The data input's own capacitance is
+/// its source's load and is left out.
+pub fn data_energy(cell: &Subckt, data: &str, output: &str, vdd: &str, vss: &str, load: f64, supply: f64) -> Result<DataEnergy> {
+    if !cell.ports.iter().any(|port| port == output) {
+        fail!("{}: no output {output}", cell.name);
+    }
+    let followers = data_nets(cell, data, vdd, vss)?;
+    if !followers.contains(output) {
+        fail!("{}: the output {output} does not follow the data input {data} through inverters and transmission gates", cell.name);
+    }
+    let mut nets = Vec::new();
+    for net in &followers {
+        nets.push(net_capacitance(cell, net)?);
+    }
+    let mut found = DataEnergy { nets, load, per_change: 0.0 };
+    found.per_change = 0.5 * found.capacitance() * supply * supply;
+    Ok(found)
 }
 
 #[cfg(test)]

@@ -1,7 +1,7 @@
 //! Comparison bench tests
 
 use aglet_char::bench::{self, Cell, Drive};
-use aglet_char::compare::{civil_date, judge, lef_size, listed_misses, pair_agrees, pair_fit, within, Check};
+use aglet_char::compare::{civil_date, judge, latch_energy_checks, lef_size, listed_misses, pair_agrees, pair_fit, within, Check};
 use aglet_char::hand;
 use aglet_char::liberty;
 use aglet_char::netlist::{read_subckt, Subckt};
@@ -709,6 +709,135 @@ fn clock_energy_needs_a_clock_inverter_and_plain_wires() {
     let cell = read_subckt(&case("no_inverter.spice"), "gate_cell").unwrap();
     assert!(hand::clock_energy(&cell, "CLK", "VDD", "VSS", 1.2).is_err());
     assert!(read_subckt(&case("resistor.spice"), "wired_cell").is_err());
+}
+
+// data energy by hand
+
+fn data_latch() -> Subckt {
+    read_subckt(&case("data_latch.spice"), "data_latch").unwrap()
+}
+
+/// The switched capacitance of the data latch case, counted by hand from its netlist.
+fn data_latch_capacitance() -> f64 {
+    let oxide = |thickness: f64| 3.9 * 8.854e-12 / thickness * 1e-12;
+    let junction = |bottom: f64, sti: f64, gate: f64| 1e-12 * bottom + 4e-6 * sti + 1e-6 * gate;
+    let nmos = junction(0.97636e-3, 2.5279e-11, 3e-11);
+    let pmos = junction(0.86306e-3, 3.1915e-11, 2.7474e-11);
+
+    // wiring of dn, x, y and Q with the 0.5 fF between x and y on both, four gates on x and two on y, six NMOS and six PMOS diffusions
+    11e-15 + 3.0 * (oxide(2.2404e-9) + oxide(1.9704e-9)) + 6.0 * (nmos + pmos)
+}
+
+#[test]
+fn nets_that_follow_the_data() {
+    let cell = data_latch();
+    let nets = hand::data_nets(&cell, "D", "VDD", "VSS").unwrap();
+    println!("data nets: {nets:?}");
+
+    // D is its source's load, and the clock pins, the clock inverter's pn and the keeper's kn and kp do not follow D
+    assert_eq!(nets.into_iter().collect::<Vec<_>>(), ["Q", "dn", "x", "y"]);
+}
+
+#[test]
+fn data_energy_by_hand() {
+    let cell = data_latch();
+    let energy = hand::data_energy(&cell, "D", "Q", "VDD", "VSS", 10e-15, 1.2).unwrap();
+    let switched = data_latch_capacitance() + 10e-15;
+    println!("data energy: {:.4} fF switched, {:.4} fJ per change", switched * 1e15, energy.per_change * 1e15);
+    assert!((energy.capacitance() - switched).abs() < 1e-24, "{} against {switched}", energy.capacitance());
+    assert!((energy.per_change - 0.5 * 1.44 * switched).abs() < 1e-27);
+    assert!((energy.at(0.25) - 0.25 * 0.5 * 1.44 * switched).abs() < 1e-27);
+    assert_eq!(energy.at(0.0), 0.0);
+    let x = energy.nets.iter().find(|n| n.net == "x").unwrap();
+    assert!((x.wiring - 2.5e-15).abs() < 1e-21, "{}", x.wiring);
+}
+
+#[test]
+fn data_energy_needs_d_and_q() {
+    let text = text("data_latch.spice");
+    let without_d = read_subckt_text(&text.replace(".subckt data_latch D P", ".subckt data_latch DIN P"));
+    let error = hand::data_energy(&without_d, "D", "Q", "VDD", "VSS", 10e-15, 1.2).unwrap_err();
+    println!("without D: {error}");
+    assert!(error.0.contains("no data input D"), "{error}");
+
+    let without_q = read_subckt_text(&text.replace("PB Q VDD", "PB VDD"));
+    let error = hand::data_energy(&without_q, "D", "Q", "VDD", "VSS", 10e-15, 1.2).unwrap_err();
+    println!("without Q: {error}");
+    assert!(error.0.contains("no output Q"), "{error}");
+
+    // Q driven from the clock inverter instead of x
+    let clocked_q = read_subckt_text(&text.replace("XN5 VSS x Q", "XN5 VSS pn Q").replace("XP5 Q x VDD", "XP5 Q pn VDD"));
+    let error = hand::data_energy(&clocked_q, "D", "Q", "VDD", "VSS", 10e-15, 1.2).unwrap_err();
+    println!("clocked Q: {error}");
+    assert!(error.0.contains("does not follow"), "{error}");
+
+    // D on a gate whose PMOS is missing drives no inverter
+    let no_inverter = read_subckt_text(&text.replace("XP0 dn D VDD", "XP0 dn PB VDD"));
+    let error = hand::data_nets(&no_inverter, "D", "VDD", "VSS").unwrap_err();
+    println!("no inverter: {error}");
+    assert!(error.0.contains("drives no inverter"), "{error}");
+}
+
+#[test]
+fn a_single_clocked_device_is_no_transmission_gate() {
+    // without XP1 the storage node is joined to dn by one NMOS, and nothing past it follows D
+    let text = text("data_latch.spice");
+    let cell = read_subckt_text(&text.replace("XP1 x PB dn VDD sg13_lv_pmos w=1u l=1u ad=1p pd=4u as=1p ps=4u\n", ""));
+    let nets = hand::data_nets(&cell, "D", "VDD", "VSS").unwrap();
+    assert_eq!(nets.into_iter().collect::<Vec<_>>(), ["dn"]);
+    assert!(hand::data_energy(&cell, "D", "Q", "VDD", "VSS", 10e-15, 1.2).is_err());
+}
+
+fn read_subckt_text(text: &str) -> Subckt {
+    aglet_char::netlist::parse_subckt(text, "data_latch").unwrap()
+}
+
+fn energies(held: f64, at: [f64; 3]) -> std::collections::BTreeMap<&'static str, bench::Energy> {
+    let energy = |supply: f64| bench::Energy { supply, pins: vec![] };
+    std::collections::BTreeMap::from([("0", energy(held)), ("25", energy(at[0])), ("50", energy(at[1])), ("100", energy(at[2]))])
+}
+
+#[test]
+fn latch_energy_checks_at_their_limits() {
+    let cell = data_latch();
+    let per_change = 0.5 * 1.44 * (data_latch_capacitance() + bench::LOAD);
+    let held = 1e-15;
+    let figures = |ratio: [f64; 3]| energies(held, [held + 0.25 * per_change * ratio[0], held + 0.5 * per_change * ratio[1], held + per_change * ratio[2]]);
+
+    // just inside and just past 30% on both sides, the 0% figure taken off first
+    let checks = latch_energy_checks(&cell, &figures([1.299, 0.701, 1.0]), 1.2).unwrap();
+    for check in &checks {
+        println!("{}: {} against {}, {}", check.key, check.measured, check.reference, check.agrees);
+    }
+    assert_eq!(checks.iter().map(|c| c.key.as_str()).collect::<Vec<_>>(), ["latch_energy_25", "latch_energy_50", "latch_energy_100"]);
+    assert!(checks.iter().all(|c| c.agrees));
+    let checks = latch_energy_checks(&cell, &figures([1.301, 0.699, 1.0]), 1.2).unwrap();
+    assert_eq!(checks.iter().map(|c| c.agrees).collect::<Vec<_>>(), [false, false, true]);
+
+    // a factor of 2 either way
+    let checks = latch_energy_checks(&cell, &figures([2.0, 0.5, 2.0]), 1.2).unwrap();
+    assert!(checks.iter().all(|c| !c.agrees));
+
+    // the 0% figure is taken off, so the same totals agree above a large one and not above none
+    let checks = latch_energy_checks(&cell, &energies(0.5 * per_change, [0.5 * per_change + 0.25 * per_change, per_change, 1.5 * per_change]), 1.2).unwrap();
+    assert!(checks.iter().all(|c| c.agrees));
+    let checks = latch_energy_checks(&cell, &energies(0.0, [0.5 * per_change + 0.25 * per_change, per_change, 1.5 * per_change]), 1.2).unwrap();
+    assert!(checks.iter().all(|c| !c.agrees));
+}
+
+#[test]
+fn latch_energy_checks_need_every_activity() {
+    let cell = data_latch();
+    let mut figures = energies(1e-15, [5e-15, 10e-15, 20e-15]);
+    figures.remove("50");
+    let error = latch_energy_checks(&cell, &figures, 1.2).unwrap_err();
+    assert!(error.0.contains("no simulated energy at 50% activity"), "{error}");
+    let mut figures = energies(1e-15, [5e-15, 10e-15, 20e-15]);
+    figures.remove("0");
+    let error = latch_energy_checks(&cell, &figures, 1.2).unwrap_err();
+    assert!(error.0.contains("no simulated energy at 0% activity"), "{error}");
+    let without_q = read_subckt_text(&text("data_latch.spice").replace("PB Q VDD", "PB VDD"));
+    assert!(latch_energy_checks(&without_q, &energies(1e-15, [5e-15, 10e-15, 20e-15]), 1.2).is_err());
 }
 
 // corners, LEF and dates

@@ -85,6 +85,7 @@ Several figures are checked by a second method, each under its own key.
 | `latch_energy_p`, `latch_energy_pb`, `ms_dff_energy_clk` | energy from a clock pin's source against V^2 times the pin's extracted capacitance |
 | `column_energy_0` | energy from `VDD` of `aglet_sipo_pulsed` at 0% activity against V^2 times the capacitance of every net that follows `CLK` alone (the generator's nets and the `P` and `PB` spines) |
 | `column_energy_clk` | energy from the column's `CLK` source against V^2 times the pin's capacitance |
+| `latch_energy_25`, `latch_energy_50`, `latch_energy_100` | energy from `VDD` of `aglet_pulse_latch_1` at 25, 50 and 100% activity less its 0% figure, against the activity times half of V^2 times the capacitance of every net that follows `D` (the outputs of the inverters after `D` and the far side of its transmission gate) and of the load on `Q` |
 | `column_delay_pair` | the column bit's `CLK` to `Q` against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone records into eight copies of the column's latch, at the typical corner |
 | `kit_delay_pair`, `kit_transition_pair` | the kit cell's `CLK` to `Q` delays and transitions against its Liberty at the typical corner, each edge within tolerance and the matched edges closer than the swapped ones |
 | `kit_delay_pair_slow`, `kit_transition_pair_slow` | the same at the slow corner |
