@@ -211,3 +211,43 @@ These findings came from a routed trial block, a reading of the generators and b
      - The 0.355 um end applied to spines only, while any other Metal2 shape near the top or bottom edge overlaps or crowds a power-grid pad and the cell's own DRC passes it.
      - No Metal2 shape of a row cell comes within 0.355 um of its top or bottom edge.
      - The Rust tests ``every_metal2_shape_keeps_the_edge_gap`` and ``shape_one_step_into_the_gap_fails``, and the refusal in ``aglet draw``.
+
+Fourth review
+-------------
+
+These findings came from a reading of the comparison and window code, probe decks on the extracted column and a trial that placed the column as a macro beside kit cells, at main a86bfbb. The rows T1 to T5 are answered here. M1 to M3 and the reading of the stacked generator (G1 to G5) are taken with the pitch-matched generator, and their rows follow with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The delay and least ``D`` to ``Q`` benches put the capture edge 0.6 ns after the first edge plus the data lead, with ``CLK`` high for 0.4 ns, so ``CLK`` was low only 200 ps before a capture with late data. The generator then made a short, low pulse, bit 0 missed ``D`` rising 100 ps after ``CLK``, and the column's least ``D`` to ``Q`` of 414.6 ps at 0.0 ps lead was read beside that failure.
+     - Every clock edge under test in the delay, search and hold benches comes after ``CLK`` has been low for a half period at 500 MHz, and the search and hold benches keep it at one time (``CAPTURE_EDGE``) for every point and move only ``D``.
+     - The Rust tests ``clock_edge_under_test_stays_at_one_time`` (every offset gives the same ``CLK`` source, with 1 ns low before each edge under test, in the delay bench too) and ``data_stays_inside_the_reach_of_the_fixed_edge``, and ``doc/compare.md`` refreshed by ``make compare`` from the repaired benches.
+   * - T2
+     - high
+     - The least ``D`` to ``Q`` search returned the best value it saw even where later offsets never captured, and the check that data arrived after the opening edge ran only for cells driven by ``P``. A fake cell that stops capturing reproduced 414.6 ps at 0.0 ps lead with no error.
+     - The search fails, naming both offsets, when its least lies next to an offset without a capture while ``D`` to ``Q`` still falls toward it, and when no run had ``D`` arrive after the window opened at the latch. Each column run times ``P`` at the gates of bit 0, and the column's first bracket reaches 100 ps past that opening.
+     - The Rust tests ``search_fails_beside_a_failed_capture`` (the fake cell of the review), ``search_fails_when_no_d_comes_after_the_window_opens``, ``search_passes_a_flat_least_beside_the_closing_window``, ``first_bracket_reaches_past_the_opening`` and ``window_opening_is_read_or_fails``. The second method ``column_least_sweep``, a sweep of the lead in 10 ps steps on the extracted column, with the tests ``sweep_least_in_either_order``, ``sweep_least_beside_a_failed_capture`` and ``sweep_check_at_its_limits``.
+   * - T3
+     - medium
+     - The race sweep passed over every cycle below the first safe width, raced or unreadable, and returned 154 ps for a probe with garbled early cycles.
+     - Only cycles in which the first latch was not written are passed over. An unreadable cycle or a race below the first safe width fails the sweep, naming the width.
+     - The Rust tests ``race_sweep_passes_over_unwritten_first_latches_only``, ``race_sweep_fails_on_an_unreadable_early_cycle`` and ``race_sweep_fails_on_a_race_below_the_first_safe_width``, and ``make window-current`` on the extracted latch, which measures the committed table again with the stricter sweep.
+   * - T4
+     - medium
+     - The window table reader ignored the table's ``cell`` and whether its two limits follow from its own rows, so a table naming ``aglet_ms_dff_1`` with a 10 ps capture limit and a 900 ps race limit passed.
+     - ``aglet window-room`` reads a table only of ``aglet_pulse_latch_1``, the latch that the ``pulse_gen`` bench drives, and only where each corner's capture limit, race limits and room follow from its rows.
+     - The Rust tests ``table_of_another_cell_fails``, ``capture_limit_off_its_rows_fails``, ``capture_limit_is_the_wider_edge_in_both_orders``, ``race_limits_off_their_rows_fail``, ``race_limits_are_the_narrower_in_both_orders``, ``missing_section_or_row_fails``, ``garbled_window_fails``, ``latch_is_the_load_of_the_bench`` and ``written_table_is_read_back_at_every_corner``.
+   * - T5
+     - medium
+     - The page and README said that ``column_delay_pair`` catches an edge swap while it was a listed miss, its ``Q`` rising differed by 15% without a reason, and the latches' own energy at 25 to 100% activity had no second method.
+     - A pair whose two edges lie within 1 ps of each other can't tell a swap and does not agree, and the page and README say that ``column_delay_pair`` is such a miss. The pending row gives the cause of the 15%. The latch's own energy is checked by hand from the switched capacitance of the nets that follow ``D`` and its load.
+     - The Rust test ``pair_edges_within_the_resolution_cant_tell_a_swap``, the listed miss ``compare:column_delay_pair`` with its cause, and the second methods ``latch_energy_25``, ``latch_energy_50`` and ``latch_energy_100`` with the tests ``nets_that_follow_the_data``, ``data_energy_by_hand``, ``data_energy_needs_d_and_q``, ``a_single_clocked_device_is_no_transmission_gate``, ``latch_energy_checks_at_their_limits`` and ``latch_energy_checks_need_every_activity``.

@@ -31,8 +31,9 @@ The areas of the project cells come from the LEF that `aglet draw` and `aglet co
 | Energy from `VDD` | VDD times the charge drawn from `VDD` in the 16 cycles, divided by 16 |
 | Energy from the clock pins | VDD times the charge that each clock source (`CLK`, or `P` and `PB`) delivers while it sources current in the 16 cycles, divided by 16. The charge that a source takes back while the pin falls is not subtracted, because a CMOS driver would draw the charge from its own supply and dump it to ground. |
 | Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |
-| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. The lead is negative when `D` arrives after the edge. The first bracket reaches that far for every cell, so data that arrives while the pulsed latch is transparent is always simulated. |
-| First bracket | -100 to 100 ps of lead, both ends simulated first |
+| Clock of the delay, search and hold benches | a first edge at 200 ps sets the stored state. Every edge under test comes after the clock has been low for 1000 ps, a half period at 500 MHz, and the search and hold benches keep that edge at 2500 ps for every point, so only `D` moves. A pulse generator whose `CLK` was low for less than its delay chain needs to recover makes a shorter and lower pulse. |
+| Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. The lead is negative when `D` arrives after the edge. The window opens at the latch when `CLK` rises for a flip-flop, when `P` rises for the pulsed latch, and when `P` rises at the gates of bit 0 for the column bit, which each search run times. Every search must simulate `D` arriving after that opening, so data that arrive while a pulsed latch is transparent are simulated for every cell on this page, and a search that did not fails. A search also fails when its least value lies next to a lead at which the cell did not capture while `D` to `Q` still falls toward it, because that value is set by the failed capture. |
+| First bracket | -100 to 100 ps of lead, both ends simulated first. For the column bit the low end reaches 100 ps past the opening at bit 0, timed by a first run at 100 ps of lead. |
 | Widenings | 100, 200, 400 and 800 ps, in that order, at the end that has not bracketed |
 | Bisection | down to a bracket of 2 ps |
 | Slope probe | a second copy of the cell sees `D` 10 ps earlier, so each run shows whether `D` to `Q` still falls |
@@ -49,11 +50,11 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
 | Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.2 (0.83) | 386.2 (2.20) | 175.7 |
-| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.8 (0.85) | 385.5 (2.13) | 181.3 |
-| Least `D` to `Q`, `D` rising (ps) | 266.1 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 414.6 (1.17) at 0.0 ps lead | 353.6 at 150.6 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 257.5 (0.75) at 85.0 ps lead | 170.5 (0.50) at 3.7 ps lead | 271.5 (0.79) at -131.2 ps lead | 344.2 at 147.5 ps lead |
+| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.7 (0.85) | 386.3 (2.13) | 181.3 |
+| Least `D` to `Q`, `D` rising (ps) | 266.3 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 239.5 (0.68) at -156.2 ps lead | 354.1 at 150.6 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 257.6 (0.75) at 85.0 ps lead | 170.5 (0.49) at 3.7 ps lead | 248.2 (0.72) at -143.4 ps lead | 344.4 at 147.5 ps lead |
 | Hold, late `D` rising (ps) | -45.3 | 120.3 | 253.1 | -35.9 |
-| Hold, late `D` falling (ps) | -17.2 | 115.6 | 253.1 | -40.6 |
+| Hold, late `D` falling (ps) | -18.8 | 115.6 | 254.7 | -40.6 |
 | Energy at 0% activity from `VDD` (fJ per cycle) | 28.62 | 0.01 | 21.92 | 21.89 |
 | Energy at 0% activity from the clock pins (fJ per cycle) | 9.97 | 8.48 | 2.45 | 4.71 |
 | Energy at 0% activity in all (fJ per cycle) | 38.59 (1.45) | 8.49 (0.32) | 24.36 (0.92) | 26.61 |
@@ -75,12 +76,12 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 256.9 (0.93) | 616.8 (2.22) | 277.7 |
-| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 279.4 (0.96) | 594.0 (2.04) | 291.0 |
-| Least `D` to `Q`, `D` rising (ps) | 429.6 (0.74) at 147.5 ps lead | 290.0 (0.50) at 28.7 ps lead | 912.5 (1.58) at 100.0 ps lead | 577.1 at 256.9 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 409.8 (0.73) at 137.5 ps lead | 312.9 (0.56) at 33.4 ps lead | 708.1 (1.26) at 100.0 ps lead | 559.9 at 247.5 ps lead |
-| Hold, late `D` rising (ps) | -75.0 | 125.0 | 396.9 | -42.2 |
-| Hold, late `D` falling (ps) | -23.4 | 123.4 | 401.6 | -54.7 |
+| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 257.2 (0.93) | 611.6 (2.20) | 277.8 |
+| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 280.0 (0.96) | 598.1 (2.05) | 291.1 |
+| Least `D` to `Q`, `D` rising (ps) | 431.0 (0.74) at 153.8 ps lead | 290.6 (0.50) at 28.7 ps lead | 383.4 (0.66) at -240.6 ps lead | 579.3 at 258.4 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 409.6 (0.73) at 135.0 ps lead | 314.2 (0.56) at 33.4 ps lead | 381.1 (0.68) at -226.9 ps lead | 559.2 at 247.5 ps lead |
+| Hold, late `D` rising (ps) | -75.0 | 125.0 | 395.3 | -42.2 |
+| Hold, late `D` falling (ps) | -23.4 | 123.4 | 400.0 | -54.7 |
 | Energy at 0% activity from `VDD` (fJ per cycle) | 23.49 | 0.01 | 17.74 | 17.72 |
 | Energy at 0% activity from the clock pins (fJ per cycle) | 7.91 | 6.78 | 1.96 | 3.71 |
 | Energy at 0% activity in all (fJ per cycle) | 31.40 (1.47) | 6.79 (0.32) | 19.70 (0.92) | 21.42 |
@@ -104,7 +105,11 @@ The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives onc
 
 The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `p` 33.51 fF, `pb` 36.82 fF and 7 nets inside the pulse generator with 68.62 fF in all, 138.95 fF altogether.
 
-The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. `aglet_pulse_gen` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `aglet_pulse_latch_1` holding their `D` low, and its `P` and `PB` are recorded. `aglet_pulse_latch_1`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails.
+The energy of `aglet_pulse_latch_1` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. The clock pins and the keeper's inner nodes, which one clocked device each joins to the storage node, are left out, and so is `D`, which its source charges. A capacitance between two such nets counts on both. Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, so the hand figure is the activity times half of V^2 times their capacitance. It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure.
+
+The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. `aglet_pulse_gen` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `aglet_pulse_latch_1` holding their `D` low, and its `P` and `PB` are recorded. `aglet_pulse_latch_1`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. `CLK` stays high for the same half period as in the column's delay bench. The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails, but two edges that lie within 1 ps of each other can't tell a swap and do not agree. Note that the generator alone has none of the column's spine wiring, so its pulse reaches the latch earlier and higher than `P` at the gates of bit 0 does.
+
+The column bit's least `D` to `Q` is checked at the typical corner by a sweep of the lead of `D` from 100 ps in 10 ps steps toward later `D`, until `D` comes 150 ps after the window opens at bit 0. Each point comes from the same search bench, and the sweep's least on each edge must lie within 10 ps of the search's and fit it better than the swapped edges. A sweep whose least lies next to a point without a capture fails as the search does.
 
 The kit cell's delays and transitions are compared with the kit's Liberty at both corners, at the table point nearest to the bench and simulated at exactly that point. A pair of rising and falling figures agrees when each is within the tolerance of the Liberty's figure for the same edge and the sum of squared relative differences is strictly smaller for the matched pair than for the swapped pair, so a swap of the two edges fails. The kit cell's hold is compared with the Liberty's `hold_rising` table at the index point nearest to the bench, found by the hold search at exactly that point. Its tolerance of 40% is looser than the 25% on delays, because a hold is the difference of two path delays, and it still catches a factor of 2 either way and a sign error. The kit cell's least `D` to `Q` is found by the same search at the index point of the Liberty's `setup_rising` table nearest to the bench, with the load of the delay point. It is compared with that setup plus 110% of the Liberty's clock to `Q` there, the latest that the Liberty lets `Q` follow a `D` that meets setup. A disagreement fails `aglet compare` unless `signoff/pending` lists it as a miss, as `compare:KEY` with its reason.
 
@@ -116,19 +121,23 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `ms_dff_energy_clk` | `aglet_ms_dff_1` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 9.97 fJ | 12.69 fJ | 30% | agrees |
 | `column_energy_0` | `aglet_sipo_pulsed` energy from `VDD` at 0% activity at the typical corner, all 8 bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone | 175.34 fJ | 200.09 fJ | 30% | agrees |
 | `column_energy_clk` | `aglet_sipo_pulsed` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 19.58 fJ | 21.17 fJ | 30% | agrees |
+| `latch_energy_25` | `aglet_pulse_latch_1` energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 5.557 fJ (5.564 fJ less 0.006 fJ) | 5.544 fJ | 30% | agrees |
+| `latch_energy_50` | `aglet_pulse_latch_1` energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 11.296 fJ (11.303 fJ less 0.006 fJ) | 11.087 fJ | 30% | agrees |
+| `latch_energy_100` | `aglet_pulse_latch_1` energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 22.762 fJ (22.768 fJ less 0.006 fJ) | 22.174 fJ | 30% | agrees |
 | `kit_delay_pair` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 198.9 ps and 199.8 ps | 221.6 ps and 208.9 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0124, swapped 0.0120) |
 | `kit_transition_pair` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 103.4 ps and 78.6 ps | 103.1 ps and 78.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.1544) |
-| `kit_delay_pair_slow` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 314.2 ps and 322.2 ps | 344.0 ps and 330.8 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0082, swapped 0.0065) |
-| `kit_transition_pair_slow` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 159.9 ps and 129.5 ps | 159.4 ps and 129.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0893) |
+| `kit_delay_pair_slow` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 314.3 ps and 322.2 ps | 344.0 ps and 330.8 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0081, swapped 0.0065) |
+| `kit_transition_pair_slow` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 159.9 ps and 129.6 ps | 159.4 ps and 129.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0892) |
 | `kit_hold_rise` | `sg13g2_dfrbpq_1` hold with the late `D` rising at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -35.9 ps | -58.7 ps | 40% | agrees |
 | `kit_hold_fall` | `sg13g2_dfrbpq_1` hold with the late `D` falling at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -40.6 ps | -34.2 ps | 40% | agrees |
-| `kit_least_d_to_q_pair` | `sg13g2_dfrbpq_1` least `D` to `Q`, `D` rising and falling, at 18.6 ps on `D` and `CLK` and 23.4 fF load at `typ_1p20V_25C`, against the Liberty's setup plus 110% of its clock to `Q` | 376.9 ps and 362.8 ps | 356.3 ps and 342.3 ps | 25% each, and matched closer than swapped | agrees (matched 0.0070, swapped 0.0106) |
-| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 8 latches (140.5 ps from `CLK` to `P`, 129.7 ps wide) | 386.2 ps and 385.5 ps | 326.9 ps and 364.1 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0363, swapped 0.0358) |
+| `kit_least_d_to_q_pair` | `sg13g2_dfrbpq_1` least `D` to `Q`, `D` rising and falling, at 18.6 ps on `D` and `CLK` and 23.4 fF load at `typ_1p20V_25C`, against the Liberty's setup plus 110% of its clock to `Q` | 377.4 ps and 363.0 ps | 356.3 ps and 342.3 ps | 25% each, and matched closer than swapped | agrees (matched 0.0072, swapped 0.0109) |
+| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 8 latches (140.5 ps from `CLK` to `P`, 129.7 ps wide) | 386.2 ps and 386.3 ps | 326.9 ps and 364.3 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0365, swapped 0.0367) |
+| `column_least_sweep` | `aglet_sipo_pulsed` bit 0 least `D` to `Q`, `D` rising and falling, at `typ_1p20V_25C`, from a sweep of the lead of `D` in 10 ps steps against the search | 240.1 ps and 248.5 ps | 239.5 ps and 248.2 ps | 10 ps each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0025) |
 
 The miss `compare:kit_delay_pair` is listed in `signoff/pending` because the extracted sg13g2_dfrbpq_1 gives CLK to Q of 198.9 ps with Q rising and 199.8 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 221.6 ps and 208.9 ps, so each edge lies within 25% but the swapped pair fits a little better than the matched one (0.0120 against 0.0124) and the pair can't tell a swap.
 
 The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at slow_1p08V_125C the extracted sg13g2_dfrbpq_1 gives CLK to Q of 314.2 ps with Q rising and 322.2 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 344.0 ps and 330.8 ps, so each edge lies within 25% but the two edges are ordered the other way round and the swapped pair fits better (0.0065 against 0.0082).
 
-The miss `compare:column_delay_pair` is listed in `signoff/pending` because bit 0 of the extracted aglet_sipo_pulsed gives CLK to Q of 386.2 ps with Q rising and 385.5 ps with Q falling at typ_1p20V_25C, while aglet_pulse_latch_1 alone, driven by the P and PB that the extracted aglet_pulse_gen makes into eight latches, gives 326.9 ps and 364.1 ps, so each edge lies within 25% but the column's two edges differ by 0.7 ps and the swapped pair fits a little better (0.0358 against 0.0363), so the pair can't tell a swap.
+The miss `compare:column_delay_pair` is listed in `signoff/pending` because bit 0 of the extracted aglet_sipo_pulsed gives CLK to Q of 386.2 ps with Q rising and 386.3 ps with Q falling at typ_1p20V_25C (make compare-check), 0.1 ps apart, so the pair can't tell a swap of its edges. aglet_pulse_latch_1 alone, driven by the P and PB that the extracted aglet_pulse_gen alone makes into eight latches, gives 326.9 ps and 364.3 ps. That pulse rises 140.5 ps after CLK and peaks at 1.23 V, while P at the gates of bit 0, behind the column's spine wiring, rises 154.5 ps after CLK and peaks at 1.11 V. ngspice runs of the two delay decks with P, PB, the storage node and Q written out show the storage node of bit 0 falling only to 0.33 V before the window closes, where the latch alone reaches 0.25 V, so its loop settles Q rising about 60 ps later and Q falling about 22 ps later.
 
-Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit f3f0766.
+Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 4806054 with uncommitted changes.
