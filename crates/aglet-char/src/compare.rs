@@ -897,21 +897,21 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
             let name = format!("sweep_{}", edge.name());
             let place = format!("{} {} lead sweep, D {}", corner.name, cell.name, edge.adjective());
             let point = SearchPoint { setup, cell, corner, rising, stimulus: Stimulus::bench(), name: &name, place: &place };
-            let place = |e: Error| Error(format!("{place}: {e}"));
+            let named = |e: Error| Error(format!("{place}: {e}"));
             let mut count = 0;
             let mut points = Vec::new();
             let mut offset = SWEEP_FROM;
             let mut opening = f64::INFINITY;
             while offset >= -(opening + SWEEP_PAST_OPENING) - 1e-15 {
                 count += 1;
-                let pair = point.run(offset, SWEEP_STEP, count).map_err(place)?;
+                let pair = point.run(offset, SWEEP_STEP, count).map_err(named)?;
                 opening = opening.min(pair.opening);
                 points.push((offset + SWEEP_STEP, pair.earlier));
                 points.push((offset, pair.at));
                 offset -= 2.0 * SWEEP_STEP;
             }
-            let sweep = least_of_sweep(&points).map_err(place)?;
-            println!("compare: {}: least D to Q {:.1} ps at offset {:.1} ps over {} points", point.place, sweep.0 * 1e12, sweep.1 * 1e12, points.len());
+            let sweep = least_of_sweep(&points).map_err(named)?;
+            println!("compare: {place}: least D to Q {:.1} ps at offset {:.1} ps over {} points", sweep.0 * 1e12, sweep.1 * 1e12, points.len());
             Ok(Outcome::Sweep(sweep))
         }
         Task::Hold { cell, corner, edge, stimulus } => {
