@@ -728,28 +728,6 @@ fn column_opening(column: &Cell) -> Result<String> {
     Ok(pins.p)
 }
 
-/// The least `D` to `Q` over a sweep's points and its offset. Every point must come from a run, a sweep with no capture
-/// fails, and so does a least that lies next to a point without a capture while `D` to `Q` still falls toward it.
-pub fn least_of_sweep(points: &[(f64, Option<f64>)]) -> Result<(f64, f64)> {
-    let mut sorted = points.to_vec();
-    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
-    let Some(best) = (0..sorted.len()).filter(|&k| sorted[k].1.is_some()).min_by(|&a, &b| sorted[a].1.unwrap().total_cmp(&sorted[b].1.unwrap())) else {
-        fail!("no point of the sweep captured");
-    };
-    let (offset, value) = (sorted[best].0, sorted[best].1.expect("a captured point"));
-    let later_missed = best > 0 && sorted[best - 1].1.is_none();
-    let still_falling = sorted.get(best + 1).is_none_or(|&(_, earlier)| earlier.is_none_or(|v| v - value > SWEEP_STEP / 10.0));
-    if later_missed && still_falling {
-        fail!(
-            "the least D to Q of {:.1} ps at offset {:.1} ps lies next to offset {:.1} ps, where the cell did not capture",
-            value * 1e12,
-            offset * 1e12,
-            sorted[best - 1].0 * 1e12
-        );
-    }
-    Ok((value, offset))
-}
-
 /// The sweep's least `D` to `Q` on each edge against the search's, within `SWEEP_TOLERANCE` each and matched closer than swapped.
 pub fn sweep_check(corner: &Corner, swept: (f64, f64), searched: (f64, f64)) -> Check {
     let (matched, swapped) = pair_fit(swept, searched);
@@ -910,7 +888,7 @@ fn run_task(setup: &Setup, task: &Task) -> Result<Outcome> {
                 points.push((offset, pair.at));
                 offset -= 2.0 * SWEEP_STEP;
             }
-            let sweep = least_of_sweep(&points).map_err(named)?;
+            let sweep = search::least_of(&points, Plan::standard().flat).map_err(named)?;
             println!("compare: {place}: least D to Q {:.1} ps at offset {:.1} ps over {} points", sweep.0 * 1e12, sweep.1 * 1e12, points.len());
             Ok(Outcome::Sweep(sweep))
         }

@@ -177,13 +177,12 @@ pub fn least_d_to_q(plan: &Plan, mut simulate: impl FnMut(f64) -> Result<Pair>) 
     })?;
     let ps = |t: f64| format!("{:.1} ps", t * 1e12);
     let latest = points.iter().map(|&(offset, _)| offset).fold(f64::INFINITY, f64::min);
-    let best = points.iter().filter_map(|&(offset, value)| value.map(|v| (v, offset))).min_by(|a, b| a.0.total_cmp(&b.0));
 
     let (bracket, runs) = match narrowed {
         Narrowed::Bracket { low, high, runs } => ((low, high), runs),
         Narrowed::Open { low, high, low_holds, .. } => {
             let reach = format!("{} to {}", ps(low), ps(high));
-            if best.is_none() {
+            if points.iter().all(|(_, value)| value.is_none()) {
                 fail!("never brackets, the cell never flips at offsets from {reach}");
             }
             if !low_holds {
@@ -192,19 +191,28 @@ pub fn least_d_to_q(plan: &Plan, mut simulate: impl FnMut(f64) -> Result<Pair>) 
             fail!("never brackets, D to Q still falls at the highest offset of {reach}");
         }
     };
-    let Some((d_to_q, offset)) = best else {
-        fail!("the cell flipped nowhere inside the bracket");
-    };
     if after_opening <= 0.0 {
         fail!("no run had D arrive after the window opened at the latch, the latest D came {} before it", ps(-after_opening));
     }
+    let (d_to_q, offset) = least_of(&points, plan.flat)?;
+    Ok(Found { d_to_q, offset, latest, after_opening, bracket, runs })
+}
+
+/// The least D to Q over simulated points, each an offset with its D to Q or `None` where the cell did not capture, and
+/// its offset. It fails where no point captured, and where the least lies next to an offset without a capture while D to Q
+/// still falls toward it by more than `flat`, because then the failed capture sets the least and not the cell.
+pub fn least_of(points: &[(f64, Option<f64>)], flat: f64) -> Result<(f64, f64)> {
+    let ps = |t: f64| format!("{:.1} ps", t * 1e12);
+    let Some((d_to_q, offset)) = points.iter().filter_map(|&(offset, value)| value.map(|v| (v, offset))).min_by(|a, b| a.0.total_cmp(&b.0)) else {
+        fail!("the cell captured at no simulated offset");
+    };
 
     // the neighbours of the least, on the later and the earlier side of D
     let later = points.iter().filter(|&&(o, _)| o < offset).max_by(|a, b| a.0.total_cmp(&b.0));
     let earlier = points.iter().filter(|&&(o, _)| o > offset).min_by(|a, b| a.0.total_cmp(&b.0));
     if let Some(&(missed, None)) = later {
         let falling = match earlier {
-            Some(&(_, Some(value))) => value - d_to_q > plan.flat,
+            Some(&(_, Some(value))) => value - d_to_q > flat,
             _ => true,
         };
         if falling {
@@ -216,7 +224,7 @@ pub fn least_d_to_q(plan: &Plan, mut simulate: impl FnMut(f64) -> Result<Pair>) 
             );
         }
     }
-    Ok(Found { d_to_q, offset, latest, after_opening, bracket, runs })
+    Ok((d_to_q, offset))
 }
 
 #[derive(Debug, Clone, PartialEq)]

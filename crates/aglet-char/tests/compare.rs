@@ -1,11 +1,11 @@
 //! Comparison bench tests
 
 use aglet_char::bench::{self, Cell, Drive};
-use aglet_char::compare::{civil_date, judge, latch_energy_checks, least_of_sweep, lef_size, listed_misses, pair_agrees, pair_fit, sweep_check, within, Check};
+use aglet_char::compare::{civil_date, judge, latch_energy_checks, lef_size, listed_misses, pair_agrees, pair_fit, sweep_check, within, Check};
 use aglet_char::hand;
 use aglet_char::liberty;
 use aglet_char::netlist::{read_subckt, Subckt};
-use aglet_char::search::{hold, late, least_d_to_q, Bracket, Pair, Plan};
+use aglet_char::search::{hold, late, least_d_to_q, least_of, Bracket, Pair, Plan};
 use aglet_char::spice::{check_finished, parse_values, read_corners, Analysis, Corner, Deck, Models};
 use std::path::{Path, PathBuf};
 
@@ -317,22 +317,22 @@ fn sweep_least_in_either_order() {
     let mut reversed = points;
     reversed.reverse();
     for list in [&points[..], &reversed[..]] {
-        let (least, offset) = least_of_sweep(list).unwrap();
+        let (least, offset) = least_of(list, Plan::standard().flat).unwrap();
         assert_eq!((least, offset), (290.0 * PS, -10.0 * PS));
     }
-    assert!(least_of_sweep(&[(0.0, None), (10.0 * PS, None)]).unwrap_err().0.contains("no point"));
-    assert!(least_of_sweep(&[]).is_err());
+    assert!(least_of(&[(0.0, None), (10.0 * PS, None)], 1.0 * PS).unwrap_err().0.contains("no simulated offset"));
+    assert!(least_of(&[], 1.0 * PS).is_err());
 }
 
 #[test]
 fn sweep_least_beside_a_failed_capture() {
     // D to Q that rises by 1 ps or less one step earlier is flat, and just over that still falls toward the miss
     let sweep = |rise: f64| [(-20.0 * PS, None), (-10.0 * PS, Some(290.0 * PS)), (0.0, Some((290.0 + rise) * PS))];
-    assert!(least_of_sweep(&sweep(1.0)).is_ok());
-    let error = least_of_sweep(&sweep(1.01)).unwrap_err();
+    assert!(least_of(&sweep(1.0), 1.0 * PS).is_ok());
+    let error = least_of(&sweep(1.01), 1.0 * PS).unwrap_err();
     println!("sweep: {error}");
     assert!(error.0.contains("next to offset -20.0 ps"), "{error}");
-    assert!(least_of_sweep(&[(-20.0 * PS, None), (-10.0 * PS, Some(290.0 * PS))]).is_err());
+    assert!(least_of(&[(-20.0 * PS, None), (-10.0 * PS, Some(290.0 * PS))], 1.0 * PS).is_err());
 }
 
 #[test]
