@@ -442,6 +442,8 @@ pub fn run(options: &Options) -> Result<()> {
     });
     checks.push(pin_check("column_energy_clk", &column_cell, "CLK", &held, vdd, &mut pins)?);
     checks.extend(latch_energy_checks(&latch_cell, &figures[&(0, latch_index)].energy, vdd)?);
+    let last = format!("Q{}", column.bits - 1);
+    checks.extend(data_energy_checks("column_latch_energy", &column_cell, &last, column.bits, &figures[&(0, column_index)].energy, vdd)?);
     for reference in &references {
         let Some(delay) = liberty_delays.get(&reference.corner) else {
             fail!("the Liberty point at {} was not measured", setup.corners[reference.corner].name);
@@ -612,8 +614,29 @@ fn pin_check(key: &str, cell: &Subckt, pin: &str, energy: &Energy, vdd: f64, pin
 /// The latch's energy from `VDD` at each data activity, less its 0% figure, against the activity times half of V^2 times the
 /// capacitance of its data nets and its load. The 0% figure is leakage and comes at every activity, so it is taken off.
 pub fn latch_energy_checks(cell: &Subckt, energy: &BTreeMap<&str, Energy>, vdd: f64) -> Result<Vec<Check>> {
-    let by_hand = hand::data_energy(cell, "D", "Q", "VDD", "VSS", bench::LOAD, vdd)?;
-    let nets: Vec<String> = by_hand.nets.iter().map(|n| format!("`{}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect();
+    data_energy_checks("latch_energy", cell, "Q", 1, energy, vdd)
+}
+
+/// The same for a column's bit, whose figures are per bit: every bit shifts the same data, so the data nets of all the bits,
+/// traced from `D` through each bit to `output`, with the load on each of the `bits` outputs, are shared out by bit. A
+/// column's 0% figure is its generator's share, which comes at every activity too.
+pub fn data_energy_checks(prefix: &str, cell: &Subckt, output: &str, bits: usize, energy: &BTreeMap<&str, Energy>, vdd: f64) -> Result<Vec<Check>> {
+    if bits == 0 {
+        fail!("{}: a cell of no bits", cell.name);
+    }
+    let share = 1.0 / bits as f64;
+    let by_hand = hand::data_energy(cell, "D", output, "VDD", "VSS", bench::LOAD * bits as f64, vdd)?;
+    let nets = if by_hand.nets.len() <= 6 {
+        by_hand.nets.iter().map(|n| format!("`{}` {:.2} fF", n.net, n.capacitance() * 1e15)).collect::<Vec<_>>().join(", ")
+    } else {
+        let total: f64 = by_hand.nets.iter().map(ClockNet::capacitance).sum();
+        format!("{} nets from `D` to `{output}` with {:.2} fF in all", by_hand.nets.len(), total * 1e15)
+    };
+    let (whose, load) = if bits == 1 {
+        (format!("`{}`", cell.name), format!("the {:.0} fF load on `Q`", bench::LOAD * 1e15))
+    } else {
+        (format!("`{}` bit 0, one {bits}th of the column's", cell.name), format!("the {:.0} fF load on each of its {bits} outputs", bench::LOAD * 1e15))
+    };
     let Some(held) = energy.get("0") else {
         fail!("{}: no simulated energy at 0% activity", cell.name);
     };
@@ -629,14 +652,11 @@ pub fn latch_energy_checks(cell: &Subckt, energy: &BTreeMap<&str, Energy>, vdd: 
             fail!("{}: no simulated energy at {key}% activity", cell.name);
         };
         let simulated = switched.supply - held.supply;
-        let reference = by_hand.at(bench::activity(pattern)?);
+        let reference = by_hand.at(bench::activity(pattern)?) * share;
         checks.push(Check {
-            key: format!("latch_energy_{key}"),
+            key: format!("{prefix}_{key}"),
             what: format!(
-                "`{}` energy from `VDD` at {key}% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets ({}) and the {:.0} fF load on `Q`",
-                cell.name,
-                nets.join(", "),
-                by_hand.load * 1e15
+                "{whose} energy from `VDD` at {key}% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets ({nets}) and {load}"
             ),
             measured: format!("{} ({} less {})", fine(simulated), fine(switched.supply), fine(held.supply)),
             reference: fine(reference),
@@ -1345,6 +1365,7 @@ impl Report<'_> {
             self.column_hand.nets.iter().map(ClockNet::capacitance).sum::<f64>() * 1e15
         ));
         lines.push(String::new());
+        let column_bits = self.cells.iter().find(|c| c.name == COLUMN_CELL).map_or(0, |c| c.bits);
         lines.push(format!(
             "The energy of `{LATCH_CELL}` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. \
              Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. \
@@ -1353,7 +1374,10 @@ impl Report<'_> {
              Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, \
              so the hand figure is the activity times half of V^2 times their capacitance. \
              It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. \
-             Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure."
+             Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure. \
+             The column bit's own energy is checked the same way, from the nets that follow `D` through all {} bits of `{COLUMN_CELL}` and the load on each output, divided by {}, against its rows less its 0% row, the generator's share.",
+            column_bits,
+            column_bits
         ));
         lines.push(String::new());
         lines.push(format!(

@@ -1,7 +1,9 @@
 //! Comparison bench tests
 
 use aglet_char::bench::{self, Cell, Drive};
-use aglet_char::compare::{civil_date, judge, latch_energy_checks, lef_size, listed_misses, pair_agrees, pair_fit, sweep_check, within, Check};
+use aglet_char::compare::{
+    civil_date, data_energy_checks, judge, latch_energy_checks, lef_size, listed_misses, pair_agrees, pair_fit, sweep_check, within, Check,
+};
 use aglet_char::hand;
 use aglet_char::liberty;
 use aglet_char::netlist::{read_subckt, Subckt};
@@ -1132,4 +1134,28 @@ fn ports_on_a_continuation_line_are_read() {
     let cell = Cell::new("continued_cell", &case("continued_header.spice")).unwrap();
     assert_eq!(cell.ports, names(&["D", "CLK", "Q", "VDD", "VSS"]));
     assert!(Cell::new("absent_cell", &case("continued_header.spice")).is_err());
+}
+
+#[test]
+fn column_data_energy_is_shared_out_by_bit() {
+    let cell = aglet_char::netlist::read_flat(&[case("data_latch.spice"), case("data_chain.spice")], "data_chain").unwrap();
+    let nets = hand::data_nets(&cell, "D", "VDD", "VSS").unwrap();
+    println!("chain: data nets {nets:?}");
+    assert_eq!(nets.len(), 8);
+    assert!(nets.contains("Q0") && nets.contains("Q1") && !nets.contains("D"));
+
+    // both bits' data nets and both loads, shared out over the two bits
+    let total: f64 = nets.iter().map(|net| hand::net_capacitance(&cell, net).unwrap().capacitance()).sum::<f64>() + 2.0 * bench::LOAD;
+    let per_bit = 0.5 * 1.44 * total / 2.0;
+    let checks = data_energy_checks("column_latch_energy", &cell, "Q1", 2, &energies(0.0, [0.25 * per_bit, 0.5 * per_bit, per_bit]), 1.2).unwrap();
+    assert_eq!(checks.iter().map(|c| c.key.as_str()).collect::<Vec<_>>(), ["column_latch_energy_25", "column_latch_energy_50", "column_latch_energy_100"]);
+    assert!(checks.iter().all(|c| c.agrees), "{checks:?}");
+
+    // the whole chain's energy read as one bit's is twice too much
+    let checks = data_energy_checks("column_latch_energy", &cell, "Q1", 2, &energies(0.0, [0.5 * per_bit, per_bit, 2.0 * per_bit]), 1.2).unwrap();
+    assert!(checks.iter().all(|c| !c.agrees));
+
+    // no bits, and an output that does not follow D, fail
+    assert!(data_energy_checks("column_latch_energy", &cell, "Q1", 0, &energies(0.0, [1e-15; 3]), 1.2).is_err());
+    assert!(data_energy_checks("column_latch_energy", &cell, "P", 2, &energies(0.0, [1e-15; 3]), 1.2).is_err());
 }
