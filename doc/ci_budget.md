@@ -24,4 +24,4 @@ The install and Rust build times are those of the clean clone of commit 06408cf 
 - `make window-current` took 47.2 s in the working tree that became commit 19d97df, with 152 search runs and 26 sweep decks, at most two at once.
 - `signoff run signoff/aglet.toml` took 88.3 s. It covers only `signoff/aglet.toml` so far, with one planted fault (`rule_lowered`), and its benches `pulse_gen` and `pulse` run at three corners each.
 
-The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, and 219 s at commit 8d0f1f1, before the pulse generator and the column.
+The whole of `.ci/run` on a clean clone under `taskset -c 0,1` took 86 s at commit b5f3333, before the rule test joined `make test`, 153 s at commit 9d13da8, with the rule test and the comparison, 219 s at commit 8d0f1f1, before the pulse generator and the column, and 1300 s at commit 82d48cb, with the fixed capture edge and the lead sweep, while a `make compare` ran on two other cores.

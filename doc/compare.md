@@ -105,7 +105,7 @@ The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives onc
 
 The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `p` 33.51 fF, `pb` 36.82 fF and 7 nets inside the pulse generator with 68.62 fF in all, 138.95 fF altogether.
 
-The energy of `aglet_pulse_latch_1` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. The clock pins and the keeper's inner nodes, which one clocked device each joins to the storage node, are left out, and so is `D`, which its source charges. A capacitance between two such nets counts on both. Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, so the hand figure is the activity times half of V^2 times their capacitance. It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure.
+The energy of `aglet_pulse_latch_1` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. The clock pins and the keeper's inner nodes, which one clocked device each joins to the storage node, are left out, and so is `D`, which its source charges. A capacitance between two such nets counts on both. Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, so the hand figure is the activity times half of V^2 times their capacitance. It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure. The column bit's own energy is checked the same way, from the nets that follow `D` through all 8 bits of `aglet_sipo_pulsed` and the load on each output, divided by 8, against its rows less its 0% row, the generator's share.
 
 The column bit's clock to `Q` is checked by a second simulation in two parts at the typical corner. `aglet_pulse_gen` is simulated alone, from the same kind of netlist as the column, with `P` and `PB` loaded by eight copies of `aglet_pulse_latch_1` holding their `D` low, and its `P` and `PB` are recorded. `aglet_pulse_latch_1`, from the same kind of netlist as the column, is then driven by that record replayed at each capture, with the record's time origin on the capture, so its delays run from the generator's `CLK` edge as the column's do. `CLK` stays high for the same half period as in the column's delay bench. The pair is judged as the kit cell's delay pairs are, so a swap of the two edges fails, but two edges that lie within 1 ps of each other can't tell a swap and do not agree. Note that the generator alone has none of the column's spine wiring, so its pulse reaches the latch earlier and higher than `P` at the gates of bit 0 does.
 
@@ -124,6 +124,9 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `latch_energy_25` | `aglet_pulse_latch_1` energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 5.557 fJ (5.564 fJ less 0.006 fJ) | 5.544 fJ | 30% | agrees |
 | `latch_energy_50` | `aglet_pulse_latch_1` energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 11.296 fJ (11.303 fJ less 0.006 fJ) | 11.087 fJ | 30% | agrees |
 | `latch_energy_100` | `aglet_pulse_latch_1` energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 22.762 fJ (22.768 fJ less 0.006 fJ) | 22.174 fJ | 30% | agrees |
+| `column_latch_energy_25` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 4.861 fJ (26.778 fJ less 21.918 fJ) | 6.260 fJ | 30% | agrees |
+| `column_latch_energy_50` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 9.686 fJ (31.603 fJ less 21.918 fJ) | 12.519 fJ | 30% | agrees |
+| `column_latch_energy_100` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 19.450 fJ (41.367 fJ less 21.918 fJ) | 25.038 fJ | 30% | agrees |
 | `kit_delay_pair` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 198.9 ps and 199.8 ps | 221.6 ps and 208.9 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0124, swapped 0.0120) |
 | `kit_transition_pair` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 103.4 ps and 78.6 ps | 103.1 ps and 78.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.1544) |
 | `kit_delay_pair_slow` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 314.3 ps and 322.2 ps | 344.0 ps and 330.8 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0081, swapped 0.0065) |
@@ -140,4 +143,4 @@ The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at
 
 The miss `compare:column_delay_pair` is listed in `signoff/pending` because bit 0 of the extracted aglet_sipo_pulsed gives CLK to Q of 386.2 ps with Q rising and 386.3 ps with Q falling at typ_1p20V_25C (make compare-check), 0.1 ps apart, so the pair can't tell a swap of its edges. aglet_pulse_latch_1 alone, driven by the P and PB that the extracted aglet_pulse_gen alone makes into eight latches, gives 326.9 ps and 364.3 ps. That pulse rises 140.5 ps after CLK and peaks at 1.23 V, while P at the gates of bit 0, behind the column's spine wiring, rises 154.5 ps after CLK and peaks at 1.11 V. ngspice runs of the two delay decks with P, PB, the storage node and Q written out show the storage node of bit 0 falling only to 0.33 V before the window closes, where the latch alone reaches 0.25 V, so its loop settles Q rising about 60 ps later and Q falling about 22 ps later.
 
-Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 4806054 with uncommitted changes.
+Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 34d18a0.
