@@ -22,8 +22,8 @@ pub fn room(width_ps: f64, window: Window) -> Room {
     Room { capture_ps: width_ps - window.capture_ps, race_ps: window.race_ps - width_ps }
 }
 
-/// The latch that the pulse_gen bench drives, whose window the table must hold.
-pub const LATCH: &str = "aglet_pulse_latch_1";
+/// The latch that the pulse_gen bench drives, whose window the table must hold: the cell that `aglet window` measures.
+pub const LATCH: &str = crate::window::CELL;
 
 /// The window of one corner from the table that `aglet window` writes, which must be of `latch`.
 /// Each limit must follow from the corner's rows as the writer derives it, to the printed 0.1 ps.
