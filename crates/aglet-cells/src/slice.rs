@@ -47,11 +47,31 @@ pub fn metal2_edge_gap(t: &Template, r: &Rules) -> Nm {
 
 /// A spine segment of the named track, stopping at the Metal2 keep-out of both edges, as a pin.
 pub fn spine(cell: &mut Cell, t: &Template, r: &Rules, name: &str, direction: Direction, use_: PinUse) {
-    let x = t.spine(name);
+    spine_pin(cell, t, r, name, name, direction, use_, Reach::Full);
+}
+
+/// The part of a spine track that a pin covers.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Reach {
+    /// Both edges' keep-outs, as a feed-through.
+    Full,
+    /// The bottom edge's keep-out up to the given y.
+    FromBottom(Nm),
+    /// The given y up to the top edge's keep-out.
+    FromTop(Nm),
+}
+
+/// A pin named `pin` on the spine track `track`, over the part of the track that `reach` gives.
+pub fn spine_pin(cell: &mut Cell, t: &Template, r: &Rules, track: &str, pin: &str, direction: Direction, use_: PinUse, reach: Reach) {
+    let x = t.spine(track);
     let half = t.spine_width / 2;
     let gap = metal2_edge_gap(t, r);
-    let rect = Rect::new(x - half, gap, x + half, t.height - gap);
-    cell.pin(name, direction, use_, &t.spine_layer, rect);
+    let (y0, y1) = match reach {
+        Reach::Full => (gap, t.height - gap),
+        Reach::FromBottom(y) => (gap, y),
+        Reach::FromTop(y) => (y, t.height - gap),
+    };
+    cell.pin(pin, direction, use_, &t.spine_layer, Rect::new(x - half, y0, x + half, y1));
 }
 
 /// Metal2 shapes that come nearer than `gap` to the top or bottom edge.
@@ -178,5 +198,25 @@ mod tests {
             let names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
             assert_eq!(&names[names.len() - 2..], ["VDD", "VSS"], "{name}");
         }
+    }
+
+    #[test]
+    fn spine_pins_reach_from_their_edges() {
+        let (t, r) = committed_inputs();
+        let gap = metal2_edge_gap(&t, &r);
+        let mut cell = frame("aglet_probe", 9, &t, &r);
+        spine_pin(&mut cell, &t, &r, "P", "A", Direction::Input, PinUse::Signal, Reach::FromTop(2000));
+        spine_pin(&mut cell, &t, &r, "P", "X", Direction::Output, PinUse::Signal, Reach::FromBottom(1500));
+        spine_pin(&mut cell, &t, &r, "D", "CLKB", Direction::Input, PinUse::Signal, Reach::Full);
+        let span = |name: &str| {
+            let rect = cell.pins.iter().find(|p| p.name == name).unwrap().shapes[0].1;
+            println!("{name}: x {} to {}, y {} to {}", rect.x0, rect.x1, rect.y0, rect.y1);
+            assert_eq!(rect.width(), t.spine_width, "{name}");
+            (rect.cx(), rect.y0, rect.y1)
+        };
+        assert_eq!(span("A"), (t.spine("P"), 2000, t.height - gap));
+        assert_eq!(span("X"), (t.spine("P"), gap, 1500));
+        assert_eq!(span("CLKB"), (t.spine("D"), gap, t.height - gap));
+        check_edge_gap(&cell, &t, &r).unwrap();
     }
 }
