@@ -35,6 +35,7 @@ struct ColumnToml {
     #[serde(default)]
     drives: BTreeMap<Spanned<String>, Vec<Spanned<String>>>,
     shift: Option<Spanned<String>>,
+    sites: Option<Spanned<i64>>,
 }
 
 /// One entry of `slices`, which stands for `count` rows of one slice.
@@ -63,6 +64,8 @@ pub struct ColumnFile {
     pub drives: Vec<Drive>,
     /// Line of `shift`, where the column is a shift register.
     pub shift: Option<usize>,
+    /// Width in sites and its line, where the file sets one wider than its widest slice.
+    pub sites: Option<(Nm, usize)>,
 }
 
 fn line_of(text: &str, offset: usize) -> usize {
@@ -161,7 +164,14 @@ impl ColumnFile {
             Some(shift) => fail!("{}: shift = '{}' is not a known shift path; the only one is '{SHIFT_Q_TO_D}'", at(shift.span()), shift.get_ref()),
         };
 
-        Ok(ColumnFile { path: path.to_path_buf(), name: name.clone(), entries, drives, shift })
+        // width
+        let sites = match &raw.sites {
+            None => None,
+            Some(sites) if *sites.get_ref() > 0 => Some((*sites.get_ref() as Nm, line_of(text, sites.span().start))),
+            Some(sites) => fail!("{}: sites = {} is not a width of 1 site or more", at(sites.span()), sites.get_ref()),
+        };
+
+        Ok(ColumnFile { path: path.to_path_buf(), name: name.clone(), entries, drives, shift, sites })
     }
 
     fn at(&self, line: usize) -> String {
@@ -222,12 +232,22 @@ pub fn segments(cell: &Cell, t: &Template) -> Result<Vec<Segment>> {
 /// A net of the column on one spine track, made of the segments of consecutive rows.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct SpineNet {
-    /// The track's name, which names its one net too.
+    /// The track's name where a listed driver drives the net, else the name of the pins that it joins.
     pub name: String,
+    pub track: String,
     /// Row and segment in column coordinates.
     pub segments: Vec<(usize, Rect)>,
-    /// Row of the driver, where one drives the net.
+    /// Row of the driver listed under `[drives]`, where one drives the net.
     pub driver: Option<usize>,
+    /// Row of the slice whose output drives the net, listed driver or not.
+    pub source: Option<usize>,
+    /// Where the net's label goes: its first bridge, or its first segment.
+    pub label: Rect,
+}
+
+/// A bit's own data pin, `D` on the D track or `Q` on the Q track, which only the shift path joins.
+fn is_data(segment: &Segment) -> bool {
+    DATA_TRACKS.contains(&segment.track.as_str()) && segment.pin == segment.track
 }
 
 /// An assembled column: its top cell, the slices that it places and what was drawn between them.
@@ -245,8 +265,8 @@ pub struct Column {
     /// Shift path shapes, each with the rows of its Q and D.
     pub shift: Vec<(usize, usize, Vec<(String, Rect)>)>,
     pub nets: Vec<SpineNet>,
-    /// Every slice's spine pins as row, track and rectangle in the column.
-    pub spines: Vec<(usize, String, Rect)>,
+    /// Every slice's spine pins as row, track, pin and rectangle in the column.
+    pub spines: Vec<(usize, String, String, Rect)>,
     /// Ports in order.
     pub ports: Vec<String>,
 }
@@ -266,6 +286,16 @@ impl Column {
             flat.draw("Metal3", *rect);
         }
         Ok(flat)
+    }
+
+    /// Mirrors that keep every signal pin on a Metal3 track: about y always, about x only when the height is a
+    /// whole number of tracks.
+    pub fn symmetry(&self) -> Vec<lef::Symmetry> {
+        if self.top.height % METAL3_TRACK_PITCH == 0 {
+            lef::BOTH_MIRRORS.to_vec()
+        } else {
+            vec![lef::Symmetry::Y]
+        }
     }
 
     pub fn area(&self) -> f64 {
@@ -334,6 +364,32 @@ pub fn padding_count(row_width: Nm, column_width: Nm, padding_width: Nm) -> Resu
     Ok((room / padding_width) as usize)
 }
 
+/// Layers of a column's abstract: every metal and cut that its LEF describes or that a neighbour could meet.
+pub const ABSTRACT_LAYERS: [&str; 7] = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"];
+
+/// The least distance from the outer rails to the column's top and bottom edges that keeps every metal and cut
+/// shape of the slices, and the column's own pads and straps, inside the outline.
+fn edge_margin(slices: &[&Cell], sizes: &Sizes) -> Nm {
+    let mut reach = sizes.pad_half.max(sizes.strap_end);
+    for cell in slices {
+        for shape in cell.shapes.iter().filter(|s| ABSTRACT_LAYERS.contains(&s.layer.as_str())) {
+            reach = reach.max(-shape.rect.y0).max(shape.rect.y1 - cell.height);
+        }
+    }
+    snap_up(reach)
+}
+
+/// Refuse a column with a metal or cut shape outside its outline, which a cell placed against it would meet.
+pub fn check_outline(column: &Column) -> Result<()> {
+    let flat = column.flat()?;
+    let outline = flat.outline();
+    let mut shapes = flat.shapes.iter().filter(|s| ABSTRACT_LAYERS.contains(&s.layer.as_str())).map(|s| (&s.layer, &s.rect));
+    if let Some((layer, rect)) = shapes.find(|(_, rect)| !outline.contains(rect)) {
+        fail!("{}: {layer} at {rect:?} reaches outside the column's outline {outline:?}", column.name);
+    }
+    Ok(())
+}
+
 /// Slice coordinates to column coordinates for a row.
 fn place(rect: &Rect, row: &Row, height: Nm) -> Rect {
     if row.mirror {
@@ -375,8 +431,19 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
     }
     let padding = library.get(PADDING).ok_or_else(|| Error(format!("{}: the padding slice {PADDING} is not drawn", file.path.display())))?;
 
+    // Start the rows a margin above the column's edge, so that no rail, pad or strap reaches past its outline.
+    let placed: Vec<&Cell> = slices.values().map(|(c, _)| c).chain(std::iter::once(padding)).collect();
+    let margin = edge_margin(&placed, &sizes);
+
     // rows, alternate ones flipped, narrow ones padded with taps
-    let width = file.entries.iter().map(|e| slices[&e.slice].0.width).max().unwrap_or(0);
+    let widest = file.entries.iter().max_by_key(|e| slices[&e.slice].0.width).map(|e| &slices[&e.slice].0);
+    let mut width = widest.map(|c| c.width).unwrap_or(0);
+    if let (Some((sites, line)), Some(widest)) = (file.sites, widest) {
+        if sites * t.site_width < width {
+            fail!("{}: sites = {sites} is narrower than {}, which is {} sites wide", file.at(line), widest.name, width / t.site_width);
+        }
+        width = sites * t.site_width;
+    }
     let mut rows = Vec::new();
     for entry in &file.entries {
         let cell = &slices[&entry.slice].0;
@@ -388,7 +455,7 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
                 slice: entry.slice.clone(),
                 cell: cell.name.clone(),
                 line: entry.line,
-                y: index * height,
+                y: margin + index * height,
                 mirror: index % 2 == 1,
                 width: cell.width,
                 padding: count,
@@ -396,7 +463,7 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
         }
     }
     let total = rows.len() as Nm * height;
-    let mut top = Cell::new(file.name.clone(), width, total);
+    let mut top = Cell::new(file.name.clone(), width, total + 2 * margin);
     top.shapes.push(Shape { layer: "prBoundary".into(), purpose: "boundary".into(), rect: top.outline() });
     for row in &rows {
         let y = if row.mirror { row.y + height } else { row.y };
@@ -418,14 +485,6 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
             }
         }
     }
-    for entry in &file.entries {
-        for segment in &slices[&entry.slice].1 {
-            let listed = file.driver(&entry.slice).is_some_and(|d| d.spines.contains(&segment.track));
-            if segment.direction == Direction::Output && !DATA_TRACKS.contains(&segment.track.as_str()) && !listed {
-                fail!("{}: {} drives its {} spine, which [drives] does not list", file.at(entry.line), entry.slice, segment.track);
-            }
-        }
-    }
     for track in SPINE_NAMES {
         let driving: Vec<usize> = (0..rows.len()).filter(|&i| file.driver(&rows[i].slice).is_some_and(|d| d.spines.iter().any(|s| s == track))).collect();
         if let [first, second, ..] = driving[..] {
@@ -442,15 +501,39 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
     }
     for (index, row) in rows.iter().enumerate() {
         for track in DATA_TRACKS {
-            if nodes.iter().filter(|(i, s, _)| *i == index && s.track == track).count() > 1 {
+            if nodes.iter().filter(|(i, s, _)| *i == index && is_data(s) && s.track == track).count() > 1 {
                 fail!("{}: aglet_{} has more than one {track} spine pin", file.at(row.line), row.slice);
+            }
+        }
+    }
+    let drives = |row: usize, track: &str| file.driver(&rows[row].slice).is_some_and(|d| d.spines.iter().any(|s| s == track));
+    let driven = |i: usize, nodes: &[(usize, Segment, Rect)]| nodes[i].1.direction == Direction::Output && drives(nodes[i].0, &nodes[i].1.track);
+
+    // A driver takes its inputs from the row below, so a flip that turns its outputs down is refused.
+    for (index, row) in rows.iter().enumerate() {
+        let (low, high) = (row.y + sizes.gap, row.y + height - sizes.gap);
+        let mut own: Vec<&(usize, Segment, Rect)> = nodes.iter().filter(|(i, s, _)| *i == index && drives(*i, &s.track)).collect();
+        own.sort_by_key(|(_, s, _)| s.direction != Direction::Output);
+        for (_, segment, rect) in own {
+            let wrong = if segment.direction == Direction::Output { rect.y0 == low } else { rect.y1 == high };
+            if wrong {
+                let flip = if row.mirror { "flipped" } else { "not flipped" };
+                fail!(
+                    "{}: {} lands in row {index}, which is {flip}, so its {} {} on the {} track faces {}; a driver takes its inputs from the row below, so move it to a row of the other parity or draw its other form",
+                    file.at(row.line),
+                    row.slice,
+                    if segment.direction == Direction::Output { "output" } else { "input" },
+                    segment.pin,
+                    segment.track,
+                    if segment.direction == Direction::Output { "down" } else { "up" }
+                );
             }
         }
     }
 
     // bits, which a shift path joins only between neighbouring rows
-    let bits: Vec<usize> = (0..rows.len()).filter(|&i| nodes.iter().any(|(row, s, _)| *row == i && DATA_TRACKS.contains(&s.track.as_str()))).collect();
-    let data = |row: usize, track: &str| nodes.iter().find(|(i, s, _)| *i == row && s.track == track).map(|(_, _, rect)| *rect);
+    let bits: Vec<usize> = (0..rows.len()).filter(|&i| nodes.iter().any(|(row, s, _)| *row == i && is_data(s))).collect();
+    let data = |row: usize, track: &str| nodes.iter().find(|(i, s, _)| *i == row && is_data(s) && s.track == track).map(|(_, _, rect)| *rect);
     if let Some(line) = file.shift {
         for &row in &bits {
             if data(row, "D").is_none() || data(row, "Q").is_none() {
@@ -464,13 +547,13 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
         }
     }
 
-    // bridges where both sides carry the same net: clock tracks, not into a driver from below
+    // Bridge a track across a rail wherever both rows carry it to the shared edge, but never a bit's D or Q.
     let mut parent: Vec<usize> = (0..nodes.len()).collect();
     for i in 0..nodes.len() {
         for j in 0..nodes.len() {
             let (ri, si, _) = &nodes[i];
             let (rj, sj, _) = &nodes[j];
-            if ri == rj && si.track == sj.track && si.pin == sj.pin {
+            if ri == rj && si.pin == sj.pin {
                 let (a, b) = (find(&mut parent, i), find(&mut parent, j));
                 parent[a] = b;
             }
@@ -478,54 +561,114 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
     }
     let mut bridges = Vec::new();
     for lower in 0..rows.len().saturating_sub(1) {
-        let boundary = (lower as Nm + 1) * height;
+        let boundary = rows[lower].y + height;
         let upper = lower + 1;
-        for track in SPINE_NAMES.iter().filter(|t| !DATA_TRACKS.contains(t)) {
-            let below = (0..nodes.len()).find(|&i| nodes[i].0 == lower && nodes[i].1.track == *track && nodes[i].2.y1 == boundary - sizes.gap);
-            let above = (0..nodes.len()).find(|&i| nodes[i].0 == upper && nodes[i].1.track == *track && nodes[i].2.y0 == boundary + sizes.gap);
-            let breaks = file.driver(&rows[upper].slice).is_some_and(|d| d.spines.iter().any(|s| s == track));
-            if let (Some(i), Some(j), false) = (below, above, breaks) {
+        for track in SPINE_NAMES {
+            let below = (0..nodes.len()).find(|&i| nodes[i].0 == lower && nodes[i].1.track == track && nodes[i].2.y1 == boundary - sizes.gap);
+            let above = (0..nodes.len()).find(|&i| nodes[i].0 == upper && nodes[i].1.track == track && nodes[i].2.y0 == boundary + sizes.gap);
+            if let (Some(i), Some(j)) = (below, above) {
+                if is_data(&nodes[i].1) || is_data(&nodes[j].1) {
+                    continue;
+                }
                 let (a, b) = (find(&mut parent, i), find(&mut parent, j));
                 parent[a] = b;
                 let x = nodes[i].2;
-                bridges.push((track.to_string(), Rect::new(x.x0, boundary - sizes.gap, x.x1, boundary + sizes.gap)));
+                bridges.push((j, Rect::new(x.x0, boundary - sizes.gap, x.x1, boundary + sizes.gap)));
             }
         }
     }
 
-    // clock nets, one per track
-    let mut nets: Vec<SpineNet> = Vec::new();
-    for track in SPINE_NAMES.iter().filter(|t| !DATA_TRACKS.contains(t)) {
-        let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-        for i in (0..nodes.len()).filter(|&i| nodes[i].1.track == *track) {
-            groups.entry(find(&mut parent, i)).or_default().push(i);
-        }
-        let mut groups: Vec<Vec<usize>> = groups.into_values().collect();
-        groups.sort_by_key(|g| g.iter().map(|&i| nodes[i].0).min());
-        if let [first, second, ..] = &groups[..] {
-            let rows_of = |g: &Vec<usize>| {
-                let (low, high) = (g.iter().map(|&i| nodes[i].0).min().unwrap_or(0), g.iter().map(|&i| nodes[i].0).max().unwrap_or(0));
-                if low == high {
-                    format!("row {low}")
-                } else {
-                    format!("rows {low} to {high}")
-                }
-            };
-            let at = second.iter().map(|&i| nodes[i].0).min().unwrap_or(0);
-            let cause = if file.driver(&rows[at].slice).is_some_and(|d| d.spines.iter().any(|s| s == track)) {
-                format!("{} breaks the spines that it drives below itself", rows[at].slice)
-            } else {
-                format!("a row between them carries no {track} spine")
-            };
-            fail!("{}: the column holds two nets on the {track} spine ({} and {}), because {cause}", file.at(rows[at].line), rows_of(first), rows_of(second));
-        }
-        for group in groups {
-            let driver = group.iter().map(|&i| nodes[i].0).find(|&row| file.driver(&rows[row].slice).is_some_and(|d| d.spines.iter().any(|s| s == track)));
-            let mut segments: Vec<(usize, Rect)> = group.iter().map(|&i| (nodes[i].0, nodes[i].2)).collect();
-            segments.sort_by_key(|(row, rect)| (*row, rect.y0));
-            nets.push(SpineNet { name: track.to_string(), segments, driver });
-        }
+    // nets of the spine tracks, each named by its driver or by the pins that it joins
+    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for i in (0..nodes.len()).filter(|&i| !is_data(&nodes[i].1)) {
+        groups.entry(find(&mut parent, i)).or_default().push(i);
     }
+    let mut groups: Vec<Vec<usize>> = groups.into_values().collect();
+    let track_order = |g: &Vec<usize>| {
+        let track = SPINE_NAMES.iter().position(|t| *t == nodes[g[0]].1.track).unwrap_or(0);
+        (track, g.iter().map(|&i| (nodes[i].0, nodes[i].2.y0)).min())
+    };
+    groups.sort_by_key(track_order);
+    let who = |i: usize| format!("{}'s {} in row {}", rows[nodes[i].0].slice, nodes[i].1.pin, nodes[i].0);
+    let mut nets: Vec<SpineNet> = Vec::new();
+    for group in &groups {
+        let outputs: Vec<usize> = group.iter().copied().filter(|&i| nodes[i].1.direction == Direction::Output).collect();
+        let source = outputs.first().copied();
+        if let Some(&other) = outputs.iter().find(|&&i| nodes[i].0 != nodes[outputs[0]].0 || nodes[i].1.pin != nodes[outputs[0]].1.pin) {
+            fail!("{}: {} and {} drive one net on the {} track", file.at(rows[nodes[other].0].line), who(outputs[0]), who(other), nodes[other].1.track);
+        }
+        let driver = source.filter(|&i| driven(i, &nodes));
+        let name = match (driver, source) {
+            (Some(i), _) => nodes[i].1.track.clone(),
+            (None, Some(i)) => nodes[i].1.pin.clone(),
+            (None, None) => nodes[group[0]].1.pin.clone(),
+        };
+
+        // Only a listed driver's inputs take a net of another name.
+        for &i in group {
+            let (row, segment) = (nodes[i].0, &nodes[i].1);
+            let listed_input = segment.direction == Direction::Input && file.driver(&rows[row].slice).is_some();
+            if segment.pin == name || listed_input || Some(i) == driver {
+                continue;
+            }
+            let feeder = source.unwrap_or(group[0]);
+            let unlisted_driver = |k: usize| {
+                let slice = &rows[nodes[k].0].slice;
+                file.driver(slice).is_none() && slices[slice].1.iter().any(|s| s.track == segment.track && s.direction == Direction::Output)
+            };
+            let cause = match [i, feeder].into_iter().find(|&k| unlisted_driver(k)) {
+                Some(k) => format!("; [drives] does not list {}, whose {} output would make it the driver", rows[nodes[k].0].slice, segment.track),
+                None => String::new(),
+            };
+            fail!(
+                "{}: the {} track joins {} to {}, and only a driver listed under [drives] feeds a pin of another name{cause}",
+                file.at(rows[row].line),
+                segment.track,
+                who(feeder),
+                who(i)
+            );
+        }
+
+        let mut segments: Vec<(usize, Rect)> = group.iter().map(|&i| (nodes[i].0, nodes[i].2)).collect();
+        segments.sort_by_key(|(row, rect)| (*row, rect.y0));
+        let track = nodes[group[0]].1.track.clone();
+        let label = bridges.iter().find(|(j, _)| group.contains(j)).map(|(_, rect)| *rect).unwrap_or(segments[0].1);
+        nets.push(SpineNet { name, track, segments, driver: driver.map(|i| nodes[i].0), source: source.map(|i| nodes[i].0), label });
+    }
+
+    // one net for each name
+    for (k, net) in nets.iter().enumerate() {
+        let Some(second) = nets[k + 1..].iter().find(|other| other.name == net.name) else { continue };
+        let rows_of = |n: &SpineNet| {
+            let (low, high) = (n.segments.first().map(|s| s.0).unwrap_or(0), n.segments.last().map(|s| s.0).unwrap_or(0));
+            if low == high {
+                format!("row {low}")
+            } else {
+                format!("rows {low} to {high}")
+            }
+        };
+        let (first, second) = if net.segments[0].0 <= second.segments[0].0 { (net, second) } else { (second, net) };
+        let at = second.segments[0].0;
+        let cause = match (first.segments[0].0..=at).find(|&row| file.driver(&rows[row].slice).is_some_and(|d| d.spines.contains(&first.track))) {
+            Some(row) => format!("{} breaks the spines that it drives below itself", rows[row].slice),
+            None => format!("a row between them carries no {} spine", first.track),
+        };
+        fail!(
+            "{}: the column holds two nets named {} on the {} spine ({} and {}), because {cause}",
+            file.at(rows[at].line),
+            first.name,
+            first.track,
+            rows_of(first),
+            rows_of(second)
+        );
+    }
+    let bridges: Vec<(String, Rect)> = bridges
+        .into_iter()
+        .map(|(j, rect)| {
+            let net = nets.iter().find(|n| n.segments.iter().any(|(row, r)| *row == nodes[j].0 && *r == nodes[j].2)).map(|n| n.name.clone());
+            (net.unwrap_or_default(), rect)
+        })
+        .collect();
     for (_, rect) in &bridges {
         top.draw(&t.spine_layer, *rect);
     }
@@ -558,7 +701,7 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
         fail!("{}: the column is {} um wide, too narrow for its VDD and VSS straps right of the spines", file.at(widest), to_um(width));
     }
     for k in 0..=rows.len() as Nm {
-        let y = k * height;
+        let y = margin + k * height;
         let x = if k % 2 == 0 { vss_x } else { vdd_x };
         via_stack(&mut top, &sizes, r, x, y);
     }
@@ -571,17 +714,20 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
         bare.flatten(&library)?.rects("Metal3").copied().collect()
     };
     let pins = Pins { sizes: &sizes, rules: r, reserved: &reserved, slice_metal3: &slice_metal3, width };
+    let top_row = rows.len().saturating_sub(1);
     for net in &nets {
-        // Label a driven net as an inner net, for probes; an undriven one becomes an input pin.
-        if net.driver.is_some() {
-            let at = bridges.iter().find(|(n, _)| *n == net.name).map(|(_, b)| *b).unwrap_or(net.segments[0].1);
-            top.labels.push(Label { layer: t.spine_layer.clone(), text: net.name.clone(), x: at.cx(), y: at.cy() });
+        // A driven net is an inner net, labelled for probes, unless a listed driver drives it out of the top of the
+        // stack. An undriven one becomes an input pin.
+        let output = net.driver == Some(top_row);
+        if net.source.is_some() && !output {
+            top.labels.push(Label { layer: t.spine_layer.clone(), text: net.name.clone(), x: net.label.cx(), y: net.label.cy() });
             continue;
         }
-        let use_ = nodes.iter().find(|(_, s, _)| s.track == net.name).map(|(_, s, _)| s.use_).unwrap_or(PinUse::Signal);
+        let use_ = nodes.iter().find(|(row, _, rect)| net.segments.contains(&(*row, *rect))).map(|(_, s, _)| s.use_).unwrap_or(PinUse::Signal);
+        let direction = if output { Direction::Output } else { Direction::Input };
         let mut placed = false;
         for (_, rect) in &net.segments {
-            if pins.place(&mut top, &net.name, Direction::Input, use_, rect, true)?.is_some() {
+            if pins.place(&mut top, &net.name, direction, use_, rect, !output)?.is_some() {
                 placed = true;
                 break;
             }
@@ -614,7 +760,7 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
 
     // straps last, so that VDD and VSS close the port list
     for (name, use_, x) in [("VDD", PinUse::Power, vdd_x), ("VSS", PinUse::Ground, vss_x)] {
-        let strap = Rect::new(x - sizes.strap / 2, -sizes.strap_end, x - sizes.strap / 2 + sizes.strap, total + sizes.strap_end);
+        let strap = Rect::new(x - sizes.strap / 2, margin - sizes.strap_end, x - sizes.strap / 2 + sizes.strap, margin + total + sizes.strap_end);
         top.pin(name, Direction::Inout, use_, "Metal4", strap);
         ports.push(name.to_string());
     }
@@ -623,9 +769,10 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
     if !cells.iter().any(|c| c.name == PADDING) {
         cells.push(padding.clone());
     }
-    let spines = nodes.iter().map(|(row, segment, rect)| (*row, segment.track.clone(), *rect)).collect();
+    let spines = nodes.iter().map(|(row, segment, rect)| (*row, segment.track.clone(), segment.pin.clone(), *rect)).collect();
     let column = Column { name: file.name.clone(), source: file.path.clone(), top, slices: cells, rows, reserved, bridges, shift, nets, spines, ports };
     check_spacing(&column, r)?;
+    check_outline(&column)?;
     Ok(column)
 }
 
@@ -788,7 +935,14 @@ pub fn column(files: &[PathBuf], folder: &Path, rules_path: &Path, template_path
         cells.extend(column.slices.iter());
         gds::write(&out.join("gds").join(format!("{}.gds", column.name)), &column.name, &cells, &layers)?;
         let generator = format!("aglet column from {}", column.source.display());
-        lef::write_from(&out.join("lef").join(format!("{}.lef", column.name)), &column.abstract_cell()?, MacroClass::Block, None, &generator)?;
+        lef::write_from(
+            &out.join("lef").join(format!("{}.lef", column.name)),
+            &column.abstract_cell()?,
+            MacroClass::Block,
+            None,
+            &column.symmetry(),
+            &generator,
+        )?;
         let seconds = (*elapsed + start.elapsed()).as_secs_f64();
         println!(
             "assembled {} ({} rows, {} by {} um, {:.3} um2, ports {}) in {seconds:.3} s",
@@ -807,7 +961,7 @@ pub fn column(files: &[PathBuf], folder: &Path, rules_path: &Path, template_path
 mod tests {
     use super::*;
     use crate::kit::committed_inputs;
-    use crate::slice::{frame, rails, spine};
+    use crate::slice::{frame, rails, spine_pin, Reach};
 
     fn root() -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -819,22 +973,88 @@ mod tests {
 
     /// A slice of the given width with only a frame, rails and spine pins, standing in for an undrawn cell.
     fn stand_in(name: &str, sites: Nm, t: &Template, r: &Rules, spines: &[(&str, Direction)]) -> Cell {
+        let pins: Vec<(&str, &str, Direction, Reach)> = spines.iter().map(|(track, direction)| (*track, *track, *direction, Reach::Full)).collect();
+        stand_in_pins(name, sites, t, r, &pins)
+    }
+
+    /// A stand-in whose pins are named apart from their tracks and may cover part of a track.
+    fn stand_in_pins(name: &str, sites: Nm, t: &Template, r: &Rules, pins: &[(&str, &str, Direction, Reach)]) -> Cell {
         let mut cell = frame(name, sites, t, r);
-        for (track, direction) in spines {
-            spine(&mut cell, t, r, track, *direction, PinUse::Clock);
+        for (track, pin, direction, reach) in pins {
+            spine_pin(&mut cell, t, r, track, pin, *direction, PinUse::Clock, *reach);
         }
         rails(&mut cell, t);
         cell
     }
 
-    /// Every drawn cell, and a 14-site stand-in for the pulse generator with its CLK input and P and PB outputs.
+    /// The pulse generator's rows as stand-ins, with the pins of the drawn rows on their tracks: inputs from the
+    /// cell's top in the rows that are placed flipped, from its bottom in the others.
+    fn generator_rows(t: &Template, r: &Rules) -> Vec<Cell> {
+        use Direction::{Input, Output};
+        let (low, high) = (1700, 2000);
+        vec![
+            stand_in_pins(
+                "aglet_pulse_chain",
+                9,
+                t,
+                r,
+                &[
+                    ("CLK", "CLK", Input, Reach::Full),
+                    ("D", "CLKB", Output, Reach::FromTop(high)),
+                    ("PB", "DL", Output, Reach::FromTop(high)),
+                    ("Q", "DLB", Output, Reach::FromTop(high)),
+                ],
+            ),
+            stand_in_pins(
+                "aglet_pulse_nand",
+                8,
+                t,
+                r,
+                &[
+                    ("CLK", "CLK", Input, Reach::FromTop(high)),
+                    ("Q", "DLB", Input, Reach::FromTop(high)),
+                    ("D", "CLKB", Input, Reach::Full),
+                    ("PB", "DL", Input, Reach::Full),
+                    ("P", "PN", Output, Reach::FromBottom(low)),
+                ],
+            ),
+            stand_in_pins(
+                "aglet_pulse_nor",
+                7,
+                t,
+                r,
+                &[
+                    ("D", "CLKB", Input, Reach::FromBottom(low)),
+                    ("PB", "DL", Input, Reach::FromBottom(low)),
+                    ("P", "PN", Input, Reach::Full),
+                    ("PB", "PBN", Output, Reach::FromTop(high)),
+                ],
+            ),
+            stand_in_pins(
+                "aglet_clock_driver_4",
+                9,
+                t,
+                r,
+                &[
+                    ("P", "A", Input, Reach::FromTop(high)),
+                    ("PB", "AB", Input, Reach::FromTop(high)),
+                    ("P", "X", Output, Reach::FromBottom(low)),
+                    ("PB", "XB", Output, Reach::FromBottom(low)),
+                ],
+            ),
+        ]
+    }
+
+    /// Every drawn cell, with stand-ins for the pulse generator's rows, so that these tests follow the rows' pins
+    /// and not their drawing.
     fn library(t: &Template, r: &Rules) -> BTreeMap<String, Cell> {
         let mut library = BTreeMap::new();
         for name in crate::draw::CELLS {
             library.insert(name.to_string(), crate::draw::build(name, t, r).unwrap().0);
         }
-        let generator = stand_in("aglet_pulse_gen", 14, t, r, &[("CLK", Direction::Input), ("P", Direction::Output), ("PB", Direction::Output)]);
-        library.insert(generator.name.clone(), generator);
+        for row in generator_rows(t, r) {
+            library.insert(row.name.clone(), row);
+        }
         library
     }
 
@@ -850,8 +1070,8 @@ mod tests {
         message
     }
 
-    fn spine_of(column: &Column, row: usize, track: &str) -> Rect {
-        column.spines.iter().find(|(i, t, _)| *i == row && t == track).map(|(_, _, rect)| *rect).unwrap()
+    fn spine_of(column: &Column, row: usize, pin: &str) -> Rect {
+        column.spines.iter().find(|(i, _, p, _)| *i == row && p == pin).map(|(_, _, _, rect)| *rect).unwrap()
     }
 
     /// Shapes of the column's own wiring layers joined into nets through touching metal and vias.
@@ -904,24 +1124,55 @@ mod tests {
         let file = ColumnFile::load(&root().join("columns/sipo_pulsed.toml")).unwrap();
         assert_eq!(file.name, "aglet_sipo_pulsed");
         let slices: Vec<(&str, usize)> = file.entries.iter().map(|e| (e.slice.as_str(), e.count)).collect();
-        assert_eq!(slices, [("tap_end", 1), ("pulse_gen", 1), ("pulse_latch_1", 8), ("tap_end", 1)]);
-        assert_eq!(file.drives, [Drive { slice: "pulse_gen".into(), spines: vec!["P".into(), "PB".into()], line: 9 }]);
+        assert_eq!(slices, [("pulse_chain", 1), ("pulse_nand", 1), ("pulse_nor", 1), ("clock_driver_4", 1), ("pulse_latch_1", 8)]);
+        assert_eq!(file.drives.len(), 1);
+        assert_eq!((file.drives[0].slice.as_str(), &file.drives[0].spines[..]), ("clock_driver_4", &["P".to_string(), "PB".to_string()][..]));
         assert!(file.shift.is_some());
     }
 
     #[test]
-    fn sipo_pulsed_assembles_with_a_stand_in_generator() {
+    fn sipo_pulsed_assembles_on_the_generator_rows() {
+        let (t, _) = committed_inputs();
         let column = build(&root().join("columns/sipo_pulsed.toml")).unwrap();
         let ports: Vec<String> = "CLK D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS".split(' ').map(String::from).collect();
         assert_eq!(column.ports, ports);
         assert_eq!(column.top.pins.iter().map(|p| p.name.clone()).collect::<Vec<_>>(), ports);
-        assert_eq!(column.rows.len(), 11);
-        assert_eq!(column.top.width, 14 * 480);
+        assert_eq!(column.rows.len(), 12);
+        assert_eq!(column.top.width, crate::cells::pulse_latch::SITES * t.site_width, "as wide as the latch");
+        assert!(column.rows.iter().filter(|row| row.cell == "aglet_pulse_latch_1").all(|row| row.padding == 0), "no storage row is padded");
         for net in ["P", "PB"] {
             assert!(column.top.labels.iter().any(|l| l.text == net && l.layer == "Metal2"), "{net} is labelled as an inner net");
-            assert_eq!(column.nets.iter().find(|n| n.name == net).unwrap().driver, Some(1));
+            assert_eq!(column.nets.iter().find(|n| n.name == net).unwrap().driver, Some(3));
+        }
+        for net in ["CLKB", "DLB", "DL", "PN", "PBN"] {
+            let found = column.nets.iter().find(|n| n.name == net).unwrap();
+            println!("{net}: rows {:?}, driven from row {:?}", found.segments.iter().map(|s| s.0).collect::<Vec<_>>(), found.source);
+            assert!(found.driver.is_none() && found.source.is_some(), "{net}");
+            assert!(column.top.labels.iter().any(|l| l.text == net && l.layer == "Metal2"), "{net} is labelled");
         }
         assert_eq!(column.shift.len(), 7);
+    }
+
+    #[test]
+    fn pulse_gen_stack_takes_clk_and_drives_p_and_pb_out_of_its_top() {
+        let (t, _) = committed_inputs();
+        let file = ColumnFile::load(&root().join("columns/pulse_gen.toml")).unwrap();
+        assert_eq!(file.sites.map(|(sites, _)| sites), Some(crate::cells::pulse_latch::SITES));
+        let column = build(&root().join("columns/pulse_gen.toml")).unwrap();
+        assert_eq!(column.name, "aglet_pulse_gen");
+        assert_eq!(column.ports, ["CLK", "P", "PB", "VDD", "VSS"]);
+        assert_eq!(column.top.width, crate::cells::pulse_latch::SITES * t.site_width);
+        for (name, direction, left) in [("CLK", Direction::Input, true), ("P", Direction::Output, false), ("PB", Direction::Output, false)] {
+            let pin = column.top.pins.iter().find(|p| p.name == name).unwrap();
+            let (layer, rect) = &pin.shapes[0];
+            println!("{name}: {layer} {rect:?}");
+            assert_eq!(pin.direction, direction, "{name}");
+            assert_eq!(if left { rect.x0 == 0 } else { rect.x1 == column.top.width }, true, "{name} at its edge");
+        }
+        for name in ["P", "PB"] {
+            let net = column.nets.iter().find(|n| n.name == name).unwrap();
+            assert_eq!((net.driver, net.segments.len()), (Some(3), 1), "{name} is the driver's own output");
+        }
     }
 
     #[test]
@@ -932,7 +1183,7 @@ mod tests {
         assert_eq!(first.len(), column.rows.len());
         for (index, (row, placed)) in column.rows.iter().zip(first).enumerate() {
             assert_eq!(row.mirror, index % 2 == 1, "row {index}");
-            assert_eq!(row.y, index as Nm * t.height, "row {index}");
+            assert_eq!(row.y, column.rows[0].y + index as Nm * t.height, "row {index}");
             assert_eq!((placed.cell.as_str(), placed.mirror), (row.cell.as_str(), row.mirror), "row {index}");
             assert_eq!(placed.y, if row.mirror { row.y + t.height } else { row.y }, "row {index}");
         }
@@ -941,7 +1192,7 @@ mod tests {
         let flat = column.flat().unwrap();
         for k in 0..=column.rows.len() as Nm {
             let name = if k % 2 == 0 { "VSS" } else { "VDD" };
-            let y = k * t.height;
+            let y = column.rows[0].y + k * t.height;
             assert!(flat.labels.iter().any(|l| l.text == name && l.y == y), "rail {k} is not {name}");
             assert!(!flat.labels.iter().any(|l| l.text != name && l.layer == "Metal1" && l.y == y), "rail {k} carries another rail's label");
         }
@@ -1019,8 +1270,10 @@ mod tests {
             assert_eq!(taps, (0..row.padding as Nm).map(|k| row.width + k * pitch).collect::<Vec<_>>(), "{}", row.cell);
         }
 
-        // the 14-site generator over latches of 9 leaves five sites, which two-site slices can't fill
-        let text = "name = \"aglet_odd\"\nslices = [\"pulse_gen\", \"pulse_latch_1 x 2\"]\n\n[drives]\npulse_gen = [\"P\", \"PB\"]\n";
+        // a 14-site slice over latches of 9 leaves five sites, which two-site slices can't fill
+        let wide = stand_in("aglet_wide", 14, &t, &r, &[]);
+        library.insert(wide.name.clone(), wide);
+        let text = "name = \"aglet_odd\"\nslices = [\"wide\", \"pulse_latch_1 x 2\"]\n";
         let file = ColumnFile::parse(text, Path::new("odd.toml")).unwrap();
         let message = assemble(&file, &t, &r, &library).unwrap_err().0;
         println!("{message}");
@@ -1033,42 +1286,54 @@ mod tests {
     fn spines_bridged_only_where_both_sides_carry_one_net() {
         let (t, r) = committed_inputs();
         let gap = metal2_edge_gap(&t, &r);
-        let bridged = |column: &Column, track: &str, boundary: usize| {
-            let y = boundary as Nm * t.height;
-            column.bridges.iter().any(|(net, rect)| net == track && rect.y0 == y - gap && rect.y1 == y + gap && rect.cx() == t.spine(track))
+        let bridges_at = |column: &Column, boundary: usize| {
+            let y = column.rows[0].y + boundary as Nm * t.height;
+            let mut found: Vec<(String, String)> = column
+                .bridges
+                .iter()
+                .filter(|(_, rect)| rect.y0 == y - gap && rect.y1 == y + gap)
+                .map(|(net, rect)| (t.spines.iter().find(|(_, x)| **x == rect.cx()).unwrap().0.clone(), net.clone()))
+                .collect();
+            found.sort();
+            found
         };
+        let pairs = |list: &[(&str, &str)]| list.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect::<Vec<_>>();
 
         // latches: P and PB joined between latches, nothing into the taps, never D or Q
         let latches = build(&case("latches.toml")).unwrap();
         for boundary in 1..latches.rows.len() {
-            let between_latches = (2..=8).contains(&boundary);
-            for track in ["P", "PB"] {
-                assert_eq!(bridged(&latches, track, boundary), between_latches, "{track} at boundary {boundary}");
-            }
-            for track in ["D", "Q", "CLK"] {
-                assert!(!bridged(&latches, track, boundary), "{track} at boundary {boundary}");
-            }
+            let expected = if (2..=8).contains(&boundary) { pairs(&[("P", "P"), ("PB", "PB")]) } else { Vec::new() };
+            assert_eq!(bridges_at(&latches, boundary), expected, "boundary {boundary}");
         }
         assert_eq!(latches.bridges.len(), 14);
 
         // the flip-flop and the latch above it differ on D and Q and share no clock track
         let padded = build(&case("padded.toml")).unwrap();
         assert_eq!(padded.bridges.iter().map(|(net, _)| net.as_str()).collect::<Vec<_>>(), ["P", "PB"]);
-        assert!(bridged(&padded, "P", 3) && !bridged(&padded, "P", 2) && !bridged(&padded, "CLK", 2));
+        assert_eq!(bridges_at(&padded, 3), pairs(&[("P", "P"), ("PB", "PB")]));
+        assert!(bridges_at(&padded, 2).is_empty());
 
-        // the generator's outputs go up into the latches, its CLK goes nowhere
+        // the generator's rows hand their nets up on every track, and the driver's outputs go into the latches
         let sipo = build(&root().join("columns/sipo_pulsed.toml")).unwrap();
-        for track in ["P", "PB"] {
-            assert!(!bridged(&sipo, track, 1), "{track} under the generator");
-            assert!((2..=9).all(|b| bridged(&sipo, track, b)), "{track} from the generator up");
+        assert_eq!(bridges_at(&sipo, 1), pairs(&[("CLK", "CLK"), ("D", "CLKB"), ("PB", "DL"), ("Q", "DLB")]), "chain to NAND row");
+        assert_eq!(bridges_at(&sipo, 2), pairs(&[("D", "CLKB"), ("P", "PN"), ("PB", "DL")]), "NAND row to NOR row");
+        assert_eq!(bridges_at(&sipo, 3), pairs(&[("P", "PN"), ("PB", "PBN")]), "NOR row to the driver");
+        for boundary in 4..sipo.rows.len() {
+            assert_eq!(bridges_at(&sipo, boundary), pairs(&[("P", "P"), ("PB", "PB")]), "boundary {boundary}");
         }
-        assert!(!sipo.bridges.iter().any(|(net, _)| net == "CLK"));
 
-        // the bridges join their spines in the drawn metal
+        // the bridges join their spines in the drawn metal, and the driver's input and output stay apart
         let mut nets = Nets::of(&latches);
         let first = nets.net("Metal2", &spine_of(&latches, 1, "P"));
         assert!((2..=8).all(|row| nets.net("Metal2", &spine_of(&latches, row, "P")) == first));
         assert_ne!(nets.net("Metal2", &spine_of(&latches, 1, "PB")), first);
+        let mut nets = Nets::of(&sipo);
+        let output = nets.net("Metal2", &spine_of(&sipo, 3, "X"));
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 11, "P")), output);
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 3, "A")), nets.net("Metal2", &spine_of(&sipo, 1, "PN")));
+        assert_ne!(nets.net("Metal2", &spine_of(&sipo, 3, "A")), output);
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 2, "DL")), nets.net("Metal2", &spine_of(&sipo, 0, "DL")));
+        assert_ne!(nets.net("Metal2", &spine_of(&sipo, 2, "PBN")), nets.net("Metal2", &spine_of(&sipo, 2, "DL")));
     }
 
     #[test]
@@ -1076,9 +1341,9 @@ mod tests {
         for path in [case("latches.toml"), case("padded.toml"), root().join("columns/sipo_pulsed.toml")] {
             let column = build(&path).unwrap();
             let mut nets = Nets::of(&column);
-            let bits: Vec<usize> = column.spines.iter().filter(|(_, t, _)| t == "Q").map(|(row, _, _)| *row).collect();
+            let bits: Vec<usize> = column.spines.iter().filter(|(_, t, p, _)| t == "Q" && p == "Q").map(|(row, _, _, _)| *row).collect();
             assert_eq!(column.shift.len(), bits.len() - 1, "{}", path.display());
-            let all: Vec<(usize, String, usize)> = column.spines.iter().map(|(row, track, rect)| (*row, track.clone(), nets.net("Metal2", rect))).collect();
+            let all: Vec<(usize, String, usize)> = column.spines.iter().map(|(row, _, pin, rect)| (*row, pin.clone(), nets.net("Metal2", rect))).collect();
             for pair in bits.windows(2) {
                 let q = nets.net("Metal2", &spine_of(&column, pair[0], "Q"));
                 let d = nets.net("Metal2", &spine_of(&column, pair[1], "D"));
@@ -1128,7 +1393,7 @@ mod tests {
         let under = |space: Nm| Rect::new(0, track.y0 - space - r.m3_a - 1000, 1000, track.y0 - space);
         probe("Metal3", under(r.m3_b)).unwrap();
         assert!(probe("Metal3", under(r.m3_b - step)).unwrap_err().0.contains("reserved"));
-        assert_eq!(track.cy(), t.height + t.reserved_y);
+        assert_eq!(track.cy(), column.rows[1].y + t.reserved_y);
     }
 
     #[test]
@@ -1136,7 +1401,7 @@ mod tests {
         let (t, _) = committed_inputs();
         for path in [case("latches.toml"), root().join("columns/sipo_pulsed.toml")] {
             let column = build(&path).unwrap();
-            let text = lef::to_text(&column.abstract_cell().unwrap(), MacroClass::Block, None).unwrap();
+            let text = lef::to_text(&column.abstract_cell().unwrap(), MacroClass::Block, None, &column.symmetry()).unwrap();
             assert!(text.contains("    CLASS BLOCK ;\n"), "{text}");
             assert!(!text.contains("SITE"), "{text}");
             for name in ["VDD", "VSS"] {
@@ -1151,6 +1416,9 @@ mod tests {
                 let metal3 = &obstruction[obstruction.find("LAYER Metal3").unwrap()..];
                 assert!(metal3.contains(&rect), "row {index}: {rect}");
             }
+            let symmetry = if column.top.height % METAL3_TRACK_PITCH == 0 { "SYMMETRY X Y ;" } else { "SYMMETRY Y ;" };
+            println!("{} is {} nm high: {symmetry}", column.name, column.top.height);
+            assert!(text.lines().any(|l| l.trim() == symmetry), "{text}");
             for pin in column.top.pins.iter().filter(|p| p.use_ != PinUse::Power && p.use_ != PinUse::Ground) {
                 let (layer, rect) = &pin.shapes[0];
                 assert_eq!(layer, "Metal3", "{}", pin.name);
@@ -1230,18 +1498,81 @@ mod tests {
         let message = refused("driver_not_held.toml");
         assert!(message.contains("driver_not_held.toml:6:") && message.contains("does not hold"), "{message}");
         let message = refused("undeclared_driver.toml");
-        assert!(message.contains("undeclared_driver.toml:3:") && message.contains("[drives] does not list"), "{message}");
+        assert!(message.contains("undeclared_driver.toml:3:") && message.contains("[drives] does not list clock_driver_4"), "{message}");
         let message = refused("input_driven.toml");
-        assert!(message.contains("input_driven.toml:6:") && message.contains("no CLK output"), "{message}");
+        assert!(message.contains("input_driven.toml:7:") && message.contains("no CLK output"), "{message}");
         let message = refused("latch_below_driver.toml");
-        assert!(message.contains("latch_below_driver.toml:3:") && message.contains("two nets on the P spine"), "{message}");
-        assert!(message.contains("pulse_gen breaks"), "{message}");
+        assert!(message.contains("latch_below_driver.toml:3:") && message.contains("two nets named P on the P spine"), "{message}");
+        assert!(message.contains("clock_driver_4 breaks"), "{message}");
+    }
+
+    #[test]
+    fn driver_whose_outputs_face_down_is_refused() {
+        let message = refused("driver_wrong_parity.toml");
+        assert!(message.contains("driver_wrong_parity.toml:8:") && message.contains("clock_driver_4 lands in row 4, which is not flipped"), "{message}");
+        assert!(message.contains("faces down") && message.contains("other parity"), "{message}");
+
+        // one row higher, in a flipped row, the same driver fits
+        let (t, r) = committed_inputs();
+        let text = "name = \"aglet_right_parity\"\nslices = [\"pulse_chain\", \"pulse_nand\", \"pulse_nor\", \"clock_driver_4\", \"pulse_latch_1 x 2\"]\n\n[drives]\nclock_driver_4 = [\"P\", \"PB\"]\n";
+        let column = assemble(&ColumnFile::parse(text, Path::new("right.toml")).unwrap(), &t, &r, &library(&t, &r)).unwrap();
+        assert!(column.rows[3].mirror);
+    }
+
+    #[test]
+    fn two_outputs_on_one_net_are_refused() {
+        let message = refused("two_outputs.toml");
+        assert!(message.contains("two_outputs.toml:3:") && message.contains("drive one net"), "{message}");
+        assert!(message.contains("pulse_chain's") && message.contains("in row 0") && message.contains("in row 1"), "{message}");
     }
 
     #[test]
     fn spine_cut_by_a_row_without_it_stops() {
         let message = refused("split_spine.toml");
         assert!(message.contains("split_spine.toml:3:") && message.contains("carries no P spine"), "{message}");
+    }
+
+    #[test]
+    fn width_in_sites_widens_and_never_narrows() {
+        let message = refused("narrow_sites.toml");
+        assert!(message.contains("narrow_sites.toml:4:") && message.contains("sites = 8 is narrower than aglet_pulse_latch_1"), "{message}");
+        let message = refused("zero_sites.toml");
+        assert!(message.contains("zero_sites.toml:4:") && message.contains("1 site or more"), "{message}");
+        let (t, r) = committed_inputs();
+        for (sites, fits) in [(9, true), (10, true), (8, false)] {
+            let text = format!("name = \"aglet_wide\"\nslices = [\"pulse_latch_1 x 2\"]\nsites = {sites}\n");
+            let column = assemble(&ColumnFile::parse(&text, Path::new("wide.toml")).unwrap(), &t, &r, &library(&t, &r));
+            println!("sites = {sites}: {:?}", column.as_ref().map(|c| c.top.width).map_err(|e| e.0.clone()));
+            assert_eq!(column.is_ok(), fits, "{sites}");
+            if let Ok(column) = column {
+                assert_eq!(column.top.width, sites * t.site_width);
+                assert!(column.rows.iter().all(|row| row.padding as Nm == sites - 9));
+            }
+        }
+    }
+
+    #[test]
+    fn every_metal_shape_lies_inside_the_outline() {
+        let (t, _) = committed_inputs();
+        for path in [case("latches.toml"), root().join("columns/sipo_pulsed.toml"), root().join("columns/pulse_gen.toml")] {
+            let column = build(&path).unwrap();
+            check_outline(&column).unwrap();
+            let flat = column.abstract_cell().unwrap();
+            let (low, high) =
+                ABSTRACT_LAYERS.iter().flat_map(|layer| flat.rects(layer)).fold((Nm::MAX, Nm::MIN), |(low, high), rect| (low.min(rect.y0), high.max(rect.y1)));
+            println!("{}: metal from y = {low} to {high} nm in an outline {} nm high", column.name, column.top.height);
+            assert!(low >= 0 && high <= column.top.height);
+            assert_eq!(column.rows[0].y, t.rail_width / 2, "the rail's half is the widest reach past the rows");
+            assert_eq!(column.top.height, column.rows.len() as Nm * t.height + 2 * column.rows[0].y);
+
+            // a shape one grid step past either edge fails
+            for rect in [Rect::new(0, -GRID, 100, 100), Rect::new(0, column.top.height - 100, 100, column.top.height + GRID)] {
+                let mut probed = column.clone();
+                probed.top.draw("Metal2", rect);
+                let message = check_outline(&probed).unwrap_err().0;
+                assert!(message.contains("outside the column's outline"), "{message}");
+            }
+        }
     }
 
     #[test]

@@ -3,4 +3,4 @@ name = "aglet_test_driver_not_held"
 slices = ["tap_end", "pulse_latch_1 x 2", "tap_end"]
 
 [drives]
-pulse_gen = ["P", "PB"]
+clock_driver_4 = ["P", "PB"]

@@ -1,6 +1,6 @@
 # A drives list that names P twice
 name = "aglet_test_drives_twice"
-slices = ["tap_end", "pulse_gen", "pulse_latch_1 x 2", "tap_end"]
+slices = ["pulse_chain", "pulse_nand", "pulse_nor", "clock_driver_4", "pulse_latch_1 x 2"]
 
 [drives]
-pulse_gen = ["P", "PB", "P"]
+clock_driver_4 = ["P", "PB", "P"]

@@ -1,6 +1,7 @@
-# A drives list that names the pulse generator's input
+# A drives list that names the delay chain's CLK input
 name = "aglet_test_input_driven"
-slices = ["tap_end", "pulse_gen", "pulse_latch_1 x 2", "tap_end"]
+slices = ["pulse_chain", "pulse_nand", "pulse_nor", "clock_driver_4", "pulse_latch_1 x 2"]
 
 [drives]
-pulse_gen = ["CLK", "P", "PB"]
+clock_driver_4 = ["P", "PB"]
+pulse_chain = ["CLK"]

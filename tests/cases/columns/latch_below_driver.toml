@@ -1,6 +1,6 @@
-# A latch under the pulse generator, whose P and PB spines the generator breaks
+# A latch under the clock driver, whose P and PB spines the driver breaks
 name = "aglet_test_below_driver"
-slices = ["tap_end", "pulse_latch_1", "pulse_gen", "pulse_latch_1 x 2", "tap_end"]
+slices = ["pulse_latch_1", "clock_driver_4", "pulse_latch_1 x 2"]
 
 [drives]
-pulse_gen = ["P", "PB"]
+clock_driver_4 = ["P", "PB"]

@@ -1,7 +1,7 @@
 # Two drivers onto the one P net
 name = "aglet_test_two_drivers"
-slices = ["tap_end", "pulse_gen", "pulse_latch_1 x 2", "tap_end"]
+slices = ["pulse_chain", "pulse_nand", "pulse_nor", "clock_driver_4", "pulse_latch_1 x 2"]
 
 [drives]
-pulse_gen = ["P", "PB"]
+clock_driver_4 = ["P", "PB"]
 ms_dff_1 = ["P"]

@@ -1,3 +1,3 @@
-# The pulse generator's outputs with no [drives] entry
+# The clock driver's outputs with no [drives] entry
 name = "aglet_test_undeclared"
-slices = ["tap_end", "pulse_gen", "pulse_latch_1 x 2", "tap_end"]
+slices = ["pulse_chain", "pulse_nand", "pulse_nor", "clock_driver_4", "pulse_latch_1 x 2"]
