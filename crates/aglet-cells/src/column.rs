@@ -1006,28 +1006,29 @@ mod tests {
                 ],
             ),
             stand_in_pins(
-                "aglet_pulse_nand",
+                "aglet_pulse_nor",
                 8,
                 t,
                 r,
                 &[
                     ("CLK", "CLK", Input, Reach::FromTop(high)),
-                    ("Q", "DLB", Input, Reach::FromTop(high)),
-                    ("D", "CLKB", Input, Reach::Full),
-                    ("PB", "DL", Input, Reach::Full),
-                    ("P", "PN", Output, Reach::FromBottom(low)),
+                    ("D", "CLKB", Input, Reach::FromTop(high)),
+                    ("PB", "DL", Input, Reach::FromTop(high)),
+                    ("Q", "DLB", Input, Reach::Full),
+                    ("CLK", "CLKT", Output, Reach::FromBottom(low)),
+                    ("PB", "PBN", Output, Reach::FromBottom(low)),
                 ],
             ),
             stand_in_pins(
-                "aglet_pulse_nor",
+                "aglet_pulse_nand",
                 7,
                 t,
                 r,
                 &[
-                    ("D", "CLKB", Input, Reach::FromBottom(low)),
-                    ("PB", "DL", Input, Reach::FromBottom(low)),
-                    ("P", "PN", Input, Reach::Full),
-                    ("PB", "PBN", Output, Reach::FromTop(high)),
+                    ("CLK", "CLKT", Input, Reach::FromBottom(low)),
+                    ("Q", "DLB", Input, Reach::FromBottom(low)),
+                    ("PB", "PBN", Input, Reach::Full),
+                    ("P", "PN", Output, Reach::FromTop(high)),
                 ],
             ),
             stand_in_pins(
@@ -1124,7 +1125,7 @@ mod tests {
         let file = ColumnFile::load(&root().join("columns/sipo_pulsed.toml")).unwrap();
         assert_eq!(file.name, "aglet_sipo_pulsed");
         let slices: Vec<(&str, usize)> = file.entries.iter().map(|e| (e.slice.as_str(), e.count)).collect();
-        assert_eq!(slices, [("pulse_chain", 1), ("pulse_nand", 1), ("pulse_nor", 1), ("clock_driver_4", 1), ("pulse_latch_1", 8)]);
+        assert_eq!(slices, [("pulse_chain", 1), ("pulse_nor", 1), ("pulse_nand", 1), ("clock_driver_4", 1), ("pulse_latch_1", 8)]);
         assert_eq!(file.drives.len(), 1);
         assert_eq!((file.drives[0].slice.as_str(), &file.drives[0].spines[..]), ("clock_driver_4", &["P".to_string(), "PB".to_string()][..]));
         assert!(file.shift.is_some());
@@ -1144,7 +1145,7 @@ mod tests {
             assert!(column.top.labels.iter().any(|l| l.text == net && l.layer == "Metal2"), "{net} is labelled as an inner net");
             assert_eq!(column.nets.iter().find(|n| n.name == net).unwrap().driver, Some(3));
         }
-        for net in ["CLKB", "DLB", "DL", "PN", "PBN"] {
+        for net in ["CLKB", "DLB", "DL", "CLKT", "PN", "PBN"] {
             let found = column.nets.iter().find(|n| n.name == net).unwrap();
             println!("{net}: rows {:?}, driven from row {:?}", found.segments.iter().map(|s| s.0).collect::<Vec<_>>(), found.source);
             assert!(found.driver.is_none() && found.source.is_some(), "{net}");
@@ -1315,9 +1316,9 @@ mod tests {
 
         // the generator's rows hand their nets up on every track, and the driver's outputs go into the latches
         let sipo = build(&root().join("columns/sipo_pulsed.toml")).unwrap();
-        assert_eq!(bridges_at(&sipo, 1), pairs(&[("CLK", "CLK"), ("D", "CLKB"), ("PB", "DL"), ("Q", "DLB")]), "chain to NAND row");
-        assert_eq!(bridges_at(&sipo, 2), pairs(&[("D", "CLKB"), ("P", "PN"), ("PB", "DL")]), "NAND row to NOR row");
-        assert_eq!(bridges_at(&sipo, 3), pairs(&[("P", "PN"), ("PB", "PBN")]), "NOR row to the driver");
+        assert_eq!(bridges_at(&sipo, 1), pairs(&[("CLK", "CLK"), ("D", "CLKB"), ("PB", "DL"), ("Q", "DLB")]), "chain to NOR row");
+        assert_eq!(bridges_at(&sipo, 2), pairs(&[("CLK", "CLKT"), ("PB", "PBN"), ("Q", "DLB")]), "NOR row to NAND row");
+        assert_eq!(bridges_at(&sipo, 3), pairs(&[("P", "PN"), ("PB", "PBN")]), "NAND row to the driver");
         for boundary in 4..sipo.rows.len() {
             assert_eq!(bridges_at(&sipo, boundary), pairs(&[("P", "P"), ("PB", "PB")]), "boundary {boundary}");
         }
@@ -1330,10 +1331,12 @@ mod tests {
         let mut nets = Nets::of(&sipo);
         let output = nets.net("Metal2", &spine_of(&sipo, 3, "X"));
         assert_eq!(nets.net("Metal2", &spine_of(&sipo, 11, "P")), output);
-        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 3, "A")), nets.net("Metal2", &spine_of(&sipo, 1, "PN")));
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 3, "A")), nets.net("Metal2", &spine_of(&sipo, 2, "PN")));
         assert_ne!(nets.net("Metal2", &spine_of(&sipo, 3, "A")), output);
-        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 2, "DL")), nets.net("Metal2", &spine_of(&sipo, 0, "DL")));
-        assert_ne!(nets.net("Metal2", &spine_of(&sipo, 2, "PBN")), nets.net("Metal2", &spine_of(&sipo, 2, "DL")));
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 1, "DL")), nets.net("Metal2", &spine_of(&sipo, 0, "DL")));
+        assert_ne!(nets.net("Metal2", &spine_of(&sipo, 1, "PBN")), nets.net("Metal2", &spine_of(&sipo, 1, "DL")));
+        assert_eq!(nets.net("Metal2", &spine_of(&sipo, 3, "AB")), nets.net("Metal2", &spine_of(&sipo, 1, "PBN")));
+        assert_ne!(nets.net("Metal2", &spine_of(&sipo, 1, "CLKT")), nets.net("Metal2", &spine_of(&sipo, 1, "CLK")));
     }
 
     #[test]
@@ -1514,7 +1517,7 @@ mod tests {
 
         // one row higher, in a flipped row, the same driver fits
         let (t, r) = committed_inputs();
-        let text = "name = \"aglet_right_parity\"\nslices = [\"pulse_chain\", \"pulse_nand\", \"pulse_nor\", \"clock_driver_4\", \"pulse_latch_1 x 2\"]\n\n[drives]\nclock_driver_4 = [\"P\", \"PB\"]\n";
+        let text = "name = \"aglet_right_parity\"\nslices = [\"pulse_chain\", \"pulse_nor\", \"pulse_nand\", \"clock_driver_4\", \"pulse_latch_1 x 2\"]\n\n[drives]\nclock_driver_4 = [\"P\", \"PB\"]\n";
         let column = assemble(&ColumnFile::parse(text, Path::new("right.toml")).unwrap(), &t, &r, &library(&t, &r)).unwrap();
         assert!(column.rows[3].mirror);
     }

@@ -3,8 +3,8 @@ name = "aglet_test_wrong_parity"
 slices = [
     "tap_end",
     "pulse_chain",
-    "pulse_nand",
     "pulse_nor",
+    "pulse_nand",
     "clock_driver_4",
     "pulse_latch_1 x 2",
 ]

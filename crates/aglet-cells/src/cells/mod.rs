@@ -1,6 +1,5 @@
 //! One generator per cell
 
 pub mod ms_dff;
-pub mod pulse_gen;
 pub mod pulse_latch;
 pub mod tap_end;
