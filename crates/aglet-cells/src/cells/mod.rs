@@ -1,5 +1,6 @@
 //! One generator per cell
 
+pub mod clock_driver;
 pub mod ms_dff;
 pub mod pulse_gen;
 pub mod pulse_latch;
