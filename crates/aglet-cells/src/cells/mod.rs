@@ -1,6 +1,7 @@
 //! One generator per cell
 
 pub mod ms_dff;
+pub mod pulse_chain;
 pub mod pulse_gen;
 pub mod pulse_latch;
 pub mod tap_end;
