@@ -2,5 +2,6 @@
 
 pub mod clock_driver;
 pub mod ms_dff;
+pub mod pulse_chain;
 pub mod pulse_latch;
 pub mod tap_end;
