@@ -4,4 +4,5 @@ pub mod clock_driver;
 pub mod ms_dff;
 pub mod pulse_chain;
 pub mod pulse_latch;
+pub mod pulse_nand;
 pub mod tap_end;

@@ -6,11 +6,11 @@ A column is a block of slices stacked bottom to top, one slice per row of the ki
 
 ```
 name = "aglet_sipo_pulsed"
-slices = ["tap_end", "pulse_gen", "pulse_latch_1 x 8", "tap_end"]
+slices = ["pulse_chain", "pulse_nor", "pulse_nand", "clock_driver_4", "pulse_latch_1 x 8"]
 shift = "Q->D"
 
 [drives]
-pulse_gen = ["P", "PB"]
+clock_driver_4 = ["P", "PB"]
 ```
 
 | Key | Meaning |
@@ -18,17 +18,34 @@ pulse_gen = ["P", "PB"]
 | `name` | the column's cell name, `aglet_` and then letters, digits and underscores |
 | `slices` | the slices from the bottom row up, each a cell name without `aglet_`, or `NAME x COUNT` for a run of one slice |
 | `shift` | `Q->D` makes the column a shift register, with each bit's `Q` spine joined to the next bit's `D` spine |
-| `[drives]` | for each driver slice, the spines whose outputs it drives |
+| `sites` | the column's width in sites, where it must be wider than its widest slice (the stacked pulse generator is 9 sites, to hold its straps) |
+| `[drives]` | for each driver slice, the tracks whose outputs it drives |
 
-A bit is a row whose slice has a `D` or a `Q` spine. A driver breaks the spines that it drives, so a spine below a driver is a different net from the one that it drives upwards. Every output spine of a slice, other than `D` and `Q`, must be listed under `[drives]`, and each spine may be driven once in a column.
+A bit is a row with a pin named `D` on the `D` track or `Q` on the `Q` track. Other rows may carry any net on any of the five tracks, as the pulse generator's rows do. A driver takes its inputs from the row below on the tracks that it drives and drives its outputs up the same tracks, so a track below a driver is a different net from the one above it. The driven net is named after its track (`P`, `PB`), and each track may be driven once in a column.
 
 ## What is drawn
 
-Row 0 is placed as drawn, and every odd row is flipped. The rails therefore alternate, with `VSS` at every even multiple of 3.78 um and `VDD` at every odd one. The column is as wide as its widest slice, and each narrower row is filled on its right with one-site `aglet_tap_end` slices, so no shape is drawn between slices by hand.
+Row 0 is placed as drawn, and every odd row is flipped. The rails therefore alternate, with `VSS` at every even row boundary and `VDD` at every odd one. The column is as wide as its widest slice, or `sites` where that is wider, and each narrower row is filled on its right with one-site `aglet_tap_end` slices, so no shape is drawn between slices by hand.
 
-Spines end 0.355 um short of each rail. A Metal2 bridge joins two spines across the rail only where both rows carry the same net on that track. `CLK`, `P` and `PB` are bridged through every run of rows that carry them, except into a driver from below. `D` and `Q` are never bridged. The shift path climbs from a Via2 near the top of one bit's `Q` spine on Metal3, crosses the rail, and runs on Metal3 to a Via2 near the bottom of the next bit's `D` spine, so it never crosses a bridged spine on Metal2. The two bits must lie in neighbouring rows, because a longer wire would cross a reserved track.
+Spine pins end 0.355 um short of each rail. A Metal2 bridge joins two pins across the rail wherever both rows carry a pin on that track up to the shared edge, whatever their names, except a bit's `D` and `Q`, which only the shift path joins. The nets are then named.
+
+| Net | Name | Becomes |
+|---|---|---|
+| driven by a listed driver | its track (`P`, `PB`) | an output pin where the driver is the top row, else an inner net |
+| driven by another row's output | that output pin's name (`CLKB`, `PN`) | an inner net |
+| with inputs only | their pin name (`CLK`) | an input pin |
+
+Every pin on a net must carry the net's name, except the inputs of a listed driver, which take whatever net feeds them. Inner nets are labelled on Metal2 at their first bridge, so that a testbench can probe them.
+
+A driver must sit in a row whose flip leaves its inputs facing down. Rows alternate their flip, so `aglet column` refuses a column in which a driver's output faces the row below, and you must then reorder the stack or draw the driver's other form. `aglet_clock_driver_4` takes its inputs at its `VDD` edge, so it belongs in a flipped (odd) row, as in both columns of `columns/`.
+
+The shift path climbs from a Via2 near the top of one bit's `Q` spine on Metal3, crosses the rail, and runs on Metal3 to a Via2 near the bottom of the next bit's `D` spine, so it never crosses a bridged spine on Metal2. The two bits must lie in neighbouring rows, because a longer wire would cross a reserved track.
 
 Power comes in on two vertical Metal4 straps right of the rightmost spine track, `VSS` at x = 3.39 um and `VDD` at x = 3.89 um. Each rail gets a stack of Via1, Via2 and Via3 under its own strap, with Metal2 and Metal3 pads of 0.50 by 0.29 um. The pads reach 0.145 um either side of the rail, as the platform's power grid pads do, so they keep M2.b from every slice's Metal2. The straps need 4.14 um of width, so the narrowest column is as wide as `aglet_pulse_latch_1` (9 sites).
+
+Every metal and cut shape of the column lies inside its outline, so a cell or macro placed against any edge meets none of it. The outer rails are half rails of the slices, 0.22 um past the first and last row, so the rows start 0.22 um above the column's bottom edge and end 0.22 um below its top edge. That margin is the farthest that any metal of the slices, pads or straps reaches past the rows. The wells and implants of the outer rows reach past the outline, as the kit's own cells' wells reach past their boundaries.
+
+A column needs no end-cap row. Every slice ties its own wells to its rails, so no row depends on a neighbour for its taps, and the margin keeps the outer rails inside the outline. `aglet_sipo_pulsed` and `aglet_pulse_gen` have none.
 
 | Layer | Shapes | Rules it is drawn from |
 |---|---|---|
@@ -42,17 +59,21 @@ Via cuts of different nets stand one grid step more than their space rule apart,
 
 ## Pins
 
-Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, each centred on one of the ihp-sg13g2 platform's horizontal Metal3 tracks (a multiple of 0.48 um from the column's origin). Inputs leave at the left edge and outputs at the right. An undriven clock spine (`CLK`, or `P` and `PB` in a column without a generator) becomes an input pin. A driven one is an inner net, labelled on Metal2 at its first bridge so that a testbench can probe it. The ports of `aglet_sipo_pulsed` are listed below in their order.
+Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, each centred on one of the ihp-sg13g2 platform's horizontal Metal3 tracks (a multiple of 0.48 um from the column's origin). Inputs leave at the left edge and outputs at the right. An undriven net (`CLK`, or `P` and `PB` in a column without a generator) becomes an input pin, and a net that a listed driver in the top row drives becomes an output pin (the stacked generator's `P` and `PB`). The ports of `aglet_sipo_pulsed` are listed below in their order.
 
 | Pin | Direction | Layer | Where |
 |---|---|---|---|
-| `CLK` | input | Metal3 | left edge, in the pulse generator's row |
+| `CLK` | input | Metal3 | left edge, in the delay chain's row |
 | `D` | input | Metal3 | left edge, in the first latch's row |
 | `Q0` to `Q7` | output | Metal3 | right edge, each in its latch's row |
 | `VDD` | inout | Metal4 | strap at x = 3.89 um |
 | `VSS` | inout | Metal4 | strap at x = 3.39 um |
 
+The ports of `aglet_pulse_gen` are `CLK` (input, left edge, in the delay chain's row), `P` and `PB` (outputs, right edge, in the clock driver's row), `VDD` and `VSS`.
+
 The LEF is `CLASS BLOCK` with no site. Every other piece of metal of the column and its slices is an obstruction, and so is the reserved Metal3 track of every row (0.20 um wide at y = 1.89 um in the row), which no slice draws.
+
+A column is a whole number of rows plus the two margins high, which is rarely a whole number of 0.48 um Metal3 tracks. Mirroring about the y axis (`FN`) keeps every pin's height, so it keeps every pin on its track. Mirroring about the x axis (`FS` and `S`) moves a pin at height y to the column's height less y, which is on a track only when the height is a whole number of tracks. The LEF therefore writes `SYMMETRY Y`, and `SYMMETRY X Y` only for a column whose height is a whole number of tracks. Place a column in `N` or `FN`.
 
 ## Errors
 
@@ -63,9 +84,12 @@ The LEF is `CLASS BLOCK` with no site. Every other piece of metal of the column 
 | a slice that `aglet draw` does not know | `unknown_slice.toml` |
 | a spine driven by two drivers, named twice in one list, or by a driver placed twice | `two_drivers.toml`, `drives_twice.toml`, `driver_placed_twice.toml` |
 | a driver that the column does not hold, an output not listed, an input listed as driven | `driver_not_held.toml`, `undeclared_driver.toml`, `input_driven.toml` |
-| two nets on one clock spine, below a driver or across a row without the spine | `latch_below_driver.toml`, `split_spine.toml` |
+| a driver in a row whose flip turns its outputs down | `driver_wrong_parity.toml` |
+| two outputs on one net | `two_outputs.toml` |
+| two nets of one name on a spine, below a driver or across a row without the spine | `latch_below_driver.toml`, `split_spine.toml` |
+| a width in sites under the widest slice, or of no sites | `narrow_sites.toml`, `zero_sites.toml` |
 | a shift path between rows that are not neighbours | `shift_gap.toml` |
 | a column too narrow for its straps | `taps_only.toml` |
 | a garbled file, a count of 0, an unknown shift path | `garbled.toml`, `zero_count.toml`, `unknown_shift.toml` |
 
-A missing file stops it too. The test column `latches.toml` (eight latches between two taps, with `P` and `PB` as pins) is 4.32 um by 37.8 um.
+A missing file stops it too, and so does a metal or cut shape outside the outline. The test column `latches.toml` (eight latches between two taps, with `P` and `PB` as pins) is 4.32 um by 38.24 um.
