@@ -1,6 +1,6 @@
 //! Drawing every cell into GDS and LEF
 
-use crate::cells::{ms_dff, pulse_gen, pulse_latch, tap_end};
+use crate::cells::{ms_dff, pulse_gen, pulse_latch, pulse_nor, tap_end};
 use crate::kit::Rules;
 use crate::template::Template;
 use aglet_geom::lef::MacroClass;
@@ -9,7 +9,7 @@ use std::path::Path;
 use std::time::Instant;
 
 /// Cells that `aglet draw` knows, in drawing order.
-pub const CELLS: [&str; 4] = [tap_end::NAME, pulse_latch::NAME, ms_dff::NAME, pulse_gen::NAME];
+pub const CELLS: [&str; 5] = [tap_end::NAME, pulse_latch::NAME, ms_dff::NAME, pulse_gen::NAME, pulse_nor::NAME];
 
 /// Draw one cell from the rule table and the template.
 pub fn build(name: &str, template: &Template, rules: &Rules) -> Result<(Cell, MacroClass)> {
@@ -18,6 +18,7 @@ pub fn build(name: &str, template: &Template, rules: &Rules) -> Result<(Cell, Ma
         pulse_latch::NAME => Ok((pulse_latch::draw(template, rules)?, MacroClass::Core)),
         ms_dff::NAME => Ok((ms_dff::draw(template, rules)?, MacroClass::Core)),
         pulse_gen::NAME => Ok((pulse_gen::draw(template, rules)?, MacroClass::Core)),
+        pulse_nor::NAME => Ok((pulse_nor::draw(template, rules)?, MacroClass::Core)),
         other => fail!("no generator for a cell named {other}; known cells: {}", CELLS.join(", ")),
     }
 }

@@ -3,4 +3,5 @@
 pub mod ms_dff;
 pub mod pulse_gen;
 pub mod pulse_latch;
+pub mod pulse_nor;
 pub mod tap_end;
