@@ -725,11 +725,14 @@ pub fn assemble(file: &ColumnFile, t: &Template, r: &Rules, library: &BTreeMap<S
         }
         let use_ = nodes.iter().find(|(row, _, rect)| net.segments.contains(&(*row, *rect))).map(|(_, s, _)| s.use_).unwrap_or(PinUse::Signal);
         let direction = if output { Direction::Output } else { Direction::Input };
+        // An output leaves at the right edge, or at the left where every track to the right is taken.
         let mut placed = false;
-        for (_, rect) in &net.segments {
-            if pins.place(&mut top, &net.name, direction, use_, rect, !output)?.is_some() {
-                placed = true;
-                break;
+        let sides: &[bool] = if output { &[false, true] } else { &[true] };
+        for &left in sides {
+            for (_, rect) in &net.segments {
+                if !placed && pins.place(&mut top, &net.name, direction, use_, rect, left)?.is_some() {
+                    placed = true;
+                }
             }
         }
         if !placed {
@@ -1173,6 +1176,29 @@ mod tests {
         for name in ["P", "PB"] {
             let net = column.nets.iter().find(|n| n.name == name).unwrap();
             assert_eq!((net.driver, net.segments.len()), (Some(3), 1), "{name} is the driver's own output");
+        }
+    }
+
+    #[test]
+    fn columns_assemble_on_the_drawn_rows() {
+        let (t, r) = committed_inputs();
+        let mut drawn = BTreeMap::new();
+        for name in crate::draw::CELLS {
+            drawn.insert(name.to_string(), crate::draw::build(name, &t, &r).unwrap().0);
+        }
+        for (file, ports) in [("pulse_gen.toml", "CLK P PB VDD VSS"), ("sipo_pulsed.toml", "CLK D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS")] {
+            let column = assemble(&ColumnFile::load(&root().join("columns").join(file)).unwrap(), &t, &r, &drawn).unwrap();
+            println!("{}: {} by {} nm, ports {}", column.name, column.top.width, column.top.height, column.ports.join(" "));
+            assert_eq!(column.ports.join(" "), ports, "{file}");
+            assert_eq!(column.top.width, crate::cells::pulse_latch::SITES * t.site_width, "{file}");
+            let mut names: Vec<&str> = column.nets.iter().map(|n| n.name.as_str()).collect();
+            names.sort();
+            assert_eq!(names.join(" "), "CLK CLKB CLKT DL DLB P PB PBN PN", "{file}");
+            for pin in column.top.pins.iter().filter(|p| p.direction == Direction::Output && p.use_ != PinUse::Power) {
+                let (_, rect) = pin.shapes[0];
+                println!("  {} leaves at x = {} to {}, y = {}", pin.name, rect.x0, rect.x1, rect.cy());
+                assert!(rect.x0 == 0 || rect.x1 == column.top.width);
+            }
         }
     }
 

@@ -116,10 +116,11 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
     if p - t.spine_width / 2 - r.m2_b < pb + t.spine_width / 2 {
         return error(format!("the P spine at {p} nm leaves less than M2.b beside the PB spine at {pb} nm"));
     }
-    let x_top = output_level + r.m2_a / 2;
+    // The output segments reach up to M2.b under the inputs, so that a column's pin finds a Metal3 track on them.
     let a_bottom = input_level - m2_long;
-    let xb_top = output_level + m2_long;
     let ab_bottom = input_level - r.m2_a / 2;
+    let x_top = a_bottom - r.m2_b;
+    let xb_top = ab_bottom - r.m2_b;
 
     // supply contacts stay M1.b clear of the input pads beside them
     let under = |pad: Rect| pad.y0 - r.m1_b - r.m1_c1 - r.cnt_a / 2;

@@ -59,7 +59,7 @@ Via cuts of different nets stand one grid step more than their space rule apart,
 
 ## Pins
 
-Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, each centred on one of the ihp-sg13g2 platform's horizontal Metal3 tracks (a multiple of 0.48 um from the column's origin). Inputs leave at the left edge and outputs at the right. An undriven net (`CLK`, or `P` and `PB` in a column without a generator) becomes an input pin, and a net that a listed driver in the top row drives becomes an output pin (the stacked generator's `P` and `PB`). The ports of `aglet_sipo_pulsed` are listed below in their order.
+Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, each centred on one of the ihp-sg13g2 platform's horizontal Metal3 tracks (a multiple of 0.48 um from the column's origin). Inputs leave at the left edge and outputs at the right, unless every track that reaches the spine is taken on that side, when an output leaves at the left. An undriven net (`CLK`, or `P` and `PB` in a column without a generator) becomes an input pin, and a net that a listed driver in the top row drives becomes an output pin (the stacked generator's `P` and `PB`). The ports of `aglet_sipo_pulsed` are listed below in their order.
 
 | Pin | Direction | Layer | Where |
 |---|---|---|---|
@@ -69,7 +69,7 @@ Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, ea
 | `VDD` | inout | Metal4 | strap at x = 3.89 um |
 | `VSS` | inout | Metal4 | strap at x = 3.39 um |
 
-The ports of `aglet_pulse_gen` are `CLK` (input, left edge, in the delay chain's row), `P` and `PB` (outputs, right edge, in the clock driver's row), `VDD` and `VSS`.
+The ports of `aglet_pulse_gen` are `CLK` (input, left edge, in the delay chain's row), `P` and `PB` (outputs in the clock driver's row), `VDD` and `VSS`. `P` and `PB` end on the same Metal3 track, so `P` leaves at the right edge and `PB`, whose wire would cross `P`'s via, at the left.
 
 The LEF is `CLASS BLOCK` with no site. Every other piece of metal of the column and its slices is an obstruction, and so is the reserved Metal3 track of every row (0.20 um wide at y = 1.89 um in the row), which no slice draws.
 
