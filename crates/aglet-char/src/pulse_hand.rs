@@ -15,6 +15,15 @@ pub const CORNER: &str = "typ_1p20V_25C";
 pub const TOLERANCE: f64 = 0.40;
 const LN2: f64 = std::f64::consts::LN_2;
 
+// nets of the stacked generator as `signoff extract` names them: the nets between rows by their labels, a row's own
+// nets after the row's instance in the schematic
+const CLOCK_B: &str = "clkb";
+const CHAIN_1: &str = "xchain_delay_1";
+const CHAIN_B: &str = "dlb";
+const CLOCK_T: &str = "clkt";
+const CHAIN_T: &str = "xnand_dlt";
+const NAND: &str = "pn";
+
 // reference inverter that sets each device's effective resistance: 1 um NMOS, 2 um PMOS, a fixed load and an input
 // ramp as slow as the chain's own edges
 const REFERENCE_LOAD: f64 = 20e-15;
@@ -78,9 +87,9 @@ fn device_width(cell: &Subckt, output: &str, gate: &str, pmos: bool) -> Result<f
     Ok(width)
 }
 
-/// The pulse width by hand. P opens when CLK has passed its transmission gate, the NAND's series NMOS and the output
-/// PMOS; it closes when CLK has passed the three chain inverters, the transmission gate, the NAND's PMOS and the output
-/// NMOS. The transmission gates cancel, so the width is the three chain stages plus the closing NAND and output stages
+/// The pulse width by hand. P opens when CLK has passed its transmission gate, the NAND's series NMOS and the driver's
+/// PMOS; it closes when CLK has passed the three chain inverters, the transmission gate, the NAND's PMOS and the
+/// driver's NMOS. The transmission gates cancel, so the width is the three chain stages plus the closing NAND and output stages
 /// less the opening ones.
 pub fn hand_width(generator: &Subckt, latch: &Subckt, resistances: Resistances) -> Result<HandWidth> {
     // load of the P pins that the generator drives
@@ -98,15 +107,15 @@ pub fn hand_width(generator: &Subckt, latch: &Subckt, resistances: Resistances) 
     };
     let stages = vec![
         // chain from CLK to the closing input of the NAND
-        stage("clk_b", "CLK", false, false, 0.0, 1.0)?,
-        stage("delay_1", "clk_b", true, false, 0.0, 1.0)?,
-        stage("delay_b", "delay_1", false, false, 0.0, 1.0)?,
-        // closing: the NAND output rises through one PMOS, P falls through the output NMOS
-        stage("p_n", "delay_t", true, false, 0.0, 1.0)?,
-        stage("P", "p_n", false, false, pins, 1.0)?,
-        // opening: the NAND output falls through two NMOS in series, P rises through the output PMOS
-        stage("p_n", "clk_t", false, true, 0.0, -1.0)?,
-        stage("P", "p_n", true, false, pins, -1.0)?,
+        stage(CLOCK_B, "CLK", false, false, 0.0, 1.0)?,
+        stage(CHAIN_1, CLOCK_B, true, false, 0.0, 1.0)?,
+        stage(CHAIN_B, CHAIN_1, false, false, 0.0, 1.0)?,
+        // closing: the NAND output rises through one PMOS, P falls through the driver's NMOS
+        stage(NAND, CHAIN_T, true, false, 0.0, 1.0)?,
+        stage("P", NAND, false, false, pins, 1.0)?,
+        // opening: the NAND output falls through two NMOS in series, P rises through the driver's PMOS
+        stage(NAND, CLOCK_T, false, true, 0.0, -1.0)?,
+        stage("P", NAND, true, false, pins, -1.0)?,
     ];
     let width: f64 = stages.iter().map(|s| s.sign * s.delay).sum();
     if width <= 0.0 {
@@ -246,24 +255,24 @@ mod tests {
     use crate::netlist::parse_subckt;
 
     const GEN: &str = ".subckt aglet_pulse_gen CLK P PB VDD VSS
-XN0 clk_b CLK VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XP0 clk_b CLK VDD VDD sg13_lv_pmos w=1.1u l=0.13u
-XN1 delay_1 clk_b VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XP1 delay_1 clk_b VDD VDD sg13_lv_pmos w=0.74u l=0.13u
-XN2 delay_b delay_1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XP2 delay_b delay_1 VDD VDD sg13_lv_pmos w=0.74u l=0.13u
-XN4 p_n clk_t p_stack VSS sg13_lv_nmos w=1u l=0.13u
-XN5 p_stack delay_t VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP4 p_n clk_t VDD VDD sg13_lv_pmos w=1u l=0.13u
-XP5 p_n delay_t VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN8 P p_n VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-XP8 P p_n VDD VDD sg13_lv_pmos w=2.2u l=0.13u
-XN10 CLK VDD clk_t VSS sg13_lv_nmos w=0.5u l=0.13u
-XN11 delay_b VDD delay_t VSS sg13_lv_nmos w=0.5u l=0.13u
-C1 clk_b VSS 1f
-C2 delay_1 VSS 1f
-C3 delay_b VSS 1f
-C4 p_n VSS 1f
+XN0 clkb CLK VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XP0 clkb CLK VDD VDD sg13_lv_pmos w=1.1u l=0.13u
+XN1 xchain_delay_1 clkb VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP1 xchain_delay_1 clkb VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+XN2 dlb xchain_delay_1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XP2 dlb xchain_delay_1 VDD VDD sg13_lv_pmos w=0.74u l=0.13u
+XN4 pn clkt stack VSS sg13_lv_nmos w=1u l=0.13u
+XN5 stack xnand_dlt VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP4 pn clkt VDD VDD sg13_lv_pmos w=1u l=0.13u
+XP5 pn xnand_dlt VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN8 P pn VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+XP8 P pn VDD VDD sg13_lv_pmos w=2.2u l=0.13u
+XN10 CLK VDD clkt VSS sg13_lv_nmos w=0.5u l=0.13u
+XN11 dlb VDD xnand_dlt VSS sg13_lv_nmos w=0.5u l=0.13u
+C1 clkb VSS 1f
+C2 xchain_delay_1 VSS 1f
+C3 dlb VSS 1f
+C4 pn VSS 1f
 .ends
 ";
     const LATCH_TEXT: &str = ".subckt aglet_pulse_latch_1 D P PB Q VDD VSS
@@ -308,8 +317,8 @@ XP2 x P kp VDD sg13_lv_pmos w=0.74u l=0.13u
     #[test]
     fn missing_net_or_device_fails() {
         let latch = parse_subckt(LATCH_TEXT, LATCH).unwrap();
-        let generator = parse_subckt(&GEN.replace("XN2 delay_b delay_1", "XN2 delay_x delay_1"), GENERATOR).unwrap();
-        assert!(hand_width(&generator, &latch, RESISTANCES).unwrap_err().to_string().contains("delay_b"));
+        let generator = parse_subckt(&GEN.replace("XN2 dlb xchain_delay_1", "XN2 dlx xchain_delay_1"), GENERATOR).unwrap();
+        assert!(hand_width(&generator, &latch, RESISTANCES).unwrap_err().to_string().contains("dlb"));
         let bare = parse_subckt(".subckt aglet_pulse_latch_1 D P PB Q VDD VSS\n.ends\n", LATCH).unwrap();
         let generator = parse_subckt(GEN, GENERATOR).unwrap();
         assert!(hand_width(&generator, &bare, RESISTANCES).is_err());
