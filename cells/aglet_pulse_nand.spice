@@ -3,8 +3,8 @@
 .subckt aglet_pulse_nand CLKT DLB PBN PN VDD VSS
 
 * transmission gate, always on, gives dlt the delay of the inverter from DLB to DL in front of the NOR
-XN0 DLB VDD dlt VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XP0 DLB VSS dlt VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN0 DLB VDD dlt VSS sg13_lv_nmos w=0.66u l=0.13u ng=1
+XP0 DLB VSS dlt VDD sg13_lv_pmos w=0.93u l=0.13u ng=1
 
 * NAND pull-down: two series stacks in parallel, CLKT at PN and dlt at VSS
 XN1A PN CLKT stack_a VSS sg13_lv_nmos w=0.96u l=0.13u ng=1

@@ -215,7 +215,7 @@ These findings came from a routed trial block, a reading of the generators and b
 Fourth review
 -------------
 
-These findings came from a reading of the comparison and window code, probe decks on the extracted column and a trial that placed the column as a macro beside kit cells, at main a86bfbb. The rows T1 to T5 are answered here. M1 to M3 and the reading of the stacked generator (G1 to G5) are taken with the pitch-matched generator, and their rows follow with it.
+These findings came from a reading of the comparison and window code, probe decks on the extracted column and a trial that placed the column as a macro beside kit cells, at main a86bfbb, and from a reading of the plan for the stacked generator (G1 to G5). T1 to T5 were answered first. M1, M2 and G1 to G5 are answered by the pitch-matched generator, and M3 stays open until the CDL view exists.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +251,43 @@ These findings came from a reading of the comparison and window code, probe deck
      - The page and README said that ``column_delay_pair`` catches an edge swap while it was a listed miss, its ``Q`` rising differed by 15% without a reason, and the latches' own energy at 25 to 100% activity had no second method.
      - A pair whose two edges lie within 1 ps of each other can't tell a swap and does not agree, and the page and README say that ``column_delay_pair`` is such a miss. The pending row gives the cause of the 15%. The latch's own energy, and the column bit's, are checked by hand from the switched capacitance of the nets that follow ``D`` and the load.
      - The Rust test ``pair_edges_within_the_resolution_cant_tell_a_swap``, the listed miss ``compare:column_delay_pair`` with its cause, and the second methods ``latch_energy_25``, ``latch_energy_50``, ``latch_energy_100`` and their ``column_latch_energy`` twins with the tests ``column_data_energy_is_shared_out_by_bit``, ``nets_that_follow_the_data``, ``data_energy_by_hand``, ``data_energy_needs_d_and_q``, ``a_single_clocked_device_is_no_transmission_gate``, ``latch_energy_checks_at_their_limits`` and ``latch_energy_checks_need_every_activity``.
+   * - M1
+     - medium
+     - Placed as a macro beside kit cells, the column's straps and its Metal2 and Metal3 obstructions reached 0.145 um below and above its ``SIZE``, and its Metal1 obstructions 0.22 um, so a cell abutting its top or bottom edge would overlap them.
+     - The rows start 0.22 um above the column's bottom edge and end 0.22 um below its top edge, the farthest that any metal of the slices, pads or straps reaches past the rows, and ``aglet column`` refuses a column with a metal or cut shape outside its outline.
+     - The Rust tests ``every_metal_shape_lies_inside_the_outline`` (with a shape one grid step past either edge) and ``columns_assemble_on_the_drawn_rows``, and the ``lef`` check of ``signoff run`` on both columns.
+   * - M2
+     - low
+     - The column is not a whole number of 0.48 um tracks high while its LEF allowed mirroring about x, so a mirrored placement put every pin off its track.
+     - The LEF writes ``SYMMETRY Y``, and ``SYMMETRY X Y`` only for a column whose height is a whole number of tracks. ``doc/column.md`` names ``N`` and ``FN`` as the orientations to use.
+     - The Rust tests ``symmetry_lists_only_the_mirrors_given`` and ``lef_is_a_block_with_straps_obstruction_and_pins_on_tracks``, which reads the written ``SYMMETRY`` line of each column.
+   * - M3
+     - medium
+     - The schematics write each transistor as a subcircuit call, which the kit's KLayout LVS reads as an undefined subcircuit, so a block's LVS with the kit's deck fails until the devices are rewritten as ``M`` lines.
+     - The CDL view (``views:cdl`` in ``signoff/pending``) writes devices as ``M`` lines, and a block's LVS with the kit's deck runs once on it.
+     - Open: ``views:cdl`` in ``signoff/pending``, to be answered with the views.
+   * - G1
+     - high
+     - A 9-site row holds about eight gate columns with their islands, so the planned gate row (NAND, NOR and two transmission gates, about 13 sites) and a shared row of two four-finger drivers could not be drawn.
+     - The generator is four rows: the delay chain, the NOR with the transmission gate of ``CLK``, the two-finger NAND with the transmission gate of the chain's output, and ``aglet_clock_driver_4`` with two three-finger inverters. Each is at most 9 sites.
+     - ``aglet draw`` (each generator refuses a row over 9 sites, with unit tests at the limit), and the ``drc``, ``lvs``, ``abutment`` and ``logic`` checks of ``signoff run`` on the four rows.
+   * - G2
+     - high
+     - Odd rows are flipped, so a driver that takes its inputs from below faces the wrong way in an odd row.
+     - ``aglet column`` refuses a column in which a driver's output faces the row below or its input the row above. ``aglet_clock_driver_4`` takes its inputs at its ``VDD`` edge, so it sits in a flipped row, as row 3 of both columns.
+     - The column case ``driver_wrong_parity.toml`` and the Rust test ``driver_whose_outputs_face_down_is_refused``, which also assembles the same stack one row lower.
+   * - G3
+     - high
+     - A repeater half way up a 16-bit column closes the upper bits' windows about 30 ps after the lower bits' at the fast corner, against a margin of about -18 ps.
+     - Eight-bit columns have no repeater, and a longer column gets its own capture and shift rows before it is built.
+     - ``columns/`` holds eight-bit columns only, and ``pulse_skew`` at bit 0 and bit 7 of ``aglet_sipo_pulsed`` at every corner.
+   * - G4
+     - medium
+     - A master-slave column with an inverting driver row has no ``CLK`` output and would clock its flip-flops on the falling edge.
+     - The master-slave column has no driver row, and its ``CLK`` runs from its pin up the spine.
+     - Open with ``column:sipo_ms`` in ``signoff/pending``. The assembler already makes an undriven ``CLK`` spine an input pin (``padded.toml``).
+   * - G5
+     - medium
+     - Bridging only between equal net names never joins a gate row's output to the driver's input, and a stack built by the assembler turned its driven ``P`` and ``PB`` into inner nets, so the stacked generator had no ``P`` or ``PB`` port.
+     - Tracks are bridged wherever both rows carry a pin up to the shared edge, a listed driver's inputs take whatever net feeds them, and a net that a driver in the top row drives becomes an output pin.
+     - The Rust tests ``spines_bridged_only_where_both_sides_carry_one_net``, ``pulse_gen_stack_takes_clk_and_drives_p_and_pb_out_of_its_top``, ``two_outputs_on_one_net_are_refused`` and ``drivers_must_match_their_slices``, and the ``lvs`` check of ``signoff run`` on ``aglet_pulse_gen`` with its ports ``CLK``, ``P``, ``PB``.

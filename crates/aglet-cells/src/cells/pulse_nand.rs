@@ -34,8 +34,8 @@ pub const NAME: &str = "aglet_pulse_nand";
 // device sizes (um), as cells/aglet_pulse_nand.spice
 const NAND_N: f64 = 0.96;
 const NAND_P: f64 = 1.24;
-const TRANSMISSION_N: f64 = 0.6;
-const TRANSMISSION_P: f64 = 0.6;
+const TRANSMISSION_N: f64 = 0.66;
+const TRANSMISSION_P: f64 = 0.93;
 const GATE_LENGTH: f64 = 0.13;
 
 /// Finger widths of the NAND and the transmission gate, and the gate length of every device (um).

@@ -28,10 +28,10 @@ pub const NAME: &str = "aglet_pulse_nor";
 // bar to a VSS wire from the bottom rail, both right of the island.
 
 // device widths (um), as cells/aglet_pulse_nor.spice; the NOR has four fingers of each
-const NOR_N: f64 = 0.6;
+const NOR_N: f64 = 0.42;
 const NOR_P: f64 = 1.24;
-const TRANSMISSION_N: f64 = 0.6;
-const TRANSMISSION_P: f64 = 0.6;
+const TRANSMISSION_N: f64 = 0.66;
+const TRANSMISSION_P: f64 = 0.93;
 
 /// Width of the NOR's NMOS and PMOS fingers and of the transmission gate's two devices (um).
 #[derive(Debug, Clone, Copy)]
@@ -510,7 +510,9 @@ mod tests {
         let least = aglet_geom::grid::to_um(r.cnt_a + 2 * r.cnt_c);
         for (label, sizes) in [
             ("NOR's NMOS band", Sizes { nor_n: least, ..SIZES }),
-            ("NOR's PMOS band", Sizes { nor_p: least, ..SIZES }),
+            // A PMOS this narrow lifts CLK's gate contact, which leaves the committed transmission gate no room
+            // for its tie bars, so this band's limit is drawn beside a 0.6 um gate.
+            ("NOR's PMOS band", Sizes { nor_p: least, transmission_n: 0.6, transmission_p: 0.6, ..SIZES }),
             ("transmission gate's NMOS band", Sizes { transmission_n: least, ..SIZES }),
             ("transmission gate's PMOS band", Sizes { transmission_p: least, ..SIZES }),
         ] {
