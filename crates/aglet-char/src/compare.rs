@@ -1134,7 +1134,7 @@ impl Report<'_> {
         // cells
         lines.push(
             "The areas of the project cells come from the LEF that `aglet draw` and `aglet column` have just written in `build/lef`, or from the committed view in `lef/` where this build drew none, as the table names. \
-             A bit of the column is given one eighth of the column's area, which holds its pulse generator, end caps and padding."
+             A bit of the column is given one eighth of the column's area, which holds its share of the pulse generator's rows."
                 .to_string(),
         );
         lines.push(String::new());

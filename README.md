@@ -9,11 +9,14 @@ The library holds these slices today:
 | `aglet_tap_end` | substrate and NWell ties on both rails; tap, end cap and padding slice | `VDD`, `VSS` | 1 site | 1.81 um2 |
 | `aglet_pulse_latch_1` | static latch with a clocked keeper, transparent while `P` is high and `PB` is low | `D`, `P`, `PB`, `Q`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
 | `aglet_ms_dff_1` | transmission-gate master-slave D flip-flop with its own clock inverters, the reference for the pulsed bits | `D`, `CLK`, `Q`, `VDD`, `VSS` | 19 sites | 34.47 um2 |
-| `aglet_pulse_gen` | pulse generator of a column: a three-stage delay chain, a NAND and a NOR, and two-finger drivers of `P` and `PB` | `CLK`, `P`, `PB`, `VDD`, `VSS` | 23 sites | 41.73 um2 |
+| `aglet_pulse_chain` | the pulse generator's delay chain: `CLKB` is `CLK` inverted, `DLB` and `DL` are `CLK` delayed by three and four stages | `CLK`, `CLKB`, `DLB`, `DL`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
+| `aglet_pulse_nor` | `PBN` = NOR(`CLKB`, `DL`), and `CLKT`, `CLK` through an always-on transmission gate; `DLB` passes through | `CLK`, `CLKB`, `DL`, `DLB`, `CLKT`, `PBN`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
+| `aglet_pulse_nand` | `PN` = NAND(`CLKT`, `DLB`), `DLB` through an always-on transmission gate; `PBN` passes through | `CLKT`, `DLB`, `PBN`, `PN`, `VDD`, `VSS` | 9 sites | 16.33 um2 |
+| `aglet_clock_driver_4` | clock driver: `X` is `A` inverted and `XB` is `AB` inverted, three fingers each, inputs at its `VDD` edge | `A`, `AB`, `X`, `XB`, `VDD`, `VSS` | 8 sites | 14.52 um2 |
 
-The widths and areas are those that `make` printed on the build of this commit. `P` and `PB` must switch together (`legal = "P ^ PB"` in the sign-off configuration), because every latch of a column shares one pulse generator and no latch has its own clock inverter.
+The widths and areas are those that `make` printed on the build of this commit. The four rows of the pulse generator stack into `aglet_pulse_gen` (`CLK` in, `P` and `PB` out), a block of 4.32 um by 15.56 um that `aglet column` assembles from `columns/pulse_gen.toml` and that `doc/pulse_gen.md` describes. `P` and `PB` must switch together (`legal = "P ^ PB"` in the sign-off configuration), because every latch of a column shares one pulse generator and no latch has its own clock inverter.
 
-`aglet column` stacks these slices into the datapath columns listed in `columns/`, each a block with its own GDS and LEF, as `doc/column.md` describes. The first is `aglet_sipo_pulsed`, eight pulsed latches in a shift path under one pulse generator, 11.04 um by 41.58 um (459.04 um2, 57.38 um2 a bit with the generator, the end caps and the padding, against 48.99 um2 for the kit's `sg13g2_dfrbpq_1`). The generator sets the column's width, so every latch row carries 14 sites of tap padding. `doc/pulse_gen.md` describes the generator, how its pulse was fitted to the latch's window, and its figures.
+`aglet column` stacks these slices into the datapath columns listed in `columns/`, each a block with its own GDS and LEF, as `doc/column.md` describes. The first is `aglet_sipo_pulsed`, eight pulsed latches in a shift path over the four rows of the pulse generator, 4.32 um by 45.8 um (197.86 um2, 24.73 um2 a bit with the generator, against 48.99 um2 for the kit's `sg13g2_dfrbpq_1`). Every row is as wide as the latch, so no storage row is padded and the column needs no end-cap row. `doc/pulse_gen.md` describes the generator, how its pulse was fitted to the latch's window, and its figures.
 
 The cells of the plan that are not drawn yet, and every check that can't pass until they are, are listed in `signoff/pending`.
 
@@ -68,7 +71,7 @@ The configuration runs two benches of the project's own at every corner.
 
 Every clock edge under test in the delay, least `D` to `Q` and hold benches comes after `CLK` has been low for a half period at 500 MHz (1 ns), and the search and hold benches keep that edge at one time for every point and move only `D`. A pulse generator whose `CLK` was low for less time makes a shorter and lower pulse, and an earlier bench that moved the edge with `D` read the column bit's least `D` to `Q` beside failed captures.
 
-A deck includes a cell's netlist and the netlist of every subcircuit that it instantiates and does not define, read from `NAME.spice` in the same folder, so the column's schematic brings in `cells/aglet_pulse_gen.spice` and `cells/aglet_pulse_latch_1.spice`. A cell measured on its extracted netlist must find it in `build/extracted`, and `aglet compare` stops with the `signoff extract` command to run when it is missing. To measure a cell on its schematic instead, name it with `aglet compare --schematic` (all project cells when none is named).
+A deck includes a cell's netlist and the netlist of every subcircuit that it instantiates and does not define, read from `NAME.spice` in the same folder, so the column's schematic brings in the schematics of the generator's four rows and `cells/aglet_pulse_latch_1.spice`. A cell measured on its extracted netlist must find it in `build/extracted`, and `aglet compare` stops with the `signoff extract` command to run when it is missing. To measure a cell on its schematic instead, name it with `aglet compare --schematic` (all project cells when none is named).
 
 | Figure | How it is measured |
 |---|---|

@@ -3,13 +3,13 @@
 
 This page sets the project's master-slave flip-flop, its pulsed latch and one bit of its eight-bit pulsed SIPO column beside the kit's `sg13g2_dfrbpq_1`. All four are measured in the same ngspice benches on the netlists that `signoff extract` writes, with the kit cell's `RESET_B` tied to `VDD`. To refresh the page, run `make compare`, which extracts the cells again and rewrites it. `make test` writes the same page to `build/char/compare/compare.md` and leaves this one alone.
 
-The areas of the project cells come from the LEF that `aglet draw` and `aglet column` have just written in `build/lef`, or from the committed view in `lef/` where this build drew none, as the table names. A bit of the column is given one eighth of the column's area, which holds its pulse generator, end caps and padding.
+The areas of the project cells come from the LEF that `aglet draw` and `aglet column` have just written in `build/lef`, or from the committed view in `lef/` where this build drew none, as the table names. A bit of the column is given one eighth of the column's area, which holds its share of the pulse generator's rows.
 
 | Cell | Clock input | Netlist | Area | Ratio to the kit cell | Area from |
 |---|---|---|---|---|---|
 | `aglet_ms_dff_1` | `CLK` | extracted | 34.47 um2 | 0.70 | `build/lef/aglet_ms_dff_1.lef` |
 | `aglet_pulse_latch_1` | `P` | extracted | 16.33 um2 | 0.33 | `build/lef/aglet_pulse_latch_1.lef` |
-| `aglet_sipo_pulsed`, bit 0 of 8 | `CLK` | extracted | 57.38 um2 per bit (459.04 um2 for the column) | 1.17 | `build/lef/aglet_sipo_pulsed.lef` |
+| `aglet_sipo_pulsed`, bit 0 of 8 | `CLK` | extracted | 24.73 um2 per bit (197.86 um2 for the column) | 0.50 | `build/lef/aglet_sipo_pulsed.lef` |
 | `sg13g2_dfrbpq_1` | `CLK` | extracted | 48.99 um2 |  | the kit's `sg13g2_stdcell.lef` |
 
 ## Conditions
@@ -49,26 +49,26 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.2 (0.83) | 386.2 (2.20) | 175.7 |
-| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.7 (0.85) | 386.3 (2.13) | 181.3 |
-| Least `D` to `Q`, `D` rising (ps) | 266.3 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 239.5 (0.68) at -156.2 ps lead | 354.1 at 150.6 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 257.6 (0.75) at 85.0 ps lead | 170.5 (0.49) at 3.7 ps lead | 248.2 (0.72) at -143.4 ps lead | 344.4 at 147.5 ps lead |
-| Hold, late `D` rising (ps) | -45.3 | 120.3 | 253.1 | -35.9 |
-| Hold, late `D` falling (ps) | -18.8 | 115.6 | 254.7 | -40.6 |
-| Energy at 0% activity from `VDD` (fJ per cycle) | 28.62 | 0.01 | 21.92 | 21.89 |
-| Energy at 0% activity from the clock pins (fJ per cycle) | 9.97 | 8.48 | 2.45 | 4.71 |
-| Energy at 0% activity in all (fJ per cycle) | 38.59 (1.45) | 8.49 (0.32) | 24.36 (0.92) | 26.61 |
-| Energy at 25% activity from `VDD` (fJ per cycle) | 37.84 | 5.56 | 26.78 | 30.89 |
-| Energy at 25% activity from the clock pins (fJ per cycle) | 10.07 | 8.75 | 2.45 | 4.73 |
-| Energy at 25% activity in all (fJ per cycle) | 47.91 (1.35) | 14.31 (0.40) | 29.23 (0.82) | 35.62 |
-| Energy at 50% activity from `VDD` (fJ per cycle) | 47.82 | 11.30 | 31.60 | 40.68 |
-| Energy at 50% activity from the clock pins (fJ per cycle) | 10.18 | 9.04 | 2.45 | 4.75 |
-| Energy at 50% activity in all (fJ per cycle) | 58.00 (1.28) | 20.34 (0.45) | 34.05 (0.75) | 45.43 |
-| Energy at 100% activity from `VDD` (fJ per cycle) | 67.74 | 22.77 | 41.37 | 60.26 |
-| Energy at 100% activity from the clock pins (fJ per cycle) | 10.40 | 9.62 | 2.45 | 4.79 |
-| Energy at 100% activity in all (fJ per cycle) | 78.14 (1.20) | 32.38 (0.50) | 43.82 (0.67) | 65.05 |
-| Leakage with `Q` low (pW) | 559 (1.32) | 192 (0.45) | 279 (0.66) | 425 |
-| Leakage with `Q` high (pW) | 493 (1.03) | 147 (0.31) | 256 (0.53) | 478 |
+| Clock to `Q`, `Q` rising (ps) | 163.7 (0.93) | 145.2 (0.83) | 324.7 (1.85) | 175.7 |
+| Clock to `Q`, `Q` falling (ps) | 166.4 (0.92) | 154.7 (0.85) | 359.1 (1.98) | 181.3 |
+| Least `D` to `Q`, `D` rising (ps) | 266.3 (0.75) at 91.3 ps lead | 161.3 (0.46) at 6.9 ps lead | 200.2 (0.57) at -136.8 ps lead | 354.1 at 150.6 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 257.6 (0.75) at 85.0 ps lead | 170.5 (0.49) at 3.7 ps lead | 235.2 (0.68) at -126.2 ps lead | 344.4 at 147.5 ps lead |
+| Hold, late `D` rising (ps) | -45.3 | 120.3 | 228.1 | -35.9 |
+| Hold, late `D` falling (ps) | -18.8 | 115.6 | 229.7 | -40.6 |
+| Energy at 0% activity from `VDD` (fJ per cycle) | 28.62 | 0.01 | 26.15 | 21.89 |
+| Energy at 0% activity from the clock pins (fJ per cycle) | 9.97 | 8.48 | 3.66 | 4.71 |
+| Energy at 0% activity in all (fJ per cycle) | 38.59 (1.45) | 8.49 (0.32) | 29.80 (1.12) | 26.61 |
+| Energy at 25% activity from `VDD` (fJ per cycle) | 37.84 | 5.56 | 30.95 | 30.89 |
+| Energy at 25% activity from the clock pins (fJ per cycle) | 10.07 | 8.75 | 3.66 | 4.73 |
+| Energy at 25% activity in all (fJ per cycle) | 47.91 (1.35) | 14.31 (0.40) | 34.61 (0.97) | 35.62 |
+| Energy at 50% activity from `VDD` (fJ per cycle) | 47.82 | 11.30 | 35.72 | 40.68 |
+| Energy at 50% activity from the clock pins (fJ per cycle) | 10.18 | 9.04 | 3.66 | 4.75 |
+| Energy at 50% activity in all (fJ per cycle) | 58.00 (1.28) | 20.34 (0.45) | 39.37 (0.87) | 45.43 |
+| Energy at 100% activity from `VDD` (fJ per cycle) | 67.74 | 22.77 | 45.30 | 60.26 |
+| Energy at 100% activity from the clock pins (fJ per cycle) | 10.40 | 9.62 | 3.66 | 4.79 |
+| Energy at 100% activity in all (fJ per cycle) | 78.14 (1.20) | 32.38 (0.50) | 48.96 (0.75) | 65.05 |
+| Leakage with `Q` low (pW) | 559 (1.32) | 192 (0.45) | 318 (0.75) | 425 |
+| Leakage with `Q` high (pW) | 493 (1.03) | 147 (0.31) | 294 (0.62) | 478 |
 
 ## Results at `slow_1p08V_125C`
 
@@ -76,34 +76,34 @@ The ratio to `sg13g2_dfrbpq_1` follows each figure of a project cell in parenthe
 
 | Figure | `aglet_ms_dff_1` | `aglet_pulse_latch_1` | `aglet_sipo_pulsed` | `sg13g2_dfrbpq_1` |
 |---|---|---|---|---|
-| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 257.2 (0.93) | 611.6 (2.20) | 277.8 |
-| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 280.0 (0.96) | 598.1 (2.05) | 291.1 |
-| Least `D` to `Q`, `D` rising (ps) | 431.0 (0.74) at 153.8 ps lead | 290.6 (0.50) at 28.7 ps lead | 383.4 (0.66) at -240.6 ps lead | 579.3 at 258.4 ps lead |
-| Least `D` to `Q`, `D` falling (ps) | 409.6 (0.73) at 135.0 ps lead | 314.2 (0.56) at 33.4 ps lead | 381.1 (0.68) at -226.9 ps lead | 559.2 at 247.5 ps lead |
-| Hold, late `D` rising (ps) | -75.0 | 125.0 | 395.3 | -42.2 |
-| Hold, late `D` falling (ps) | -23.4 | 123.4 | 400.0 | -54.7 |
-| Energy at 0% activity from `VDD` (fJ per cycle) | 23.49 | 0.01 | 17.74 | 17.72 |
-| Energy at 0% activity from the clock pins (fJ per cycle) | 7.91 | 6.78 | 1.96 | 3.71 |
-| Energy at 0% activity in all (fJ per cycle) | 31.40 (1.47) | 6.79 (0.32) | 19.70 (0.92) | 21.42 |
-| Energy at 25% activity from `VDD` (fJ per cycle) | 30.90 | 4.52 | 21.65 | 25.01 |
-| Energy at 25% activity from the clock pins (fJ per cycle) | 7.99 | 7.02 | 1.96 | 3.72 |
-| Energy at 25% activity in all (fJ per cycle) | 38.89 (1.35) | 11.54 (0.40) | 23.61 (0.82) | 28.72 |
-| Energy at 50% activity from `VDD` (fJ per cycle) | 38.92 | 9.19 | 25.53 | 32.93 |
-| Energy at 50% activity from the clock pins (fJ per cycle) | 8.08 | 7.29 | 1.96 | 3.73 |
-| Energy at 50% activity in all (fJ per cycle) | 47.00 (1.28) | 16.48 (0.45) | 27.49 (0.75) | 36.66 |
-| Energy at 100% activity from `VDD` (fJ per cycle) | 54.93 | 18.51 | 33.39 | 48.77 |
-| Energy at 100% activity from the clock pins (fJ per cycle) | 8.26 | 7.82 | 1.96 | 3.76 |
-| Energy at 100% activity in all (fJ per cycle) | 63.19 (1.20) | 26.33 (0.50) | 35.35 (0.67) | 52.53 |
-| Leakage with `Q` low (pW) | 3167 (1.42) | 971 (0.44) | 1500 (0.67) | 2226 |
-| Leakage with `Q` high (pW) | 2586 (1.07) | 1098 (0.45) | 1631 (0.67) | 2419 |
+| Clock to `Q`, `Q` rising (ps) | 256.8 (0.92) | 257.2 (0.93) | 516.2 (1.86) | 277.8 |
+| Clock to `Q`, `Q` falling (ps) | 262.5 (0.90) | 280.0 (0.96) | 548.2 (1.88) | 291.1 |
+| Least `D` to `Q`, `D` rising (ps) | 431.0 (0.74) at 153.8 ps lead | 290.6 (0.50) at 28.7 ps lead | 321.5 (0.56) at -210.3 ps lead | 579.3 at 258.4 ps lead |
+| Least `D` to `Q`, `D` falling (ps) | 409.6 (0.73) at 135.0 ps lead | 314.2 (0.56) at 33.4 ps lead | 356.3 (0.64) at -204.1 ps lead | 559.2 at 247.5 ps lead |
+| Hold, late `D` rising (ps) | -75.0 | 125.0 | 356.3 | -42.2 |
+| Hold, late `D` falling (ps) | -23.4 | 123.4 | 362.5 | -54.7 |
+| Energy at 0% activity from `VDD` (fJ per cycle) | 23.49 | 0.01 | 21.05 | 17.72 |
+| Energy at 0% activity from the clock pins (fJ per cycle) | 7.91 | 6.78 | 2.91 | 3.71 |
+| Energy at 0% activity in all (fJ per cycle) | 31.40 (1.47) | 6.79 (0.32) | 23.96 (1.12) | 21.42 |
+| Energy at 25% activity from `VDD` (fJ per cycle) | 30.90 | 4.52 | 24.91 | 25.01 |
+| Energy at 25% activity from the clock pins (fJ per cycle) | 7.99 | 7.02 | 2.91 | 3.72 |
+| Energy at 25% activity in all (fJ per cycle) | 38.89 (1.35) | 11.54 (0.40) | 27.82 (0.97) | 28.72 |
+| Energy at 50% activity from `VDD` (fJ per cycle) | 38.92 | 9.19 | 28.74 | 32.93 |
+| Energy at 50% activity from the clock pins (fJ per cycle) | 8.08 | 7.29 | 2.91 | 3.73 |
+| Energy at 50% activity in all (fJ per cycle) | 47.00 (1.28) | 16.48 (0.45) | 31.65 (0.86) | 36.66 |
+| Energy at 100% activity from `VDD` (fJ per cycle) | 54.93 | 18.51 | 36.44 | 48.77 |
+| Energy at 100% activity from the clock pins (fJ per cycle) | 8.26 | 7.82 | 2.91 | 3.76 |
+| Energy at 100% activity in all (fJ per cycle) | 63.19 (1.20) | 26.33 (0.50) | 39.35 (0.75) | 52.53 |
+| Leakage with `Q` low (pW) | 3167 (1.42) | 971 (0.44) | 1667 (0.75) | 2226 |
+| Leakage with `Q` high (pW) | 2586 (1.07) | 1098 (0.45) | 1798 (0.74) | 2419 |
 
 The charge into `D` is not counted in any energy. The pulsed latch alone is driven by an ideal pulse, so its figures hold no share of a pulse generator, while the column bit's hold one eighth of the column's.
 
 ## Second methods
 
-The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives once per cycle (`cn` 15.53 fF, `cp` 8.69 fF). A clock pin's energy by hand charges the pin's own net once per cycle (`P` of `aglet_pulse_latch_1` 3.72 fF, `PB` of `aglet_pulse_latch_1` 4.02 fF, `CLK` of `aglet_ms_dff_1` 8.81 fF, `CLK` of `aglet_sipo_pulsed` 14.70 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.
+The clock energy by hand charges each clock net that `aglet_ms_dff_1` drives once per cycle (`cn` 15.53 fF, `cp` 8.69 fF). A clock pin's energy by hand charges the pin's own net once per cycle (`P` of `aglet_pulse_latch_1` 3.72 fF, `PB` of `aglet_pulse_latch_1` 4.02 fF, `CLK` of `aglet_ms_dff_1` 8.81 fF, `CLK` of `aglet_sipo_pulsed` 23.34 fF). A net's capacitance is every netlist capacitance that touches it, the gate oxide of every gate on it and the zero-bias junctions of every diffusion on it, with the oxide and junction values of the kit's model cards. Note that the full gate oxide is more than a gate takes over part of its swing, and that a capacitance between `P` and `PB` carries twice the charge that the hand calculation gives it, because the two pins swing apart.
 
-The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `p` 33.51 fF, `pb` 36.82 fF and 7 nets inside the pulse generator with 68.62 fF in all, 138.95 fF altogether.
+The column's energy from `VDD` with data held is checked by hand against every net that follows `CLK` alone, each charged once per cycle. Such a net is the output of a static gate between the rails whose every input is `CLK` or another such net, and the inner node of a series stack is left out because it swings only part of the way. In `aglet_sipo_pulsed` these are `p` 34.42 fF, `pb` 36.75 fF and 7 nets inside the pulse generator with 90.12 fF in all, 161.29 fF altogether.
 
 The energy of `aglet_pulse_latch_1` from `VDD` at 25, 50 and 100% activity is checked by hand against every net that follows `D`. Such a net is the output of a static inverter whose input is `D` or another such net, or the far side of a transmission gate on such a net. The clock pins and the keeper's inner nodes, which one clocked device each joins to the storage node, are left out, and so is `D`, which its source charges. A capacitance between two such nets counts on both. Every change of `D` moves each of these nets and the load on `Q` once, and half of the moves rise and draw C V^2 from `VDD`, so the hand figure is the activity times half of V^2 times their capacitance. It is compared with the simulated figure less the one at 0% activity, the leakage that the latch draws at every activity. Note that the estimate leaves out short-circuit current, which raises the simulated figure, and counts the full gate oxide and the zero-bias junctions, which raise the hand figure. The column bit's own energy is checked the same way, from the nets that follow `D` through all 8 bits of `aglet_sipo_pulsed` and the load on each output, divided by 8, against its rows less its 0% row, the generator's share.
 
@@ -119,14 +119,14 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `latch_energy_p` | `aglet_pulse_latch_1` energy from its `P` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 4.02 fJ | 5.36 fJ | 30% | agrees |
 | `latch_energy_pb` | `aglet_pulse_latch_1` energy from its `PB` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 4.46 fJ | 5.78 fJ | 30% | agrees |
 | `ms_dff_energy_clk` | `aglet_ms_dff_1` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 9.97 fJ | 12.69 fJ | 30% | agrees |
-| `column_energy_0` | `aglet_sipo_pulsed` energy from `VDD` at 0% activity at the typical corner, all 8 bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone | 175.34 fJ | 200.09 fJ | 30% | agrees |
-| `column_energy_clk` | `aglet_sipo_pulsed` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 19.58 fJ | 21.17 fJ | 30% | agrees |
+| `column_energy_0` | `aglet_sipo_pulsed` energy from `VDD` at 0% activity at the typical corner, all 8 bits with the pulse generator, against V^2 times the capacitance of every net that follows `CLK` alone | 209.16 fJ | 232.25 fJ | 30% | agrees |
+| `column_energy_clk` | `aglet_sipo_pulsed` energy from its `CLK` source at 0% activity at the typical corner, against V^2 times the pin's capacitance | 29.26 fJ | 33.61 fJ | 30% | agrees |
 | `latch_energy_25` | `aglet_pulse_latch_1` energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 5.557 fJ (5.564 fJ less 0.006 fJ) | 5.544 fJ | 30% | agrees |
 | `latch_energy_50` | `aglet_pulse_latch_1` energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 11.296 fJ (11.303 fJ less 0.006 fJ) | 11.087 fJ | 30% | agrees |
 | `latch_energy_100` | `aglet_pulse_latch_1` energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (`Q` 1.48 fF, `dn` 1.06 fF, `x` 9.00 fF, `y` 4.26 fF) and the 15 fF load on `Q` | 22.762 fJ (22.768 fJ less 0.006 fJ) | 22.174 fJ | 30% | agrees |
-| `column_latch_energy_25` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 4.861 fJ (26.778 fJ less 21.918 fJ) | 6.260 fJ | 30% | agrees |
-| `column_latch_energy_50` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 9.686 fJ (31.603 fJ less 21.918 fJ) | 12.519 fJ | 30% | agrees |
-| `column_latch_energy_100` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 158.20 fF in all) and the 15 fF load on each of its 8 outputs | 19.450 fJ (41.367 fJ less 21.918 fJ) | 25.038 fJ | 30% | agrees |
+| `column_latch_energy_25` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 25% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 155.07 fF in all) and the 15 fF load on each of its 8 outputs | 4.805 fJ (30.950 fJ less 26.145 fJ) | 6.189 fJ | 30% | agrees |
+| `column_latch_energy_50` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 50% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 155.07 fF in all) and the 15 fF load on each of its 8 outputs | 9.572 fJ (35.717 fJ less 26.145 fJ) | 12.378 fJ | 30% | agrees |
+| `column_latch_energy_100` | `aglet_sipo_pulsed` bit 0, one 8th of the column's energy from `VDD` at 100% activity less its 0% figure at the typical corner, against the activity times half of V^2 times the capacitance of its data nets (32 nets from `D` to `Q7` with 155.07 fF in all) and the 15 fF load on each of its 8 outputs | 19.156 fJ (45.301 fJ less 26.145 fJ) | 24.757 fJ | 30% | agrees |
 | `kit_delay_pair` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 198.9 ps and 199.8 ps | 221.6 ps and 208.9 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0124, swapped 0.0120) |
 | `kit_transition_pair` | `sg13g2_dfrbpq_1` `Q` transition, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `typ_1p20V_25C`, against the kit's Liberty | 103.4 ps and 78.6 ps | 103.1 ps and 78.7 ps | 25% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.1544) |
 | `kit_delay_pair_slow` | `sg13g2_dfrbpq_1` `CLK` to `Q`, `Q` rising and falling, at 18.6 ps input slew and 23.4 fF load at `slow_1p08V_125C`, against the kit's Liberty | 314.3 ps and 322.2 ps | 344.0 ps and 330.8 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0081, swapped 0.0065) |
@@ -134,13 +134,11 @@ The kit cell's delays and transitions are compared with the kit's Liberty at bot
 | `kit_hold_rise` | `sg13g2_dfrbpq_1` hold with the late `D` rising at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -35.9 ps | -58.7 ps | 40% | agrees |
 | `kit_hold_fall` | `sg13g2_dfrbpq_1` hold with the late `D` falling at 18.6 ps on `D` and 18.6 ps on `CLK` at `typ_1p20V_25C`, against the kit's Liberty (`hold_rising`) | -40.6 ps | -34.2 ps | 40% | agrees |
 | `kit_least_d_to_q_pair` | `sg13g2_dfrbpq_1` least `D` to `Q`, `D` rising and falling, at 18.6 ps on `D` and `CLK` and 23.4 fF load at `typ_1p20V_25C`, against the Liberty's setup plus 110% of its clock to `Q` | 377.4 ps and 363.0 ps | 356.3 ps and 342.3 ps | 25% each, and matched closer than swapped | agrees (matched 0.0072, swapped 0.0109) |
-| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 8 latches (140.5 ps from `CLK` to `P`, 129.7 ps wide) | 386.2 ps and 386.3 ps | 326.9 ps and 364.3 ps | 25% each, and matched closer than swapped | disagrees, a listed miss (matched 0.0365, swapped 0.0367) |
-| `column_least_sweep` | `aglet_sipo_pulsed` bit 0 least `D` to `Q`, `D` rising and falling, at `typ_1p20V_25C`, from a sweep of the lead of `D` in 10 ps steps against the search | 240.1 ps and 248.5 ps | 239.5 ps and 248.2 ps | 10 ps each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0025) |
+| `column_delay_pair` | `aglet_sipo_pulsed` bit 0 `CLK` to `Q`, `Q` rising and falling, at `typ_1p20V_25C`, against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone makes into 8 latches (120.4 ps from `CLK` to `P`, 130.0 ps wide) | 324.7 ps and 359.1 ps | 293.9 ps and 332.1 ps | 25% each, and matched closer than swapped | agrees (matched 0.0176, swapped 0.0498) |
+| `column_least_sweep` | `aglet_sipo_pulsed` bit 0 least `D` to `Q`, `D` rising and falling, at `typ_1p20V_25C`, from a sweep of the lead of `D` in 10 ps steps against the search | 200.6 ps and 236.4 ps | 200.2 ps and 235.2 ps | 10 ps each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0545) |
 
 The miss `compare:kit_delay_pair` is listed in `signoff/pending` because the extracted sg13g2_dfrbpq_1 gives CLK to Q of 198.9 ps with Q rising and 199.8 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 221.6 ps and 208.9 ps, so each edge lies within 25% but the swapped pair fits a little better than the matched one (0.0120 against 0.0124) and the pair can't tell a swap.
 
-The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at slow_1p08V_125C the extracted sg13g2_dfrbpq_1 gives CLK to Q of 314.2 ps with Q rising and 322.2 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 344.0 ps and 330.8 ps, so each edge lies within 25% but the two edges are ordered the other way round and the swapped pair fits better (0.0065 against 0.0082).
+The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at slow_1p08V_125C the extracted sg13g2_dfrbpq_1 gives CLK to Q of 314.3 ps with Q rising and 322.2 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 344.0 ps and 330.8 ps, so each edge lies within 25% but the two edges are ordered the other way round and the swapped pair fits better (0.0065 against 0.0082).
 
-The miss `compare:column_delay_pair` is listed in `signoff/pending` because bit 0 of the extracted aglet_sipo_pulsed gives CLK to Q of 386.2 ps with Q rising and 386.3 ps with Q falling at typ_1p20V_25C (make compare-check), 0.1 ps apart, so the pair can't tell a swap of its edges. aglet_pulse_latch_1 alone, driven by the P and PB that the extracted aglet_pulse_gen alone makes into eight latches, gives 326.9 ps and 364.3 ps. That pulse rises 140.5 ps after CLK and peaks at 1.23 V, while P at the gates of bit 0, behind the column's spine wiring, rises 154.5 ps after CLK and peaks at 1.11 V. ngspice runs of the two delay decks with P, PB, the storage node and Q written out show the storage node of bit 0 falling only to 0.33 V before the window closes, where the latch alone reaches 0.25 V, so its loop settles Q rising about 60 ps later and Q falling about 22 ps later.
-
-Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 34d18a0.
+Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 8678891 with uncommitted changes.
