@@ -74,6 +74,24 @@ pub fn spine_pin(cell: &mut Cell, t: &Template, r: &Rules, track: &str, pin: &st
     cell.pin(pin, direction, use_, &t.spine_layer, Rect::new(x - half, y0, x + half, y1));
 }
 
+/// Each transistor of a drawn row as (is PMOS, width, length), read where a gate crosses the Activ of a band, in
+/// sorted order.
+pub fn gate_devices(cell: &Cell, t: &Template) -> Vec<(bool, Nm, Nm)> {
+    let bands: Vec<&Rect> = cell.rects("Activ").filter(|a| a.y0 > t.psd_rail_half && a.y1 < t.psd_top).collect();
+    let mut found = Vec::new();
+    for gate in cell.rects("GatPoly") {
+        for band in &bands {
+            let (x0, x1) = (gate.x0.max(band.x0), gate.x1.min(band.x1));
+            let (y0, y1) = (gate.y0.max(band.y0), gate.y1.min(band.y1));
+            if x0 < x1 && y0 < y1 {
+                found.push((band.y0 > t.nwell_bottom, y1 - y0, x1 - x0));
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
 /// Metal2 shapes that come nearer than `gap` to the top or bottom edge.
 pub fn metal2_near_edges(cell: &Cell, gap: Nm) -> Vec<Rect> {
     cell.rects("Metal2").filter(|r| r.y0 < gap || r.y1 > cell.height - gap).copied().collect()
@@ -218,5 +236,19 @@ mod tests {
         assert_eq!(span("X"), (t.spine("P"), gap, 1500));
         assert_eq!(span("CLKB"), (t.spine("D"), gap, t.height - gap));
         check_edge_gap(&cell, &t, &r).unwrap();
+    }
+
+    #[test]
+    fn gate_devices_read_each_band_crossing() {
+        let (t, r) = committed_inputs();
+        let mut cell = frame("aglet_probe", 9, &t, &r);
+        let (n, p) = ((t.psd_rail_half + r.psd_j, t.psd_rail_half + r.psd_j + 600), (t.psd_top - r.psd_i - 930, t.psd_top - r.psd_i));
+        cell.draw("Activ", Rect::new(500, n.0, 2000, n.1));
+        cell.draw("Activ", Rect::new(500, p.0, 2000, p.1));
+        cell.draw("GatPoly", Rect::new(1000, n.0 - r.gat_c, 1000 + r.gat_a, p.1 + r.gat_c));
+        cell.draw("GatPoly", Rect::new(1500, p.0 - r.gat_c, 1650, p.1 + r.gat_c));
+        let found = gate_devices(&cell, &t);
+        println!("{found:?}");
+        assert_eq!(found, [(false, 600, r.gat_a), (true, 930, r.gat_a), (true, 930, 150)]);
     }
 }

@@ -295,25 +295,8 @@ mod tests {
     use super::*;
     use crate::column::segments;
     use crate::kit::committed_inputs;
-    use crate::slice::{check_edge_gap, check_via1_space, metal2_edge_gap};
+    use crate::slice::{check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
     use aglet_geom::GRID;
-
-    /// Each transistor as (is PMOS, width, length), read where a gate crosses the Activ of a band.
-    fn devices(cell: &Cell, t: &Template) -> Vec<(bool, Nm, Nm)> {
-        let bands: Vec<&Rect> = cell.rects("Activ").filter(|a| a.y0 > t.psd_rail_half && a.y1 < t.psd_top).collect();
-        let mut found = Vec::new();
-        for gate in cell.rects("GatPoly") {
-            for band in &bands {
-                let (x0, x1) = (gate.x0.max(band.x0), gate.x1.min(band.x1));
-                let (y0, y1) = (gate.y0.max(band.y0), gate.y1.min(band.y1));
-                if x0 < x1 && y0 < y1 {
-                    found.push((band.y0 > t.nwell_bottom, y1 - y0, x1 - x0));
-                }
-            }
-        }
-        found.sort();
-        found
-    }
 
     /// Draw as `aglet draw` checks a cell and read back its devices against the sizes.
     fn check_sizes(t: &Template, r: &Rules, sizes: Sizes) {
@@ -326,7 +309,7 @@ mod tests {
         expected.extend([(false, um(sizes.nor_n), r.gat_a); 4]);
         expected.extend([(true, um(sizes.nor_p), r.gat_a); 4]);
         expected.sort();
-        assert_eq!(devices(&cell, t), expected, "no poly but the gates crosses Activ");
+        assert_eq!(gate_devices(&cell, t), expected, "no poly but the gates crosses Activ");
     }
 
     /// The refusal of a drawing, or an empty string where it draws.
