@@ -123,6 +123,18 @@ impl Rules {
         self.cnt_a / 2 + self.cnt_d - self.gat_a / 2
     }
 
+    /// First and last contact centre in a band, Cnt.c inside its edges, on the contact pitch and cut to [low, high],
+    /// or None where no contact fits.
+    pub fn contact_rows(&self, band: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
+        let pitch = self.cnt_a + self.cnt_b;
+        let first = (band.0 + self.cnt_c + self.cnt_a / 2).max(low);
+        let ceiling = (band.1 - self.cnt_c - self.cnt_a / 2).min(high);
+        if first > ceiling {
+            return None;
+        }
+        Some((first, first + (ceiling - first) / pitch * pitch))
+    }
+
     /// Centre of a poly contact row Cnt.e beyond an Activ edge, `side` +1 above a top edge and -1 below a bottom edge.
     pub fn poly_contact_row(&self, activ_edge: Nm, side: Nm) -> Nm {
         activ_edge + side * (self.cnt_e + self.cnt_a / 2)
@@ -279,5 +291,16 @@ mod tests {
                 assert!(cell.shapes.is_empty(), "{label}: shapes drawn before the refusal");
             }
         }
+    }
+
+    #[test]
+    fn contact_rows_fill_a_band_on_the_contact_pitch() {
+        let (_, r) = committed_inputs();
+        let least = r.cnt_a + 2 * r.cnt_c;
+        let pitch = r.cnt_a + r.cnt_b;
+        assert_eq!(r.contact_rows((1000, 1000 + least), 0, 5000), Some((1000 + least / 2, 1000 + least / 2)));
+        assert_eq!(r.contact_rows((1000, 1000 + least - aglet_geom::GRID), 0, 5000), None);
+        assert_eq!(r.contact_rows((1000, 1000 + least + pitch), 0, 5000), Some((1000 + least / 2, 1000 + least / 2 + pitch)));
+        assert_eq!(r.contact_rows((1000, 1000 + least + pitch), 0, 1000 + least / 2 + pitch - aglet_geom::GRID), Some((1000 + least / 2, 1000 + least / 2)));
     }
 }

@@ -37,17 +37,6 @@ struct Sizes {
 
 const SIZES: Sizes = Sizes { n: DRIVER_N, p: DRIVER_P, length: DRIVER_LENGTH };
 
-/// Contact centres in a band, Cnt.c inside its edges and cut to [low, high].
-fn contact_rows(r: &Rules, band: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
-    let pitch = r.cnt_a + r.cnt_b;
-    let first = (band.0 + r.cnt_c + r.cnt_a / 2).max(low);
-    let ceiling = (band.1 - r.cnt_c - r.cnt_a / 2).min(high);
-    if first > ceiling {
-        return None;
-    }
-    Some((first, first + (ceiling - first) / pitch * pitch))
-}
-
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     draw_sized(t, r, SIZES)
 }
@@ -85,10 +74,10 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
 
     // The outputs turn off their tracks at the middle of the NMOS drain contacts. The gate contacts
     // sit Cnt.e over the NMOS band, or higher where an output's Metal2 needs M2.b on its track.
-    let Some(drain_n) = contact_rows(r, n_band, 0, height) else {
+    let Some(drain_n) = r.contact_rows(n_band, 0, height) else {
         return error(format!("a {} um NMOS finger holds no contact", sizes.n));
     };
-    let Some(drain_p) = contact_rows(r, p_band, 0, height) else {
+    let Some(drain_p) = r.contact_rows(p_band, 0, height) else {
         return error(format!("a {} um PMOS finger holds no contact", sizes.p));
     };
     let output_level = (drain_n.0 + drain_n.1) / 2;
@@ -127,7 +116,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
     let over = |pad: Rect| pad.y1 + r.m1_b + r.m1_c1 + r.cnt_a / 2;
     let mut supplies = Vec::new();
     for (x, n_high, p_low) in [(c1, under(ab_pad), over(ab_pad)), (c3, under(a_bar), over(a_bar)), (c5, height, 0)] {
-        let rows = (contact_rows(r, n_band, 0, n_high), contact_rows(r, p_band, p_low, height));
+        let rows = (r.contact_rows(n_band, 0, n_high), r.contact_rows(p_band, p_low, height));
         let (Some(n), Some(p)) = rows else {
             return error(format!("the supply gap at {x} nm has no room for a contact beside the input pads"));
         };

@@ -97,13 +97,7 @@ fn island(cell: &mut Cell, r: &Rules, first: Nm, columns: &[Column], last: Nm) {
 
 /// Contact rows of a gap: the common band of its neighbours, cut to [low, high] for the centres.
 fn contact_rows(r: &Rules, a: (Nm, Nm), b: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
-    let pitch = r.cnt_a + r.cnt_b;
-    let first = (a.0.max(b.0) + r.cnt_c + r.cnt_a / 2).max(low);
-    let ceiling = (a.1.min(b.1) - r.cnt_c - r.cnt_a / 2).min(high);
-    if first > ceiling {
-        return None;
-    }
-    Some((first, first + (ceiling - first) / pitch * pitch))
+    r.contact_rows((a.0.max(b.0), a.1.min(b.1)), low, high)
 }
 
 /// A poly contact at (x, y) with its Metal1 end caps along x or along y.

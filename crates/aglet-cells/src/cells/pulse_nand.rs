@@ -50,17 +50,6 @@ struct Sizes {
 
 const SIZES: Sizes = Sizes { nand_n: NAND_N, nand_p: NAND_P, transmission_n: TRANSMISSION_N, transmission_p: TRANSMISSION_P, length: GATE_LENGTH };
 
-/// Contact centres in a band, Cnt.c inside its edges and cut to [low, high].
-fn contact_rows(r: &Rules, band: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
-    let pitch = r.cnt_a + r.cnt_b;
-    let first = (band.0 + r.cnt_c + r.cnt_a / 2).max(low);
-    let ceiling = (band.1 - r.cnt_c - r.cnt_a / 2).min(high);
-    if first > ceiling {
-        return None;
-    }
-    Some((first, first + (ceiling - first) / pitch * pitch))
-}
-
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     draw_sized(t, r, SIZES)
 }
@@ -97,7 +86,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
         ("transmission gate NMOS", sizes.transmission_n, transmission_n),
         ("transmission gate PMOS", sizes.transmission_p, transmission_p),
     ] {
-        let Some(found) = contact_rows(r, band, 0, height) else {
+        let Some(found) = r.contact_rows(band, 0, height) else {
             return error(format!("a {width} um {label} finger holds no contact"));
         };
         rows.push(found);
@@ -118,7 +107,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
     let clkt_level = dlt_y - m2_long - r.m2_b - m2_half;
     let pn_y = (dlt_y + m2_long + r.m2_b + m2_long).max(dlt_y + via_long + r.m1_b + m1 / 2).max(gate_y + contact_metal + r.m1_b + m1 / 2);
     let vdd_low = pn_y + via_long + r.m1_b + contact_metal;
-    let Some(vdd_rows) = contact_rows(r, nand_p, vdd_low, height) else {
+    let Some(vdd_rows) = r.contact_rows(nand_p, vdd_low, height) else {
         return error(format!("the VDD gaps have no room for a contact over the PN wire at {pn_y} nm"));
     };
 

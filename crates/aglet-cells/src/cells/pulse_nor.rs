@@ -44,17 +44,6 @@ struct Sizes {
 
 const SIZES: Sizes = Sizes { nor_n: NOR_N, nor_p: NOR_P, transmission_n: TRANSMISSION_N, transmission_p: TRANSMISSION_P };
 
-/// Contact centres in a band, Cnt.c inside its edges and cut to [low, high].
-fn contact_rows(r: &Rules, band: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
-    let pitch = r.cnt_a + r.cnt_b;
-    let first = (band.0 + r.cnt_c + r.cnt_a / 2).max(low);
-    let ceiling = (band.1 - r.cnt_c - r.cnt_a / 2).min(high);
-    if first > ceiling {
-        return None;
-    }
-    Some((first, first + (ceiling - first) / pitch * pitch))
-}
-
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
     draw_sized(t, r, SIZES)
 }
@@ -93,7 +82,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: Sizes) -> Result<Cell> {
 
     // contact rows of the NOR and the transmission gate
     let rows = |band: (Nm, Nm), low: Nm, what: &str| {
-        contact_rows(r, band, low, height).ok_or_else(|| aglet_geom::Error(format!("{NAME}: the {what} from {} to {} nm holds no contact", band.0, band.1)))
+        r.contact_rows(band, low, height).ok_or_else(|| aglet_geom::Error(format!("{NAME}: the {what} from {} to {} nm holds no contact", band.0, band.1)))
     };
     let n_rows = rows(nor_n, 0, "NOR's NMOS band")?;
     let p_rows = rows(nor_p, 0, "NOR's PMOS band")?;
