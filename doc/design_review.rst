@@ -250,7 +250,7 @@ These findings came from a reading of the comparison and window code, probe deck
      - medium
      - The page and README said that ``column_delay_pair`` catches an edge swap while it was a listed miss, its ``Q`` rising differed by 15% without a reason, and the latches' own energy at 25 to 100% activity had no second method.
      - A pair whose two edges lie within 1 ps of each other can't tell a swap and does not agree, and the page and README say that ``column_delay_pair`` is such a miss. The pending row gives the cause of the 15%. The latch's own energy, and the column bit's, are checked by hand from the switched capacitance of the nets that follow ``D`` and the load.
-     - The Rust test ``pair_edges_within_the_resolution_cant_tell_a_swap``, the listed miss ``compare:column_delay_pair`` with its cause, and the second methods ``latch_energy_25``, ``latch_energy_50``, ``latch_energy_100`` and their ``column_latch_energy`` twins with the tests ``column_data_energy_is_shared_out_by_bit``, ``nets_that_follow_the_data``, ``data_energy_by_hand``, ``data_energy_needs_d_and_q``, ``a_single_clocked_device_is_no_transmission_gate``, ``latch_energy_checks_at_their_limits`` and ``latch_energy_checks_need_every_activity``.
+     - The Rust test ``pair_edges_within_the_resolution_cant_tell_a_swap``, the listed miss ``compare:column_delay_pair`` with its cause (which left ``signoff/pending`` when the stacked generator made the pair agree), and the second methods ``latch_energy_25``, ``latch_energy_50``, ``latch_energy_100`` and their ``column_latch_energy`` twins with the tests ``column_data_energy_is_shared_out_by_bit``, ``nets_that_follow_the_data``, ``data_energy_by_hand``, ``data_energy_needs_d_and_q``, ``a_single_clocked_device_is_no_transmission_gate``, ``latch_energy_checks_at_their_limits`` and ``latch_energy_checks_need_every_activity``.
    * - M1
      - medium
      - Placed as a macro beside kit cells, the column's straps and its Metal2 and Metal3 obstructions reached 0.145 um below and above its ``SIZE``, and its Metal1 obstructions 0.22 um, so a cell abutting its top or bottom edge would overlap them.

@@ -36,9 +36,9 @@ The NOR and NAND rows carry a net through without a device where a row above nee
 The target is the pulse window of `aglet_pulse_latch_1` in `doc/window.md`, between the least capture width and the race limit with alternating data at each corner. No fixed width fits all three corners (the slow capture limit is 123.7 ps and the fast race limit 105.0 ps), so the width comes from a chain of the same `sg13_lv` devices as the latch, which slows down with it.
 
 1. A 9-site row holds about eight gate columns with their diffusion islands, so the generator's 44 devices take four rows. The drivers take three fingers each, the most that two drivers in one row allow.
-2. A schematic study of the stack into eight extracted latches showed that the NAND needs two fingers per input. With one, `P` peaked at 57% of `VDD`, because the NAND's series NMOS could not pull the drivers' gates down within the pulse.
+2. The NAND takes two fingers per input. Schematic runs of the stack into eight extracted latches, made outside the project's benches while the rows were planned, showed that with one finger its series NMOS could not pull the drivers' gates down within the pulse, so `P` did not reach full height.
 3. The first drawn stack (transmission gates of 0.6 um, NOR NMOS of 0.6 um) made a pulse of 104.2 ps at the typical corner, which the latch of bit 0 did not capture on `D` falling in the logic check of `signoff run`, and its closing edge had `PB` 23% of the width ahead of `P` at the fast corner.
-4. The transmission gates were the slow stage of `P`'s path. At their widest (0.66 um NMOS and 0.93 um PMOS) they bring `CLK` to `P` from 141.5 to 122.0 ps at the typical corner and widen the pulse to 127.0 ps. A NOR NMOS of 0.42 um slows `PB`'s closing edge to meet `P`'s, so both edges' skew stays under 6% of the width at every corner in the extracted generator. The chain stayed at 0.13 um, because the wider pulse sits in the window at every corner.
+4. The transmission gates were the slow stage of `P`'s path. At their widest (0.66 um NMOS and 0.93 um PMOS) they bring `CLK` to `P` from 141.5 to 122.7 ps at the typical corner and widen the pulse from 104.2 to 128.1 ps. A NOR NMOS of 0.42 um slows `PB`'s closing edge to meet `P`'s, so both edges' skew stays at 6.1% of the width or less at every corner. The chain stayed at 0.13 um, because the wider pulse sits in the window at every corner. These figures are those of the `pulse_gen` bench in the table below.
 
 The table compares the sizings. Each row names the run that made it.
 
@@ -48,7 +48,7 @@ The table compares the sizings. Each row names the run that made it.
 | B, first stack | 3 x 0.96 and 3 x 1.24 | two fingers, 0.96 and 1.24 | 4 x 0.6 | 0.6 and 0.6 | 141.5 | 104.2, 167.5, 73.7 | 109.7 ps, 24.8% | none: bit 0 wrote neither value | none | none |
 | C, this release | 3 x 0.96 and 3 x 1.24 | two fingers, 0.96 and 1.24 | 4 x 0.42 | 0.66 and 0.93 | 122.7 | 128.1, 209.8, 86.1 | 136.3 ps, 7.2% | 324.7 and 359.1 (1.85 and 1.98) | 200.2 and 235.2 (0.57 and 0.68) | 39.37 (0.87) |
 
-The widths are those of the `pulse_gen` bench (the generator into eight latches), against a window of 80.0 to 153.8 ps at the typical corner, 123.7 to 257.2 ps at the slow corner and 55.0 to 105.0 ps at the fast corner. Ratios in parentheses are to `sg13g2_dfrbpq_1` in the same benches. Sizing A's figures come from `signoff run` at commit bbe1354 and `make compare` at commit 34d18a0, and sizing C's from `signoff run` and `make compare` at commit 8678891.
+The widths are those of the `pulse_gen` bench (the generator into eight latches), against a window of 80.0 to 153.8 ps at the typical corner, 123.7 to 257.2 ps at the slow corner and 55.0 to 105.0 ps at the fast corner. Ratios in parentheses are to `sg13g2_dfrbpq_1` in the same benches. Sizing A's figures come from `signoff run` at commit bbe1354 and `make compare` at commit 34d18a0, and sizing C's from `signoff run` and `make compare-check` at commit 8678891.
 
 Sizing B's figures come from `signoff run --only spec` and `make compare-check` at commit 32c2587. Its `PB` rose 27 ps before `P` fell at bit 7, so the window that the latch saw (from `P` rising to `PB` rising) was 82.5 ps, at the latch's least capture width. Bit 0 then wrote neither value in the comparison benches (17 of 95 measurements failed, so no page was written) nor in the logic check of `signoff run`, and `pulse_skew` and `pulse_gen_skew_close` failed at the fast corner.
 
