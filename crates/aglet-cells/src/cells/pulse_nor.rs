@@ -501,6 +501,15 @@ mod tests {
     }
 
     #[test]
+    fn pmos_at_its_contact_limit_leaves_the_committed_gate_no_tie_room() {
+        // A listed miss: the PMOS band's least width and the committed transmission gate can't be drawn together.
+        let (t, r) = committed_inputs();
+        let least = aglet_geom::grid::to_um(r.cnt_a + 2 * r.cnt_c);
+        let text = refusal(&t, &r, Sizes { nor_p: least, ..SIZES });
+        assert!(text.contains("no room for its tie bars"), "{text}");
+    }
+
+    #[test]
     fn nmos_filling_the_channel_is_refused() {
         // Two NMOS contact rows fit from 0.64 um; a third, from 0.98 um, lifts CLKB's contacts above the PMOS band's.
         let (t, r) = committed_inputs();
