@@ -38,9 +38,7 @@ pub fn draw(names: &[String], rules_path: &Path, template_path: &Path, out: &Pat
     for name in &chosen {
         let start = Instant::now();
         let (cell, class) = build(name, &template, &rules)?;
-        cell.check_grid()?;
-        crate::slice::check_edge_gap(&cell, &template, &rules)?;
-        crate::slice::check_via1_space(&cell, &rules)?;
+        crate::slice::check_drawn(&cell, &template, &rules)?;
         built.push((cell, class, start.elapsed()));
     }
     for (cell, class, elapsed) in &built {

@@ -116,6 +116,21 @@ pub fn check_via1_space(cell: &Cell, r: &Rules) -> aglet_geom::Result<()> {
     Ok(())
 }
 
+/// Layers that a row cell leaves to the column and the router.
+pub const ABOVE_ROW: [&str; 5] = ["Via2", "Metal3", "Via3", "Metal4", "Metal5"];
+
+/// The checks that `aglet draw` makes of every cell: the grid, the Metal2 keep-out, the Via1 space and no shape on a
+/// layer above Metal2.
+pub fn check_drawn(cell: &Cell, t: &Template, r: &Rules) -> aglet_geom::Result<()> {
+    cell.check_grid()?;
+    check_edge_gap(cell, t, r)?;
+    check_via1_space(cell, r)?;
+    if let Some(layer) = ABOVE_ROW.iter().find(|layer| cell.rects(layer).next().is_some()) {
+        return Err(aglet_geom::Error(format!("{}: a row cell draws {layer}, which only a column or the router may use", cell.name)));
+    }
+    Ok(())
+}
+
 /// Refuse a row cell with Metal2 inside the keep-out, which a power grid pad on the rail would short or crowd.
 pub fn check_edge_gap(cell: &Cell, t: &Template, r: &Rules) -> aglet_geom::Result<()> {
     let gap = metal2_edge_gap(t, r);
@@ -250,5 +265,25 @@ mod tests {
         let found = gate_devices(&cell, &t);
         println!("{found:?}");
         assert_eq!(found, [(false, 600, r.gat_a), (true, 930, r.gat_a), (true, 930, 150)]);
+    }
+
+    #[test]
+    fn every_drawn_cell_passes_and_a_shape_above_metal2_fails() {
+        let (t, r) = committed_inputs();
+        for name in CELLS {
+            let (cell, _) = build(name, &t, &r).unwrap();
+            println!("{name}");
+            check_drawn(&cell, &t, &r).unwrap();
+        }
+        let (tap, _) = build(crate::cells::tap_end::NAME, &t, &r).unwrap();
+        for layer in ABOVE_ROW {
+            let mut probe = tap.clone();
+            probe.draw(layer, Rect::new(100, 1000, 300, 1200));
+            let message = check_drawn(&probe, &t, &r).unwrap_err().to_string();
+            assert!(message.contains(layer), "{message}");
+        }
+        let mut probe = tap.clone();
+        probe.draw("Metal2", Rect::new(100, 1000, 300, 1200));
+        check_drawn(&probe, &t, &r).unwrap();
     }
 }

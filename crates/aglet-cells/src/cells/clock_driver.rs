@@ -201,16 +201,14 @@ mod tests {
     use super::*;
     use crate::column::segments;
     use crate::kit::committed_inputs;
-    use crate::slice::{check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
+    use crate::slice::{check_drawn, check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
     use aglet_geom::GRID;
 
     /// Check a drawn cell as `aglet draw` does and read back its devices against the sizes.
     fn check_sizes(t: &Template, r: &Rules, sizes: Sizes) {
         println!("NMOS {} um, PMOS {} um, gate {} um", sizes.n, sizes.p, sizes.length);
         let cell = draw_sized(t, r, sizes).unwrap();
-        cell.check_grid().unwrap();
-        check_edge_gap(&cell, t, r).unwrap();
-        check_via1_space(&cell, r).unwrap();
+        check_drawn(&cell, t, r).unwrap();
         let found = gate_devices(&cell, t);
         let length = um(sizes.length);
         assert_eq!(found.iter().filter(|d| **d == (false, um(sizes.n), length)).count(), 6, "{found:?}");
@@ -273,11 +271,7 @@ mod tests {
             let held = cell.pins.iter().flat_map(|p| p.shapes.iter()).any(|(layer, shape)| layer == "Metal2" && shape.contains(rect));
             assert!(held, "Metal2 at {rect:?} lies outside every pin");
         }
-        check_edge_gap(&cell, &t, &r).unwrap();
-        check_via1_space(&cell, &r).unwrap();
-        for layer in ["Via2", "Metal3", "Via3", "Metal4"] {
-            assert_eq!(cell.rects(layer).count(), 0, "{layer} in a row cell");
-        }
+        check_drawn(&cell, &t, &r).unwrap();
     }
 
     #[test]

@@ -246,16 +246,14 @@ mod tests {
     use super::*;
     use crate::column::segments;
     use crate::kit::committed_inputs;
-    use crate::slice::{check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
+    use crate::slice::{check_drawn, check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
     use aglet_geom::GRID;
 
     /// Draw as `aglet draw` checks it and read the devices back against the sizes.
     fn check_sizes(t: &Template, r: &Rules, sizes: Sizes) {
         println!("{sizes:?}");
         let cell = draw_sized(t, r, sizes).unwrap();
-        cell.check_grid().unwrap();
-        check_edge_gap(&cell, t, r).unwrap();
-        check_via1_space(&cell, r).unwrap();
+        check_drawn(&cell, t, r).unwrap();
         let found = gate_devices(&cell, t);
         let length = um(sizes.length);
         let count = |pmos: bool, width: f64| found.iter().filter(|d| **d == (pmos, um(width), length)).count();
@@ -346,11 +344,7 @@ mod tests {
         assert!(loose.windows(2).all(|pair| pair[0].cy() == pair[1].cy()), "one level");
         let left = loose.iter().map(|rect| rect.x0).min().unwrap();
         assert_eq!(left, t.spine("PB") + t.spine_width / 2 + r.m2_b, "M2.b right of the PB track");
-        check_edge_gap(&cell, &t, &r).unwrap();
-        check_via1_space(&cell, &r).unwrap();
-        for layer in ["Via2", "Metal3", "Via3", "Metal4"] {
-            assert_eq!(cell.rects(layer).count(), 0, "{layer} in a row cell");
-        }
+        check_drawn(&cell, &t, &r).unwrap();
     }
 
     #[test]

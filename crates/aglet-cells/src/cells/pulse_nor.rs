@@ -284,16 +284,14 @@ mod tests {
     use super::*;
     use crate::column::segments;
     use crate::kit::committed_inputs;
-    use crate::slice::{check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
+    use crate::slice::{check_drawn, check_edge_gap, check_via1_space, gate_devices, metal2_edge_gap};
     use aglet_geom::GRID;
 
     /// Draw as `aglet draw` checks a cell and read back its devices against the sizes.
     fn check_sizes(t: &Template, r: &Rules, sizes: Sizes) {
         println!("{sizes:?}");
         let cell = draw_sized(t, r, sizes).unwrap();
-        cell.check_grid().unwrap();
-        check_edge_gap(&cell, t, r).unwrap();
-        check_via1_space(&cell, r).unwrap();
+        check_drawn(&cell, t, r).unwrap();
         let mut expected = vec![(false, um(sizes.transmission_n), r.gat_a), (true, um(sizes.transmission_p), r.gat_a)];
         expected.extend([(false, um(sizes.nor_n), r.gat_a); 4]);
         expected.extend([(true, um(sizes.nor_p), r.gat_a); 4]);
@@ -382,11 +380,7 @@ mod tests {
             let held = cell.pins.iter().flat_map(|p| p.shapes.iter()).any(|(layer, shape)| layer == "Metal2" && shape.contains(rect));
             assert!(held, "Metal2 at {rect:?} lies outside every pin");
         }
-        check_edge_gap(&cell, &t, &r).unwrap();
-        check_via1_space(&cell, &r).unwrap();
-        for layer in ["Via2", "Metal3", "Via3", "Metal4"] {
-            assert_eq!(cell.rects(layer).count(), 0, "{layer} in a row cell");
-        }
+        check_drawn(&cell, &t, &r).unwrap();
     }
 
     #[test]
