@@ -1,6 +1,6 @@
 //! aglet_pulse_chain: delay chain row of the stacked pulse generator
 
-use crate::kit::{diffusion_contacts, hwire, pad_length, via1_oriented, vwire, Rules};
+use crate::kit::{diffusion_contacts, hwire, pad_length, poly_contact, poly_contact_vertical, via1_oriented, vwire, Rules};
 use crate::slice::{frame, rails, spine_pin, Reach};
 use crate::template::Template;
 use aglet_geom::{um, Cell, Direction, Error, Nm, PinUse, Rect, Result};
@@ -98,16 +98,6 @@ fn island(cell: &mut Cell, r: &Rules, first: Nm, columns: &[Column], last: Nm) {
 /// Contact rows of a gap: the common band of its neighbours, cut to [low, high] for the centres.
 fn contact_rows(r: &Rules, a: (Nm, Nm), b: (Nm, Nm), low: Nm, high: Nm) -> Option<(Nm, Nm)> {
     r.contact_rows((a.0.max(b.0), a.1.min(b.1)), low, high)
-}
-
-/// A poly contact at (x, y) with its Metal1 end caps along x or along y.
-fn poly_contact_at(cell: &mut Cell, r: &Rules, x: Nm, y: Nm, along_x: bool) {
-    let h = r.cnt_a / 2;
-    let pad = h + r.cnt_d;
-    cell.draw("Cont", Rect::new(x - h, y - h, x + h, y + h));
-    cell.draw("GatPoly", Rect::new(x - pad, y - pad, x + pad, y + pad));
-    let (ex, ey) = if along_x { (r.m1_c1, 0) } else { (0, r.m1_c1) };
-    cell.draw("Metal1", Rect::new(x - h - ex, y - h - ey, x + h + ex, y + h + ey));
 }
 
 pub fn draw(t: &Template, r: &Rules) -> Result<Cell> {
@@ -257,7 +247,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: &Sizes) -> Result<Cell> {
     via1_oriented(&mut cell, r, clk_spine, low, true, false);
     hwire(&mut cell, "Metal1", clk_contact, clk_spine, low, m1);
     hwire(&mut cell, "GatPoly", g_clock_left - r.gat_a / 2, clk_contact, low, r.gat_a);
-    poly_contact_at(&mut cell, r, clk_contact, low, false);
+    poly_contact_vertical(&mut cell, r, clk_contact, low);
 
     // CLKB: strap along the middle track to the D spine and to the first stage's gate. The wire keeps the via pad's
     // height from the spine to the strap, because a thinner one leaves a Metal1 notch beside the pad.
@@ -265,7 +255,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: &Sizes) -> Result<Cell> {
     hwire(&mut cell, "Metal1", d_spine, c1, middle, 2 * via_short);
     hwire(&mut cell, "Metal1", d_spine, clkb_contact, middle, m1);
     hwire(&mut cell, "GatPoly", clkb_contact, g_first, middle, r.gat_a);
-    poly_contact_at(&mut cell, r, clkb_contact, middle, false);
+    poly_contact_vertical(&mut cell, r, clkb_contact, middle);
 
     // DLB: NMOS drain up to the low track and PMOS drain onto the Q spine, the track back to the chain end's poly bar.
     // One Metal1 block covers the gate contact, the via and the top of the NMOS drain, because the gaps between
@@ -279,7 +269,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: &Sizes) -> Result<Cell> {
     cell.draw("Metal1", Rect::new(c5 - via_short, dlb_upper - area_pad / 2, c5 + via_short, dlb_upper + area_pad / 2));
     cell.draw("Metal1", Rect::new(dlb_contact - r.cnt_a / 2, low - capped, c5 + via_long, low + capped));
     hwire(&mut cell, "GatPoly", g_end_left - r.gat_a / 2, dlb_contact, low, r.gat_a);
-    poly_contact_at(&mut cell, r, dlb_contact, low, false);
+    poly_contact_vertical(&mut cell, r, dlb_contact, low);
 
     // DL: both drains onto Metal2, which runs over the PMOS row to the PB spine
     let dl_lower = n_of(c3).0;
@@ -291,7 +281,7 @@ fn draw_sized(t: &Template, r: &Rules, sizes: &Sizes) -> Result<Cell> {
     hwire(&mut cell, "Metal2", pb_spine + t.spine_width / 2, c3 + r.m2_a / 2, dl_upper, r.m2_a);
 
     // delay_1: strap along the high track to the second stage's gate
-    poly_contact_at(&mut cell, r, g_second, high, true);
+    poly_contact(&mut cell, r, g_second, high);
     hwire(&mut cell, "Metal1", g_second, c7, high, m1);
 
     // spines, each output from its via up to the top edge's keep-out
