@@ -1214,7 +1214,7 @@ impl Report<'_> {
                 .to_string(),
         );
         lines.push(
-            "| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |"
+            "| Leakage | power drawn from `VDD` (VDD times its current) at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |"
                 .to_string(),
         );
         lines.push(format!(

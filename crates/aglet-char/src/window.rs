@@ -1069,7 +1069,8 @@ impl Report<'_> {
         lines.push(
             "Near the capture limit, alternating data leaves the second latch at the first latch's new value because it captures nothing while its `D` moves, so the race searches stay above the capture limit by the margin. \
              These are figures of a lone latch pair with ideal edges. \
-             The column's own pulse generator, its skew between `P` and `PB` and its mismatch are judged by the column's capture and shift benches."
+             The column's capture and shift benches, which would judge its own pulse generator, its skew between `P` and `PB` and its mismatch, are not written yet. \
+             The column already fails under mismatch at `typ_1p20V_25C` with one kit gate input on each `Q`, because a bit that writes a 0 while the bit below it writes a 1 in the same pulse can keep its old value."
                 .to_string(),
         );
         lines.push(String::new());

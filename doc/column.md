@@ -69,6 +69,10 @@ Signal pins are Metal3 wires from a Via2 on their spine to the column's edge, ea
 | `VDD` | inout | Metal4 | strap at x = 3.89 um |
 | `VSS` | inout | Metal4 | strap at x = 3.39 um |
 
+The column's timing figures (`doc/compare.md`) are measured with 15 fF on each `Q`, and the latch's window limits (`doc/window.md`) with 15 fF on the `Q` that each search reads. With one kit gate input on each `Q` instead, the column fails to shift under mismatch at `typ_1p20V_25C`, because a bit that writes a 0 while the bit below it writes a 1 in the same pulse can keep its old value. The pulse figures of `doc/pulse_gen.md` come from benches that load no `Q`.
+
+Every bench of the project drives `CLK` with a transition of 18.6 ps (20% to 80%), and the column's figures hold for that edge. The column has no Liberty yet to carry a limit, so you must constrain the transition at its `CLK` pin in your flow. A slower edge makes a shorter and lower pulse, and far slower edges shorten it until the column fails to shift, at the fast corner first. Such edges still lie far inside the kit cells' default maximum transition, so a flow that keeps only that default does not protect the column.
+
 The ports of `aglet_pulse_gen` are `CLK` (input, left edge, in the delay chain's row), `P` and `PB` (outputs in the clock driver's row), `VDD` and `VSS`. `P` and `PB` end on the same Metal3 track, so `P` leaves at the right edge and `PB`, whose wire would cross `P`'s via, at the left.
 
 The LEF is `CLASS BLOCK` with no site. Every other piece of metal of the column and its slices is an obstruction, and so is the reserved Metal3 track of every row (0.20 um wide at y = 1.89 um in the row), which no slice draws.

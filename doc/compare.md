@@ -30,7 +30,7 @@ The areas of the project cells come from the LEF that `aglet draw` and `aglet co
 | Clock for energy | 500 MHz, one settling cycle and then 16 measured cycles |
 | Energy from `VDD` | VDD times the charge drawn from `VDD` in the 16 cycles, divided by 16 |
 | Energy from the clock pins | VDD times the charge that each clock source (`CLK`, or `P` and `PB`) delivers while it sources current in the 16 cycles, divided by 16. The charge that a source takes back while the pin falls is not subtracted, because a CMOS driver would draw the charge from its own supply and dump it to ground. |
-| Leakage | current from `VDD` at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |
+| Leakage | power drawn from `VDD` (VDD times its current) at the operating point with `CLK` low (`P` low and `PB` high), started from the stored state, which a column reaches by one capture per bit |
 | Clock of the delay, search and hold benches | a first edge at 200 ps sets the stored state. Every edge under test comes after the clock has been low for 1000 ps, a half period at 500 MHz, and the search and hold benches keep that edge at 2500 ps for every point, so only `D` moves. A pulse generator whose `CLK` was low for less than its delay chain needs to recover makes a shorter and lower pulse. |
 | Least `D` to `Q` | the smallest `D` to `Q` that the search simulated, over the lead of `D` on the clock's opening edge. The lead is negative when `D` arrives after the edge. The window opens at the latch when `CLK` rises for a flip-flop, when `P` rises for the pulsed latch, and when `P` rises at the gates of bit 0 for the column bit, which each search run times. Every search must simulate `D` arriving after that opening, so data that arrive while a pulsed latch is transparent are simulated for every cell on this page, and a search that did not fails. A search also fails when its least value lies next to a lead at which the cell did not capture while `D` to `Q` still falls toward it, because that value is set by the failed capture. |
 | First bracket | -100 to 100 ps of lead, both ends simulated first. For the column bit the low end reaches 100 ps past the opening at bit 0, timed by a first run at 100 ps of lead. |

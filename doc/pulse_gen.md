@@ -70,7 +70,7 @@ The generator's rows run the bench `pulse_gen` (`benches/pulse_gen.sp`, the extr
 | `P` height at bit 7 (`pulse_height`, % of VDD) | 100.5 | 101.1 | 99.4 |
 | larger skew at either edge and bit (`pulse_skew`, % of width) | 7.2 | 4.9 | 9.5 |
 
-A height over 100% is `P` overshooting `VDD` after its rising edge. The column's pulse is 8 to 10 ps wider than the generator bench's at every corner, because its spines carry the bridges and the shift wires. At the fast corner that leaves 11.0 ps to the race limit of the latch pair, which the `shift` bench of the column will judge with mismatch.
+A height over 100% is `P` overshooting `VDD` after its rising edge. The column's pulse is 8 to 10 ps wider than the generator bench's at every corner, because its spines carry the bridges and the shift wires. At the fast corner that leaves 11.0 ps to the race limit of the latch pair. The column already fails under mismatch at `typ_1p20V_25C` with one kit gate input on each `Q`. A bit that must write a 0 while the bit below it writes a 1 in the same pulse can keep its old 1, because its storage node has not passed the switching point of its loop when `P` falls and the keeper restores the old value. The error is a race through the latch pair with alternating data, and a light load on `Q` makes it likelier because the bit below then changes this bit's `D` sooner. The capture and shift benches that would count such errors are not written yet.
 
 ## Hand estimate of the width
 

@@ -25,7 +25,7 @@ The widest capture limit is 123.7 ps at `slow_1p08V_125C` and the narrowest race
 | Narrow pulses | a pulse narrower than its ramp is a triangle with the same slopes, whose peak stays under VDD |
 | Simulator | ngspice with the kit's PSP models, Gear integration, 10 ps largest step, one thread, a step limit on every run |
 
-Near the capture limit, alternating data leaves the second latch at the first latch's new value because it captures nothing while its `D` moves, so the race searches stay above the capture limit by the margin. These are figures of a lone latch pair with ideal edges. The column's own pulse generator, its skew between `P` and `PB` and its mismatch are judged by the column's capture and shift benches.
+Near the capture limit, alternating data leaves the second latch at the first latch's new value because it captures nothing while its `D` moves, so the race searches stay above the capture limit by the margin. These are figures of a lone latch pair with ideal edges. The column's capture and shift benches, which would judge its own pulse generator, its skew between `P` and `PB` and its mismatch, are not written yet. The column already fails under mismatch at `typ_1p20V_25C` with one kit gate input on each `Q`, because a bit that writes a 0 while the bit below it writes a 1 in the same pulse can keep its old value.
 
 The second method sweeps the width at `typ_1p20V_25C` in 1 ps steps over fixed ranges, from 40 to 120 ps for capture, 140 to 260 ps for the race with held data and 100 to 220 ps with alternating data. Each width is tried in a cycle of one long transient that sets every state by real writes instead of on the storage node. A capture cycle writes the old value with a 600 ps pulse and then tries the width. A held cycle writes the first latch's old value into both latches the same way, and an alternating cycle writes the new value into both and then the old value into the first with the width under test, before it tries the width. A sweep's figure is the least width from which every wider one writes, or the widest width of the first run that does not race, and it must agree with the search for both edges and fit them better than the swapped edges.
 
