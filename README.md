@@ -92,7 +92,7 @@ Several figures are checked by a second method, each under its own key.
 | `column_energy_clk` | energy from the column's `CLK` source against V^2 times the pin's capacitance |
 | `latch_energy_25`, `latch_energy_50`, `latch_energy_100` | energy from `VDD` of `aglet_pulse_latch_1` at 25, 50 and 100% activity less its 0% figure, against the activity times half of V^2 times the capacitance of every net that follows `D` (the outputs of the inverters after `D` and the far side of its transmission gate) and of the load on `Q` |
 | `column_latch_energy_25`, `column_latch_energy_50`, `column_latch_energy_100` | the same for the column bit: energy from `VDD` a bit at each activity less the 0% row, the generator's share, against the nets that follow `D` through all eight bits and the load on each output, divided by eight |
-| `column_delay_pair` | the column bit's `CLK` to `Q` against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone records into eight copies of the column's latch, at the typical corner, with `CLK` high for the same half period as in the column. A pair whose two edges lie within 1 ps of each other can't tell a swap and does not agree. With the stacked generator the column bit's edges lie 34.4 ps apart and the pair agrees (`doc/compare.md`, from `make compare-check` on a clean clone of commit fe6e572). |
+| `column_delay_pair` | the column bit's `CLK` to `Q` against `aglet_pulse_latch_1` alone driven by the `P` and `PB` that `aglet_pulse_gen` alone records into eight copies of the column's latch, at the typical corner, with `CLK` high for the same half period as in the column. A pair whose two edges lie within 1 ps of each other can't tell a swap and does not agree. With the stacked generator the column bit's edges lie 34.4 ps apart and the pair agrees (`doc/compare.md`, from `make compare-check` on a clean clone of commit 6ec85cd). |
 | `column_least_sweep` | the column bit's least `D` to `Q` against a sweep of the lead of `D` in 10 ps steps from the same bench at the typical corner, within 10 ps on each edge and closer than the swapped edges |
 | `kit_delay_pair`, `kit_transition_pair` | the kit cell's `CLK` to `Q` delays and transitions against its Liberty at the typical corner, each edge within tolerance and the matched edges closer than the swapped ones |
 | `kit_delay_pair_slow`, `kit_transition_pair_slow` | the same at the slow corner |

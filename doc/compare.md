@@ -141,4 +141,4 @@ The miss `compare:kit_delay_pair` is listed in `signoff/pending` because the ext
 
 The miss `compare:kit_delay_pair_slow` is listed in `signoff/pending` because at slow_1p08V_125C the extracted sg13g2_dfrbpq_1 gives CLK to Q of 314.3 ps with Q rising and 322.2 ps with Q falling at 18.6 ps and 23.4 fF, while the kit's Liberty has 344.0 ps and 330.8 ps, so each edge lies within 25% but the two edges are ordered the other way round and the swapped pair fits better (0.0065 against 0.0082).
 
-Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit fe6e572.
+Made by `aglet compare --lef build/lef --report build/char/compare/compare.md` on 2026-12-23 at commit 6ec85cd.

@@ -35,4 +35,4 @@ The second method sweeps the width at `typ_1p20V_25C` in 1 ps steps over fixed r
 | `race_held_sweep` | race limit with held data, first D rising and falling, at `typ_1p20V_25C`, by a width sweep against the search | 191.0 ps and 204.0 ps | 191.2 ps and 203.7 ps | 10% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0084) |
 | `race_alternating_sweep` | race limit with alternating data, first D rising and falling, at `typ_1p20V_25C`, by a width sweep against the search | 154.0 ps and 179.0 ps | 153.8 ps and 178.7 ps | 10% each, and matched closer than swapped | agrees (matched 0.0000, swapped 0.0461) |
 
-Made by `aglet window` on 2026-12-22 at commit 0746752.
+Made by `aglet window` on 2026-12-23 at commit 6ec85cd.
